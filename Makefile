@@ -1,0 +1,57 @@
+# gurnard-bank: build and bench targets. Every bench runs through signoff (the project's
+# sign-off command), one bench at one corner: `make march CORNER=ss_cold PART=2`.
+CONFIG  ?= signoff/gurnard.toml
+CORNER  ?= tt
+PART    ?= 0
+JOBS    ?= $(shell nproc)
+SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) -j $(JOBS)
+
+.PHONY: all build cases rtl test march march-all addr access sleep power rsnm sa_offset \
+        ctrl_wake clean
+
+all: build
+
+# everything the benches need, from source
+build: rtl cases
+
+rtl: build/gb_ctrl.vvp
+
+build/gb_ctrl.vvp: rtl/gb_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# the generated test cases (pin stimulus and initial array), committed with their generator
+cases:
+	python3 tools/gen_cases.py
+
+# the main job: the whole-macro march at typical, one part (PART=0..3) or all four
+march: build
+	$(call SIM,march) --at part=$(PART)
+
+march-all: build
+	$(call SIM,march) --at part=0,1,2,3
+
+access: build
+	$(call SIM,access)
+
+sleep: build
+	$(call SIM,sleep)
+
+power: build
+	$(call SIM,power)
+
+rsnm: build
+	$(call SIM,rsnm)
+
+sa_offset: build
+	$(call SIM,sa_offset)
+
+ctrl_wake: build
+	$(call SIM,ctrl_wake)
+
+# the tests: what CI runs (build, then signoff run on each configuration)
+test: build
+	bash tools/run_signoff.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+* access: gurnard-bank whole macro, read access and the bitline differential at SAE.
+* The far row (row 15: words 30 and 31), both halves, 0x00 and 0xFF, each read right after
+* a write of the opposite data to the same columns, with the other cells of the columns
+* holding the opposite data (tests/cases/access.sp). DOUT alternates, so every bit moves
+* on each read. bench/post/access.py measures, for each read, CLK 50% to the last DOUT
+* bit's 50% (access_ns, the worst read), ST - SB when SAE crosses 10% of VDDP (dv_sae_mv,
+* the worst bit and read), each half apart (DR-5), the SA output to DOUT time (DR-2) and
+* the worst 100 ps average of VDD - VDDP (DR-11).
+* gb_core on transistors, gb_ctrl co-simulated; every block is the schematic.
+.include $ROOT/netlist/gb_core.sp
+.include $ROOT/bench/inc/gb_ctrl_cosim.sp
+.include $ROOT/bench/inc/macro.sp
+.include $ROOT/tests/cases/access.sp
+.save v(clk) v(vdd) i(vsup) v(ready) v(xcore.vddp) v(xcore.sae) v(dout0) v(dout1)
++ v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xcore.xs0.st) v(xcore.xs0.sb)
++ v(xcore.so_s0) v(xcore.so_r0) v(xcore.xs1.st) v(xcore.xs1.sb) v(xcore.so_s1)
++ v(xcore.so_r1) v(xcore.xs2.st) v(xcore.xs2.sb) v(xcore.so_s2) v(xcore.so_r2)
++ v(xcore.xs3.st) v(xcore.xs3.sb) v(xcore.so_s3) v(xcore.so_r3) v(xcore.xs4.st)
++ v(xcore.xs4.sb) v(xcore.so_s4) v(xcore.so_r4) v(xcore.xs5.st) v(xcore.xs5.sb)
++ v(xcore.so_s5) v(xcore.so_r5) v(xcore.xs6.st) v(xcore.xs6.sb) v(xcore.so_s6)
++ v(xcore.so_r6) v(xcore.xs7.st) v(xcore.xs7.sb) v(xcore.so_s7) v(xcore.so_r7)
+.control
+set wr_singlescale
+set wr_vecnames
+* XSPICE devices make ngspice tighten trtol to 1 for the whole circuit; restore its default
+set xtrtol=7
+* uic: no operating point; every cell, the supply and the header start from the .ic of the
+* generated case (an operating point of the whole array is slow and may leave cells metastable)
+tran 0.05n $&t_stop 0 0.1n uic
+wrdata access.dat v(clk) v(vdd) i(vsup) v(ready) v(xcore.vddp) v(xcore.sae) v(dout0)
++ v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xcore.xs0.st)
++ v(xcore.xs0.sb) v(xcore.so_s0) v(xcore.so_r0) v(xcore.xs1.st) v(xcore.xs1.sb)
++ v(xcore.so_s1) v(xcore.so_r1) v(xcore.xs2.st) v(xcore.xs2.sb) v(xcore.so_s2)
++ v(xcore.so_r2) v(xcore.xs3.st) v(xcore.xs3.sb) v(xcore.so_s3) v(xcore.so_r3)
++ v(xcore.xs4.st) v(xcore.xs4.sb) v(xcore.so_s4) v(xcore.so_r4) v(xcore.xs5.st)
++ v(xcore.xs5.sb) v(xcore.so_s5) v(xcore.so_r5) v(xcore.xs6.st) v(xcore.xs6.sb)
++ v(xcore.so_s6) v(xcore.so_r6) v(xcore.xs7.st) v(xcore.xs7.sb) v(xcore.so_s7)
++ v(xcore.so_r7)
+.endc
+.end

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Read SNM from the butterfly that bench/rsnm.sp wrote (rsnm.dat in $SIGNOFF_DIR).
+
+Columns: x, ya = fa(x), x, yb = fb(x). Curve A is (x, fa(x)), curve B is
+(fb(y), y). In axes rotated by 45 degrees, u = (x - y)/sqrt2 runs along the
+curves and v = (x + y)/sqrt2 along the squares' diagonals. Both curves are
+monotonic in u, so v_a(u) and v_b(u) are single-valued. A square with sides
+on the axes and opposite corners on the two curves has its diagonal at fixed
+u, of length |v_b - v_a|: the largest square in each lobe has side
+max |v_b - v_a| / sqrt2 over that lobe. The read SNM is the smaller lobe's.
+"""
+import math
+import os
+import sys
+
+
+def load(path):
+    xs, ya, yb = [], [], []
+    with open(path) as f:
+        for line in f:
+            p = line.split()
+            if len(p) < 4:
+                continue
+            try:
+                x, a, b = float(p[0]), float(p[1]), float(p[3])
+            except ValueError:
+                continue
+            xs.append(x)
+            ya.append(a)
+            yb.append(b)
+    return xs, ya, yb
+
+
+def rotate(points):
+    """(x, y) -> sorted (u, v), u strictly increasing."""
+    r = 1.0 / math.sqrt(2.0)
+    uv = sorted(((x - y) * r, (x + y) * r) for x, y in points)
+    out = []
+    for u, v in uv:
+        if out and u <= out[-1][0]:
+            continue
+        out.append((u, v))
+    return out
+
+
+def interp(curve, u):
+    """v of a rotated curve at u (linear), None outside its range."""
+    lo, hi = 0, len(curve) - 1
+    if u < curve[lo][0] or u > curve[hi][0]:
+        return None
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if curve[mid][0] <= u:
+            lo = mid
+        else:
+            hi = mid
+    u0, v0 = curve[lo]
+    u1, v1 = curve[hi]
+    if u1 == u0:
+        return v0
+    return v0 + (v1 - v0) * (u - u0) / (u1 - u0)
+
+
+def main():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "rsnm.dat")
+    xs, ya, yb = load(path)
+    if len(xs) < 100:
+        print("rsnm.py: too few points in %s" % path, file=sys.stderr)
+        return 1
+    ca = rotate(zip(xs, ya))          # curve A: y = fa(x)
+    cb = rotate(zip(yb, xs))          # curve B: x = fb(y)
+    # sample u on the union of both curves' points, where both are defined
+    us = sorted(set(u for u, _ in ca) | set(u for u, _ in cb))
+    dpos, dneg = 0.0, 0.0
+    for u in us:
+        va, vb = interp(ca, u), interp(cb, u)
+        if va is None or vb is None:
+            continue
+        d = vb - va
+        dpos = max(dpos, d)
+        dneg = max(dneg, -d)
+    lobe1 = dpos / math.sqrt(2.0)
+    lobe2 = dneg / math.sqrt(2.0)
+    print("rsnm_lobe1_mv = %.2f" % (lobe1 * 1e3))
+    print("rsnm_lobe2_mv = %.2f" % (lobe2 * 1e3))
+    print("rsnm_mv = %.2f" % (min(lobe1, lobe2) * 1e3))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

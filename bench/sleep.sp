@@ -1,0 +1,39 @@
+* sleep: gurnard-bank whole macro, retention, wake-up and power-down current.
+* Eight words across every address bit and both halves (0, 1, 2, 4, 8, 16, 31, 15), each
+* with distinct asymmetric data (DR-1), are written; word 31 (0x00) is read; PD rises
+* 5.2 ns after that read's edge (DR-8: DOUT must hold); the pins are held high through
+* 200 ns of sleep (DR-9); PD falls just after an edge; while READY is low every edge offers
+* the idle bus or a complement write (DR-6); then the eight words are read, the first
+* being word 0 (0xFF). bench/post/sleep.py gives bits_correct (64), wake_ns (PD release to
+* the last DOUT bit of the first read), pd_current_ua (VDD and every pin's current, the
+* last 100 ns of sleep; gb_ctrl is co-simulated and not in it), vddp_release_mv (DR-10),
+* wl_max_mv while READY is low (DR-6) and dout_hold (DR-8).
+* gb_core on transistors, gb_ctrl co-simulated; every block is the schematic.
+.include $ROOT/netlist/gb_core.sp
+.include $ROOT/bench/inc/gb_ctrl_cosim.sp
+.include $ROOT/bench/inc/macro.sp
+.include $ROOT/tests/cases/sleep.sp
+.save v(clk) v(pd) v(vdd) v(vsup) i(vsup) v(ready) v(xcore.vddp) v(dout0) v(dout1)
++ v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(q0) v(q1) v(q2) v(q3) v(q4)
++ v(q5) v(q6) v(q7) v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4)
++ v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9) v(xcore.wl10)
++ v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15) i(vi_clk)
++ i(vi_pd) i(vi_a0) i(vi_a1) i(vi_a2) i(vi_a3) i(vi_a4) i(vi_rw) i(vi_din0) i(vi_din1)
++ i(vi_din2) i(vi_din3) i(vi_din4) i(vi_din5) i(vi_din6) i(vi_din7)
+.control
+set wr_singlescale
+set wr_vecnames
+* XSPICE devices make ngspice tighten trtol to 1 for the whole circuit; restore its default
+set xtrtol=7
+* uic: no operating point; every cell, the supply and the header start from the .ic of the
+* generated case (an operating point of the whole array is slow and may leave cells metastable)
+tran 0.1n $&t_stop 0 0.2n uic
+wrdata sleep.dat v(clk) v(pd) v(vdd) v(vsup) i(vsup) v(ready) v(xcore.vddp) v(dout0)
++ v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(q0) v(q1) v(q2) v(q3)
++ v(q4) v(q5) v(q6) v(q7) v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3)
++ v(xcore.wl4) v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9)
++ v(xcore.wl10) v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15)
++ i(vi_clk) i(vi_pd) i(vi_a0) i(vi_a1) i(vi_a2) i(vi_a3) i(vi_a4) i(vi_rw) i(vi_din0)
++ i(vi_din1) i(vi_din2) i(vi_din3) i(vi_din4) i(vi_din5) i(vi_din6) i(vi_din7)
+.endc
+.end

@@ -1,0 +1,43 @@
+* gb_slice: one bit b of the macro, the block that is drawn. It holds column 2b (16 gb_bitcell
+* and gb_precharge), the mux devices of both columns of the bit (gb_colmux on its own
+* bitlines and on column 2b+1's, which gb_column brings in as BL1/BLB1), the shared write
+* driver gb_wdrv and the sense amplifier gb_sa. Cell r of the column is instance xc<r>;
+* its storage nodes are xc<r>.q (on BL) and xc<r>.qb.
+* Until the slice is drawn, its long nets carry estimated wire loads (below).
+.include gb_bitcell.sp
+.include gb_precharge.sp
+.include gb_colmux.sp
+.include gb_wdrv.sp
+.include gb_sa.sp
+.subckt gb_slice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL1 BLB1 PRE_B RSEL_B0 RSEL_B1 WSEL0 WSEL1
++ SAP_B SAE QD SO_S SO_R VDD VDDP VSS
+xc0 BL BLB WL0 VDD VSS gb_bitcell
+xc1 BL BLB WL1 VDD VSS gb_bitcell
+xc2 BL BLB WL2 VDD VSS gb_bitcell
+xc3 BL BLB WL3 VDD VSS gb_bitcell
+xc4 BL BLB WL4 VDD VSS gb_bitcell
+xc5 BL BLB WL5 VDD VSS gb_bitcell
+xc6 BL BLB WL6 VDD VSS gb_bitcell
+xc7 BL BLB WL7 VDD VSS gb_bitcell
+xc8 BL BLB WL8 VDD VSS gb_bitcell
+xc9 BL BLB WL9 VDD VSS gb_bitcell
+xc10 BL BLB WL10 VDD VSS gb_bitcell
+xc11 BL BLB WL11 VDD VSS gb_bitcell
+xc12 BL BLB WL12 VDD VSS gb_bitcell
+xc13 BL BLB WL13 VDD VSS gb_bitcell
+xc14 BL BLB WL14 VDD VSS gb_bitcell
+xc15 BL BLB WL15 VDD VSS gb_bitcell
+xpre BL BLB PRE_B VDDP gb_precharge
+xm0 BL BLB ST SB D DB RSEL_B0 WSEL0 VDDP VSS gb_colmux
+xm1 BL1 BLB1 ST SB D DB RSEL_B1 WSEL1 VDDP VSS gb_colmux
+xwd QD D DB VDDP VSS gb_wdrv
+xsa ST SB SAE SAP_B SO_S SO_R VDDP VSS gb_sa
+* estimated wire loads: bitlines 16 cells x 3 um plus 20 um to the mux on met2 (70 um,
+* 0.1 fF/um with the shields); SA nodes and write lines 20 um of met1 each
+cbl BL VSS 7f
+cblb BLB VSS 7f
+cst ST VSS 2f
+csb SB VSS 2f
+cd D VSS 2f
+cdb DB VSS 2f
+.ends gb_slice

@@ -1,0 +1,351 @@
+#!/usr/bin/env python3
+"""Test-case generator for gurnard-bank's whole-macro benches.
+
+Writes tests/cases/<bench>.sp for each whole-macro bench: the pin stimulus as PWL sources
+(bench side, ahead of the sky130_fd_sc_hd__buf_4 pin drivers) and the .ic lines that set
+every bitcell (and the output latches) to a named background, so that no cell sits
+metastable at the operating point (DR-3). The same sequences are imported by the benches'
+post scripts (bench/post/) to know what each read must return.
+
+Run: python3 tools/gen_cases.py  (writes the files; `make cases` does it)
+"""
+import os
+import sys
+
+PERIOD = 10.0   # ns, 100 MHz
+T0 = 5.0        # ns, first CLK rise
+EDGE_NS = 0.1   # pin edges at the PWL source
+PIN_AFTER = 1.0  # ns after an edge that the pins move to the next access's values
+ROWS, COLS, BITS = 16, 16, 8
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def edge(k):
+    """Time (ns) of CLK rise k."""
+    return T0 + PERIOD * k
+
+
+def word_cells(w):
+    """(row, column) of each bit b of word w: row A[4:1], column 2b + A[0]."""
+    r, h = w >> 1, w & 1
+    return [(r, 2 * b + h) for b in range(BITS)]
+
+
+def checker(r, c):
+    return (r + c) % 2
+
+
+def word_of(array, w):
+    return sum(array[rc] << b for b, rc in enumerate(word_cells(w)))
+
+
+def set_word(array, w, value):
+    for b, rc in enumerate(word_cells(w)):
+        array[rc] = (value >> b) & 1
+
+
+class Case:
+    """One bench's sequence: accesses on CLK edges, PD events, initial array and DOUT."""
+
+    def __init__(self, name, array, dout0, pd_fall_ns, n_edges):
+        self.name = name
+        self.array0 = dict(array)
+        self.dout0 = dout0
+        self.pd = [(0.0, 1), (pd_fall_ns, 0)]   # (time ns, level)
+        self.n_edges = n_edges
+        self.ops = {}          # edge k -> (kind, addr, data); kind R, W, or 'hold' (pins high)
+        self.notes = []
+
+    def op(self, k, kind, addr, data=0):
+        self.ops[k] = (kind, addr, data)
+
+    def pd_event(self, t, level):
+        self.pd.append((t, level))
+
+    def expected_reads(self, ready_edge):
+        """List of (edge, addr, value) for each read at or after ready_edge, in order.
+        Edges before ready_edge are no access, whatever the pins offer (DR-6)."""
+        array = dict(self.array0)
+        out = []
+        for k in range(self.n_edges):
+            if k < ready_edge or k not in self.ops:
+                continue
+            kind, addr, data = self.ops[k]
+            if kind == 'W':
+                set_word(array, addr, data)
+            elif kind == 'R':
+                out.append((k, addr, word_of(array, addr)))
+        return out
+
+
+# ---------------------------------------------------------------------------- cases
+N_WAKE = 1
+PD_RELEASE_AFTER = 0.1      # ns after an edge: the release just after an edge (worst wake)
+
+
+def ready_edge(release_edge):
+    """First edge at which READY is high, for a PD release just after edge release_edge:
+    the synchroniser takes it at edges release_edge+1 and +2, READY rises at
+    release_edge + 2 + N_WAKE, and that edge's access is the first (EN sampled high only
+    on the edge after READY rises)."""
+    return release_edge + 2 + N_WAKE + 1
+
+
+def march(part):
+    """Part p: words 8p..8p+7 start as the inverse checkerboard (so the first write must
+    flip every cell), the rest of the array holds the checkerboard; write the
+    checkerboard, read, write its inverse, read."""
+    array = {(r, c): checker(r, c) for r in range(ROWS) for c in range(COLS)}
+    words = list(range(8 * part, 8 * part + 8))
+    for w in words:
+        for rc in word_cells(w):
+            array[rc] = 1 - checker(*rc)
+    e0 = ready_edge(0)
+    case = Case(f"march_p{part}", array, dout0=0x00, pd_fall_ns=edge(0) + PD_RELEASE_AFTER,
+                n_edges=e0 + 32 + 1)
+    cb = {w: word_of({(r, c): checker(r, c) for r in range(ROWS) for c in range(COLS)}, w)
+          for w in words}
+    k = e0
+    for w in words:
+        case.op(k, 'W', w, cb[w]); k += 1
+    for w in words:
+        case.op(k, 'R', w); k += 1
+    for w in words:
+        case.op(k, 'W', w, cb[w] ^ 0xFF); k += 1
+    for w in words:
+        case.op(k, 'R', w); k += 1
+    case.ready = e0
+    return case
+
+
+def access():
+    """Far row (row 15: words 30, 31), both halves, 0x00 and 0xFF, each read right after a
+    write of the opposite data to the same columns; DOUT alternates so every bit moves."""
+    array = {}
+    for r in range(ROWS):
+        for c in range(COLS):
+            # background opposite to the first read of each half: half 0 reads 0x00 first,
+            # so its other cells hold 1; half 1 reads 0xFF first, so they hold 0
+            array[(r, c)] = 1 if c % 2 == 0 else 0
+    set_word(array, 30, 0x00)
+    set_word(array, 31, 0xFF)
+    e0 = ready_edge(0)
+    case = Case("access", array, dout0=0xFF, pd_fall_ns=edge(0) + PD_RELEASE_AFTER,
+                n_edges=e0 + 10 + 1)
+    seq = [('W', 28, 0xFF), ('R', 30, 0), ('W', 29, 0x00), ('R', 31, 0),
+           ('W', 31, 0x00), ('W', 29, 0xFF), ('R', 31, 0),
+           ('W', 30, 0xFF), ('W', 28, 0x00), ('R', 30, 0)]
+    for i, (kind, a, d) in enumerate(seq):
+        case.op(e0 + i, kind, a, d)
+    case.ready = e0
+    case.measured = [e0 + 1, e0 + 3, e0 + 6, e0 + 9]   # h0 0x00, h1 0xFF, h1 0x00, h0 0xFF
+    return case
+
+
+SLEEP_WORDS = [0, 1, 2, 4, 8, 16, 31, 15]
+SLEEP_DATA = {0: 0xFF, 1: 0x1E, 2: 0x2D, 4: 0x4B, 8: 0x87, 16: 0x71, 31: 0x00, 15: 0xB4}
+SLEEP_EDGES = 20            # 200 ns asleep
+
+
+def sleep():
+    """Eight words spanning every address bit, distinct asymmetric data (DR-1); the last
+    read before sleep is 0x00 (word 31) and the first after wake 0xFF (word 0), DR-8.
+    PD rises 5.2 ns after that read's edge; pins held high while asleep (DR-9); the release
+    falls just after an edge; while READY is low every edge offers the idle bus (A = 0,
+    RW = 0, DIN = 0) or a complement write of a stored word (DR-6)."""
+    array = {(r, c): checker(r, c) for r in range(ROWS) for c in range(COLS)}
+    e0 = ready_edge(0)
+    k = e0
+    case = Case("sleep", array, dout0=0xFF, pd_fall_ns=edge(0) + PD_RELEASE_AFTER, n_edges=0)
+    for w in SLEEP_WORDS:
+        case.op(k, 'W', w, SLEEP_DATA[w]); k += 1
+    case.op(k, 'R', 31); k += 1
+    case.last_read_edge = k - 1
+    case.pd_rise_ns = edge(k - 1) + 5.2
+    case.pd_event(case.pd_rise_ns, 1)
+    case.sleep_from = k          # first edge with PD high
+    # asleep: pins held high (A = 31, RW = 1, DIN = 0xFF) on every edge
+    for j in range(SLEEP_EDGES):
+        case.op(k, 'hold', 31, 0xFF); k += 1
+    release_edge = k - 1
+    case.release_ns = edge(release_edge) + PD_RELEASE_AFTER
+    case.pd_event(case.release_ns, 0)
+    r = ready_edge(release_edge)
+    # edges while READY is low: idle bus and complement writes alternate
+    for j, kk in enumerate(range(release_edge + 1, r)):
+        if j % 2 == 0:
+            case.op(kk, 'W', 0, 0x00)                       # idle bus: A = 0, RW = 0
+        else:
+            w = SLEEP_WORDS[j % len(SLEEP_WORDS)]
+            case.op(kk, 'W', w, SLEEP_DATA[w] ^ 0xFF)      # complement write
+    case.lowready = (release_edge + 1, r)
+    k = r
+    for w in SLEEP_WORDS:
+        case.op(k, 'R', w); k += 1
+    case.first_read_edge = r
+    case.n_edges = k + 1
+    case.ready = (e0, r)
+    return case
+
+
+def power():
+    """Alternating writes and reads at 100 MHz for 20 cycles; power averaged over the last 10."""
+    array = {(r, c): checker(r, c) for r in range(ROWS) for c in range(COLS)}
+    e0 = ready_edge(0)
+    case = Case("power", array, dout0=0x00, pd_fall_ns=edge(0) + PD_RELEASE_AFTER,
+                n_edges=e0 + 20 + 1)
+    for i in range(20):
+        w = (7 * i + 3) % 32
+        if i % 2 == 0:
+            case.op(e0 + i, 'W', w, 0x55 if (i // 2) % 2 else 0xAA)
+        else:
+            case.op(e0 + i, 'R', (7 * (i - 1) + 3) % 32)
+    case.ready = e0
+    case.window = (edge(e0 + 10), edge(e0 + 20))
+    return case
+
+
+def all_cases():
+    return [march(p) for p in range(4)] + [access(), sleep(), power()]
+
+
+def expected(case):
+    """(edge, addr, value) for every read that is an access."""
+    if isinstance(case.ready, tuple):
+        # sleep: accesses before PD, then after wake; edges between are no access
+        first, second = case.ready
+        array = dict(case.array0)
+        out = []
+        for k in sorted(case.ops):
+            kind, addr, data = case.ops[k]
+            live = first <= k < case.sleep_from or k >= second
+            if not live:
+                continue
+            if kind == 'W':
+                set_word(array, addr, data)
+            elif kind == 'R':
+                out.append((k, addr, word_of(array, addr)))
+        return out
+    return case.expected_reads(case.ready)
+
+
+# ---------------------------------------------------------------------------- writing
+def level(v):
+    """A PWL level: 0/1 become 0 V and {vdd}; a string is a parameter expression of 0/1."""
+    if isinstance(v, str):
+        return "{vdd*(%s)}" % v
+    return "{vdd}" if v else "{0}"
+
+
+def pwl(points):
+    """PWL text from (t_ns, level) steps: each step takes EDGE_NS."""
+    out = ["0", level(points[0][1])]
+    last = points[0][1]
+    for t, lv in points[1:]:
+        if lv == last:
+            continue
+        out += [f"{t:.3f}n", level(last), f"{t + EDGE_NS:.3f}n", level(lv)]
+        last = lv
+    return "pwl(" + " ".join(out) + ")"
+
+
+def pin_waves(case):
+    """Step lists for A[4:0], RW, DIN[7:0]: values for edge k hold from edge(k-1)+PIN_AFTER."""
+    names = [f"a{i}" for i in range(5)] + ["rw"] + [f"din{i}" for i in range(8)]
+    steps = {n: [] for n in names}
+    for k in range(case.n_edges):
+        kind, addr, data = case.ops.get(k, ('idle', 0, 0))
+        if kind == 'R':
+            rw = 1
+        elif kind == 'W':
+            rw = 0
+        elif kind == 'hold':
+            rw = 1                  # asleep: every pin held high
+        else:
+            addr, data, rw = 0, 0, 0   # idle bus
+        t = 0.0 if k == 0 else edge(k - 1) + PIN_AFTER
+        vals = {f"a{i}": (addr >> i) & 1 for i in range(5)}
+        vals["rw"] = rw
+        vals.update({f"din{i}": (data >> i) & 1 for i in range(8)})
+        for n in names:
+            steps[n].append((t, vals[n]))
+    return steps
+
+
+def supply_ic():
+    """The decks start from these states with uic (no operating point, DR-3): the macro's
+    VDD at the supply, the header's gate high and its discharge on (SLEEP, PD = 1)."""
+    return [".ic v(vdd)={vdd} v(xcore.xhdr.g)={vdd} v(xcore.xhdr.dis)={vdd}"]
+
+
+def ic_lines(case):
+    lines = supply_ic()
+    for (r, c), v in sorted(case.array0.items()):
+        b, h = c // 2, c % 2
+        inst = f"xcore.xs{b}" if h == 0 else f"xcore.xk{b}"
+        q = "{vdd}" if v else "0"
+        qb = "0" if v else "{vdd}"
+        lines.append(f".ic v({inst}.xc{r}.q)={q} v({inst}.xc{r}.qb)={qb}")
+    for b in range(BITS):
+        v = (case.dout0 >> b) & 1
+        lines.append(f".ic v(xcore.xo{b}.q)={'{vdd}' if v else '0'} "
+                     f"v(xcore.xo{b}.qb)={'0' if v else '{vdd}'}")
+    return lines
+
+
+def march_symbolic():
+    """One case file for every march part: the deck's parameter prt (= part) sets A4:A3
+    during the accesses and which four rows start inverted. Part p's words 8p..8p+7 differ
+    from part 0's only in A4:A3 = p, and their checkerboard data are the same."""
+    case = march(0)
+    steps = pin_waves(case)
+    for bit, expr in ((3, "prt-2*floor(prt/2)"), (4, "floor(prt/2)")):
+        steps[f"a{bit}"] = [(t, expr if case.ops.get(k, ('idle',))[0] in ('R', 'W') else 0)
+                            for k, (t, _) in enumerate(steps[f"a{bit}"])]
+    ic = supply_ic()
+    for r in range(ROWS):
+        for c in range(COLS):
+            b, h = c // 2, c % 2
+            inst = f"xcore.xs{b}" if h == 0 else f"xcore.xk{b}"
+            cb = checker(r, c)
+            q = f"{{prt=={r // 4} ? {0 if cb else 'vdd'} : {'vdd' if cb else 0}}}"
+            qb = f"{{prt=={r // 4} ? {'vdd' if cb else 0} : {0 if cb else 'vdd'}}}"
+            ic.append(f".ic v({inst}.xc{r}.q)={q} v({inst}.xc{r}.qb)={qb}")
+    for b in range(BITS):
+        ic.append(f".ic v(xcore.xo{b}.q)=0 v(xcore.xo{b}.qb)={{vdd}}")
+    case.name = "march"
+    return case, steps, ic
+
+
+def write(case, folder, steps=None, ic=None):
+    steps = steps or pin_waves(case)
+    t_end = edge(case.n_edges - 1) + PERIOD
+    lines = [f"* {case.name}: pin stimulus and initial array for gurnard-bank's whole-macro bench.",
+             "* Generated by tools/gen_cases.py; do not edit (run `make cases`).",
+             f"* {case.n_edges} CLK edges from {T0} ns, period {PERIOD} ns; run to {t_end:.1f} ns.",
+             f".csparam t_stop={t_end:.1f}n"]
+    # CLK: rises at edge(k), falls half a period later
+    clk = [(0.0, 0)]
+    for k in range(case.n_edges + 1):
+        clk += [(edge(k) - EDGE_NS / 2, 1), (edge(k) + PERIOD / 2 - EDGE_NS / 2, 0)]
+    lines.append("vs_clk s_clk 0 " + pwl(clk))
+    pd = sorted(case.pd)
+    lines.append("vs_pd s_pd 0 " + pwl(pd))
+    for n, st in steps.items():
+        lines.append(f"vs_{n} s_{n} 0 " + pwl(st))
+    lines += ic or ic_lines(case)
+    with open(os.path.join(folder, case.name + ".sp"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def main():
+    folder = os.path.join(ROOT, "tests", "cases")
+    os.makedirs(folder, exist_ok=True)
+    write(*march_symbolic()[:1], folder, *march_symbolic()[1:])
+    for case in [access(), sleep(), power()]:
+        write(case, folder)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
