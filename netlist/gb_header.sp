@@ -12,14 +12,21 @@ xgi G gb VDD VSS gb_inv
 * DIS = NOR(HDR_EN, !G)
 xd HDR_EN gb DIS VDD VSS gb_nor2
 xdi DIS disb VDD VSS gb_inv
-* header: 6 x 10 um at L = 0.3 um (DR-11): about 25 ohm at ss_cold for the cycle-average
-* periphery current; L above minimum cuts its off current at ff_hot
+* header: 12 x 10 um at L = 0.3 um (DR-11): about 32 ohm at tt for the cycle-average
+* periphery current (6 x 10 um, 64 ohm, let VDDP sag 60 mV through a read at tt, access
+* bench, schematic); L above minimum cuts its off current at ff_hot
 xh1 VDDP G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xh2 VDDP G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xh3 VDDP G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xh4 VDDP G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xh5 VDDP G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xh6 VDDP G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xh7 VDDP G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xh8 VDDP G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xh9 VDDP G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xh10 VDDP G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xh11 VDDP G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xh12 VDDP G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * VDDP discharge in SLEEP: 2 um takes the rail and its 4.4 pF below 0.1 VDD in about 30 ns
 xdis VDDP DIS VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MOS decoupling on VDDP: 16 x (16 x 2 um) NMOS gates, about 4.4 pF, carry the access peaks.

@@ -41,7 +41,14 @@ xfd4 DIN4 QD4 qd4n CK CKB VDDP VSS gb_inreg_dff
 xfd5 DIN5 QD5 qd5n CK CKB VDDP VSS gb_inreg_dff
 xfd6 DIN6 QD6 qd6n CK CKB VDDP VSS gb_inreg_dff
 xfd7 DIN7 QD7 qd7n CK CKB VDDP VSS gb_inreg_dff
-xfen READY EN enn CK CKB VDDP VSS gb_inreg_dff
+* READY comes from gb_ctrl's flop about 0.4 ns after the CLK pin, a close race with this
+* flop's master closing at ss_cold (access bench): four slow inverters (about 0.3 ns)
+* give the EN flop hold margin; its setup has the whole cycle
+xrd1 READY rd1 VDDP VSS gb_inv l=0.3 wp=1.2
+xrd2 rd1 rd2 VDDP VSS gb_inv l=0.3 wp=1.2
+xrd3 rd2 rd3 VDDP VSS gb_inv l=0.3 wp=1.2
+xrd4 rd3 rd4 VDDP VSS gb_inv l=0.3 wp=1.2
+xfen rd4 EN enn CK CKB VDDP VSS gb_inreg_dff
 * the sampled data runs 100 um across the slices to the write drivers (15 fF)
 cqd0 QD0 VSS 15f
 cqd1 QD1 VSS 15f

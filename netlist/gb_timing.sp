@@ -1,9 +1,10 @@
 * gb_timing: clock buffer and the self-timed inverter chain that sequences every access.
 * From the CLK rise a one-shot sets the ACT latch; a chain of delay pairs taps ACT, and
 * the end tap resets it, so each access lasts a fixed time whatever the clock's duty cycle.
-* Taps from ACT (tt): d1 0.29 ns WL on; d2 0.72 ns read cut-off (RSEL_B up, WL off);
-* d3 1.0 ns SAE on; d5 1.3 ns write end; d4 1.44 ns SAE off; d6 1.58 ns ACT reset.
-* Write window d1..d5 (1.0 ns) is over twice the read window d1..d2 (0.43 ns), DR-4.
+* Taps from ACT, at node c(2k): d1 = c4 WL on; d2 = c10 read cut-off (RSEL_B up, WL off);
+* d3 = c14 SAE on; d4 = d5 = c20 SAE off and write end; d6 = c22 ACT reset.
+* At tt the read wordline window is 0.69 ns and the write window about 1.5 ns: over twice
+* the read window at every corner (DR-4).
 * Every access control is gated by ENA = EN & !PRE_F (EN = READY sampled with the
 * address in gb_inreg, DR-6): an edge with EN low raises no WL, no WSEL and no SAE.
 * Supply VDDP (gated periphery). CLK is a pin and meets only gates here (DR-9).
@@ -17,14 +18,21 @@ xck2 ckb CLKI VDDP VSS gb_inv wn=1.68 wp=3.36
 * CLKI runs 60 um to gb_inreg on met1 (about 0.15 fF/um)
 cclki CLKI VSS 9f
 
-* one-shot: S_B low for three slow inverter delays after each CLK rise (about 0.2 ns)
+* one-shot: S_B low for five slow inverter delays after each CLK rise (about 0.35 ns at tt,
+* 0.5 ns at ss_cold), long enough to flip the ACT latch at every corner and well inside the
+* chain's 1.6 ns (a three-inverter pulse of 0.3 ns failed to set it at ss_cold, access bench)
 xos1 CLKI os1 VDDP VSS gb_inv l=0.3 wp=1.2
 xos2 os1 os2 VDDP VSS gb_inv l=0.3 wp=1.2
 xos3 os2 os3 VDDP VSS gb_inv l=0.3 wp=1.2
-xos4 CLKI os3 s_b VDDP VSS gb_nand2
-* ACT set/reset latch of two NAND2: set by S_B, reset by the end tap d6
-xact1 s_b actb act VDDP VSS gb_nand2
-xact2 r_b act actb VDDP VSS gb_nand2
+xos4 os3 os4 VDDP VSS gb_inv l=0.3 wp=1.2
+xos5 os4 os5 VDDP VSS gb_inv l=0.3 wp=1.2
+xos6 CLKI os5 s_b VDDP VSS gb_nand2
+* ACT set/reset latch of two NAND2: set by S_B, reset by the end tap d6. The latch node
+* act_l carries only its own feedback and one inverter; ACT is buffered to its nine loads
+xact1 s_b actb act_l VDDP VSS gb_nand2
+xact2 r_b act_l actb VDDP VSS gb_nand2
+xactb1 act_l act_n VDDP VSS gb_inv
+xactb2 act_n act VDDP VSS gb_inv wn=1.26 wp=2.52
 xrst c22 r_b VDDP VSS gb_inv
 
 * enables, static through the cycle (sampled at the edge)
@@ -40,10 +48,9 @@ xew02 ew0b ew0 VDDP VSS gb_inv
 xew11 enw A0 ew1b VDDP VSS gb_nand2
 xew12 ew1b ew1 VDDP VSS gb_inv
 
-* delay chain: ACT buffered into 22 delay inverters (L = 0.3 um for 72 ps each at tt,
+* delay chain: ACT (from act_n) into 22 delay inverters (L = 0.3 um for 72 ps each at tt,
 * so that the whole sequence needs few devices); tap d_k sits at node c(2k)
-xc0a act c0b VDDP VSS gb_inv
-xc0b c0b c0 VDDP VSS gb_inv wn=0.84 wp=1.68
+xc0a act_n c0 VDDP VSS gb_inv wn=0.84 wp=1.68
 xc1 c0 c1 VDDP VSS gb_inv l=0.3 wp=1.2
 xc2 c1 c2 VDDP VSS gb_inv l=0.3 wp=1.2
 xc3 c2 c3 VDDP VSS gb_inv l=0.3 wp=1.2
@@ -79,7 +86,7 @@ csapb SAP_B VSS 15f
 
 * WLEN = ENA & d1 & !(RW ? d2 : d5): the read or the write wordline window
 xwm1 RW c10 wma VDDP VSS gb_nand2
-xwm2 RWN c18 wmb VDDP VSS gb_nand2
+xwm2 RWN c20 wmb VDDP VSS gb_nand2
 xwm3 wma wmb wmx VDDP VSS gb_nand2
 xwm4 wmx wmxb VDDP VSS gb_inv
 xwl1 ena c4 wmxb wlen_b VDDP VSS gb_nand3
@@ -92,11 +99,14 @@ xsa1 enr c14 c21 sae_b VDDP VSS gb_nand3
 xsa2 sae_b SAE VDDP VSS gb_inv wn=2 wp=4
 csae SAE VSS 15f
 
-* WSEL[h] = ENA & !RW & (A0 == h) & ACT & !d5: write pass on before the WL, off with it
-xws01 ew0 act c19 ws0_b VDDP VSS gb_nand3
+* WSEL[h] = ENA & !RW & (A0 == h) & d1 & !d5: the write pass opens with the WL window, once
+* the sampled RW and A0 have settled (gated by ACT itself, the previous cycle's write select
+* pulsed WSEL at the start of the next access and pulled a bitline down before a read: access
+* bench, tt, schematic); its driver is one gate faster than the decoder's, so it leads the WL
+xws01 ew0 c4 c21 ws0_b VDDP VSS gb_nand3
 xws02 ws0_b WSEL0 VDDP VSS gb_inv wn=1.5 wp=3
 cwsel0 WSEL0 VSS 15f
-xws11 ew1 act c19 ws1_b VDDP VSS gb_nand3
+xws11 ew1 c4 c21 ws1_b VDDP VSS gb_nand3
 xws12 ws1_b WSEL1 VDDP VSS gb_inv wn=1.5 wp=3
 cwsel1 WSEL1 VSS 15f
 

@@ -1,11 +1,11 @@
 #!/usr/bin/env bash
 # The project's test command: signoff run, whole, on each configuration in signoff/, then
 # the pending list. Exits non-zero when a configuration fails (SIGNOFF FAIL or ERROR).
-# JOBS: parallel simulations; a whole-macro run takes about 2.5 GB, so the default keeps
-# six side by side within the machine's memory.
+# JOBS: parallel simulations; a whole-macro run takes about 2.6 GB, so the default keeps
+# seven side by side within the machine's 23 GB.
 set -uo pipefail
 cd "$(dirname "$0")/.."
-JOBS="${JOBS:-6}"
+JOBS="${JOBS:-7}"
 passed=0; failed=0
 for cfg in signoff/*.toml; do
   case "$cfg" in *.limits.toml) continue ;; esac
