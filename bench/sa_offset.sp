@@ -31,6 +31,8 @@
 *   restore_ns     SAP_B 50 % fall to both ST and SB within 5 % of VDDP
 *   cut_to_sae_ps  RSEL_B0 at 90 % to SAE at 10 %
 
+* gb_colmux is a part of gb_slice, not a listed cell: the deck brings it in itself
+.include $ROOT/netlist/gb_colmux.sp
 .param vd = 0
 .param vcm = 0.06
 

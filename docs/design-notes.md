@@ -19,6 +19,41 @@ Figures name the run that made them (bench, corner, netlist).
   the operating point (`uic`) and start from the generated case's `.ic`: every cell, the
   output latches, VDD and the header's gate and discharge (SLEEP, PD = 1).
 
+### No access at ss_cold: the ACT latch did not set
+- What failed: at ss_cold no read or write took place (march part 1 read 64 of 128 bits,
+  only because DOUT held 0x00; access bench: no SAE at all).
+- Cause: the one-shot's S_B pulse (three L = 0.3 um inverters, about 0.3 ns) was too short
+  for the ACT set/reset latch, whose output drove nine gates directly: ACT reached 0.78 V
+  and fell back once S_B returned (debug run of the access deck at ss_cold, schematic).
+- Fix: five-inverter one-shot (about 0.5 ns at ss_cold, well inside the 2.2 ns chain) and a
+  latch node that drives only its feedback and one inverter, with ACT buffered to its loads.
+  March part 1 at ss_cold then read 128 of 128.
+
+### A write select pulse at the start of the access after a write
+- What failed: a read right after a write to the same columns gave a bitline differential of
+  only 125-138 mV at tt (access bench, schematic): the read-1 reads were marginal.
+- Cause: WSEL[h] was gated by ACT, which rises before the sampled RW and A0 settle, so the
+  previous cycle's write select pulsed for about 0.3 ns and the write driver pulled a bitline
+  of the column to be read down to 0.16 V before the wordline rose.
+- Fix: WSEL opens with the wordline window (tap d1), once RW and A0 have settled. dv_sae then
+  rose to 661 mV at tt and 469 mV at ss_cold (access bench, schematic).
+
+### VDDP sagged 100 mV through a read
+- What failed: VDD - VDDP reached 140 mV (worst 100 ps average, access bench, tt).
+- Cause: the 6 x 10 um header at L = 0.3 um is about 64 ohm, not the 25 ohm planned, so the
+  periphery's current through an access (about 1 mA for a nanosecond) drops 60-100 mV across
+  it; the first decoupling (4 x 5 x 5 um) was too small and long-channel.
+- Fix: 12 x 10 um header and 16 x (16 x 2 um) NMOS decoupling (4.4 pF, L = 2 um for a short
+  channel RC): 90 mV at tt, 79 mV at ss_cold (access bench, schematic).
+
+### READY into the EN flop was a close hold race at ss_cold
+- What failed: READY (gb_ctrl's flop, modelled with 0.2 ns clock-to-Q) reached gb_inreg's EN
+  flop as its master closed at ss_cold (0.79 V on READY while CK was at 0.57 V).
+- Cause: the macro's own clock path is slowest at ss_cold while the co-simulated FSM's delay
+  is its fast-corner figure.
+- Fix: four L = 0.3 um inverters (about 0.3 ns) in front of the EN flop; its setup has the
+  rest of the cycle.
+
 ### XSPICE devices tightened the time step of the whole circuit
 - What failed: with gb_ctrl co-simulated, ngspice reduced trtol to 1 for the whole circuit.
 - Cause: ngspice's rule for circuits with XSPICE 'A' devices.
