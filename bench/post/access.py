@@ -1,8 +1,9 @@
 """access post: read access and the bitline differential at SAE, per half and worst."""
-from gbwave import Wave, vdd, run_file, ns, read_word, gen_cases
+from gbwave import print_idle, Wave, vdd, run_file, ns, read_word, gen_cases
 
 case = gen_cases.access()
 w = Wave(run_file("access.dat"))
+print_idle(w, case.ready)   # DR-3
 supply = vdd()
 reads = {k: (a, e) for k, a, e in gen_cases.expected(case)}
 half = {}

@@ -133,3 +133,19 @@ def bits_correct(w, reads, supply):
         if got != exp:
             misses.append(f"edge {k} word {addr}: expected 0x{exp:02X}, read 0x{got:02X}")
     return good, misses
+
+
+def idle_current(w, first_access_edge):
+    """DR-3: the VDD current (A) of the idle cycle before the first access, with every cell
+    set by .ic: (static, in CLK's low phase once the access chain has settled; the cycle's
+    average, with its clock edges and the chain, which runs on every edge, EN or not)."""
+    k = first_access_edge
+    static = -w.average("i(vsup)", ns(k - 1) + 5.5e-9, ns(k) - 0.5e-9)
+    cycle = -w.average("i(vsup)", ns(k - 1), ns(k) - 0.2e-9)
+    return static, cycle
+
+
+def print_idle(w, first_access_edge):
+    static, cycle = idle_current(w, first_access_edge)
+    print(f"idle_static_vdd_ua = {static * 1e6:.3f}")
+    print(f"idle_cycle_vdd_ua = {cycle * 1e6:.3f}")

@@ -1,8 +1,9 @@
 """power post: active power over ten cycles of alternating writes and reads at 100 MHz."""
-from gbwave import Wave, vdd, run_file, bits_correct, gen_cases
+from gbwave import print_idle, Wave, vdd, run_file, bits_correct, gen_cases
 
 case = gen_cases.power()
 w = Wave(run_file("power.dat"))
+print_idle(w, case.ready)   # DR-3
 supply = vdd()
 PINS = ["clk", "pd", "a0", "a1", "a2", "a3", "a4", "rw"] + [f"din{i}" for i in range(8)]
 t0, t1 = case.window[0] * 1e-9, case.window[1] * 1e-9

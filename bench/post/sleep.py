@@ -1,8 +1,9 @@
 """sleep post: retention, wake-up time, power-down current and the mode-change checks."""
-from gbwave import Wave, vdd, run_file, ns, read_word, bits_correct, gen_cases
+from gbwave import print_idle, Wave, vdd, run_file, ns, read_word, bits_correct, gen_cases
 
 case = gen_cases.sleep()
 w = Wave(run_file("sleep.dat"))
+print_idle(w, case.ready[0])   # DR-3
 supply = vdd()
 PINS = ["clk", "pd", "a0", "a1", "a2", "a3", "a4", "rw"] + [f"din{i}" for i in range(8)]
 

@@ -7,19 +7,19 @@ corner, netlist); "not built yet" rows stand in signoff/pending.
 
 | finding | covered by | result |
 |---|---|---|
-| DR-1 checkerboard blind to address and lane faults | sleep bench: words 0, 1, 2, 4, 8, 16, 31, 15 with distinct asymmetric data; `addr` bench (32 distinct words) | sleep: see README results; addr bench and the planted predecoder aliasing: not built yet (pending) |
-| DR-2 timed output-latch enable | no OLE: gb_sa's two outputs set and reset gb_outbuf's latch; access bench prints so_to_dout_ns | access bench, every corner: so_to_dout_ns in the README; march at sf_cold: see README |
-| DR-3 unwritten cells metastable | every whole-macro deck sets every cell by `.ic` from tests/cases (tools/gen_cases.py), starts with `uic`; march prints idle_static_vdd_ua and idle_cycle_vdd_ua | march tt part 0 (schematic): idle static 4 uA, idle cycle 71 uA (the access chain runs on every edge) |
+| DR-1 checkerboard blind to address and lane faults | sleep bench: words 0, 1, 2, 4, 8, 16, 31, 15 with distinct asymmetric data; `addr` bench (32 distinct words) | sleep, five corners (schematic): 64 of 64 bits; addr bench and the planted predecoder aliasing: not built yet (pending) |
+| DR-2 timed output-latch enable | no OLE: gb_sa's two outputs set and reset gb_outbuf's latch; access bench prints so_to_dout_ns | access, five corners (schematic): SA output to DOUT 0.16-0.30 ns, every read right; march at sf_cold: 512 of 512 bits |
+| DR-3 unwritten cells metastable | every whole-macro deck sets every cell by `.ic` from tests/cases (tools/gen_cases.py) and starts with `uic`; each whole-macro post script prints idle_static_vdd_ua and idle_cycle_vdd_ua for the cycle before the first access | march, every corner and part (schematic): the cycle's average 64-113 uA (the clock, and the access chain, which runs on every edge, EN or not), 32-58 uA in CLK's low phase, which still holds the input masters taking the next access's pins; no cell sits metastable (a metastable cell alone draws 10-20 uA) |
 | DR-4 writes without a pulse of their own | gb_timing: write window d1..d5 (1.0 ns at tt) against the read window d1..d2 (0.43 ns) | wmargin bench (30 samples at sf_cold, ss_cold and fs_hot): not built yet (pending) |
-| DR-5 access read only the schematic column, dv read late | access bench reads both halves (h0 drawn slice column, h1 gb_column), dv when SAE crosses 10% of VDDP | access_h0/h1_ns and dv_sae_h0/h1_mv printed at every corner; the slice is not drawn yet (issue 3 of the plan's layout work) |
-| DR-6 wake-up edge starting a runt access or an idle-bus write | EN = READY sampled in gb_inreg; every access control gated by EN; sleep bench offers idle-bus and complement writes while READY is low and prints wl_max_mv | sleep tt (schematic): wl_max_mv 3.8, all 64 bits right |
+| DR-5 access read only the schematic column, dv read late | access bench reads both halves (h0 drawn slice column, h1 gb_column), dv when SAE crosses 10% of VDDP | access, five corners (schematic): h0 and h1 within 0.03 ns and 9 mV of each other (README); the slice is not drawn yet, so the extracted column is not in it yet (pending slice_layout) |
+| DR-6 wake-up edge starting a runt access or an idle-bus write | EN = READY sampled in gb_inreg; every access control gated by EN; sleep bench offers idle-bus and complement writes while READY is low and prints wl_max_mv | sleep, five corners (schematic): highest WL 1.6-4.7 mV, 64 of 64 bits |
 | DR-7 unsynchronised PD release, hanging gated clock | gb_ctrl: asynchronous SLEEP, two-flop synchroniser on the ungated CLK, clock-gate enable from the synchroniser, unused codes give SLEEP | ctrl_wake bench (co-simulation, five corners): READY on the third edge after the release, SLEEP back at PD's rise; Icarus reset test from every code and the PD sweep across the edge: not built yet (pending, FSM bench) |
-| DR-8 power-down destroying the last word | gb_outbuf always on, only its inputs isolated; sleep bench reads 0x00 last, PD 5.2 ns after it, checks DOUT and the consumer's flop (dout_hold) | sleep tt (schematic): dout_hold 1 |
-| DR-9 pins back-powering VDDP | every pin meets only gates in VDDP (gb_inreg's tristate inputs, gb_timing's clock buffer); sleep holds the pins high and counts each pin's current | sleep tt (schematic): pd_pins_ua -0.04 |
-| DR-10 sleep state never reached | gb_header's NMOS discharges VDDP in SLEEP, break-before-make; sleep prints vddp_release_mv | sleep tt (schematic): 1.6 mV at release |
-| DR-11 header IR drop and leakage | header L = 0.3 um, MOS decoupling on VDDP; access bench prints the worst 100 ps average of VDD - VDDP | see README (vddp_droop_mv); header bench: not built yet (pending) |
-| DR-12 read SNM budgeted at the wrong corner | rsnm bench at all five corners, 30 samples | rsnm: see README; in this kit the worst corner is sf_cold (docs/design-notes.md) |
-| DR-13 march too long for one run and for CI | march in four parts; whole-macro decks use `uic` and 0.2 ns maximum steps; README records each bench's wall time and memory | see README results table |
-| issue 4 case 1: wake settling only at the latest release phase | sleep prints vddp_gap_ready_mv (VDD - VDDP at READY) for the release just after an edge | the release just before a capturing edge: not built yet (pending) |
+| DR-8 power-down destroying the last word | gb_outbuf always on, only its inputs isolated; sleep bench reads 0x00 last, PD 5.2 ns after it, checks DOUT and the consumer's flop (dout_hold) | sleep, five corners (schematic): dout_hold 1 |
+| DR-9 pins back-powering VDDP | every pin meets only gates in VDDP (gb_inreg's tristate inputs, gb_timing's clock buffer); sleep holds the pins high and counts each pin's current | sleep, five corners (schematic): pin current -0.04 to 0.00 uA |
+| DR-10 sleep state never reached | gb_header's NMOS discharges VDDP in SLEEP, break-before-make; sleep prints vddp_release_mv | sleep, five corners (schematic): 1.1-1.5 mV at release |
+| DR-11 header IR drop and leakage | header L = 0.3 um, MOS decoupling on VDDP; access bench prints the worst 100 ps average of VDD - VDDP | access, five corners (schematic): 77-101 mV, 79 mV at ss_cold; header bench: not built yet (pending) |
+| DR-12 read SNM budgeted at the wrong corner | rsnm bench at all five corners, 30 samples | rsnm, 30 samples at each corner (schematic): worst 307 mV at sf_cold; in this kit sf is the fast-NMOS corner (docs/design-notes.md) |
+| DR-13 march too long for one run and for CI | march in four parts; whole-macro decks use `uic` and 0.2 ns maximum steps; README records each bench's wall time and memory | README: 2.56 GB a whole-macro run, longest run 856 s with seven side by side; the whole signoff run 56 min |
+| issue 4 case 1: wake settling only at the latest release phase | sleep prints vddp_gap_ready_mv (VDD - VDDP at READY) for the release just after an edge | release just after an edge, five corners: 12-26 mV at READY; at ss_cold VDDP is within 5% 10.7 ns after the release, under the 20 ns that N_WAKE = 1 leaves at the worst phase; the run at that phase: not built yet (pending wake_release_phase) |
 | issue 4 case 2: pd_current leaves out the clocked FSM | gb_ctrl is co-simulated, so its current is not in pd_current_ua | not built yet: needs the FSM's mapped netlist on transistors in SLEEP (pending) |
 | issue 4 case 3: PD just before a CLK edge starts an access that sleep cuts off | PD setup time before the CLK rise, longer than PD to READY/PRE_F/CLAMP | rule and its test: not built yet (pending) |
