@@ -9,7 +9,7 @@ corner, netlist); "not built yet" rows stand in signoff/pending.
 |---|---|---|
 | DR-1 checkerboard blind to address and lane faults | sleep bench: words 0, 1, 2, 4, 8, 16, 31, 15 with distinct asymmetric data; `addr` bench (32 distinct words) | sleep, five corners (schematic): 64 of 64 bits; addr bench and the planted predecoder aliasing: not built yet (pending) |
 | DR-2 timed output-latch enable | no OLE: gb_sa's two outputs set and reset gb_outbuf's latch; access bench prints so_to_dout_ns | access, five corners (schematic): SA output to DOUT 0.16-0.30 ns, every read right; march at sf_cold: 512 of 512 bits |
-| DR-3 unwritten cells metastable | every whole-macro deck sets every cell by `.ic` from tests/cases (tools/gen_cases.py) and starts with `uic`; each whole-macro post script prints idle_static_vdd_ua and idle_cycle_vdd_ua for the cycle before the first access | march, every corner and part (schematic): the cycle's average 64-113 uA (the clock, and the access chain, which runs on every edge, EN or not), 32-58 uA in CLK's low phase, which still holds the input masters taking the next access's pins; no cell sits metastable (a metastable cell alone draws 10-20 uA) |
+| DR-3 unwritten cells metastable | every whole-macro deck sets every cell by `.ic` from tests/cases (tools/gen_cases.py) and starts with `uic`; each whole-macro post script prints idle_static_vdd_ua and idle_cycle_vdd_ua for the cycle before the first access | march, every corner and part (schematic): the cycle's average 64-113 uA (the clock, and the access chain, which runs on every edge, EN or not), 32-58 uA in CLK's low phase, which still holds the input masters taking the next access's pins; no cell sits metastable (the design review puts one metastable cell at 10-20 uA) |
 | DR-4 writes without a pulse of their own | gb_timing: write window d1..d5 (1.0 ns at tt) against the read window d1..d2 (0.43 ns) | wmargin bench (30 samples at sf_cold, ss_cold and fs_hot): not built yet (pending) |
 | DR-5 access read only the schematic column, dv read late | access bench reads both halves (h0 drawn slice column, h1 gb_column), dv when SAE crosses 10% of VDDP | access, five corners (schematic): h0 and h1 within 0.03 ns and 9 mV of each other (README); the slice is not drawn yet, so the extracted column is not in it yet (pending slice_layout) |
 | DR-6 wake-up edge starting a runt access or an idle-bus write | EN = READY sampled in gb_inreg; every access control gated by EN; sleep bench offers idle-bus and complement writes while READY is low and prints wl_max_mv | sleep, five corners (schematic): highest WL 1.6-4.7 mV, 64 of 64 bits |
