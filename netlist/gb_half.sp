@@ -1,6 +1,6 @@
 * gb_half: one half of the gurnard-bank 6T bitcell, so benches can open the loop.
 * An inverter IN -> OUT and the access device between OUT and the bitline.
-* Ordinary logic rules, every device at L = 0.15 um, W >= 0.42 um.
+* Ordinary logic rules: W >= 0.42 um, L = 0.15 um (0.2 um on the pull-up).
 * Diffusions: 0.29 um a side, ad = as = 0.29*w, pd = ps = 2*(w + 0.29).
 .subckt gb_half IN OUT BL WL VDD VSS
 * pull-up: minimum width, a p-channel weaker than the access nfet, so the write driver
@@ -8,7 +8,8 @@
 * off current at ff_hot about ten times (the cell's main leakage) for about 10 mV of SNM
 xpu OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pull-down: cell ratio (W/L pd)/(W/L ax) = 0.96/0.42 = 2.3 holds the read bump on a 0 node
-* to 0.10-0.19 V: read SNM 357 mV nominal at the worst corner (sf_cold), 316 mV worst of 30
+* to 0.10-0.19 V: read SNM 307 mV for the worst of 30 samples at the worst corner, sf_cold
+* (rsnm bench, schematic)
 xpd OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
 * access: minimum width and length, the shortest device for read current into the bitline
 * (86 uA at fs_hot, the weakest corner); it sets the cell ratio above
