@@ -6,7 +6,7 @@ PART    ?= 0
 JOBS    ?= $(shell nproc)
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) -j $(JOBS)
 
-.PHONY: all build cases rtl test march march-all addr access sleep power rsnm sa_offset \
+.PHONY: all build cases rtl test march march-all addr access sleep sleep_phase power rsnm sa_offset \
         ctrl_wake clean
 
 all: build
@@ -36,6 +36,9 @@ access: build
 
 sleep: build
 	$(call SIM,sleep)
+
+sleep_phase: build
+	$(call SIM,sleep_phase)
 
 power: build
 	$(call SIM,power)

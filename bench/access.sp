@@ -9,6 +9,8 @@
 * gb_core on transistors, gb_ctrl co-simulated; every block is the schematic.
 .include $ROOT/netlist/gb_core.sp
 .include $ROOT/bench/inc/gb_ctrl_cosim.sp
+* gb_ctrl's output delay: a fast flop's clock-to-Q, the hold race of READY at its worst
+.param ctrl_tcq=0.2n
 .include $ROOT/bench/inc/macro.sp
 .include $ROOT/tests/cases/access.sp
 .save v(clk) v(vdd) i(vsup) v(ready) v(xcore.vddp) v(xcore.sae) v(dout0) v(dout1)

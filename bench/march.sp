@@ -9,6 +9,8 @@
 .param prt={part}
 .include $ROOT/netlist/gb_core.sp
 .include $ROOT/bench/inc/gb_ctrl_cosim.sp
+* gb_ctrl's output delay: a fast flop's clock-to-Q, the hold race of READY at its worst
+.param ctrl_tcq=0.2n
 .include $ROOT/bench/inc/macro.sp
 .include $ROOT/tests/cases/march.sp
 .save v(clk) v(vdd) i(vsup) v(ready) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)

@@ -188,6 +188,61 @@ def sleep():
     return case
 
 
+# The PD pin rule (issue 4 cases 1 and 3): PD rises in the second half of a cycle, after the
+# access, and at least PD_SETUP ns before the next CLK rise, so that READY, CLAMP and PRE_F
+# are at SLEEP's values before gb_inreg samples EN; a PD fall may come at any phase.
+PD_SETUP = 1.5              # ns before the CLK rise: PD's latest rise
+PD_RELEASE_BEFORE = 0.3     # ns before an edge: the release that edge captures (least wake)
+PHASE_SLEEP_EDGES = 10      # 100 ns asleep: VDDP discharged, so the wake ramps from 0 V
+
+
+def sleep_phase():
+    """The other ends of the PD timing. The eight words of sleep() are written and word 31
+    (0x00) read; PD rises PD_SETUP before the next edge, which offers a write of 0x00 to
+    word 0 (0xFF): that edge must be no access (case 3). Asleep, every edge offers a read of
+    word 0, which would move DOUT. PD falls PD_RELEASE_BEFORE ahead of edge k, which the
+    synchroniser catches, so READY rises at edge k + 1 + N_WAKE, 10 ns sooner than after a
+    release just after an edge: VDDP and the bitlines must be within 5% of VDD by then, and
+    the eight words intact (case 1). Edges k .. k + 1 + N_WAKE offer the idle bus and
+    complement writes; then the eight words are read, word 0 first."""
+    array = {(r, c): checker(r, c) for r in range(ROWS) for c in range(COLS)}
+    e0 = ready_edge(0)
+    k = e0
+    case = Case("sleep_phase", array, dout0=0xFF, pd_fall_ns=edge(0) + PD_RELEASE_AFTER,
+                n_edges=0)
+    for w in SLEEP_WORDS:
+        case.op(k, 'W', w, SLEEP_DATA[w]); k += 1
+    case.op(k, 'R', 31); k += 1
+    case.last_read_edge = k - 1
+    case.pd_rise_ns = edge(k) - PD_SETUP
+    case.pd_event(case.pd_rise_ns, 1)
+    case.sleep_from = k          # first edge with PD high: the write offered at the limit
+    case.setup_edge = k
+    case.op(k, 'W', 0, SLEEP_DATA[0] ^ 0xFF); k += 1
+    for j in range(PHASE_SLEEP_EDGES):
+        case.op(k, 'R', 0); k += 1
+    capture = k                  # the edge that catches the release
+    case.release_ns = edge(capture) - PD_RELEASE_BEFORE
+    case.pd_event(case.release_ns, 0)
+    case.capture_edge = capture
+    case.ready_rise_edge = capture + 1 + N_WAKE
+    r = case.ready_rise_edge + 1  # EN is sampled high only on the edge after READY rises
+    for j, kk in enumerate(range(capture, r)):
+        if j % 2 == 0:
+            case.op(kk, 'W', 0, 0x00)                       # idle bus: A = 0, RW = 0
+        else:
+            w = SLEEP_WORDS[j % len(SLEEP_WORDS)]
+            case.op(kk, 'W', w, SLEEP_DATA[w] ^ 0xFF)      # complement write
+    case.lowready = (case.sleep_from, r)
+    k = r
+    for w in SLEEP_WORDS:
+        case.op(k, 'R', w); k += 1
+    case.first_read_edge = r
+    case.n_edges = k + 1
+    case.ready = (e0, r)
+    return case
+
+
 def power():
     """Alternating writes and reads at 100 MHz for 20 cycles; power averaged over the last 10."""
     array = {(r, c): checker(r, c) for r in range(ROWS) for c in range(COLS)}
@@ -206,7 +261,7 @@ def power():
 
 
 def all_cases():
-    return [march(p) for p in range(4)] + [access(), sleep(), power()]
+    return [march(p) for p in range(4)] + [access(), sleep(), sleep_phase(), power()]
 
 
 def expected(case):
@@ -342,7 +397,7 @@ def main():
     folder = os.path.join(ROOT, "tests", "cases")
     os.makedirs(folder, exist_ok=True)
     write(*march_symbolic()[:1], folder, *march_symbolic()[1:])
-    for case in [access(), sleep(), power()]:
+    for case in [access(), sleep(), sleep_phase(), power()]:
         write(case, folder)
     return 0
 
