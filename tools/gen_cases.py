@@ -147,6 +147,34 @@ SLEEP_DATA = {0: 0xFF, 1: 0x1E, 2: 0x2D, 4: 0x4B, 8: 0x87, 16: 0x71, 31: 0x00, 1
 SLEEP_EDGES = 20            # 200 ns asleep
 
 
+def store_words(case, k):
+    """From edge k: write the eight SLEEP_WORDS with their data, then read word 31 (0x00),
+    the word DOUT holds through sleep (DR-8). Returns the next edge."""
+    for w in SLEEP_WORDS:
+        case.op(k, 'W', w, SLEEP_DATA[w]); k += 1
+    case.op(k, 'R', 31)
+    case.last_read_edge = k
+    return k + 1
+
+
+def wake_and_read(case, first_low, r, e0):
+    """Edges first_low .. r-1, READY low, offer the idle bus (A = 0, RW = 0, DIN = 0) and
+    complement writes of stored words in turn (DR-6); from edge r, the first access after
+    wake, the eight words are read, word 0 (0xFF) first."""
+    for j, kk in enumerate(range(first_low, r)):
+        if j % 2 == 0:
+            case.op(kk, 'W', 0, 0x00)                       # idle bus
+        else:
+            w = SLEEP_WORDS[j % len(SLEEP_WORDS)]
+            case.op(kk, 'W', w, SLEEP_DATA[w] ^ 0xFF)      # complement write
+    k = r
+    for w in SLEEP_WORDS:
+        case.op(k, 'R', w); k += 1
+    case.first_read_edge = r
+    case.n_edges = k + 1
+    case.ready = (e0, r)
+
+
 def sleep():
     """Eight words spanning every address bit, distinct asymmetric data (DR-1); the last
     read before sleep is 0x00 (word 31) and the first after wake 0xFF (word 0), DR-8.
@@ -157,10 +185,7 @@ def sleep():
     e0 = ready_edge(0)
     k = e0
     case = Case("sleep", array, dout0=0xFF, pd_fall_ns=edge(0) + PD_RELEASE_AFTER, n_edges=0)
-    for w in SLEEP_WORDS:
-        case.op(k, 'W', w, SLEEP_DATA[w]); k += 1
-    case.op(k, 'R', 31); k += 1
-    case.last_read_edge = k - 1
+    k = store_words(case, k)
     case.pd_rise_ns = edge(k - 1) + 5.2
     case.pd_event(case.pd_rise_ns, 1)
     case.sleep_from = k          # first edge with PD high
@@ -171,20 +196,8 @@ def sleep():
     case.release_ns = edge(release_edge) + PD_RELEASE_AFTER
     case.pd_event(case.release_ns, 0)
     r = ready_edge(release_edge)
-    # edges while READY is low: idle bus and complement writes alternate
-    for j, kk in enumerate(range(release_edge + 1, r)):
-        if j % 2 == 0:
-            case.op(kk, 'W', 0, 0x00)                       # idle bus: A = 0, RW = 0
-        else:
-            w = SLEEP_WORDS[j % len(SLEEP_WORDS)]
-            case.op(kk, 'W', w, SLEEP_DATA[w] ^ 0xFF)      # complement write
+    wake_and_read(case, release_edge + 1, r, e0)
     case.lowready = (release_edge + 1, r)
-    k = r
-    for w in SLEEP_WORDS:
-        case.op(k, 'R', w); k += 1
-    case.first_read_edge = r
-    case.n_edges = k + 1
-    case.ready = (e0, r)
     return case
 
 
@@ -210,10 +223,7 @@ def sleep_phase():
     k = e0
     case = Case("sleep_phase", array, dout0=0xFF, pd_fall_ns=edge(0) + PD_RELEASE_AFTER,
                 n_edges=0)
-    for w in SLEEP_WORDS:
-        case.op(k, 'W', w, SLEEP_DATA[w]); k += 1
-    case.op(k, 'R', 31); k += 1
-    case.last_read_edge = k - 1
+    k = store_words(case, k)
     case.pd_rise_ns = edge(k) - PD_SETUP
     case.pd_event(case.pd_rise_ns, 1)
     case.sleep_from = k          # first edge with PD high: the write offered at the limit
@@ -227,19 +237,8 @@ def sleep_phase():
     case.capture_edge = capture
     case.ready_rise_edge = capture + 1 + N_WAKE
     r = case.ready_rise_edge + 1  # EN is sampled high only on the edge after READY rises
-    for j, kk in enumerate(range(capture, r)):
-        if j % 2 == 0:
-            case.op(kk, 'W', 0, 0x00)                       # idle bus: A = 0, RW = 0
-        else:
-            w = SLEEP_WORDS[j % len(SLEEP_WORDS)]
-            case.op(kk, 'W', w, SLEEP_DATA[w] ^ 0xFF)      # complement write
+    wake_and_read(case, capture, r, e0)
     case.lowready = (case.sleep_from, r)
-    k = r
-    for w in SLEEP_WORDS:
-        case.op(k, 'R', w); k += 1
-    case.first_read_edge = r
-    case.n_edges = k + 1
-    case.ready = (e0, r)
     return case
 
 
