@@ -45,6 +45,16 @@ the latch regenerates with no bitline load.
 Blocks are one file each in `netlist/` (gates in `netlist/gb_gates.sp`), the FSM in
 `rtl/gb_ctrl.sv`; the top, `netlist/gb_core.sp`, holds instances only.
 
+## Pin timing
+
+CLK runs at 100 MHz; A, RW and DIN are sampled at its rise, and each rise with READY high
+is one access. PD may rise only in the second half of a cycle, after the access, and at
+least 1.5 ns before the next CLK rise (PD's setup time: READY, CLAMP and PRE_F reach
+SLEEP's values before gb_inreg samples EN, so that edge is no access). PD may fall at any
+phase; READY then rises on the third CLK edge after the release (N_WAKE = 1), 20 to
+30 ns after it with the phase, and the first access is the edge after READY rises. DOUT
+holds the last word read through writes and power-down.
+
 ## Results
 
 Run: `signoff run signoff/gurnard.toml` (CI, clean clone, 8 cores, `-j 7`), every block
@@ -63,6 +73,21 @@ figures come from the same run's bench outputs.
 | power-down current, uA (VDD + pins; gb_ctrl not included) | <= 10 (stretch 3) | 0.54 | 0.43 | **4.04** | 0.50 | 1.62 | met at ff_hot; stretch missed |
 | active power, mW (tt) | <= 1.5 | 0.502 | | | | | met |
 | model agreement, FSM bench, reset test, flow | | | | | | | not built yet (signoff/pending) |
+
+The project's own rows (second review of the plan, `sleep_phase` bench, same run):
+
+| row (project) | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
+|---|---|---|---|---|---|---|---|
+| VDD - VDDP at READY, release just before a capturing edge, % | <= 5 | 0.832 | 1.031 | 0.720 | 1.134 | **1.281** | met |
+| worst bitline below VDD at READY, same release, % | <= 5 | 0.975 | 1.027 | 0.824 | 1.149 | **1.295** | met |
+| retention at that release, bits | >= 64 | 64 | 64 | 64 | 64 | 64 | met |
+| PD to the last of READY, CLAMP, PRE_F, ns (gb_ctrl at 0.7 ns output delay) | <= 1.5 (PD setup) | 0.922 | **1.028** | 0.892 | 0.959 | 0.935 | met |
+| highest WL from PD at its setup limit (a write offered) to the first access after wake, mV | <= 100 | 4.24 | 2.81 | **5.72** | 2.30 | 4.83 | met |
+| DOUT and the consumer's flop hold through PD at its setup limit | 1 | 1 | 1 | 1 | 1 | 1 | met |
+
+The run's verdict is SIGNOFF OPEN: every item that fails is on the pending list
+(signoff/pending: the model, the FSM bench, reset test and flow, not built yet). Only
+SIGNOFF PASS is signed off, so the macro is not signed off yet.
 
 Design-review figures from the same run (access and sleep benches, schematic):
 
@@ -85,12 +110,26 @@ and ss_cold (access bench, schematic; plotted by `tools/plot_read.py` from the C
 bench output): SB falls with the bitline, the read mux cuts it off and it holds on its MIM
 capacitor, then SAE regenerates the latch, SO_S rises and DOUT follows.
 
-Run time and memory (DR-13), from the same CI run, seven runs side by side on 8 cores:
-a whole-macro run (2,671 kit devices in gb_core, 3,055 with the bench's cells) peaks at 2.56 GB; march part 0 at tt took 856 s
-of wall time, sleep at tt 729 s (a march part alone on an idle machine: about 600 s, of
-which about 210 s is ngspice expanding the kit's device subcircuits). The whole `signoff
-run` took 56 min (31 whole-macro runs, 150 read-SNM and 30 SA-offset samples): over CI's
-30-minute aim, inside its 120-minute limit; the longest single run is under 15 min.
+Run time and memory (DR-13), from the same CI run, seven runs side by side on 8 cores
+(wall time of each ngspice run and its peak resident memory, sampled every 3 s): a
+whole-macro run (2,671 kit devices in gb_core, 3,055 with the bench's cells) peaks at
+2.44 GiB (2,556,128 kB).
+
+| bench at tt | wall time | peak memory |
+|---|---|---|
+| march, one part | 696 s (part 0; parts 1-3: 678-705 s) | 2.44 GiB |
+| access | 374 s | 2.44 GiB |
+| sleep | 675 s | 2.44 GiB |
+| sleep_phase | 681 s | 2.44 GiB |
+| power | 614 s | 2.44 GiB |
+| rsnm, one sample | under 3 s (150 samples) | 0.03 GiB |
+| sa_offset, one sample | 3-6 s (30 samples) | 0.15 GiB |
+| ctrl_wake (`signoff sim` at tt; CI does not run it, as no row judges it yet) | 6 s | |
+
+The longest run was sleep_phase at sf_cold, 762 s, under the 15-minute aim; about 210 s
+of each whole-macro run is ngspice expanding the kit's device subcircuits. The whole
+`signoff run` took 57 min (36 whole-macro runs, 150 read-SNM and 30 SA-offset samples),
+over CI's 30-minute aim and inside its 120-minute limit.
 
 ## Commands for a fresh machine
 
@@ -108,7 +147,8 @@ under `$PDK_ROOT`.
 
       make test
 
-Each bench has a make target (`make access CORNER=ss_cold`, `make sleep`, `make power`,
+Each bench has a make target (`make access CORNER=ss_cold`, `make sleep`,
+`make sleep_phase`, `make power`,
 `make rsnm`, `make sa_offset`, `make ctrl_wake`). Generated test cases
 (`tests/cases/*.sp`, pin stimulus and the initial array) come from `tools/gen_cases.py`
 (`make cases`).

@@ -97,3 +97,32 @@ Figures name the run that made them (bench, corner, netlist).
 ### ngspice control-language traps met in the benches
 - Braces are not evaluated inside `.control`: `.csparam` carries values into it.
 - `>` and `<` in `let`/`if` are output redirection: use `gt`, `le`.
+
+## Issue 4: cases from the second review of the plan
+
+### Wake settling was tested only at the release phase that gives VDDP the most time
+- What failed: the sleep bench releases PD just after an edge, so READY rises 30 ns later
+  (N_WAKE = 1); a release just before an edge that the synchroniser catches leaves 20 ns,
+  and no run checked VDDP, the bitlines or the stored words at that phase.
+- Cause: the bench was written for wake_ns, whose worst phase is the opposite one.
+- Fix: N_WAKE stays 1, the least that holds. The `sleep_phase` bench releases PD 0.3 ns
+  before a capturing edge, checks that READY rises on edge k + 1 + N_WAKE, and gates
+  VDD - VDDP and the worst bitline at READY (at most 5%) and the eight words (64 bits) as
+  rows of the project's configuration. In the CI run (five corners, schematic) READY rose
+  21.1-21.2 ns after the release, with VDDP 0.72-1.28% and the worst bitline 0.82-1.30%
+  below VDD, 64 of 64 bits. VDDP came within 5% of VDD 7.3-11.8 ns after the release
+  (worst fs_hot); N_WAKE = 0 would raise READY about 11.2 ns after it, which fs_hot misses.
+
+### PD could rise just before an edge and start an access that sleep cut off
+- What failed: the pin rule let PD rise anywhere in the second half of a cycle; raised
+  0.1 ns before an edge, READY is still high when gb_inreg samples EN, so that edge is an
+  access while the header turns off and CLAMP and PRE_F arrive during it.
+- Cause: no setup time of PD before the CLK rise against PD's delay to READY, CLAMP and
+  PRE_F.
+- Fix: PD rises at least 1.5 ns before the next CLK rise (tools/gen_cases.py PD_SETUP; the
+  README's pin rule). The `sleep_phase` bench raises PD at that limit with a write of 0x00
+  to word 0 offered at the edge, runs gb_ctrl with a slow flop's 0.7 ns output delay, and
+  gates PD to the last of READY, CLAMP and PRE_F (at most 1.5 ns), the highest wordline
+  until the first access after wake (at most 100 mV), DOUT's hold and word 0's 0xFF. In
+  the CI run (five corners, schematic): 0.89-1.03 ns (worst ss_cold), 2.3-5.7 mV, held,
+  64 of 64 bits. The mapped gb_ctrl's own PD paths come with its flow (pending).

@@ -13,13 +13,13 @@ corner, netlist); "not built yet" rows stand in signoff/pending.
 | DR-4 writes without a pulse of their own | gb_timing: write window d1..d5 (1.0 ns at tt) against the read window d1..d2 (0.43 ns) | wmargin bench (30 samples at sf_cold, ss_cold and fs_hot): not built yet (pending) |
 | DR-5 access read only the schematic column, dv read late | access bench reads both halves (h0 drawn slice column, h1 gb_column), dv when SAE crosses 10% of VDDP | access, five corners (schematic): h0 and h1 within 0.03 ns and 9 mV of each other (README); the slice is not drawn yet, so the extracted column is not in it yet (pending slice_layout) |
 | DR-6 wake-up edge starting a runt access or an idle-bus write | EN = READY sampled in gb_inreg; every access control gated by EN; sleep bench offers idle-bus and complement writes while READY is low and prints wl_max_mv | sleep, five corners (schematic): highest WL 1.6-4.7 mV, 64 of 64 bits |
-| DR-7 unsynchronised PD release, hanging gated clock | gb_ctrl: asynchronous SLEEP, two-flop synchroniser on the ungated CLK, clock-gate enable from the synchroniser, unused codes give SLEEP | ctrl_wake bench (co-simulation, five corners): READY on the third edge after the release, SLEEP back at PD's rise; Icarus reset test from every code and the PD sweep across the edge: not built yet (pending, FSM bench) |
+| DR-7 unsynchronised PD release, hanging gated clock | gb_ctrl: asynchronous SLEEP, two-flop synchroniser on the ungated CLK, clock-gate enable from the synchroniser, unused codes give SLEEP | ctrl_wake bench (co-simulation; `signoff sim` at tt, not run by CI, as no row judges its figures until the FSM bench): READY on the third edge after the release, SLEEP back at PD's rise; whole-macro sleep_phase bench (CI, five corners, schematic): READY rises on edge k + 1 + N_WAKE after a release just before edge k, 64 of 64 bits; Icarus reset test from every code and the PD sweep across the edge: not built yet (pending, FSM bench) |
 | DR-8 power-down destroying the last word | gb_outbuf always on, only its inputs isolated; sleep bench reads 0x00 last, PD 5.2 ns after it, checks DOUT and the consumer's flop (dout_hold) | sleep, five corners (schematic): dout_hold 1 |
 | DR-9 pins back-powering VDDP | every pin meets only gates in VDDP (gb_inreg's tristate inputs, gb_timing's clock buffer); sleep holds the pins high and counts each pin's current | sleep, five corners (schematic): pin current -0.04 to 0.00 uA |
 | DR-10 sleep state never reached | gb_header's NMOS discharges VDDP in SLEEP, break-before-make; sleep prints vddp_release_mv | sleep, five corners (schematic): 1.1-1.5 mV at release |
 | DR-11 header IR drop and leakage | header L = 0.3 um, MOS decoupling on VDDP; access bench prints the worst 100 ps average of VDD - VDDP | access, five corners (schematic): 77-101 mV, 79 mV at ss_cold; header bench: not built yet (pending) |
 | DR-12 read SNM budgeted at the wrong corner | rsnm bench at all five corners, 30 samples | rsnm, 30 samples at each corner (schematic): worst 307 mV at sf_cold; in this kit sf is the fast-NMOS corner (docs/design-notes.md) |
-| DR-13 march too long for one run and for CI | march in four parts; whole-macro decks use `uic` and 0.2 ns maximum steps; README records each bench's wall time and memory | README: 2.56 GB a whole-macro run, longest run 856 s with seven side by side; the whole signoff run 56 min |
-| issue 4 case 1: wake settling only at the latest release phase | sleep prints vddp_gap_ready_mv (VDD - VDDP at READY) for the release just after an edge | release just after an edge, five corners: 12-26 mV at READY; at ss_cold VDDP is within 5% 10.7 ns after the release, under the 20 ns that N_WAKE = 1 leaves at the worst phase; the run at that phase: not built yet (pending wake_release_phase) |
-| issue 4 case 2: pd_current leaves out the clocked FSM | gb_ctrl is co-simulated, so its current is not in pd_current_ua | not built yet: needs the FSM's mapped netlist on transistors in SLEEP (pending) |
-| issue 4 case 3: PD just before a CLK edge starts an access that sleep cuts off | PD setup time before the CLK rise, longer than PD to READY/PRE_F/CLAMP | rule and its test: not built yet (pending) |
+| DR-13 march too long for one run and for CI | march in four parts; whole-macro decks use `uic` and 0.2 ns maximum steps; README records each bench's wall time and memory | README (CI run, seven runs side by side on 8 cores): a whole-macro run peaks at 2.44 GiB; the longest run 762 s (sleep_phase at sf_cold), march part 0 at tt 696 s; the whole signoff run 57 min |
+| issue 4 case 1: wake settling only at the latest release phase | N_WAKE = 1, the least that holds (sleep_phase: VDDP within 5% of VDD 7.3-11.8 ns after the release, worst fs_hot; N_WAKE = 0 would raise READY about 11.2 ns after it); sleep_phase bench: PD released 0.3 ns before the edge that catches it, READY checked on edge k + 1 + N_WAKE; own rows wake_phase_vddp, wake_phase_bitlines (at most 5%) and wake_phase_retention (64 bits) | fixed; sleep_phase, five corners (CI, schematic): READY 21.1-21.2 ns after the release, VDD - VDDP 0.72-1.28% and the worst bitline 0.82-1.30% below VDD at READY (worst fs_hot), 64 of 64 bits; the release just after an edge stays in the sleep bench for wake_ns |
+| issue 4 case 2: pd_current leaves out the clocked FSM | the rule: gb_ctrl's mapped netlist on transistors in SLEEP at ff_hot with CLK running, its current added to pd_current_ua before the 10 uA limit, the budget shared out again | not built yet: needs gb_ctrl's flow (pending pd_current_fsm); today's figure, 4.04 uA at ff_hot (sleep, CI, schematic), leaves 5.96 uA for the FSM |
+| issue 4 case 3: PD just before a CLK edge starts an access that sleep cuts off | PD setup time of 1.5 ns before the CLK rise (README pin timing); sleep_phase bench raises PD at that limit with a write of 0x00 to word 0 (0xFF) offered at the edge, gb_ctrl with a slow flop's 0.7 ns output delay; own rows pd_setup_delay (at most 1.5 ns), pd_setup_no_access (highest WL at most 100 mV), pd_setup_dout_hold | fixed; sleep_phase, five corners (CI, schematic): PD to the last of READY, CLAMP and PRE_F 0.89-1.03 ns (worst ss_cold), highest WL 2.3-5.7 mV, DOUT and the consumer's flop held, word 0 read 0xFF; the mapped gb_ctrl's own PD paths come with its flow (pending, logic_setup_slack) |
