@@ -1,24 +1,24 @@
 * gb_column: column 2b+1 of bit b: 16 gb_bitcell and gb_precharge. Its bitlines BL/BLB run
-* into gb_slice's mux of the same bit. Cell r is instance xc<r> (nodes xc<r>.q, xc<r>.qb).
+* into gb_slice's mux of the same bit. Cell r is instance xc<r>, its storage nodes the column-level nets Q<r> and QB<r>.
 .include gb_bitcell.sp
 .include gb_precharge.sp
 .subckt gb_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL BLB PRE_B VDD VDDP VSS
-xc0 BL BLB WL0 VDD VSS gb_bitcell
-xc1 BL BLB WL1 VDD VSS gb_bitcell
-xc2 BL BLB WL2 VDD VSS gb_bitcell
-xc3 BL BLB WL3 VDD VSS gb_bitcell
-xc4 BL BLB WL4 VDD VSS gb_bitcell
-xc5 BL BLB WL5 VDD VSS gb_bitcell
-xc6 BL BLB WL6 VDD VSS gb_bitcell
-xc7 BL BLB WL7 VDD VSS gb_bitcell
-xc8 BL BLB WL8 VDD VSS gb_bitcell
-xc9 BL BLB WL9 VDD VSS gb_bitcell
-xc10 BL BLB WL10 VDD VSS gb_bitcell
-xc11 BL BLB WL11 VDD VSS gb_bitcell
-xc12 BL BLB WL12 VDD VSS gb_bitcell
-xc13 BL BLB WL13 VDD VSS gb_bitcell
-xc14 BL BLB WL14 VDD VSS gb_bitcell
-xc15 BL BLB WL15 VDD VSS gb_bitcell
+xc0 BL BLB WL0 Q0 QB0 VDD VSS gb_bitcell
+xc1 BL BLB WL1 Q1 QB1 VDD VSS gb_bitcell
+xc2 BL BLB WL2 Q2 QB2 VDD VSS gb_bitcell
+xc3 BL BLB WL3 Q3 QB3 VDD VSS gb_bitcell
+xc4 BL BLB WL4 Q4 QB4 VDD VSS gb_bitcell
+xc5 BL BLB WL5 Q5 QB5 VDD VSS gb_bitcell
+xc6 BL BLB WL6 Q6 QB6 VDD VSS gb_bitcell
+xc7 BL BLB WL7 Q7 QB7 VDD VSS gb_bitcell
+xc8 BL BLB WL8 Q8 QB8 VDD VSS gb_bitcell
+xc9 BL BLB WL9 Q9 QB9 VDD VSS gb_bitcell
+xc10 BL BLB WL10 Q10 QB10 VDD VSS gb_bitcell
+xc11 BL BLB WL11 Q11 QB11 VDD VSS gb_bitcell
+xc12 BL BLB WL12 Q12 QB12 VDD VSS gb_bitcell
+xc13 BL BLB WL13 Q13 QB13 VDD VSS gb_bitcell
+xc14 BL BLB WL14 Q14 QB14 VDD VSS gb_bitcell
+xc15 BL BLB WL15 Q15 QB15 VDD VSS gb_bitcell
 xpre BL BLB PRE_B VDDP gb_precharge
 * estimated wire loads: 16 cells x 3 um plus 25 um across into the slice's mux, on met2
 * (75 um, 0.1 fF/um)

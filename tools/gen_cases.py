@@ -339,7 +339,7 @@ def ic_lines(case):
         inst = f"xcore.xs{b}" if h == 0 else f"xcore.xk{b}"
         q = "{vdd}" if v else "0"
         qb = "0" if v else "{vdd}"
-        lines.append(f".ic v({inst}.xc{r}.q)={q} v({inst}.xc{r}.qb)={qb}")
+        lines.append(f".ic v({inst}.q{r})={q} v({inst}.qb{r})={qb}")
     for b in range(BITS):
         v = (case.dout0 >> b) & 1
         lines.append(f".ic v(xcore.xo{b}.q)={'{vdd}' if v else '0'} "
@@ -364,7 +364,7 @@ def march_symbolic():
             cb = checker(r, c)
             q = f"{{prt=={r // 4} ? {0 if cb else 'vdd'} : {'vdd' if cb else 0}}}"
             qb = f"{{prt=={r // 4} ? {'vdd' if cb else 0} : {0 if cb else 'vdd'}}}"
-            ic.append(f".ic v({inst}.xc{r}.q)={q} v({inst}.xc{r}.qb)={qb}")
+            ic.append(f".ic v({inst}.q{r})={q} v({inst}.qb{r})={qb}")
     for b in range(BITS):
         ic.append(f".ic v(xcore.xo{b}.q)=0 v(xcore.xo{b}.qb)={{vdd}}")
     case.name = "march"
