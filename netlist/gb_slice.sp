@@ -3,7 +3,8 @@
 * bitlines and on column 2b+1's, which gb_column brings in as BL1/BLB1), the shared write
 * driver gb_wdrv and the sense amplifier gb_sa. Cell r of the column is instance xc<r>;
 * its storage nodes are the slice-level nets Q<r> (on BL) and QB<r>.
-* Until the slice is drawn, its long nets carry estimated wire loads (below).
+* The slice is drawn (layout/gb_slice.tcl): its wire loads come from the extracted layout,
+* so this schematic carries none (gb_column, not drawn, keeps its estimates).
 .include gb_bitcell.sp
 .include gb_precharge.sp
 .include gb_colmux.sp
@@ -32,12 +33,4 @@ xm0 BL BLB ST SB D DB RSEL_B0 WSEL0 VDDP VSS gb_colmux
 xm1 BL1 BLB1 ST SB D DB RSEL_B1 WSEL1 VDDP VSS gb_colmux
 xwd QD D DB VDDP VSS gb_wdrv
 xsa ST SB SAE SAP_B SO_S SO_R VDDP VSS gb_sa
-* estimated wire loads: bitlines 16 cells x 3 um plus 20 um to the mux on met2 (70 um,
-* 0.1 fF/um with the shields); SA nodes and write lines 20 um of met1 each
-cbl BL VSS 7f
-cblb BLB VSS 7f
-cst ST VSS 2f
-csb SB VSS 2f
-cd D VSS 2f
-cdb DB VSS 2f
 .ends gb_slice
