@@ -6,13 +6,16 @@ PART    ?= 0
 JOBS    ?= $(shell nproc)
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) -j $(JOBS)
 
-.PHONY: all build cases rtl test march march-all addr access sleep sleep_phase power rsnm sa_offset \
-        ctrl_wake clean
+.PHONY: all build cases rtl layout unit test march march-all addr access sleep sleep_phase power \
+        rsnm sa_offset ctrl_wake slice_read plot-deps plots clean
 
 all: build
 
+MAGIC    = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PLOTENV  = build/plotenv
+
 # everything the benches need, from source
-build: rtl cases
+build: rtl cases layout
 
 rtl: build/gb_ctrl.vvp
 
@@ -23,6 +26,17 @@ build/gb_ctrl.vvp: rtl/gb_ctrl.sv
 # the generated test cases (pin stimulus and initial array), committed with their generator
 cases:
 	python3 tools/gen_cases.py
+
+# the drawn slice: layout/gb_slice.tcl (Magic on the kit's device generators) writes
+# build/layout/gb_slice.mag with its generated subcells, and gb_slice.gds
+layout: build/layout/gb_slice.mag
+
+build/layout/gb_slice.mag: layout/gb_slice.tcl layout/gb_draw.tcl layout/gb_bitcell.tcl \
+                           layout/gb_array.tcl layout/gb_foot.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	$(MAGIC) layout/gb_slice.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/gb_slice.mag && test -s build/layout/gb_slice.gds || \
+	  { echo "layout: gb_slice.mag or gb_slice.gds not written"; tail -20 build/layout/magic.log; exit 1; }
 
 # the main job: the whole-macro march at typical, one part (PART=0..3) or all four
 march: build
@@ -52,9 +66,30 @@ sa_offset: build
 ctrl_wake: build
 	$(call SIM,ctrl_wake)
 
-# the tests: what CI runs (build, then signoff run on each configuration)
-test: build
+# the drawn slice alone, extracted (signoff/slice.toml)
+slice_read: build
+	signoff sim signoff/slice.toml slice_read --corner $(CORNER) -j $(JOBS)
+
+# the measurements' unit tests (bench/post), ending in `N passed, M failed`
+unit:
+	python3 tests/run.py
+
+# the tests: what CI runs (build, the unit tests, then signoff run on each configuration)
+test: build unit
 	bash tools/run_signoff.sh
+
+# what the plotting scripts import, in a virtual environment of the project's own
+plot-deps: $(PLOTENV)/.done
+
+$(PLOTENV)/.done: tools/requirements-plot.txt
+	python3 -m venv $(PLOTENV)
+	$(PLOTENV)/bin/pip install -q -r tools/requirements-plot.txt
+	touch $@
+
+# docs/gb_slice.png from the built layout (docs/read_access.png needs access runs: see
+# tools/plot_read.py)
+plots: plot-deps layout
+	$(PLOTENV)/bin/python tools/plot_layout.py build/layout/gb_slice.gds docs/gb_slice.png
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
-* sleep_phase: gurnard-bank whole macro, the two other ends of the PD pin timing (issue 4).
-* Case 3: PD rises PD_SETUP (1.5 ns) before a CLK rise that offers a write of 0x00 to word 0
+* sleep_phase: gurnard-bank whole macro, the two other ends of the PD pin timing.
+* PD setup: PD rises PD_SETUP (1.5 ns) before a CLK rise that offers a write of 0x00 to word 0
 * (0xFF); that edge, and every edge asleep (each offers a read of word 0), must be no access,
-* and DOUT must hold word 31 (0x00), read just before. Case 1: PD falls 0.3 ns before the edge
+* and DOUT must hold word 31 (0x00), read just before. Wake settling: PD falls 0.3 ns before the edge
 * that the synchroniser catches, the phase that leaves the least time before READY (20 ns
 * with N_WAKE = 1, against 30 ns after a release just after an edge): VDDP and every bitline
 * must be within 5% of VDD when READY rises, and the eight words of the sleep bench intact.

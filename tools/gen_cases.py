@@ -201,7 +201,7 @@ def sleep():
     return case
 
 
-# The PD pin rule (issue 4 cases 1 and 3): PD rises in the second half of a cycle, after the
+# The PD pin rule (the wake-settling and PD-setup cases): PD rises in the second half of a cycle, after the
 # access, and at least PD_SETUP ns before the next CLK rise, so that READY, CLAMP and PRE_F
 # are at SLEEP's values before gb_inreg samples EN; a PD fall may come at any phase.
 PD_SETUP = 1.5              # ns before the CLK rise: PD's latest rise
@@ -212,11 +212,11 @@ PHASE_SLEEP_EDGES = 10      # 100 ns asleep: VDDP discharged, so the wake ramps 
 def sleep_phase():
     """The other ends of the PD timing. The eight words of sleep() are written and word 31
     (0x00) read; PD rises PD_SETUP before the next edge, which offers a write of 0x00 to
-    word 0 (0xFF): that edge must be no access (case 3). Asleep, every edge offers a read of
+    word 0 (0xFF): that edge must be no access (the PD-setup case). Asleep, every edge offers a read of
     word 0, which would move DOUT. PD falls PD_RELEASE_BEFORE ahead of edge k, which the
     synchroniser catches, so READY rises at edge k + 1 + N_WAKE, 10 ns sooner than after a
     release just after an edge: VDDP and the bitlines must be within 5% of VDD by then, and
-    the eight words intact (case 1). Edges k .. k + 1 + N_WAKE offer the idle bus and
+    the eight words intact (the wake-settling case). Edges k .. k + 1 + N_WAKE offer the idle bus and
     complement writes; then the eight words are read, word 0 first."""
     array = {(r, c): checker(r, c) for r in range(ROWS) for c in range(COLS)}
     e0 = ready_edge(0)

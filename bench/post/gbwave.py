@@ -13,15 +13,44 @@ import gen_cases  # noqa: E402  (the sequences the decks ran)
 
 
 class Wave:
+    """A table of vectors against time. Every row must hold a number for every column: a short
+    row, a word that is not a number, a missing or an empty file each stop the script."""
+
     def __init__(self, path):
-        with open(path) as f:
+        try:
+            f = open(path)
+        except OSError as e:
+            raise SystemExit(f"{path}: {e.strerror}")
+        with f:
             head = f.readline().split()
-            rows = [list(map(float, ln.split())) for ln in f if ln.strip()]
-        if not rows:
+            rows = []
+            for n, ln in enumerate(f, start=2):
+                if not ln.strip():
+                    continue
+                p = ln.split()
+                if len(p) != len(head):
+                    raise SystemExit(f"{path} line {n}: {len(p)} fields, the header names {len(head)}")
+                try:
+                    rows.append([float(x) for x in p])
+                except ValueError:
+                    raise SystemExit(f"{path} line {n}: not a number in {ln.strip()[:60]!r}")
+        if not head or not rows:
             raise SystemExit(f"{path}: no data")
-        self.names = [h.lower() for h in head]
+        self._set([h.lower() for h in head], rows)
+
+    @classmethod
+    def from_columns(cls, names, columns):
+        """A Wave from in-memory columns, the first being time (for the measurements' tests)."""
+        w = cls.__new__(cls)
+        w._set([n.lower() for n in names], list(zip(*columns)))
+        return w
+
+    def _set(self, names, rows):
+        self.names = names
         cols = list(zip(*rows))
         self.t = list(cols[0])
+        if any(b <= a for a, b in zip(self.t, self.t[1:])):
+            raise SystemExit("time does not increase from row to row")
         self.v = {n: list(c) for n, c in zip(self.names[1:], cols[1:])}
 
     def sig(self, name):
@@ -135,12 +164,19 @@ def bits_correct(w, reads, supply):
     return good, misses
 
 
+# R-9: the CLK fall (5 ns after the rise) draws about 220 uA at tt for its first half
+# nanosecond and the current is 0-6 uA from 6.5 ns on (march part 0, tt): the static window
+# starts at 7 ns.
+STATIC_FROM_NS = 7.0
+
+
 def idle_current(w, first_access_edge):
     """DR-3: the VDD current (A) of the idle cycle before the first access, with every cell
-    set by .ic: (static, in CLK's low phase once the access chain has settled; the cycle's
-    average, with its clock edges and the chain, which runs on every edge, EN or not)."""
+    set by .ic: (static, in CLK's low phase from 7 ns after the rise, once the CLK fall at 5 ns
+    and the chain it starts have settled, to 0.5 ns before the next rise; the cycle's average,
+    with its clock edges and the chain, which runs on every edge, EN or not)."""
     k = first_access_edge
-    static = -w.average("i(vsup)", ns(k - 1) + 5.5e-9, ns(k) - 0.5e-9)
+    static = -w.average("i(vsup)", ns(k - 1) + STATIC_FROM_NS * 1e-9, ns(k) - 0.5e-9)
     cycle = -w.average("i(vsup)", ns(k - 1), ns(k) - 0.2e-9)
     return static, cycle
 
@@ -149,3 +185,60 @@ def print_idle(w, first_access_edge):
     static, cycle = idle_current(w, first_access_edge)
     print(f"idle_static_vdd_ua = {static * 1e6:.3f}")
     print(f"idle_cycle_vdd_ua = {cycle * 1e6:.3f}")
+
+
+def first_crossing(w, name, level, t0, t1, direction):
+    """The first crossing of level in [t0, t1] in the given direction (+1 rising, -1 falling)."""
+    x = [t for t, d in w.crossings(name, level, t0, t1) if d == direction]
+    if not x:
+        raise SystemExit(f"no {'rise' if direction > 0 else 'fall'} of {name} through "
+                         f"{level:.3f} in {t0 * 1e9:.3f}..{t1 * 1e9:.3f} ns")
+    return x[0]
+
+
+def access_time(w, t_clk, t1, supply, bits):
+    """Read access: CLK 50% (t_clk) to the last DOUT bit's 50% crossing before t1. Each bit
+    must cross exactly once (it alternates on every read)."""
+    last = None
+    for b in range(bits):
+        x = w.crossings(f"v(dout{b})", supply / 2, t_clk, t1)
+        if len(x) != 1:
+            raise SystemExit(f"DOUT{b} crossed half supply {len(x)} times after "
+                             f"{t_clk * 1e9:.3f} ns")
+        last = x[0][0] if last is None else max(last, x[0][0])
+    return last - t_clk
+
+
+def dv_at_sae(w, t_clk, t1, vddp, pairs):
+    """The differential |p - n| of each (p, n) pair of vectors at the instant SAE rises through
+    10% of VDDP (after t_clk): (that instant, [dv of each pair])."""
+    t = first_crossing(w, "v(xcore.sae)", 0.1 * vddp, t_clk, t1, +1)
+    return t, [abs(w.at(p, t) - w.at(n, t)) for p, n in pairs]
+
+
+def worst_droop(w, t_a, t_b, high="v(vdd)", low="v(xcore.vddp)", span=100e-12, step=20e-12):
+    """DR-11: the largest average of high - low over any span-long window in [t_a, t_b],
+    windows stepped by step."""
+    droop, t = None, t_a
+    while t + span <= t_b + 1e-18:
+        d = w.average(high, t, t + span) - w.average(low, t, t + span)
+        droop = d if droop is None else max(droop, d)
+        t += step
+    if droop is None:
+        raise SystemExit(f"window {t_a}..{t_b} shorter than {span}")
+    return droop
+
+
+def worst_by_half(reads):
+    """reads: (half, access, dv, bl_dv) of each read. The longest access and the smallest
+    differentials, per half and over all: {half or 'all': {'access', 'dv', 'bl_dv'}}."""
+    if not reads:
+        raise SystemExit("no read measured")
+    out = {}
+    for h, acc, dv, bl in reads:
+        for key in (h, "all"):
+            o = out.setdefault(key, {"access": acc, "dv": dv, "bl_dv": bl})
+            o["access"] = max(o["access"], acc)
+            o["dv"] = min(o["dv"], dv)
+            o["bl_dv"] = min(o["bl_dv"], bl)
+    return out

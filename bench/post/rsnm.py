@@ -15,19 +15,30 @@ import sys
 
 
 def load(path):
+    """x, fa(x), fb(x) from wrdata's four columns (x ya x yb). A first line of names is
+    allowed; any other line that is not four numbers stops the script (a check that can't
+    read its input fails)."""
     xs, ya, yb = [], [], []
-    with open(path) as f:
-        for line in f:
+    try:
+        f = open(path)
+    except OSError as e:
+        raise SystemExit(f"rsnm.py: {path}: {e.strerror}")
+    with f:
+        for n, line in enumerate(f, start=1):
             p = line.split()
-            if len(p) < 4:
+            if not p:
                 continue
             try:
-                x, a, b = float(p[0]), float(p[1]), float(p[3])
+                vals = [float(t) for t in p]
             except ValueError:
-                continue
-            xs.append(x)
-            ya.append(a)
-            yb.append(b)
+                if n == 1 and not any(t[0].isdigit() for t in p):
+                    continue
+                raise SystemExit(f"rsnm.py: {path} line {n}: not a number: {line.strip()[:60]!r}")
+            if len(vals) != 4:
+                raise SystemExit(f"rsnm.py: {path} line {n}: {len(vals)} fields, not 4")
+            xs.append(vals[0])
+            ya.append(vals[1])
+            yb.append(vals[3])
     return xs, ya, yb
 
 
@@ -61,12 +72,10 @@ def interp(curve, u):
     return v0 + (v1 - v0) * (u - u0) / (u1 - u0)
 
 
-def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "rsnm.dat")
-    xs, ya, yb = load(path)
+def snm(xs, ya, yb):
+    """(lobe 1, lobe 2) in volts: the largest square of each lobe of the butterfly."""
     if len(xs) < 100:
-        print("rsnm.py: too few points in %s" % path, file=sys.stderr)
-        return 1
+        raise SystemExit(f"rsnm.py: {len(xs)} points, too few for a butterfly")
     ca = rotate(zip(xs, ya))          # curve A: y = fa(x)
     cb = rotate(zip(yb, xs))          # curve B: x = fb(y)
     # sample u on the union of both curves' points, where both are defined
@@ -79,8 +88,14 @@ def main():
         d = vb - va
         dpos = max(dpos, d)
         dneg = max(dneg, -d)
-    lobe1 = dpos / math.sqrt(2.0)
-    lobe2 = dneg / math.sqrt(2.0)
+    return dpos / math.sqrt(2.0), dneg / math.sqrt(2.0)
+
+
+def main():
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise SystemExit("rsnm.py: SIGNOFF_DIR is not set")
+    lobe1, lobe2 = snm(*load(os.path.join(d, "rsnm.dat")))
     print("rsnm_lobe1_mv = %.2f" % (lobe1 * 1e3))
     print("rsnm_lobe2_mv = %.2f" % (lobe2 * 1e3))
     print("rsnm_mv = %.2f" % (min(lobe1, lobe2) * 1e3))

@@ -36,7 +36,7 @@ i_pins = sum(w.average(f"i(vi_{p})", t_end - 100e-9, t_end) for p in PINS)
 lo, hi = case.lowready
 vddp_rel = w.at("v(xcore.vddp)", t_rel)
 wl_max = max(w.maximum(f"v(xcore.wl{r})", t_rel, ns(hi) - 0.05e-9) for r in range(16))
-# issue 4 case 1 (release just after an edge here): VDD - VDDP when READY rises
+# the wake-settling case (release just after an edge here): VDD - VDDP when READY rises
 rdy = [t for t, d in w.crossings("v(ready)", supply / 2, t_rel, ns(hi)) if d > 0]
 if not rdy:
     raise SystemExit("READY did not rise after the release")

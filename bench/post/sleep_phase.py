@@ -1,5 +1,5 @@
-"""sleep_phase post: PD at its latest rise before an edge (issue 4 case 3) and released at the
-phase that leaves the least time before READY (issue 4 case 1)."""
+"""sleep_phase post: PD at its latest rise before an edge (the PD-setup case) and released at the
+phase that leaves the least time before READY (the wake-settling case)."""
 from gbwave import print_idle, Wave, vdd, run_file, ns, bits_correct, gen_cases
 
 case = gen_cases.sleep_phase()
@@ -19,7 +19,7 @@ def first(name, direction, t0, t1, what):
     return x[0]
 
 
-# Case 3: PD's rise at the pin (50%) to the last of READY's fall, CLAMP's and PRE_F's rises
+# PD setup: PD's rise at the pin (50%) to the last of READY's fall, CLAMP's and PRE_F's rises
 # at gb_core's inputs, all before the edge that offers the write
 t_pd = first("v(pd)", +1, case.pd_rise_ns * 1e-9 - 1e-9, case.pd_rise_ns * 1e-9 + 1e-9,
              "PD rise")
@@ -41,7 +41,7 @@ hold = all(w.maximum(f"v(dout{b})", t_a, t_first + 0.05e-9) < 0.1 * supply
 hold = hold and all(w.maximum(f"v(q{b})", t_edge + 1e-9, t_first) < 0.1 * supply
                     for b in range(gen_cases.BITS))
 
-# Case 1: the release, 0.3 ns ahead of the edge that catches it
+# Wake settling: the release, 0.3 ns ahead of the edge that catches it
 t_rel = first("v(pd)", -1, case.release_ns * 1e-9 - 1e-9, case.release_ns * 1e-9 + 1e-9,
               "PD release")
 if t_rel >= ns(case.capture_edge):

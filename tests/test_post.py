@@ -1,0 +1,281 @@
+"""Tests of the measurements that bench/post/ makes: each measure on a synthetic waveform with
+a known answer, tight enough to catch a factor of 2, a swapped edge or a swapped sign; worst
+picks fed unequal values in both orders; missing, empty and garbled inputs, which must fail."""
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "bench", "post"))
+import gbwave  # noqa: E402
+import rsnm  # noqa: E402
+from gbwave import Wave, gen_cases  # noqa: E402
+
+CASES = os.path.join(HERE, "cases", "post")
+NS = 1e-9
+
+
+def near(a, b, tol, what):
+    if abs(a - b) > tol:
+        raise AssertionError(f"{what}: got {a!r}, expected {b!r} within {tol!r}")
+
+
+def fails(f, *args):
+    """f(*args) must stop with SystemExit (a measurement that can't be made)."""
+    try:
+        f(*args)
+    except SystemExit:
+        return
+    raise AssertionError(f"{f.__name__}{args!r} did not fail")
+
+
+def pwl(points, ts):
+    """A piecewise-linear vector (t, v) sampled at times ts."""
+    out = []
+    for t in ts:
+        if t <= points[0][0]:
+            out.append(points[0][1])
+            continue
+        if t >= points[-1][0]:
+            out.append(points[-1][1])
+            continue
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= t <= t1:
+                out.append(v0 + (v1 - v0) * (t - t0) / (t1 - t0))
+                break
+    return out
+
+
+def wave(span, step, **vectors):
+    """A Wave over [0, span] at step, each vector given as PWL points in ns."""
+    ts = [i * step for i in range(int(round(span / step)) + 1)]
+    names = ["time"] + [f"v({n})" if not n.startswith("i_") else f"i({n[2:]})" for n in vectors]
+    cols = [ts] + [pwl([(t * NS, v) for t, v in p], ts) for p in vectors.values()]
+    return Wave.from_columns(names, cols)
+
+
+# crossings and first_crossing -----------------------------------------------------------
+
+def test_crossing_rising_at_known_time():
+    w = wave(4 * NS, 0.01 * NS, a=[(1, 0.0), (2, 1.8)])
+    x = w.crossings("v(a)", 0.45, 0, 4 * NS)
+    assert len(x) == 1 and x[0][1] == 1, x
+    near(x[0][0], 1.25 * NS, 1e-13, "25% of a 1 ns ramp")
+
+
+def test_crossing_direction_and_edge_choice():
+    w = wave(6 * NS, 0.01 * NS, a=[(1, 0.0), (1.5, 1.8), (3, 1.8), (4, 0.0)])
+    near(gbwave.first_crossing(w, "v(a)", 0.9, 0, 6 * NS, -1), 3.5 * NS, 1e-13, "fall")
+    near(gbwave.first_crossing(w, "v(a)", 0.9, 0, 6 * NS, +1), 1.25 * NS, 1e-13, "rise")
+    fails(gbwave.first_crossing, w, "v(a)", 0.9, 4.1 * NS, 6 * NS, +1)
+
+
+def test_at_interpolates_and_refuses_outside():
+    w = wave(2 * NS, 0.5 * NS, a=[(0, 0.0), (2, 2.0)])
+    near(w.at("v(a)", 0.75 * NS), 0.75, 1e-12, "linear interpolation")
+    fails(w.at, "v(a)", 3 * NS)
+    fails(w.sig, "v(nothere)")
+
+
+# averages -----------------------------------------------------------------------------------
+
+def test_average_of_a_pulse():
+    # 1 V for 1 ns in a 4 ns window: 0.25 V (a swapped window or a factor of 2 shows)
+    w = wave(10 * NS, 0.01 * NS, a=[(0, 0), (3, 0), (3.001, 1), (4, 1), (4.001, 0), (10, 0)])
+    near(w.average("v(a)", 2 * NS, 6 * NS), 0.25, 0.002, "pulse average")
+    near(w.average("v(a)", 3.5 * NS, 4 * NS), 1.0, 0.002, "inside the pulse")
+    fails(w.average, "v(a)", 5 * NS, 5 * NS)
+
+
+def test_idle_static_window_after_the_clk_fall():
+    # the supply delivers 220 uA for 0.5 ns from the CLK fall (5 ns after the rise) and 3 uA
+    # otherwise; its source current is negative (delivered): static reads +3 uA
+    k = 3
+    e = gen_cases.edge(k - 1)
+    pts = [(0, -3e-6), (e + 5.0, -3e-6), (e + 5.01, -220e-6), (e + 5.5, -220e-6),
+           (e + 5.51, -3e-6), (gen_cases.edge(k + 1), -3e-6)]
+    w = wave(gen_cases.edge(k + 1) * NS, 0.01 * NS, i_vsup=pts)
+    static, cycle = gbwave.idle_current(w, k)
+    near(static, 3e-6, 0.05e-6, "static current after the fall has settled")
+    # the cycle average holds the spike: 3 + 217 * 0.5/10 uA
+    near(cycle, 3e-6 + 217e-6 * 0.5 / 10, 1e-6, "cycle average")
+
+
+# access time ------------------------------------------------------------------------------
+
+def _dout_wave(t_bits, falls=()):
+    vec = {"clk": [(0, 0), (0.95, 0), (1.05, 1.8)]}
+    for b, t in enumerate(t_bits):
+        if b in falls:
+            vec[f"dout{b}"] = [(0, 1.8), (t - 0.05, 1.8), (t + 0.05, 0)]
+        else:
+            vec[f"dout{b}"] = [(0, 0), (t - 0.05, 0), (t + 0.05, 1.8)]
+    return wave(10 * NS, 0.005 * NS, **vec)
+
+
+def test_access_time_last_bit_either_order():
+    for order in ([2.0, 3.0], [3.0, 2.0]):
+        w = _dout_wave(order, falls=(1,))
+        t_clk = gbwave.first_crossing(w, "v(clk)", 0.9, 0, 2 * NS, +1)
+        near(t_clk, 1.0 * NS, 1e-12, "CLK 50%")
+        near(gbwave.access_time(w, t_clk, 9 * NS, 1.8, 2), 2.0 * NS, 1e-12, f"access {order}")
+
+
+def test_access_time_refuses_a_bit_that_crosses_twice_or_never():
+    w = wave(10 * NS, 0.01 * NS, clk=[(0, 0), (0.95, 0), (1.05, 1.8)],
+             dout0=[(0, 0), (2, 0), (2.1, 1.8), (3, 1.8), (3.1, 0)])
+    fails(gbwave.access_time, w, 1 * NS, 9 * NS, 1.8, 1)
+    w = wave(10 * NS, 0.01 * NS, clk=[(0, 0), (0.95, 0), (1.05, 1.8)], dout0=[(0, 0)])
+    fails(gbwave.access_time, w, 1 * NS, 9 * NS, 1.8, 1)
+
+
+# dv at SAE 10% --------------------------------------------------------------------------------
+
+def _sae_wave(sb_slope):
+    # SAE (xcore.sae) ramps 0 -> 1.8 V from 1 to 2 ns: 10% of 1.8 V at 1.1 ns, 50% at 1.5 ns.
+    # ST holds 1.8 V; SB falls sb_slope V/ns from 0 ns.
+    return Wave.from_columns(
+        ["time", "v(xcore.sae)", "v(st)", "v(sb)"],
+        _cols(3 * NS, 0.001 * NS, [(0, 0), (1, 0), (2, 1.8)], [(0, 1.8)],
+              [(0, 1.8), (3, 1.8 - 3 * sb_slope)]))
+
+
+def _cols(span, step, *vecs):
+    ts = [i * step for i in range(int(round(span / step)) + 1)]
+    return [ts] + [pwl([(t * NS, v) for t, v in p], ts) for p in vecs]
+
+
+def test_dv_at_sae_ten_percent():
+    w = _sae_wave(0.1)
+    t, dv = gbwave.dv_at_sae(w, 0.0, 3 * NS, 1.8, [("v(st)", "v(sb)"), ("v(sb)", "v(st)")])
+    near(t, 1.1 * NS, 1e-13, "SAE at 10% of VDDP, not 50%")
+    near(dv[0], 0.110, 1e-4, "ST - SB at that instant")
+    near(dv[1], 0.110, 1e-4, "the same pair named the other way round")
+
+
+def test_dv_at_sae_uses_vddp_not_a_fixed_level():
+    w = _sae_wave(0.1)
+    t, _ = gbwave.dv_at_sae(w, 0.0, 3 * NS, 0.9, [("v(st)", "v(sb)")])
+    near(t, 1.05 * NS, 1e-13, "10% of a 0.9 V VDDP")
+
+
+def test_dv_at_sae_fails_without_sae():
+    w = Wave.from_columns(["time", "v(xcore.sae)", "v(st)", "v(sb)"],
+                          _cols(3 * NS, 0.01 * NS, [(0, 0)], [(0, 1.8)], [(0, 1.7)]))
+    fails(gbwave.dv_at_sae, w, 0.0, 3 * NS, 1.8, [("v(st)", "v(sb)")])
+
+
+# worst picks -----------------------------------------------------------------------------------
+
+def test_worst_by_half_both_orders():
+    reads = [(0, 2.0e-9, 0.30, 0.40), (0, 3.0e-9, 0.20, 0.50), (1, 2.5e-9, 0.25, 0.10)]
+    for rs in (reads, list(reversed(reads))):
+        w = gbwave.worst_by_half(rs)
+        assert w[0] == {"access": 3.0e-9, "dv": 0.20, "bl_dv": 0.40}, w[0]
+        assert w[1] == {"access": 2.5e-9, "dv": 0.25, "bl_dv": 0.10}, w[1]
+        assert w["all"] == {"access": 3.0e-9, "dv": 0.20, "bl_dv": 0.10}, w["all"]
+    fails(gbwave.worst_by_half, [])
+
+
+# the droop window -------------------------------------------------------------------------------
+
+def test_worst_droop_100ps_window():
+    # VDDP 20 mV under VDD, with one dip to 100 mV under for 100 ps and one of 200 mV for 50 ps:
+    # the worst 100 ps average is 0.2*0.5 + 0.02*0.5 = 110 mV, the 100 mV dip 100 mV
+    def dips(first, second):
+        return [(0, 1.78), (2.0, 1.78), (2.0001, 1.8 - first[0]), (2.0 + first[1], 1.8 - first[0]),
+                (2.0001 + first[1], 1.78), (5.0, 1.78), (5.0001, 1.8 - second[0]),
+                (5.0 + second[1], 1.8 - second[0]), (5.0001 + second[1], 1.78), (8, 1.78)]
+    for a, b in (((0.1, 0.1), (0.2, 0.05)), ((0.2, 0.05), (0.1, 0.1))):
+        w = Wave.from_columns(["time", "v(vdd)", "v(xcore.vddp)"],
+                              _cols(8 * NS, 0.001 * NS, [(0, 1.8)], dips(a, b)))
+        near(gbwave.worst_droop(w, 0, 8 * NS), 0.110, 0.002, f"worst window {a} {b}")
+    w = Wave.from_columns(["time", "v(vdd)", "v(xcore.vddp)"],
+                          _cols(8 * NS, 0.001 * NS, [(0, 1.8)], dips((0.1, 0.1), (0.1, 0.1))))
+    near(gbwave.worst_droop(w, 0, 8 * NS), 0.100, 0.002, "a 100 ps dip of 100 mV")
+    fails(gbwave.worst_droop, w, 1 * NS, 1.05 * NS)
+
+
+# bits read right --------------------------------------------------------------------------------
+
+def _word_wave(k, bits_v):
+    t = gen_cases.edge(k + 1)
+    vec = {f"dout{b}": [(0, v)] for b, v in enumerate(bits_v)}
+    return wave((t + 1) * NS, 0.05 * NS, **vec)
+
+
+def test_bits_correct_counts_each_bit():
+    k, supply = 4, 1.8
+    word = 0xA5
+    w = _word_wave(k, [1.8 if (word >> b) & 1 else 0.0 for b in range(8)])
+    assert gbwave.read_word(w, k, supply) == 0xA5
+    good, miss = gbwave.bits_correct(w, [(k, 3, 0xA5)], supply)
+    assert good == 8 and not miss, (good, miss)
+    good, miss = gbwave.bits_correct(w, [(k, 3, 0xA4)], supply)
+    assert good == 7 and len(miss) == 1, (good, miss)
+    good, miss = gbwave.bits_correct(w, [(k, 3, 0x5A)], supply)
+    assert good == 0, good
+
+
+def test_bits_correct_refuses_a_mid_level():
+    k = 4
+    w = _word_wave(k, [1.8, 0.9, 0, 0, 0, 0, 0, 0])
+    assert gbwave.read_word(w, k, 1.8) is None
+    good, miss = gbwave.bits_correct(w, [(k, 3, 0x01)], 1.8)
+    assert good == 0 and len(miss) == 1, (good, miss)
+
+
+# the read-SNM square -----------------------------------------------------------------------------
+
+def _butterfly(a, b, vdd=1.0, n=2001, edge=0.002):
+    """Two steep inverters: curve A falls from vdd to 0 at x = a, curve B (x = fb(y)) at
+    y = b. The lobes are the rectangles [0, a] x [b, vdd] and [a, vdd] x [0, b]: their
+    largest squares have sides min(a, vdd - b) and min(vdd - a, b)."""
+    xs = [vdd * i / (n - 1) for i in range(n)]
+
+    def step(x, th):
+        if x <= th - edge / 2:
+            return vdd
+        if x >= th + edge / 2:
+            return 0.0
+        return vdd * (th + edge / 2 - x) / edge
+    return xs, [step(x, a) for x in xs], [step(x, b) for x in xs]
+
+
+def test_rsnm_square_known_lobes_both_orders():
+    l1, l2 = rsnm.snm(*_butterfly(0.4, 0.5))
+    near(min(l1, l2), 0.4, 0.005, "smaller lobe")
+    near(max(l1, l2), 0.5, 0.005, "larger lobe")
+    m1, m2 = rsnm.snm(*_butterfly(0.6, 0.5))
+    near(min(m1, m2), 0.4, 0.005, "smaller lobe, mirrored")
+    near(max(m1, m2), 0.5, 0.005, "larger lobe, mirrored")
+    # the lobes swap sides when the thresholds swap
+    assert (l1 < l2) != (m1 < m2), (l1, l2, m1, m2)
+
+
+def test_rsnm_square_scales_with_supply():
+    l1, l2 = rsnm.snm(*_butterfly(0.72, 0.9, vdd=1.8))
+    near(min(l1, l2), 0.72, 0.01, "1.8 V butterfly")
+
+
+def test_rsnm_too_few_points_fails():
+    fails(rsnm.snm, [0.0, 1.0], [1.0, 0.0], [1.0, 0.0])
+
+
+# inputs that can't be read ------------------------------------------------------------------------
+
+def test_wave_reads_a_good_table():
+    w = Wave(os.path.join(CASES, "good.dat"))
+    near(w.at("v(dout0)", 1.5e-9), 1.35, 1e-9, "interpolated")
+
+
+def test_wave_missing_empty_short_and_garbled_fail():
+    for f in ("no_such_file.dat", "empty.dat", "short_row.dat", "garbled.dat"):
+        fails(Wave, os.path.join(CASES, f))
+
+
+def test_rsnm_missing_empty_short_and_garbled_fail():
+    fails(rsnm.load, os.path.join(CASES, "no_such_file.dat"))
+    fails(lambda p: rsnm.snm(*rsnm.load(p)), os.path.join(CASES, "empty.dat"))
+    fails(rsnm.load, os.path.join(CASES, "rsnm_garbled.dat"))
+    fails(rsnm.load, os.path.join(CASES, "rsnm_short_row.dat"))

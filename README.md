@@ -99,7 +99,7 @@ Design-review figures from the same run (access and sleep benches, schematic):
 | worst 100 ps VDD - VDDP, mV (DR-11) | 90.2 | 78.7 | 101.4 | 76.8 | 83.0 |
 | highest WL while READY is low, mV (DR-6) | 4.2 | 2.2 | 4.7 | 1.6 | 3.7 |
 | VDDP at PD release, mV (DR-10) | 1.5 | 1.3 | 1.3 | 1.2 | 1.1 |
-| VDD - VDDP at READY, mV (issue 4 case 1, release just after an edge) | 19.8 | 12.5 | 26.4 | 15.2 | 16.5 |
+| VDD - VDDP at READY, mV (PD pin timing, the wake at a release just after an edge) | 19.8 | 12.5 | 26.4 | 15.2 | 16.5 |
 | DOUT holds through PD and wake (DR-8) | yes | yes | yes | yes | yes |
 | pin current in power-down, uA (DR-9) | -0.04 | 0.00 | -0.02 | 0.00 | -0.01 |
 

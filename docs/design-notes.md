@@ -3,7 +3,7 @@
 Each design failure met while building gurnard-bank: what failed, its cause, the fix.
 Figures name the run that made them (bench, corner, netlist).
 
-## Issue 2: first cut of the whole macro
+## First cut of the whole macro
 
 ### Whole-macro runs spent minutes before the first time step
 - What failed: a whole-macro deck (about 3,000 sky130 devices) spent 208 s in ngspice's
@@ -98,7 +98,7 @@ Figures name the run that made them (bench, corner, netlist).
 - Braces are not evaluated inside `.control`: `.csparam` carries values into it.
 - `>` and `<` in `let`/`if` are output redirection: use `gt`, `le`.
 
-## Issue 4: cases from the second review of the plan
+## The PD pin timing cases (wake settling, the FSM in power-down, PD setup)
 
 ### Wake settling was tested only at the release phase that gives VDDP the most time
 - What failed: the sleep bench releases PD just after an edge, so READY rises 30 ns later

@@ -1,8 +1,10 @@
 # Review table
 
 The findings of the plan's design review (DR-1 to DR-13, in the document "Design review of
-the plan") and the cases of its second review (issue 4), each with the test or run that
-covers it and its result, or the issue that will bring it. Results name their run (bench,
+the plan"), the PD pin timing cases (wake settling, the FSM in power-down, PD setup) and the
+findings of its review of the first cut (R-1 to R-9, "Review of the first cut and of the
+remaining plan"), each with the test or run that covers it and its result, or the work that
+will bring it. Results name their run (bench,
 corner, netlist); "not built yet" rows stand in signoff/pending.
 
 | finding | covered by | result |
@@ -20,6 +22,6 @@ corner, netlist); "not built yet" rows stand in signoff/pending.
 | DR-11 header IR drop and leakage | header L = 0.3 um, MOS decoupling on VDDP; access bench prints the worst 100 ps average of VDD - VDDP | access, five corners (schematic): 77-101 mV, 79 mV at ss_cold; header bench: not built yet (pending) |
 | DR-12 read SNM budgeted at the wrong corner | rsnm bench at all five corners, 30 samples | rsnm, 30 samples at each corner (schematic): worst 307 mV at sf_cold; in this kit sf is the fast-NMOS corner (docs/design-notes.md) |
 | DR-13 march too long for one run and for CI | march in four parts; whole-macro decks use `uic` and 0.2 ns maximum steps; README records each bench's wall time and memory | README (CI run, seven runs side by side on 8 cores): a whole-macro run peaks at 2.44 GiB; the longest run 762 s (sleep_phase at sf_cold), march part 0 at tt 696 s; the whole signoff run 57 min |
-| issue 4 case 1: wake settling only at the latest release phase | N_WAKE = 1, the least that holds (sleep_phase: VDDP within 5% of VDD 7.3-11.8 ns after the release, worst fs_hot; N_WAKE = 0 would raise READY about 11.2 ns after it); sleep_phase bench: PD released 0.3 ns before the edge that catches it, READY checked on edge k + 1 + N_WAKE; own rows wake_phase_vddp, wake_phase_bitlines (at most 5%) and wake_phase_retention (64 bits) | fixed; sleep_phase, five corners (CI, schematic): READY 21.1-21.2 ns after the release, VDD - VDDP 0.72-1.28% and the worst bitline 0.82-1.30% below VDD at READY (worst fs_hot), 64 of 64 bits; the release just after an edge stays in the sleep bench for wake_ns |
-| issue 4 case 2: pd_current leaves out the clocked FSM | the rule: gb_ctrl's mapped netlist on transistors in SLEEP at ff_hot with CLK running, its current added to pd_current_ua before the 10 uA limit, the budget shared out again | not built yet: needs gb_ctrl's flow (pending pd_current_fsm); today's figure, 4.04 uA at ff_hot (sleep, CI, schematic), leaves 5.96 uA for the FSM |
-| issue 4 case 3: PD just before a CLK edge starts an access that sleep cuts off | PD setup time of 1.5 ns before the CLK rise (README pin timing); sleep_phase bench raises PD at that limit with a write of 0x00 to word 0 (0xFF) offered at the edge, gb_ctrl with a slow flop's 0.7 ns output delay; own rows pd_setup_delay (at most 1.5 ns), pd_setup_no_access (highest WL at most 100 mV), pd_setup_dout_hold | fixed; sleep_phase, five corners (CI, schematic): PD to the last of READY, CLAMP and PRE_F 0.89-1.03 ns (worst ss_cold), highest WL 2.3-5.7 mV, DOUT and the consumer's flop held, word 0 read 0xFF; the mapped gb_ctrl's own PD paths come with its flow (pending, logic_setup_slack) |
+| PD pin timing, wake settling: only at the latest release phase | N_WAKE = 1, the least that holds (sleep_phase: VDDP within 5% of VDD 7.3-11.8 ns after the release, worst fs_hot; N_WAKE = 0 would raise READY about 11.2 ns after it); sleep_phase bench: PD released 0.3 ns before the edge that catches it, READY checked on edge k + 1 + N_WAKE; own rows wake_phase_vddp, wake_phase_bitlines (at most 5%) and wake_phase_retention (64 bits) | fixed; sleep_phase, five corners (CI, schematic): READY 21.1-21.2 ns after the release, VDD - VDDP 0.72-1.28% and the worst bitline 0.82-1.30% below VDD at READY (worst fs_hot), 64 of 64 bits; the release just after an edge stays in the sleep bench for wake_ns |
+| PD pin timing, the FSM in power-down: leaves out the clocked FSM | the rule: gb_ctrl's mapped netlist on transistors in SLEEP at ff_hot with CLK running, its current added to pd_current_ua before the 10 uA limit, the budget shared out again | not built yet: needs gb_ctrl's flow (pending pd_current_fsm); today's figure, 4.04 uA at ff_hot (sleep, CI, schematic), leaves 5.96 uA for the FSM |
+| PD pin timing, PD setup: PD just before a CLK edge starts an access that sleep cuts off | PD setup time of 1.5 ns before the CLK rise (README pin timing); sleep_phase bench raises PD at that limit with a write of 0x00 to word 0 (0xFF) offered at the edge, gb_ctrl with a slow flop's 0.7 ns output delay; own rows pd_setup_delay (at most 1.5 ns), pd_setup_no_access (highest WL at most 100 mV), pd_setup_dout_hold | fixed; sleep_phase, five corners (CI, schematic): PD to the last of READY, CLAMP and PRE_F 0.89-1.03 ns (worst ss_cold), highest WL 2.3-5.7 mV, DOUT and the consumer's flop held, word 0 read 0xFF; the mapped gb_ctrl's own PD paths come with its flow (pending, logic_setup_slack) |
