@@ -209,10 +209,10 @@ def access_time(w, t_clk, t1, supply, bits):
     return last - t_clk
 
 
-def dv_at_sae(w, t_clk, t1, vddp, pairs):
+def dv_at_sae(w, t_clk, t1, vddp, pairs, sae="v(xcore.sae)"):
     """The differential |p - n| of each (p, n) pair of vectors at the instant SAE rises through
     10% of VDDP (after t_clk): (that instant, [dv of each pair])."""
-    t = first_crossing(w, "v(xcore.sae)", 0.1 * vddp, t_clk, t1, +1)
+    t = first_crossing(w, sae, 0.1 * vddp, t_clk, t1, +1)
     return t, [abs(w.at(p, t) - w.at(n, t)) for p, n in pairs]
 
 
