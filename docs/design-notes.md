@@ -126,3 +126,38 @@ Figures name the run that made them (bench, corner, netlist).
   until the first access after wake (at most 100 mV), DOUT's hold and word 0's 0xFF. In
   the CI run (five corners, schematic): 0.89-1.03 ns (worst ss_cold), 2.3-5.7 mV, held,
   64 of 64 bits. The mapped gb_ctrl's own PD paths come with its flow (pending).
+
+## Layout: the bitcell and the 16-cell column
+
+Checked on a cell holding `gb_array_draw 0 0` alone (sixteen gb_bitcell, schematic of the
+same sixteen instances): `signoff run --only drc,lvs` gives Magic and KLayout DRC 0 and LVS
+"Circuits match uniquely"; cell 4.87 x 2.785 um, column 4.87 x 45.03 um. In its flat
+extraction (`signoff extract`) BL carries 10.8 fF and BLB 10.2 fF of wire capacitance
+(7.6 fF of it to VSS: shields and centre line), a wordline 1.24 fF, a storage node 1.42 fF.
+`docs/gb_array_rows01.png` shows rows 0 and 1 (tools/plot_layout.py on that cell's GDS).
+
+### Poly notch at the pull-up gate
+- What failed: Magic poly.2 (spacing 0.21 um) between the upper cross-coupling contact's
+  poly pad and the pull-up's gate endcap, a 0.01 um slot.
+- Cause: the gate line between pull-down and pull-up was painted at the pull-down's length
+  (0.15 um); the pull-up's gate is 0.2 um long, so its endcap stood out beside the pad.
+- Fix: the gate line is 0.2 um wide over its upper part, flush with the pull-up's endcap.
+
+### Poly contact too close to the pull-up diffusion
+- What failed: licon.9 + psdm.5a (Magic): a poly contact must stay 0.235 um from
+  p-diffusion; the upper cross-coupling contact sat 0.19 um below the pull-up.
+- Cause: the gap was sized with licon.14 (0.19 um to diffusion), which holds toward
+  n-diffusion only; toward p-diffusion the p-implant's margin adds 0.045 um.
+- Fix: the pull-ups moved up 0.045 um; the cell is 2.785 um high (was 2.74).
+
+### N-well slot above the pull-ups
+- What failed: nwell.2a (spacing 1.27 um) in a single cell.
+- Cause: the generators' n-wells reach 0.075 um above the cell; the well painted across
+  both pull-ups and the n-tap stopped at the cell edge and left a slot between them there.
+- Fix: the painted well spans the generators' wells in height.
+
+### A second batch run drew over the first
+- What failed: 35 Magic DRC errors after a change that should have moved one rectangle.
+- Cause: the test script `load`s its cell from a build directory that held the saved
+  cell of the run before, so the new devices and wiring were painted over the old ones.
+- Fix: every layout script starts from a build directory without the cell's .mag.
