@@ -52,7 +52,10 @@ proc gb_array_draw {x0 y0} {
   set x1 [expr {$x0 + $W}]
   gb_rect metal1 $x0 $s0 $x1 $s1
   set vss [expr {$x0 + $gb_bitcell_vss_x}]
-  foreach {xa xb} [list $x0 [expr {$x0 + 0.26}] [expr {$x1 - 0.26}] $x1 \
+  # the shield vias stand 0.085 um in from the edges: half of via.2 (0.17 um) to those of an
+  # abutting column
+  foreach {xa xb} [list [expr {$x0 + 0.085}] [expr {$x0 + 0.345}] \
+                        [expr {$x1 - 0.345}] [expr {$x1 - 0.085}] \
                         [expr {$vss - 0.13}] [expr {$vss + 0.13}]] {
     gb_rect metal2 $xa $s0 $xb $s1
     gb_rect via1 $xa [expr {$s0 + 0.03}] $xb [expr {$s1 - 0.03}]
