@@ -7,13 +7,16 @@
 #
 # Plan, unflipped (x to the right, y up; all in um from the lower-left corner):
 #
-#  y 2.785 +------------------------------------------------------------+  top: pull-up edge
-#          |  sh     BL          PU-L   n-tap   PU-R         BLB      sh |  n-well 1.06..3.81
-#          |                    (Q)  VDD     VDD  (QB)                   |
-#          |    ===== WL strap (met1) ==== QB row (li) === Q row (li) ===|  gap: cross-coupling
-#          |  AX-L (BL|Q)       PD-L   p-tap   PD-R       AX-R (QB|BLB)  |
-#   y 0    +------------------------------------------------------------+  bottom: pull-down edge
-#          x 0                           2.435                         4.87
+#  y 2.785 +-------------------------------------------------------+  pull-up edge
+#          | sh  BL          PU-L    n-tap    PU-R         BLB  sh |  y 2.13..2.55, n-well
+#          |                Q|      VDD bar     |QB                |  x 1.06..3.81
+#          |                 |=== QB row (li) ==|                  |  y 1.725..1.895 (li)
+#          | === WL strap (met1) ===========================       |  y 1.335..1.565 (met1)
+#          |                 |=== Q row (li) ===|                  |  y 1.385..1.555 (li)
+#          |     AX-L       PD-L    p-tap    PD-R       AX-R       |  y 0.235..1.195
+#          |     BL|Q       VSS bar across the sources  QB|BLB     |
+#   y 0    +-------------------------------------------------------+  pull-down edge
+#          x 0                        2.435                        4.87
 #
 # - Two inverters side by side, each a pull-down (bottom) and pull-up (top) on one vertical gate
 #   poly, drains outward, sources toward the centre where a p-tap and an n-tap sit between them.
@@ -27,8 +30,8 @@
 # - Bottom-edge keep-outs (for whatever abuts an unflipped cell from below): poly 0.105 um,
 #   diffusion 0.235 um, li 0.215 um, met1 0.235 um from the edge.
 
-set gb_bitcell_w 4.87   ;# cell width: 2 x (access 1.0 + inverter to centre 0.805 + edge 0.63)
-set gb_bitcell_h 2.785  ;# cell height: pull-down 0.96 + gap 0.935 + pull-up 0.42 + endcaps
+set gb_bitcell_w 4.87   ;# 2 x (edge to access 0.63 + access to inverter 1.0 + to centre 0.805)
+set gb_bitcell_h 2.785  ;# pull-down 0.96 + gap 0.935 + pull-up 0.42 + 2 x edge 0.235
 # x of features, left half (the right half mirrors them about the centre)
 set gb_bitcell_ax_x  0.63   ;# access device origin
 set gb_bitcell_inv_x 1.63   ;# pull-down / pull-up origin (shared gate)

@@ -134,6 +134,7 @@ same sixteen instances): `signoff run --only drc,lvs` gives Magic and KLayout DR
 "Circuits match uniquely"; cell 4.87 x 2.785 um, column 4.87 x 45.03 um. In its flat
 extraction (`signoff extract`) BL carries 10.8 fF and BLB 10.2 fF of wire capacitance
 (7.6 fF of it to VSS: shields and centre line), a wordline 1.24 fF, a storage node 1.42 fF.
+Two such columns abutted side by side also give DRC 0 in both decks.
 `docs/gb_array_rows01.png` shows rows 0 and 1 (tools/plot_layout.py on that cell's GDS).
 
 ### Poly notch at the pull-up gate
@@ -155,6 +156,13 @@ extraction (`signoff extract`) BL carries 10.8 fF and BLB 10.2 fF of wire capaci
 - Cause: the generators' n-wells reach 0.075 um above the cell; the well painted across
   both pull-ups and the n-tap stopped at the cell edge and left a slot between them there.
 - Fix: the painted well spans the generators' wells in height.
+
+### Shield ties of abutted columns touched
+- What failed: two columns abutted side by side (neighbouring slices): KLayout via.2
+  (via1 spacing 0.17 um) and Magic's abutting-contact rule at the top VSS strip.
+- Cause: each column's shield via sat flush with its own edge, so the two met at the seam.
+- Fix: the shield vias stand 0.085 um in from the edges; two abutted columns (the second
+  drawn at an odd origin) give 0 in both decks.
 
 ### A second batch run drew over the first
 - What failed: 35 Magic DRC errors after a change that should have moved one rectangle.
