@@ -41,7 +41,7 @@ proc gb_array_draw {x0 y0} {
     gb_bitcell_draw $x0 [expr {$y0 + $r * $H}] $r $flip
     set wl [expr {($gb_bitcell_wl_y0 + $gb_bitcell_wl_y1) / 2.0}]
     if {$flip} { set wl [expr {$H - $wl}] }
-    lappend gb_array_wl_y [expr {$r * $H + $wl}]
+    lappend gb_array_wl_y [expr {round(($r * $H + $wl) * 1000) / 1000.0}]
   }
 
   # VSS tie strip above row 15: met1 across the column, via1 to both shields and to VSS met2.
