@@ -1,0 +1,257 @@
+# gb_foot.tcl: the foot of gb_slice, every device of the slice but its 16 bitcells: the sense
+# amplifier gb_sa (xsa) at the bottom, then the read and write passes of both columns (two
+# gb_colmux, xm0 on BL/BLB and xm1 on BL1/BLB1), the write driver gb_wdrv (xwd) and the
+# precharge gb_precharge (xpre) at the top, next to the array. Magic Tcl on the kit's
+# device generators; needs gb_draw.tcl. All coordinates in um.
+#
+# proc gb_foot_draw {x0 y0} paints the foot into the cell being edited, lower-left at (x0, y0).
+# It sets these globals (x positions relative to x0):
+#   gb_foot_w, gb_foot_h       the foot's width and height
+#   gb_foot_bl_x, gb_foot_blb_x, gb_foot_bl1_x, gb_foot_blb1_x
+#                              centres of the met2 bitline stubs (0.26 um wide) that reach the
+#                              foot's top edge y0 + gb_foot_h
+# Ports: control inputs on met3 reaching the left edge x0 (the timing block and the row
+# decoder sit on the left), labelled there; SO_S and SO_R on met2 reaching the bottom edge,
+# labelled there; VSS and VDDP on horizontal met1 rails across the whole width. Internal
+# nets ST, SB, D, DB, FOOT are labelled too.
+#
+# Layers: met1 for device wiring, short bars and the rails; met2 for vertical tracks
+# (bitlines, ST/SB, outputs, supply drops); met3 for the horizontal control lines from the
+# left edge and the MIM caps' bottom plates; met4 for the caps' top plates.
+#
+# Device geometry (read from the kit's generator with guard 0, one finger, gate contact on
+# one end): the two source/drain strips lie (l + 0.29)/2 either side of the gate, each a
+# 0.23 um met1 strip over the diffusion's full width; the gate contact's met1 pad (0.29 um
+# across the gate, 0.23 um along it) sits w/2 + 0.275 (nfet) or w/2 + 0.32 (pfet) beyond the
+# diffusion's centre; the generated cell's origin lies 0.155 (nfet) or 0.18 (pfet) from the
+# diffusion's centre, toward the gate contact.
+
+# ---- placement and painting relative to the foot's origin ---------------------------------
+
+# Place a one-finger fet with its diffusion centred at (cx, cy) (foot coordinates) and its gate
+# contact on side `side` (n, s, e, w). The instance is named `name`.
+proc gbf_fet {kind name cx cy w l side} {
+  set d [expr {$kind eq "nfet" ? 0.155 : 0.18}]
+  switch $side {
+    n {set o 0;   set dx 0;           set dy [expr {-$d}]}
+    s {set o 180; set dx 0;           set dy $d}
+    e {set o 90;  set dx [expr {-$d}]; set dy 0}
+    w {set o 270; set dx $d;          set dy 0}
+  }
+  set ox [expr {$::gbf_ox + $cx - $dx}]
+  set oy [expr {$::gbf_oy + $cy - $dy}]
+  gbf_place $name $ox $oy $o sky130_fd_pr__${kind}_01v8 w $w l $l nf 1 guard 0 topc 1 botc 0
+}
+
+# Generate a device and place it with its own origin at (x, y) (absolute), in orientation o.
+proc gbf_place {name x y o type args} {
+  box ${x}um ${y}um ${x}um ${y}um
+  magic::gencell sky130::$type $name {*}$args
+  select cell $name
+  set cd [instance list celldef]
+  delete
+  box ${x}um ${y}um ${x}um ${y}um
+  set inst [getcell $cd $o child 0 0]
+  select cell $inst
+  identify $name
+  select clear
+}
+
+proc gbf_r {layer xa ya xb yb} {
+  gb_rect $layer [expr {$::gbf_ox + $xa}] [expr {$::gbf_oy + $ya}] \
+                 [expr {$::gbf_ox + $xb}] [expr {$::gbf_oy + $yb}]
+}
+# vertical bar of width wd centred on x, from ya to yb; horizontal bar of height ht centred on y
+proc gbf_vb {layer x ya yb {wd 0.23}} {
+  gbf_r $layer [expr {$x - $wd/2.0}] $ya [expr {$x + $wd/2.0}] $yb
+}
+proc gbf_hb {layer y xa xb {ht 0.23}} {
+  gbf_r $layer $xa [expr {$y - $ht/2.0}] $xb [expr {$y + $ht/2.0}]
+}
+proc gbf_v1 {x y {d1 v} {d2 v}} {gb_via1 [expr {$::gbf_ox + $x}] [expr {$::gbf_oy + $y}] $d1 $d2}
+proc gbf_v2 {x y {d2 h}} {gb_via2 [expr {$::gbf_ox + $x}] [expr {$::gbf_oy + $y}] $d2}
+proc gbf_v3 {x y {d3 h}} {gb_via3 [expr {$::gbf_ox + $x}] [expr {$::gbf_oy + $y}] $d3}
+proc gbf_lab {name layer x y} {gb_label $name $layer [expr {$::gbf_ox + $x}] [expr {$::gbf_oy + $y}]}
+proc gbf_tap {kind xa xb y {m1w 0.34}} {
+  gb_tap $kind [expr {$::gbf_ox + $xa}] [expr {$::gbf_ox + $xb}] [expr {$::gbf_oy + $y}] $m1w
+}
+
+# ---- the sense amplifier ------------------------------------------------------------------
+# Axis of symmetry at x = X. Rows, bottom up: VSS rail; foot device (turned on its side under
+# the pair); the common-centroid NMOS quad between its dummies, the output NMOS outside them;
+# VDDP rail; the PMOS row (equaliser on the axis, the cross-coupled pair either side of it,
+# the precharge devices, the output PMOS); the cross-coupling of the PMOS gates; SAP_B.
+# The MIM caps lie over the NMOS rows in met3/met4, mirror images about the axis.
+proc gbf_sa {X} {
+  global gbf_w
+  # VSS rail with its substrate tap, the body contact of every NMOS of the amplifier
+  gbf_r metal1 0 0 $gbf_w 0.6
+  gbf_tap psub 0.2 [expr {$gbf_w - 0.2}] 0.3 0.6
+
+  # Foot xnft (w 4): turned on its side right under the quad, so that its drain strip (FOOT)
+  # faces the pair's sources and its source strip lies on the VSS rail; gate contact on the
+  # left, where SAE comes in.
+  set yf 1.15
+  gbf_fet nfet xnft $X $yf 4 0.15 w
+  gbf_r metal1 [expr {$X-2.0}] 0.6 [expr {$X+2.0}] [expr {$yf-0.22}]
+  gbf_v1 $X [expr {$yf+0.22}] h v
+  # SAE: gate contact -> via1 -> met2 -> via2 -> met3 line to the left edge
+  gbf_v1 [expr {$X-2.275}] $yf v h
+  gbf_v2 [expr {$X-2.55}] $yf v
+  gbf_hb metal2 $yf [expr {$X-2.6}] [expr {$X-2.2}] 0.28
+  gbf_hb metal3 $yf 0 [expr {$X-2.55}] 0.33
+  gbf_lab SAE metal3 0.15 $yf
+
+  # Cross-coupled NMOS pair xnst (A: drain ST, gate SB) and xnsb (B: drain SB, gate ST), each
+  # as two 1.5 um devices in A B B A order on one diffusion (strips ST FOOT SB FOOT ST at
+  # 0.59 um pitch), so that both see the same gradients about the axis. A's gate contacts on
+  # top (joined by the SB bar), B's at the bottom (joined by the ST bar).
+  set yq 2.85
+  gbf_fet nfet xnst_a1 [expr {$X-0.885}] $yq 1.5 0.3 n
+  gbf_fet nfet xnsb_b1 [expr {$X-0.295}] $yq 1.5 0.3 s
+  gbf_fet nfet xnsb_b2 [expr {$X+0.295}] $yq 1.5 0.3 s
+  gbf_fet nfet xnst_a2 [expr {$X+0.885}] $yq 1.5 0.3 n
+  set ytb [expr {$yq + 1.025}]
+  set ybb [expr {$yq - 1.025}]
+  # SB: top bar over A's gate contacts, the centre strip rising into it, on to the SB track
+  gbf_hb metal1 $ytb [expr {$X-1.03}] [expr {$X+1.81}]
+  gbf_vb metal1 $X [expr {$yq+0.75}] $ytb
+  gbf_v1 [expr {$X+1.65}] $ytb h v
+  # ST: bottom bar under B's gate contacts, the two end strips falling into it, on to the ST track
+  gbf_hb metal1 $ybb [expr {$X-1.81}] [expr {$X+1.295}]
+  gbf_vb metal1 [expr {$X-1.18}] $ybb [expr {$yq-0.75}]
+  gbf_vb metal1 [expr {$X+1.18}] $ybb [expr {$yq-0.75}]
+  gbf_v1 [expr {$X-1.65}] $ybb h v
+  # FOOT: the two source strips joined in met2, down the axis to the foot device's drain
+  gbf_v1 [expr {$X-0.59}] $yq v h
+  gbf_v1 [expr {$X+0.59}] $yq v h
+  gbf_hb metal2 $yq [expr {$X-0.59}] [expr {$X+0.59}] 0.26
+  gbf_vb metal2 $X [expr {$yf+0.22}] $yq 0.26
+  gbf_lab FOOT metal2 $X [expr {$yq - 0.5}]
+
+  # Dummies at both ends of the row, all terminals on VSS (gate contact down, strips joined
+  # under it, dropped to the rail): the quad's outer devices see the same neighbours as its
+  # inner ones.
+  foreach s {-1 1} nm {xdl xdr} {
+    set xd [expr {$X + $s*2.45}]
+    gbf_fet nfet $nm $xd $yq 1.5 0.3 s
+    gbf_hb metal1 $ybb [expr {$xd-0.41}] [expr {$xd+0.41}]
+    gbf_vb metal1 [expr {$xd-0.295}] $ybb [expr {$yq-0.75}]
+    gbf_vb metal1 [expr {$xd+0.295}] $ybb [expr {$yq-0.75}]
+    gbf_vb metal1 [expr {$xd + $s*0.295}] 0.6 $ybb
+  }
+
+  # Output NMOS xnor (SO_R = !ST) and xnos (SO_S = !SB), 3 um: outside the dummies, sources
+  # on the rail, drains on the output tracks (met2, down to the bottom edge), gates to their
+  # node's track.
+  set yo 2.6
+  foreach s {-1 1} nm {xnor xnos} out {SO_R SO_S} trk {-1.65 1.65} {
+    set xo [expr {$X + $s*3.6}]
+    gbf_fet nfet $nm $xo $yo 3 0.15 n
+    gbf_vb metal1 [expr {$xo+$s*0.22}] 0.6 [expr {$yo-1.5}]
+    gbf_v1 [expr {$xo-$s*0.22}] [expr {$yo-1.0}]
+    set yg [expr {$yo+1.5+0.275}]
+    gbf_hb metal1 $yg [expr {$xo+$s*0.145}] [expr {$X+$trk-$s*0.16}]
+    gbf_v1 [expr {$X+$trk}] $yg h v
+  }
+
+  # VDDP rail with the n-well tap; the n-well over all PMOS of the foot's lower part
+  gbf_r nwell 0 4.6 $gbf_w 10.6
+  gbf_r metal1 0 4.9 $gbf_w 5.5
+  gbf_tap nsub 0.2 [expr {$gbf_w - 0.2}] 5.2 0.6
+
+  # PMOS row, diffusions' tops aligned at 7.9 so that the gate contacts line up at 8.22.
+  # xpeq on the axis (ST | SB), the cross-coupled pair xpst2/xpsb2 beside it as mirror images
+  # (drains outward on ST/SB, sources inward), then the precharge xpst/xpsb, then the output
+  # PMOS xpor/xpos over their NMOS, drains on the same output track.
+  set yt 7.9
+  set yg 8.22
+  gbf_fet pfet xpeq $X [expr {$yt-0.5}] 1 0.15 n
+  foreach s {-1 1} p2 {xpst2 xpsb2} p1 {xpst xpsb} po {xpor xpos} {
+    gbf_fet pfet $p2 [expr {$X+$s*1.1}] [expr {$yt-1.0}] 2 0.15 n
+    gbf_fet pfet $p1 [expr {$X+$s*2.2}] [expr {$yt-1.0}] 2 0.15 n
+    gbf_fet pfet $po [expr {$X+$s*3.6}] [expr {$yt-0.5}] 1 0.15 n
+    # sources to the VDDP rail
+    gbf_vb metal1 [expr {$X+$s*0.88}] 5.5 [expr {$yt-2.0}]
+    gbf_vb metal1 [expr {$X+$s*2.42}] 5.5 [expr {$yt-2.0}]
+    gbf_vb metal1 [expr {$X+$s*3.82}] 5.5 [expr {$yt-1.0}]
+    # node bar (met2) through the equaliser's, the pair's and the precharge's drains
+    foreach xs {0.22 1.32 1.98} { gbf_v1 [expr {$X+$s*$xs}] 7.4 }
+    gbf_hb metal2 7.4 [expr {$X+$s*0.22}] [expr {$X+$s*1.98}] 0.32
+    # output drain onto the output track
+    gbf_v1 [expr {$X+$s*3.38}] 7.4
+    gbf_vb metal2 [expr {$X+$s*3.38}] 0 7.4 0.26
+  }
+  gbf_lab SO_R metal2 [expr {$X-3.38}] 0.1
+  gbf_lab SO_S metal2 [expr {$X+3.38}] 0.1
+
+  # ST and SB tracks (met2), mirror images: from the quad's bars up through the node bars to the
+  # cross-coupling above the PMOS row.
+  set y1 8.82
+  set y2 9.42
+  gbf_vb metal2 [expr {$X-1.65}] $ybb $y1 0.28
+  gbf_vb metal2 [expr {$X+1.65}] $ytb $y2 0.28
+  gbf_lab ST metal2 [expr {$X-1.65}] 6.5
+  gbf_lab SB metal2 [expr {$X+1.65}] 6.5
+  # ST bar (met1) over the gate contacts of xpor and xpsb2
+  gbf_v1 [expr {$X-1.65}] $y1 h v
+  gbf_hb metal1 $y1 [expr {$X-3.745}] [expr {$X+1.245}]
+  gbf_vb metal1 [expr {$X-3.6}] $yg $y1 0.29
+  gbf_vb metal1 [expr {$X+1.1}] $yg $y1 0.29
+  # SB bar (met1) higher, over the gate contacts of xpos and (through met2) xpst2
+  gbf_v1 [expr {$X+1.65}] $y2 h v
+  gbf_hb metal1 $y2 [expr {$X-1.26}] [expr {$X+3.745}]
+  gbf_vb metal1 [expr {$X+3.6}] $yg $y2 0.29
+  gbf_v1 [expr {$X-1.1}] $y2
+  gbf_v1 [expr {$X-1.1}] $yg
+  gbf_vb metal2 [expr {$X-1.1}] $yg $y2 0.26
+
+  # SAP_B: the precharge and equaliser gates, each up to the met3 line from the left edge
+  set y3 10.0
+  foreach xs {-2.2 0 2.2} {
+    gbf_v1 [expr {$X+$xs}] $yg
+    gbf_vb metal2 [expr {$X+$xs}] $yg $y3 0.26
+    gbf_v2 [expr {$X+$xs}] $y3 v
+  }
+  gbf_hb metal3 $y3 0 [expr {$X+2.365}] 0.33
+  gbf_lab SAP_B metal3 0.15 $y3
+
+  # Hold caps xcst (ST) and xcsb (SB), 2.6 x 2.6, side by side over the NMOS rows, xcst the
+  # mirror image of xcsb about the axis: top plates (met4) inward and up to the node tracks,
+  # bottom plates (met3, VSS) joined into one plate and tied to the VSS rail at the outer
+  # edges. The kit asks 1.34 um from a cap to any other met3: the SAE line passes below,
+  # the top plates' landing pads above.
+  set yc 4.0
+  set yl 6.9
+  gbf_place xcst [expr {$::gbf_ox+$X-2.5}] [expr {$::gbf_oy+$yc}] h \
+    sky130_fd_pr__cap_mim_m3_1 w 2.6 l 2.6
+  gbf_place xcsb [expr {$::gbf_ox+$X+2.5}] [expr {$::gbf_oy+$yc}] 0 \
+    sky130_fd_pr__cap_mim_m3_1 w 2.6 l 2.6
+  gbf_r metal3 [expr {$X-0.5}] [expr {$yc-1.5}] [expr {$X+0.5}] [expr {$yc+1.5}]
+  foreach s {-1 1} {
+    set xt [expr {$X+$s*1.65}]
+    gbf_vb metal4 $xt $yc $yl 0.4
+    gbf_r metal3 [expr {$xt-0.25}] [expr {$yl-0.25}] [expr {$xt+0.25}] [expr {$yl+0.25}]
+    gbf_v3 $xt $yl v
+    gbf_v2 $xt $yl v
+    set xb [expr {$X+$s*4.37}]
+    gbf_v2 $xb $yc v
+    gbf_vb metal2 $xb 0.3 $yc 0.28
+    gbf_v1 $xb 0.3
+  }
+
+  gbf_lab VSS metal1 0.15 0.3
+  gbf_lab VDDP metal1 0.15 5.2
+}
+
+# ---- the whole foot -----------------------------------------------------------------------
+proc gb_foot_draw {x0 y0} {
+  global gbf_ox gbf_oy gbf_w gb_foot_w gb_foot_h
+  set gbf_ox $x0
+  set gbf_oy $y0
+  set gbf_w 12.0
+  set X 6.0
+  gbf_sa $X
+  set gb_foot_w $gbf_w
+  set gb_foot_h 10.6
+}
