@@ -244,14 +244,175 @@ proc gbf_sa {X} {
   gbf_lab VDDP metal1 0.15 5.2
 }
 
+# ---- read and write passes, write driver, precharge ------------------------------------------
+# Bitline tracks (met2) at xbl, xblb, xbl1, xblb1 run from the foot's top edge down to the read
+# row. Rows, bottom up: read passes (PMOS, in the amplifier's n-well), VSS rail, write passes
+# and the write driver's NMOS, VDDP rail, precharge and the driver's PMOS. In each pass row a
+# device sits with one strip under its bitline track, the other (ST, SB, D or DB) inward.
+proc gbf_mux {X xbl xblb xbl1 xblb1} {
+  global gbf_w
+  gbf_r nwell 0 10.0 $gbf_w 13.0
+
+  # Read passes (w 2): xm0's xrt (BL-ST) and xrb (BLB-SB), xm1's on BL1/BLB1; gate contacts on
+  # top, joined in pairs (RSEL_B0, RSEL_B1). ST strips fall into the ST bar (met1) under the
+  # row, which the ST track joins; SB strips are joined by a met2 bar low in the row, which
+  # the SB track joins; the bitline tracks end on their strips higher up.
+  set yr 11.3
+  set yp 12.62
+  foreach {nm xb s} [list xrt0 $xbl 1 xrb0 $xblb -1 xrt1 $xbl1 1 xrb1 $xblb1 -1] {
+    gbf_fet pfet $nm [expr {$xb + $s*0.22}] $yr 2 0.15 n
+    gbf_v1 $xb 11.8
+  }
+  gbf_hb metal1 10.0 [expr {$xbl+0.325}] [expr {$xbl1+0.555}]
+  foreach xs [list [expr {$xbl+0.44}] [expr {$xbl1+0.44}]] { gbf_vb metal1 $xs 10.0 10.3 }
+  gbf_vb metal2 [expr {$X-1.65}] 8.82 10.0 0.28
+  gbf_v1 [expr {$X-1.65}] 10.0 h v
+  foreach xs [list [expr {$xblb-0.44}] [expr {$xblb1-0.44}]] { gbf_v1 $xs 10.7 }
+  gbf_hb metal2 10.7 [expr {$xblb-0.44}] [expr {$xblb1-0.44}] 0.32
+  gbf_vb metal2 [expr {$X+1.65}] 9.42 10.7 0.28
+  # RSEL_B0: bar over xm0's gate contacts, stacked vias up to its met3 line at the contacts' height
+  gbf_hb metal1 $yp [expr {$xbl+0.075}] [expr {$xblb-0.075}]
+  set xr0 [expr {($xbl+$xblb)/2.0}]
+  gbf_v1 $xr0 $yp
+  gbf_v2 $xr0 $yp v
+  gbf_hb metal3 $yp 0 $xr0 0.33
+  gbf_lab RSEL_B0 metal3 0.15 $yp
+  # RSEL_B1: its met3 line lower, a met2 stub up to xm1's bar
+  gbf_hb metal1 $yp [expr {$xbl1+0.075}] [expr {$xblb1-0.075}]
+  set xr1 [expr {($xbl1+$xblb1)/2.0}]
+  gbf_v1 $xr1 $yp
+  gbf_v2 $xr1 11.9 v
+  gbf_vb metal2 $xr1 11.9 $yp 0.28
+  gbf_hb metal3 11.9 0 $xr1 0.33
+  gbf_lab RSEL_B1 metal3 0.15 11.9
+
+  # VSS rail between the read and the write rows, with the substrate tap of the write row
+  gbf_r metal1 0 13.3 $gbf_w 13.9
+  gbf_tap psub 0.2 [expr {$gbf_w - 0.2}] 13.6 0.6
+  gbf_lab VSS metal1 0.15 13.6
+
+  # Write passes (w 1) in the same pattern, gate contacts on top (WSEL0, WSEL1); D strips fall
+  # into the D bar (met1) under the row, DB strips rise through stacked vias to the DB line
+  # (met3) across the row's middle. The write driver's NMOS sit at the left end: xn1 (QD -> DB),
+  # xn2 (DB -> D), sources down to the rail, xn2's drain into the D bar.
+  set yw 15.0
+  set ywp 15.775
+  foreach {nm xb s} [list xwt0 $xbl 1 xwb0 $xblb -1 xwt1 $xbl1 1 xwb1 $xblb1 -1] {
+    gbf_fet nfet $nm [expr {$xb + $s*0.22}] $yw 1 0.15 n
+    gbf_v1 $xb $yw
+  }
+  gbf_fet nfet xn1 0.55 $yw 1 0.15 n
+  gbf_fet nfet xn2 1.6 $yw 1 0.15 n
+  gbf_vb metal1 0.33 13.9 14.5
+  gbf_vb metal1 1.38 13.9 14.5
+  gbf_hb metal1 14.2 1.705 [expr {$xbl1+0.555}]
+  foreach xs [list 1.82 [expr {$xbl+0.44}] [expr {$xbl1+0.44}]] { gbf_vb metal1 $xs 14.2 14.5 }
+  gbf_lab D metal1 [expr {$xbl+1.0}] 14.2
+  foreach xs [list 0.77 [expr {$xblb-0.44}] [expr {$xblb1-0.44}]] {
+    gbf_v1 $xs $yw
+    gbf_v2 $xs $yw v
+  }
+  gbf_hb metal3 $yw 0.77 [expr {$xblb1-0.44}] 0.33
+  gbf_lab DB metal3 [expr {$xbl+1.0}] $yw
+  # WSEL0: bar over xm0's write gates, stacked vias up to its met3 line at the contacts' height
+  gbf_hb metal1 $ywp [expr {$xbl+0.075}] [expr {$xblb-0.075}]
+  gbf_v1 $xr0 $ywp
+  gbf_v2 $xr0 $ywp v
+  gbf_hb metal3 $ywp 0 $xr0 0.33
+  gbf_lab WSEL0 metal3 0.15 $ywp
+  # WSEL1: met3 line under the DB line, a met2 stub up to xm1's bar
+  gbf_hb metal1 $ywp [expr {$xbl1+0.075}] [expr {$xblb1-0.075}]
+  gbf_v1 $xr1 $ywp
+  gbf_v2 $xr1 14.35 v
+  gbf_vb metal2 $xr1 14.35 $ywp 0.28
+  gbf_hb metal3 14.35 0 $xr1 0.33
+  gbf_lab WSEL1 metal3 0.15 14.35
+
+  # Write driver wiring: QD (met1 from the left edge to both gate contacts of inverter 1,
+  # joined in met2 at x 0.2), DB (met2 at x 0.77 from xn1's drain to xp1's, with met1 jogs over
+  # to inverter 2's gates), D (met2 at x 1.82 from xn2's drain to xp2's).
+  set ypp 18.72
+  foreach y [list $ywp $ypp] {
+    gbf_hb metal1 $y 0 0.695
+    gbf_v1 0.2 $y h v
+    set yj [expr {$y + 0.45}]
+    gbf_v1 0.77 $yj h v
+    gbf_hb metal1 $yj 0.61 1.745
+    gbf_vb metal1 1.6 $y $yj 0.29
+  }
+  gbf_lab QD metal1 0.15 $ywp
+  gbf_vb metal2 0.2 $ywp $ypp 0.26
+  gbf_vb metal2 0.77 $yw [expr {$ypp+0.45}] 0.26
+  gbf_v1 0.77 17.9
+  gbf_v1 1.82 $yw
+  gbf_v1 1.82 17.9
+  gbf_vb metal2 1.82 $yw 17.9 0.26
+
+  # VDDP rail under the precharge row, with its n-well tap
+  gbf_r nwell 0 16.3 $gbf_w 19.0
+  gbf_r metal1 0 16.5 $gbf_w 17.1
+  gbf_tap nsub 0.2 [expr {$gbf_w - 0.2}] 16.8 0.6
+  gbf_lab VDDP metal1 0.15 16.8
+
+  # Write driver PMOS xp1, xp2 over their NMOS; sources down to the rail
+  gbf_fet pfet xp1 0.55 17.9 1 0.15 n
+  gbf_fet pfet xp2 1.6 17.9 1 0.15 n
+  gbf_vb metal1 0.33 17.1 17.4
+  gbf_vb metal1 1.38 17.1 17.4
+
+  # Precharge xpre at the top, next to the array: xpt (VDDP | BL) and xpb (BLB | VDDP) with
+  # their sources outward, the equaliser xeq between the tracks, its strips joined to them in
+  # met2; gate contacts joined by the PRE_B bar, stacked vias up to its met3 line.
+  set ypr 18.56
+  gbf_fet pfet xpt [expr {$xbl-0.22}] 17.82 0.84 0.15 n
+  gbf_fet pfet xpb [expr {$xblb+0.22}] 17.82 0.84 0.15 n
+  set xq [expr {($xbl+$xblb)/2.0}]
+  gbf_fet pfet xeq $xq 18.03 0.42 0.15 n
+  gbf_vb metal1 [expr {$xbl-0.44}] 17.1 17.4
+  gbf_vb metal1 [expr {$xblb+0.44}] 17.1 17.4
+  gbf_v1 $xbl 17.7
+  gbf_v1 $xblb 17.7
+  gbf_v1 [expr {$xq-0.22}] 18.03
+  gbf_v1 [expr {$xq+0.22}] 18.03
+  gbf_hb metal2 18.03 $xbl [expr {$xq-0.22}] 0.26
+  gbf_hb metal2 18.03 [expr {$xq+0.22}] $xblb 0.26
+  gbf_hb metal1 $ypr [expr {$xbl-0.365}] [expr {$xblb+0.365}]
+  gbf_v1 $xq $ypr
+  gbf_v2 $xq $ypr v
+  gbf_hb metal3 $ypr 0 $xq 0.33
+  gbf_lab PRE_B metal3 0.15 $ypr
+
+  # Rails joined in met2 at the right end (VDDP) and along the caps' VSS columns (VSS)
+  gbf_vb metal2 [expr {$gbf_w - 0.6}] 5.2 16.8 0.28
+  gbf_v1 [expr {$gbf_w - 0.6}] 5.2
+  gbf_v1 [expr {$gbf_w - 0.6}] 16.8
+  foreach s {-1 1} {
+    gbf_vb metal2 [expr {$X+$s*4.37}] 4.0 13.6 0.28
+    gbf_v1 [expr {$X+$s*4.37}] 13.6
+  }
+
+  # Bitline tracks from the read row to the top edge, labelled there
+  set h $::gb_foot_h
+  foreach xb [list $xbl $xblb $xbl1 $xblb1] nm {BL BLB BL1 BLB1} {
+    gbf_vb metal2 $xb 11.8 $h 0.26
+    gbf_lab $nm metal2 $xb [expr {$h - 0.1}]
+  }
+}
+
 # ---- the whole foot -----------------------------------------------------------------------
 proc gb_foot_draw {x0 y0} {
   global gbf_ox gbf_oy gbf_w gb_foot_w gb_foot_h
+  global gb_foot_bl_x gb_foot_blb_x gb_foot_bl1_x gb_foot_blb1_x
   set gbf_ox $x0
   set gbf_oy $y0
   set gbf_w 12.0
+  set gb_foot_w $gbf_w
+  set gb_foot_h 19.6
+  set gb_foot_bl_x 3.0
+  set gb_foot_blb_x 5.0
+  set gb_foot_bl1_x 7.0
+  set gb_foot_blb1_x 9.0
   set X 6.0
   gbf_sa $X
-  set gb_foot_w $gbf_w
-  set gb_foot_h 10.6
+  gbf_mux $X $gb_foot_bl_x $gb_foot_blb_x $gb_foot_bl1_x $gb_foot_blb1_x
 }
