@@ -190,7 +190,8 @@ proc gbf_sa {X} {
   set y1 8.82
   set y2 9.42
   gbf_vb metal2 [expr {$X-1.65}] $ybb $y1 0.28
-  gbf_vb metal2 [expr {$X+1.65}] $ytb $y2 0.28
+  # SB track carried down to the ST bar's height as well, so both tracks see the same lengths
+  gbf_vb metal2 [expr {$X+1.65}] $ybb $y2 0.28
   gbf_lab ST metal2 [expr {$X-1.65}] 6.5
   gbf_lab SB metal2 [expr {$X+1.65}] 6.5
   # ST bar (met1) over the gate contacts of xpor and xpsb2
