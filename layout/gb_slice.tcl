@@ -1,0 +1,86 @@
+# gb_slice.tcl: the drawn bit slice of gurnard-bank (netlist/gb_slice.sp), assembled from its
+# two parts: the foot (layout/gb_foot.tcl: sense amplifier, the read and write passes of both
+# columns, write driver, precharge) at the bottom, and the 16-cell column
+# (layout/gb_array.tcl, cells from layout/gb_bitcell.tcl) above it. Magic Tcl on the kit's
+# device generators, no router.
+#
+# Run from the project's root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gb_slice.tcl
+# It writes build/layout/gb_slice.mag, its generated device cells and gb_slice.gds; nothing
+# it writes is committed.
+#
+# Between the foot and the column runs a channel of ch_h um: BL and BLB step on met2 from
+# the foot's stubs to the column's lines (the column is centred on the foot's bitline pair,
+# so BL steps left and BLB right by the same amount, and the two steps never cross); a met1
+# strap there ties the column's VSS line to the foot's VSS drop at gb_foot_vss_x. Wordlines
+# (met1) are carried from the column's left edge out to the slice's left edge x = 0, where
+# gb_rowdec sits. Every port and probed net is labelled in this top cell by the part that
+# draws it: WL<r>, Q<r>, QB<r>, BL, BLB, VDD, VSS (column); BL1, BLB1, PRE_B, RSEL_B0/1,
+# WSEL0/1, SAP_B, SAE, QD, SO_S, SO_R, VDDP, VSS, ST, SB, D, DB (foot).
+
+set gb_root [pwd]
+foreach f {gb_draw gb_bitcell gb_array gb_foot} {
+  source [file join $gb_root layout $f.tcl]
+}
+file mkdir [file join $gb_root build layout]
+cd [file join $gb_root build layout]
+
+drc off
+load gb_slice -silent
+select top cell
+# a fresh drawing every run: the cell starts empty
+erase *
+snap internal
+
+set ch_h 1.4       ;# channel height: two met2 steps (0.26 um) and the met1 VSS strap, spaced
+set gb_foot_x0 0.0
+gb_foot_draw $gb_foot_x0 0.0
+
+# the column, centred on the foot's BL/BLB pair
+set fb  [expr {$gb_foot_x0 + $gb_foot_bl_x}]
+set fbb [expr {$gb_foot_x0 + $gb_foot_blb_x}]
+# the column's bitline pair is symmetric about its centre (gb_bitcell.tcl)
+set ax [expr {round(200.0 * (($fb + $fbb) / 2.0 - $gb_bitcell_w / 2.0)) / 200.0}]
+if {$ax < 0} { set ax 0.0 }
+set y_top [expr {$gb_foot_h}]
+set ay [expr {$y_top + $ch_h}]
+gb_array_draw $ax $ay
+
+# BL and BLB: up from the foot's stubs, across at y_j, up into the column
+set hw [expr {$gb_array_m2_w / 2.0}]
+set y_j [expr {$y_top + 0.25}]
+foreach {xf xa} [list $fb [expr {$ax + $gb_array_bl_x}] $fbb [expr {$ax + $gb_array_blb_x}]] {
+  gb_rect metal2 [expr {$xf - $hw}] [expr {$y_top - 0.01}] [expr {$xf + $hw}] [expr {$y_j + 2*$hw}]
+  gb_rect metal2 [expr {min($xf, $xa) - $hw}] $y_j [expr {max($xf, $xa) + $hw}] [expr {$y_j + 2*$hw}]
+  gb_rect metal2 [expr {$xa - $hw}] $y_j [expr {$xa + $hw}] [expr {$ay + 0.01}]
+}
+
+# VSS: the column's VSS line down to a met1 strap in the channel, which meets the foot's VSS
+# drop (met2) carried up from the foot's top VSS rail at gb_foot_vss_x
+if {![info exists gb_foot_vss_x]} { set gb_foot_vss_x 10.37; set gb_foot_vss_y 13.6 }
+set xv [expr {$ax + $gb_array_vss_x}]
+set xf [expr {$gb_foot_x0 + $gb_foot_vss_x}]
+set s0 [expr {$y_top + 0.72}]
+set s1 [expr {$s0 + 0.32}]
+gb_rect metal2 [expr {$xv - 0.13}] $s0 [expr {$xv + 0.13}] [expr {$ay + 0.01}]
+gb_rect metal1 [expr {min($xv, $xf) - 0.16}] $s0 [expr {max($xv, $xf) + 0.16}] $s1
+foreach x [list $xv $xf] {
+  gb_rect via1 [expr {$x - 0.13}] [expr {$s0 + 0.03}] [expr {$x + 0.13}] [expr {$s1 - 0.03}]
+}
+gb_rect metal2 [expr {$xf - 0.14}] [expr {$gb_foot_vss_y}] [expr {$xf + 0.14}] $s1
+
+# wordlines out to the slice's left edge
+if {$ax > 0} {
+  foreach y $gb_array_wl_y {
+    set yc [expr {$ay + $y}]
+    gb_rect metal1 0.0 [expr {$yc - 0.115}] [expr {$ax + 0.3}] [expr {$yc + 0.115}]
+  }
+}
+
+select top cell
+set bb [box values]
+puts "gb_slice: [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] x [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}] um"
+save gb_slice
+writeall force
+gds write gb_slice.gds
+quit -noprompt
