@@ -10,8 +10,8 @@
 #   gb_foot_bl_x, gb_foot_blb_x, gb_foot_bl1_x, gb_foot_blb1_x
 #                              centres of the met2 bitline stubs (0.26 um wide) that reach the
 #                              foot's top edge y0 + gb_foot_h
-# Ports: control inputs on met3 reaching the left edge x0 (the timing block and the row
-# decoder sit on the left), labelled there; SO_S and SO_R on met2 reaching the bottom edge,
+# Ports: control inputs on met3 (QD on met1) reaching the left edge x0 (the timing block and
+# the row decoder sit on the left), labelled there; SO_S and SO_R on met2 reaching the bottom edge,
 # labelled there; VSS and VDDP on horizontal met1 rails across the whole width. Internal
 # nets ST, SB, D, DB, FOOT are labelled too.
 #
@@ -294,8 +294,9 @@ proc gbf_mux {X xbl xblb xbl1 xblb1} {
 
   # Write passes (w 1) in the same pattern, gate contacts on top (WSEL0, WSEL1); D strips fall
   # into the D bar (met1) under the row, DB strips rise through stacked vias to the DB line
-  # (met3) across the row's middle. The write driver's NMOS sit at the left end: xn1 (QD -> DB),
-  # xn2 (DB -> D), sources down to the rail, xn2's drain into the D bar.
+  # (met3) across the row's middle. The write driver's NMOS sit at the left end, where QD comes
+  # in and clear of the bitline tracks: xn1 (QD -> DB), xn2 (DB -> D), sources down to the
+  # rail, xn2's drain into the D bar.
   set yw 15.0
   set ywp 15.775
   foreach {nm xb s} [list xwt0 $xbl 1 xwb0 $xblb -1 xwt1 $xbl1 1 xwb1 $xblb1 -1] {

@@ -126,3 +126,36 @@ Figures name the run that made them (bench, corner, netlist).
   until the first access after wake (at most 100 mV), DOUT's hold and word 0's 0xFF. In
   the CI run (five corners, schematic): 0.89-1.03 ns (worst ss_cold), 2.3-5.7 mV, held,
   64 of 64 bits. The mapped gb_ctrl's own PD paths come with its flow (pending).
+
+## Layout: the slice foot (layout/gb_foot.tcl)
+
+Checked on the foot test cell (gb_slice without its bitcells: xpre, xm0, xm1, xwd, xsa),
+`signoff run ... --only drc,lvs`: Magic (full rules) and KLayout DRC 0, LVS matches;
+layout in `docs/gb_foot_layout.png`.
+
+### Shared via and tap procedures broke the metal rules
+- What failed: Magic DRC on a first drawing: met1 overlap of mcon (met1.4) and local
+  interconnect overlap of the tap contacts (li.5).
+- Cause: gb_mcon grew metal1 only in its one direction, with no overlap across it;
+  gb_tap drew local interconnect exactly over the contact strip.
+- Fix: metal1 overlaps the mcon by 0.03 all round and 0.06 in its direction; local
+  interconnect runs 0.08 past the tap contact at both ends.
+
+### MIM caps too close to other metal3
+- What failed: capm.11 (a MIM cap at least 1.34 um from any metal3 not its own plate) and
+  capm.2a (0.84 um between caps) on the first placement of the hold caps.
+- Cause: the caps' plates were drawn apart 0.34 um, with the SAE line and the top plates'
+  landing pads within 1.34 um.
+- Fix: both bottom plates (VSS) painted into one plate, caps 0.94 um apart, the SAE line
+  and the landing pads (met3 islands, 0.5 um square for met3.6) 1.34 um or more away.
+
+### A rebuilt cell kept the last run's shapes
+- What failed: DRC errors at shapes the script no longer drew.
+- Cause: `load CELL` reads the .mag left in build/ by the last run and paints over it.
+- Fix: the .mag files are removed before each build, so the cell starts empty.
+
+### The two VDDP rails were open
+- What failed: LVS of the foot: port VDDP open, its two labels not connected.
+- Cause: the amplifier's VDDP rail and the precharge row's were joined only by the level above.
+- Fix: a met2 strap at the right end joins them; the VSS rails are joined the same way
+  along the caps' VSS columns.
