@@ -15,6 +15,11 @@
 # labelled there; VSS and VDDP on horizontal met1 rails across the whole width. Internal
 # nets ST, SB, D, DB, FOOT are labelled too.
 #
+# Where they are (relative to x0, y0; the centres of lines):
+#   VSS rails (met1) y 0-0.6 and 13.3-13.9; VDDP rails (met1) y 4.9-5.5 and 16.5-17.1
+#   SAE y 1.15, SAP_B y 10.0, RSEL_B1 y 11.9, RSEL_B0 y 12.62, WSEL1 y 14.35, WSEL0 y 15.775,
+#   PRE_B y 18.56 (met3, 0.33 wide); QD y 15.775 (met1, 0.23 wide)
+#   SO_R x 2.62, SO_S x 9.38 (met2, 0.26 wide)
 # Layers: met1 for device wiring, short bars and the rails; met2 for vertical tracks
 # (bitlines, ST/SB, outputs, supply drops); met3 for the horizontal control lines from the
 # left edge and the MIM caps' bottom plates; met4 for the caps' top plates.
