@@ -10,11 +10,16 @@
 #   gb_foot_bl_x, gb_foot_blb_x, gb_foot_bl1_x, gb_foot_blb1_x
 #                              centres of the met2 bitline stubs (0.26 um wide) that reach the
 #                              foot's top edge y0 + gb_foot_h
-# Ports: control inputs on met3 reaching the left edge x0 (the timing block and the row
-# decoder sit on the left), labelled there; SO_S and SO_R on met2 reaching the bottom edge,
+# Ports: control inputs on met3 (QD on met1) reaching the left edge x0 (the timing block and
+# the row decoder sit on the left), labelled there; SO_S and SO_R on met2 reaching the bottom edge,
 # labelled there; VSS and VDDP on horizontal met1 rails across the whole width. Internal
 # nets ST, SB, D, DB, FOOT are labelled too.
 #
+# Where they are (relative to x0, y0; the centres of lines):
+#   VSS rails (met1) y 0-0.6 and 13.3-13.9; VDDP rails (met1) y 4.9-5.5 and 16.5-17.1
+#   SAE y 1.15, SAP_B y 10.0, RSEL_B1 y 11.9, RSEL_B0 y 12.62, WSEL1 y 14.35, WSEL0 y 15.775,
+#   PRE_B y 18.56 (met3, 0.33 wide); QD y 15.775 (met1, 0.23 wide)
+#   SO_R x 2.62, SO_S x 9.38 (met2, 0.26 wide)
 # Layers: met1 for device wiring, short bars and the rails; met2 for vertical tracks
 # (bitlines, ST/SB, outputs, supply drops); met3 for the horizontal control lines from the
 # left edge and the MIM caps' bottom plates; met4 for the caps' top plates.
@@ -294,8 +299,9 @@ proc gbf_mux {X xbl xblb xbl1 xblb1} {
 
   # Write passes (w 1) in the same pattern, gate contacts on top (WSEL0, WSEL1); D strips fall
   # into the D bar (met1) under the row, DB strips rise through stacked vias to the DB line
-  # (met3) across the row's middle. The write driver's NMOS sit at the left end: xn1 (QD -> DB),
-  # xn2 (DB -> D), sources down to the rail, xn2's drain into the D bar.
+  # (met3) across the row's middle. The write driver's NMOS sit at the left end, where QD comes
+  # in and clear of the bitline tracks: xn1 (QD -> DB), xn2 (DB -> D), sources down to the
+  # rail, xn2's drain into the D bar.
   set yw 15.0
   set ywp 15.775
   foreach {nm xb s} [list xwt0 $xbl 1 xwb0 $xblb -1 xwt1 $xbl1 1 xwb1 $xblb1 -1] {
