@@ -10,6 +10,9 @@
 #   gb_foot_bl_x, gb_foot_blb_x, gb_foot_bl1_x, gb_foot_blb1_x
 #                              centres of the met2 bitline stubs (0.26 um wide) that reach the
 #                              foot's top edge y0 + gb_foot_h
+#   gb_foot_vss_x, gb_foot_vss_y
+#                              top end of the right-hand VSS drop (met2, 0.28 um wide) on the
+#                              upper VSS rail, clear of other met2 above it up to the top edge
 # Ports: control inputs on met3 (QD on met1) reaching the left edge x0 (the timing block and
 # the row decoder sit on the left), labelled there; SO_S and SO_R on met2 reaching the bottom edge,
 # labelled there; VSS and VDDP on horizontal met1 rails across the whole width. Internal
@@ -409,7 +412,7 @@ proc gbf_mux {X xbl xblb xbl1 xblb1} {
 # ---- the whole foot -----------------------------------------------------------------------
 proc gb_foot_draw {x0 y0} {
   global gbf_ox gbf_oy gbf_w gb_foot_w gb_foot_h
-  global gb_foot_bl_x gb_foot_blb_x gb_foot_bl1_x gb_foot_blb1_x
+  global gb_foot_bl_x gb_foot_blb_x gb_foot_bl1_x gb_foot_blb1_x gb_foot_vss_x gb_foot_vss_y
   set gbf_ox $x0
   set gbf_oy $y0
   set gbf_w 12.0
@@ -420,6 +423,10 @@ proc gb_foot_draw {x0 y0} {
   set gb_foot_bl1_x 7.0
   set gb_foot_blb1_x 9.0
   set X 6.0
+  # the right-hand VSS drop (met2, up from the caps' VSS column to the upper VSS rail): the
+  # slice joins the column's VSS line to it, carried on up from (gb_foot_vss_x, gb_foot_vss_y)
+  set gb_foot_vss_x [expr {$X + 4.37}]
+  set gb_foot_vss_y 13.6
   gbf_sa $X
   gbf_mux $X $gb_foot_bl_x $gb_foot_blb_x $gb_foot_bl1_x $gb_foot_blb1_x
 }

@@ -57,7 +57,6 @@ foreach {xf xa} [list $fb [expr {$ax + $gb_array_bl_x}] $fbb [expr {$ax + $gb_ar
 
 # VSS: the column's VSS line down to a met1 strap in the channel, which meets the foot's VSS
 # drop (met2) carried up from the foot's top VSS rail at gb_foot_vss_x
-if {![info exists gb_foot_vss_x]} { set gb_foot_vss_x 10.37; set gb_foot_vss_y 13.6 }
 set xv [expr {$ax + $gb_array_vss_x}]
 set xf [expr {$gb_foot_x0 + $gb_foot_vss_x}]
 set s0 [expr {$y_top + 0.72}]
