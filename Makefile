@@ -89,7 +89,7 @@ $(PLOTENV)/.done: tools/requirements-plot.txt
 # docs/gb_slice.png from the built layout (docs/read_access.png needs access runs: see
 # tools/plot_read.py)
 plots: plot-deps layout
-	$(PLOTENV)/bin/python tools/plot_layout.py build/layout/gb_slice.gds gb_slice docs/gb_slice.png --px 700
+	$(PLOTENV)/bin/python tools/plot_layout.py build/layout/gb_slice.gds gb_slice docs/gb_slice.png --px 280
 
 clean:
 	rm -rf build
