@@ -4,7 +4,8 @@ slice_read: the drawn gb_slice alone, extracted, reading the far row of both hal
 * on BL1/BLB1 and on the same wordlines, and gb_outbuf (xo) on SO_S/SO_R with DOUT's 10 fF.
 * The controls come from the blocks that drive them in the macro, as schematics: gb_inreg
 * samples the pins, gb_timing's chain makes PRE_B, SAP_B, WLEN, RSEL_B0/1, WSEL0/1 and SAE,
-* gb_rowdec raises the wordline; so the bitline window is the chain's at each corner. Each
+* gb_rowdec raises the wordline; so the bitline window is the chain's at each corner (kit
+* cells from fixed-time sources would hold it constant over the corners, R-6). Each
 * control also carries the gate load of the macro's other seven bits (about 1 fF per um of
 * gate width), and each wordline the other seven bits' 28 access gates and their met1.
 * VDD and VDDP come from ideal sources at {vdd} (the header is not part of this bench).
@@ -15,6 +16,12 @@ slice_read: the drawn gb_slice alone, extracted, reading the far row of both hal
 * VDDP (dv_sae_mv, the worst, and each half), BL - BLB at that instant (bl_dv_sae_mv), and
 * the SA's resolve time, SAE 50% to the rising SA output's 50% (resolve_ns, the worst).
 .include $ROOT/tests/cases/slice_read.sp
+* the fixtures around the slice, as schematics (signoff/slice.toml lists gb_slice alone)
+.include $ROOT/netlist/gb_inreg.sp
+.include $ROOT/netlist/gb_timing.sp
+.include $ROOT/netlist/gb_rowdec.sp
+.include $ROOT/netlist/gb_column.sp
+.include $ROOT/netlist/gb_outbuf.sp
 
 vvdd vdd 0 {vdd}
 vvddp vddp 0 {vdd}
