@@ -174,7 +174,7 @@ Two such columns abutted side by side also give DRC 0 in both decks.
 
 Checked on the foot test cell (gb_slice without its bitcells: xpre, xm0, xm1, xwd, xsa),
 `signoff run ... --only drc,lvs`: Magic (full rules) and KLayout DRC 0, LVS matches;
-layout in `docs/gb_foot_layout.png`.
+the whole slice in `docs/gb_slice.png`.
 
 ### Shared via and tap procedures broke the metal rules
 - What failed: Magic DRC on a first drawing: met1 overlap of mcon (met1.4) and local
@@ -202,3 +202,52 @@ layout in `docs/gb_foot_layout.png`.
 - Cause: the amplifier's VDDP rail and the precharge row's were joined only by the level above.
 - Fix: a met2 strap at the right end joins them; the VSS rails are joined the same way
   along the caps' VSS columns.
+
+## Layout: the slice assembled and extracted (layout/gb_slice.tcl)
+
+### The foot's bitline pitch is not the column's
+- What failed: nothing in a check; the foot's BL/BLB stubs stand 2.0 um apart (x 3.0 and 5.0),
+  the column's BL/BLB lines 4.05 um apart (its access devices sit at the cell's outer sides).
+- Cause: the two parts were drawn to their own interfaces.
+- Fix: a 1.4 um channel between foot and column; the column is centred on the foot's pair, so
+  BL steps 1.025 um left and BLB 1.025 um right on met2 and the steps never cross; a met1
+  strap in the channel ties the column's VSS line to the foot's right-hand VSS drop. The
+  slice is 12.0 x 66.03 um (792.72 um2): `signoff run signoff/slice.toml` gives Magic and
+  KLayout DRC 0 and LVS "Circuits match uniquely" (156 devices).
+
+### The slice's row failed for blocks that are not drawn
+- What failed: `signoff run signoff/slice.toml`, row slice_bitline_dv: "gb_inreg, gb_timing,
+  gb_rowdec, gb_column, gb_outbuf has no layout yet; met on the schematic".
+- Cause: the blocks around the slice in its bench were listed as cells of the analog
+  configuration, and an analog row holds only on extracted netlists of every listed cell.
+- Fix: they are the bench's fixtures, included by bench/slice_read.sp as schematics; the
+  configuration lists the drawn slice alone, whose extraction the row judges.
+
+### What the extracted slice moved
+Same bench, same corner, schematic (no wire loads on the slice) against extracted
+(`signoff sim ... access --corner tt`): read access 2.158 -> 2.268 ns, ST - SB at SAE
+674 -> 542 mV (half 0 722 -> 542 mV), BL - BLB at SAE 1827 -> 1745 mV. The extraction adds
+about 11 fF of wire to each bitline and 10 fF to each SA node (ST and SB carry both halves'
+read passes), which slows the SA nodes' follow of the bitline through the 2 um read pass
+within the chain's fixed window: the differential held drops by a quarter and the access
+grows by 0.11 ns. The whole CI run's figures are in the README.
+
+## Measurements (bench/post)
+
+### A garbled line passed (R-1)
+- What failed: rsnm.py skipped any line that did not parse, so a truncated butterfly still
+  printed a figure; gbwave.Wave took a short row silently (zip truncates).
+- Cause: both readers were written for the decks' well-formed output only.
+- Fix: any line that is not the expected numbers stops the script (a first line of names
+  excepted); a missing or empty file stops it too. tests/test_post.py holds each case
+  (tests/cases/post/), with each measure's known answers (`make unit`).
+
+### The idle "static" current was taken inside the CLK fall (R-9)
+- What failed: idle_static_vdd_ua read 32-58 uA (march, every corner, schematic), explained
+  by the input masters.
+- Cause: its window began 5.5 ns after the CLK rise, 0.5 ns after CLK falls; that first
+  half nanosecond carries about 220 uA at tt (march part 0), while from 6.5 ns to the next
+  edge the current is 0-6 uA.
+- Fix: the window starts 7 ns after the rise (gbwave.STATIC_FROM_NS): 2.26 uA at tt
+  (access, schematic), 2.55 uA (access, extracted slice). The cycle average (83.7 uA at tt)
+  holds both CLK edges and the access chain, which runs on every edge, EN or not.
