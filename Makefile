@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) -j $(JOBS)
 
 .PHONY: all build cases rtl layout unit test march march-all addr access sleep sleep_phase power \
-        rsnm sa_offset ctrl_wake slice_read plot-deps plots clean
+        rsnm sa_offset ctrl_wake slice_read plot-deps plots plot-read clean
 
 all: build
 
@@ -86,10 +86,14 @@ $(PLOTENV)/.done: tools/requirements-plot.txt
 	$(PLOTENV)/bin/pip install -q -r tools/requirements-plot.txt
 	touch $@
 
-# docs/gb_slice.png from the built layout (docs/read_access.png needs access runs: see
-# tools/plot_read.py)
+# docs/gb_slice.png from the built layout; docs/read_access.png from the access bench's runs
+# at tt and ss_cold of the last `signoff run signoff/gurnard.toml` (make test)
 plots: plot-deps layout
 	$(PLOTENV)/bin/python tools/plot_layout.py build/layout/gb_slice.gds gb_slice docs/gb_slice.png --px 280
+
+plot-read: plot-deps
+	$(PLOTENV)/bin/python tools/plot_read.py \
+	  build/signoff/gurnard/spec/access/tt,build/signoff/gurnard/spec/access/ss_cold docs/read_access.png
 
 clean:
 	rm -rf build

@@ -134,24 +134,30 @@ over CI's 30-minute aim and inside its 120-minute limit.
 ## Commands for a fresh machine
 
 The project needs the machine's `signoff` command (the project's sign-off; only a last line
-of `SIGNOFF PASS` is signed off), ngspice, Icarus Verilog, python3, make and the sky130A kit
-under `$PDK_ROOT`.
+of `SIGNOFF PASS` is signed off), ngspice, Magic, Icarus Verilog, python3, make and the
+sky130A kit under `$PDK_ROOT`.
 
 - The main job, the whole-macro march at typical (part 0 of 4; `PART=1..3` for the rest,
-  `make march-all` for all four):
+  `make march-all` for all four), on the extracted slice:
 
       make march
 
-- The tests, as CI runs them (build, then `signoff run` on each configuration in signoff/,
-  then the pending list):
+- The tests, as CI runs them (build: the FSM, the generated cases and the drawn slice; the
+  measurements' unit tests, ending in `N passed, M failed`; then `signoff run` on each
+  configuration in signoff/, then the pending list):
 
       make test
 
-Each bench has a make target (`make access CORNER=ss_cold`, `make sleep`,
-`make sleep_phase`, `make power`,
-`make rsnm`, `make sa_offset`, `make ctrl_wake`). Generated test cases
-(`tests/cases/*.sp`, pin stimulus and the initial array) come from `tools/gen_cases.py`
-(`make cases`).
+Each bench has a make target (`make access CORNER=ss_cold`, `make addr PART=1`, `make sleep`,
+`make sleep_phase`, `make power`, `make rsnm`, `make sa_offset`, `make rowdec`,
+`make wmargin`, `make header`, `make ctrl_wake`, and `make slice_read` for the slice alone).
+`make layout` draws the slice into build/layout (gb_slice.mag, gb_slice.gds; never
+committed), `make unit` runs the measurements' unit tests alone, and `make plots` renders
+docs/gb_slice.png from the built layout (`make plot-read`: docs/read_access.png from the last
+`make test` run's access bench) after `make plot-deps` has installed what the
+plotting scripts import (tools/requirements-plot.txt, into build/plotenv). Generated test
+cases (`tests/cases/*.sp`, pin stimulus and the initial array) come from
+`tools/gen_cases.py` (`make cases`).
 
 ## Open items
 

@@ -25,3 +25,12 @@ corner, netlist); "not built yet" rows stand in signoff/pending.
 | PD pin timing, wake settling: only at the latest release phase | N_WAKE = 1, the least that holds (sleep_phase: VDDP within 5% of VDD 7.3-11.8 ns after the release, worst fs_hot; N_WAKE = 0 would raise READY about 11.2 ns after it); sleep_phase bench: PD released 0.3 ns before the edge that catches it, READY checked on edge k + 1 + N_WAKE; own rows wake_phase_vddp, wake_phase_bitlines (at most 5%) and wake_phase_retention (64 bits) | fixed; sleep_phase, five corners (CI, schematic): READY 21.1-21.2 ns after the release, VDD - VDDP 0.72-1.28% and the worst bitline 0.82-1.30% below VDD at READY (worst fs_hot), 64 of 64 bits; the release just after an edge stays in the sleep bench for wake_ns |
 | PD pin timing, the FSM in power-down: leaves out the clocked FSM | the rule: gb_ctrl's mapped netlist on transistors in SLEEP at ff_hot with CLK running, its current added to pd_current_ua before the 10 uA limit, the budget shared out again | not built yet: needs gb_ctrl's flow (pending pd_current_fsm); today's figure, 4.04 uA at ff_hot (sleep, CI, schematic), leaves 5.96 uA for the FSM |
 | PD pin timing, PD setup: PD just before a CLK edge starts an access that sleep cuts off | PD setup time of 1.5 ns before the CLK rise (README pin timing); sleep_phase bench raises PD at that limit with a write of 0x00 to word 0 (0xFF) offered at the edge, gb_ctrl with a slow flop's 0.7 ns output delay; own rows pd_setup_delay (at most 1.5 ns), pd_setup_no_access (highest WL at most 100 mV), pd_setup_dout_hold | fixed; sleep_phase, five corners (CI, schematic): PD to the last of READY, CLAMP and PRE_F 0.89-1.03 ns (worst ss_cold), highest WL 2.3-5.7 mV, DOUT and the consumer's flop held, word 0 read 0xFF; the mapped gb_ctrl's own PD paths come with its flow (pending, logic_setup_slack) |
+| R-1 measurements without tests; a garbled line passed | tests/test_post.py (`make unit`, run by `make test` in CI): each measure (crossings, averages, the idle window, access time, dv at SAE 10%, the worst by half, the 100 ps droop window, bits read right, the read-SNM square) on a synthetic waveform with a known answer, worst picks fed in both orders, missing, empty, short-row and garbled files (tests/cases/post/) | 20 passed, 0 failed; each test was checked to fail on a planted slip in the measurement it covers (10% read as 50%, the idle window back at 5.5 ns, a 50 ps window, max for min, first bit for last, a swapped edge, the square's diagonal for its side, a butterfly curve unswapped) |
+| R-2 dv_sae_mv reads the SA's held nodes | access and slice_read print bl_dv_sae_mv (BL - BLB at the same instant) beside dv_sae_mv (ST - SB, which the bitline_dv row reads; README) | RESULT_R2 |
+| R-3 CI near its hard limit | CI budget 90 min on 8 cores, recorded in the README with each bench's time; the predecoder aliasing aimed at the rowdec bench (seconds a run), the layout fault at LVS; addr in two parts within 15 min a run | RESULT_R3 |
+| R-4 nets inside the slice named by hierarchy | each cell's Q and QB are ports of gb_bitcell and nets of gb_slice (Q<r>, QB<r>); ST, SB, BL, BLB, SO_S, SO_R and every Q/QB labelled in the layout's top cell; gurnard.toml gives gb_slice its layout key, so every whole-macro bench runs the flat extraction with the same generated cases | RESULT_R4 |
+| R-5 the FSM's clocked synchroniser in power-down | belongs to the model and logic work: gb_ctrl's clock gate and mapped netlist on transistors in the sleep bench | not built yet (pending pd_current_fsm) |
+| R-6 a model that misses the chain | belongs to the model and logic work: the model's blocks include gb_timing and gb_inreg's clock path, behind gb_header | not built yet (pending model_agreement); the slice_read bench already takes its controls from gb_timing's chain for the same reason |
+| R-7 a fault at a tenth of a width | belongs to the model and logic work: the model-moving fault within the kit's bins, aimed at a short row | not built yet (pending fault_circuit_model) |
+| R-8 addr's data rule | tools/gen_cases.py builds each word's data as the XOR of five byte masks, one per set address bit, and checks that words one address bit apart differ in at least four lanes before writing tests/cases/addr.sp | RESULT_R8 |
+| R-9 idle static current inside the CLK fall | gbwave.idle_current takes the static window from 7 ns after the rise (tests/test_post.py checks it against a 220 uA fall spike) | RESULT_R9 |
