@@ -117,6 +117,16 @@ proc gb_bc_gatecont {lx ly0 mx} {
   gb_bc_rect polycont [expr {$lx - 0.085}] $ly0 [expr {$lx + 0.085}] $ly1 $mx
 }
 
+# The cell's tap between its two inverters, centred on y (cell coordinates): psub (to VSS,
+# under the pull-downs' sources) or nsub (to VDD, in the n-well): diffusion 0.29 x 0.41, its
+# contact, local interconnect and mcon up to the met1 bar.
+proc gb_bc_tap {kind y} {
+  gb_bc_rect ${kind}diff 2.29 [expr {$y - 0.205}] 2.58 [expr {$y + 0.205}]
+  gb_bc_rect locali   2.35 [expr {$y - 0.165}] 2.52 [expr {$y + 0.165}]
+  gb_bc_rect ${kind}diffcont 2.35 [expr {$y - 0.085}] 2.52 [expr {$y + 0.085}]
+  gb_bc_rect mcon     2.35 [expr {$y - 0.085}] 2.52 [expr {$y + 0.085}]
+}
+
 proc gb_bitcell_draw {x0 y0 r {flip 0}} {
   global gb_bc gb_bitcell_w gb_bitcell_h gb_bitcell_ax_x gb_bitcell_bl_x gb_bitcell_vss_x \
          gb_bitcell_vdd_x gb_bitcell_m2_w gb_bitcell_sh_w gb_bitcell_pd_y gb_bitcell_pu_y \
@@ -144,10 +154,7 @@ proc gb_bitcell_draw {x0 y0 r {flip 0}} {
   # The p-tap (0.29 x 0.41, licon 0.12 inside in y) keeps every nfet of the cell within 2.2 um.
   set py $gb_bitcell_pd_y
   gb_bc_rect metal1 1.735 [expr {$py - 0.2}] [expr {$W - 1.735}] [expr {$py + 0.2}]
-  gb_bc_rect psubdiff 2.29 [expr {$py - 0.205}] 2.58 [expr {$py + 0.205}]
-  gb_bc_rect locali   2.35 [expr {$py - 0.165}] 2.52 [expr {$py + 0.165}]
-  gb_bc_rect psubdiffcont 2.35 [expr {$py - 0.085}] 2.52 [expr {$py + 0.085}]
-  gb_bc_rect mcon     2.35 [expr {$py - 0.085}] 2.52 [expr {$py + 0.085}]
+  gb_bc_tap psub $py
   gb_bc_via1 $gb_bitcell_vss_x $py
 
   # VDD: met1 bar over both pull-up sources and the n-tap, via1 to VDD met2; the n-well spans
@@ -155,10 +162,7 @@ proc gb_bitcell_draw {x0 y0 r {flip 0}} {
   set uy $gb_bitcell_pu_y
   gb_bc_rect metal1 1.76 [expr {$uy - 0.2}] [expr {$W - 1.76}] [expr {$uy + 0.2}]
   gb_bc_rect nwell 1.06 [expr {$uy - 0.52}] [expr {$W - 1.06}] [expr {$uy + 0.52}]
-  gb_bc_rect nsubdiff 2.29 [expr {$uy - 0.205}] 2.58 [expr {$uy + 0.205}]
-  gb_bc_rect locali   2.35 [expr {$uy - 0.165}] 2.52 [expr {$uy + 0.165}]
-  gb_bc_rect nsubdiffcont 2.35 [expr {$uy - 0.085}] 2.52 [expr {$uy + 0.085}]
-  gb_bc_rect mcon     2.35 [expr {$uy - 0.085}] 2.52 [expr {$uy + 0.085}]
+  gb_bc_tap nsub $uy
   gb_bc_via1 $gb_bitcell_vdd_x $uy
 
   # Vertical met2 over the full cell height: shields, bitlines, VSS and VDD.

@@ -5,7 +5,7 @@ amplifier's inputs, which the bitline_dv row reads. bl_dv_sae_mv is BL - BLB of 
 read at that instant (R-2): half 0 reads the drawn column (gb_slice's own BL/BLB), half 1
 gb_column's bitlines (gb_core's bl1_<b>/blb1_<b>)."""
 from gbwave import (print_idle, Wave, vdd, run_file, ns, read_word, gen_cases, first_crossing,
-                    access_time, dv_at_sae, worst_droop, worst_by_half)
+                    access_time, dv_at_sae, worst_droop, worst_by_half, stop_on_misses)
 
 case = gen_cases.access()
 w = Wave(run_file("access.dat"))
@@ -39,10 +39,7 @@ for k in case.measured:
     measured.append((h, acc, min(dvs), min(bls)))
     print(f"read edge {k} word {addr} 0x{exp:02X}: access {acc * 1e9:.3f} ns, "
           f"dv {min(dvs) * 1e3:.1f} mV, bitlines {min(bls) * 1e3:.1f} mV")
-for m in failed:
-    print("miss:", m)
-if failed:
-    raise SystemExit(f"{len(failed)} of the measured reads returned wrong data")
+stop_on_misses(failed, "the measured reads")
 
 # DR-11: the worst 100 ps average of VDD - VDDP over the reads and writes after the wake
 droop = worst_droop(w, ns(case.ready), ns(case.n_edges - 1))

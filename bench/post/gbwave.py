@@ -242,3 +242,11 @@ def worst_by_half(reads):
             o["dv"] = min(o["dv"], dv)
             o["bl_dv"] = min(o["bl_dv"], bl)
     return out
+
+
+def stop_on_misses(misses, what):
+    """Print each wrong read and stop: a bench whose reads went wrong measures nothing."""
+    for m in misses:
+        print("miss:", m)
+    if misses:
+        raise SystemExit(f"{len(misses)} of {what} returned wrong data")

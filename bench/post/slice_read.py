@@ -5,7 +5,8 @@ DOUT before the next edge must be the one written; ST - SB when SAE rises throug
 VDDP (dv_sae_mv, the differential held on the SA's inputs, the slice row's figure), BL - BLB
 of the column read at that instant (bl_dv_sae_mv), and SAE 50% to the SA output that rises
 (SO_S for a 1, SO_R for a 0) at 50% of VDDP (resolve_ns)."""
-from gbwave import Wave, vdd, run_file, ns, gen_cases, first_crossing, dv_at_sae, worst_by_half
+from gbwave import (Wave, vdd, run_file, ns, gen_cases, first_crossing, dv_at_sae, worst_by_half,
+                    stop_on_misses)
 
 case = gen_cases.slice_read()
 w = Wave(run_file("slice_read.dat"))
@@ -33,10 +34,7 @@ for k in case.measured:
     measured.append((h, 0.0, dv[0], bl[0]))
     print(f"read edge {k} word {addr} half {h} bit {bit}: dv {dv[0] * 1e3:.1f} mV, "
           f"bitlines {bl[0] * 1e3:.1f} mV, resolve {res * 1e9:.3f} ns")
-for m in failed:
-    print("miss:", m)
-if failed:
-    raise SystemExit(f"{len(failed)} of the slice's reads returned wrong data")
+stop_on_misses(failed, "the slice's reads")
 worst = worst_by_half(measured)
 for h in (0, 1):
     if h not in worst:
