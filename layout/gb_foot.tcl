@@ -194,26 +194,12 @@ proc gbf_sa {X} {
   gbf_lab SO_S metal2 [expr {$X+3.38}] 0.1
 
   # ST and SB tracks (met2), mirror images: from the quad's bars up through the node bars to the
-  # cross-coupling above the PMOS row.
-  set y1 8.82
-  set y2 9.42
-  gbf_vb metal2 [expr {$X-1.65}] $ybb $y1 0.28
+  # cross-coupling above the PMOS row and on to the read row (gbf_nodes draws that part).
+  gbf_vb metal2 [expr {$X-1.65}] $ybb 8.82 0.28
   # SB track carried down to the ST bar's height as well, so both tracks see the same lengths
-  gbf_vb metal2 [expr {$X+1.65}] $ybb $y2 0.28
+  gbf_vb metal2 [expr {$X+1.65}] $ybb 8.82 0.28
   gbf_lab ST metal2 [expr {$X-1.65}] 6.5
   gbf_lab SB metal2 [expr {$X+1.65}] 6.5
-  # ST bar (met1) over the gate contacts of xpor and xpsb2
-  gbf_v1 [expr {$X-1.65}] $y1 h v
-  gbf_hb metal1 $y1 [expr {$X-3.745}] [expr {$X+1.245}]
-  gbf_vb metal1 [expr {$X-3.6}] $yg $y1 0.29
-  gbf_vb metal1 [expr {$X+1.1}] $yg $y1 0.29
-  # SB bar (met1) higher, over the gate contacts of xpos and (through met2) xpst2
-  gbf_v1 [expr {$X+1.65}] $y2 h v
-  gbf_hb metal1 $y2 [expr {$X-1.26}] [expr {$X+3.745}]
-  gbf_vb metal1 [expr {$X+3.6}] $yg $y2 0.29
-  gbf_v1 [expr {$X-1.1}] $y2
-  gbf_v1 [expr {$X-1.1}] $yg
-  gbf_vb metal2 [expr {$X-1.1}] $yg $y2 0.26
 
   # SAP_B: the precharge and equaliser gates, each up to the met3 line from the left edge
   set y3 10.0
@@ -263,22 +249,14 @@ proc gbf_mux {X xbl xblb xbl1 xblb1} {
   gbf_r nwell 0 10.0 $gbf_w 13.0
 
   # Read passes (w 2): xm0's xrt (BL-ST) and xrb (BLB-SB), xm1's on BL1/BLB1; gate contacts on
-  # top, joined in pairs (RSEL_B0, RSEL_B1). ST strips fall into the ST bar (met1) under the
-  # row, which the ST track joins; SB strips are joined by a met2 bar low in the row, which
-  # the SB track joins; the bitline tracks end on their strips higher up.
+  # top, joined in pairs (RSEL_B0, RSEL_B1). Their ST and SB strips are joined below the row
+  # by gbf_nodes; the bitline tracks end on their strips higher up.
   set yr 11.3
   set yp 12.62
   foreach {nm xb s} [list xrt0 $xbl 1 xrb0 $xblb -1 xrt1 $xbl1 1 xrb1 $xblb1 -1] {
     gbf_fet pfet $nm [expr {$xb + $s*0.22}] $yr 2 0.15 n
     gbf_v1 $xb 11.8
   }
-  gbf_hb metal1 10.0 [expr {$xbl+0.325}] [expr {$xbl1+0.555}]
-  foreach xs [list [expr {$xbl+0.44}] [expr {$xbl1+0.44}]] { gbf_vb metal1 $xs 10.0 10.3 }
-  gbf_vb metal2 [expr {$X-1.65}] 8.82 10.0 0.28
-  gbf_v1 [expr {$X-1.65}] 10.0 h v
-  foreach xs [list [expr {$xblb-0.44}] [expr {$xblb1-0.44}]] { gbf_v1 $xs 10.7 }
-  gbf_hb metal2 10.7 [expr {$xblb-0.44}] [expr {$xblb1-0.44}] 0.32
-  gbf_vb metal2 [expr {$X+1.65}] 9.42 10.7 0.28
   # RSEL_B0: bar over xm0's gate contacts, stacked vias up to its met3 line at the contacts' height
   gbf_hb metal1 $yp [expr {$xbl+0.075}] [expr {$xblb-0.075}]
   set xr0 [expr {($xbl+$xblb)/2.0}]
@@ -409,6 +387,38 @@ proc gbf_mux {X xbl xblb xbl1 xblb1} {
   }
 }
 
+# ---- ST and SB between the PMOS row and the read row ------------------------------------------
+# One drawing, mirror images about the axis x = X with ST on the left and SB on the right. ST
+# reaches, on the left, xpor's gate (X-3.6), its track (X-1.65) and xrt0's strip (X-2.56), and
+# on the right xpsb2's gate (X+1.1) and xrt1's strip (X+1.44); SB the mirror images (xpos,
+# its track, xrb1 on the right; xpst2, xrb0 on the left). Each node's outer part is a met1
+# bar at y 8.82 (gate, track via, strip drop); its inner part on the far side is one met1
+# piece from the gate up to the strip with a bar across the axis (ST at y 9.3, SB at 9.9),
+# ended by a via to a met2 link over the other node's inner piece to its own track. So each
+# node crosses the other once, in met2 over met1, at mirror-image points, and both have the
+# same met1 and met2 lengths. The two bars across the axis cannot lie at one height: that is
+# where the nodes pass each other. Both tracks end at 10.03, level with the higher bar.
+proc gbf_nodes {X xbl xblb xbl1 xblb1} {
+  set yg 8.22
+  set yo 8.82
+  set ytop 10.3
+  foreach s {-1 1} ya {9.3 9.9} {
+    # outer bar: the output PMOS gate (its met1 riser), the track, the read strip's drop
+    gbf_vb metal1 [expr {$X+$s*3.6}] $yg $yo 0.29
+    gbf_hb metal1 $yo [expr {$X+$s*3.745}] [expr {$X+$s*1.49}]
+    gbf_v1 [expr {$X+$s*1.65}] $yo h v
+    gbf_vb metal1 [expr {$X+$s*2.56}] $yo $ytop
+    # inner piece on the far side: the pair's gate (-s*1.1) up to the bar, the strip (-s*1.44)
+    # down to it, the bar across the axis to a via at s*0.6, a met2 link on to the track
+    gbf_vb metal1 [expr {$X-$s*1.1}] $yg $ya 0.29
+    gbf_vb metal1 [expr {$X-$s*1.44}] $ya $ytop
+    gbf_hb metal1 $ya [expr {$X-$s*1.555}] [expr {$X+$s*0.6}]
+    gbf_v1 [expr {$X+$s*0.6}] $ya h h
+    gbf_hb metal2 $ya [expr {$X+$s*0.6}] [expr {$X+$s*1.65}] 0.26
+    gbf_vb metal2 [expr {$X+$s*1.65}] $yo 10.03 0.28
+  }
+}
+
 # ---- the whole foot -----------------------------------------------------------------------
 proc gb_foot_draw {x0 y0} {
   global gbf_ox gbf_oy gbf_w gb_foot_w gb_foot_h
@@ -429,4 +439,5 @@ proc gb_foot_draw {x0 y0} {
   set gb_foot_vss_y 13.6
   gbf_sa $X
   gbf_mux $X $gb_foot_bl_x $gb_foot_blb_x $gb_foot_bl1_x $gb_foot_blb1_x
+  gbf_nodes $X $gb_foot_bl_x $gb_foot_blb_x $gb_foot_bl1_x $gb_foot_blb1_x
 }
