@@ -88,7 +88,8 @@ proc gbf_tap {kind xa xb y {m1w 0.34}} {
 # Axis of symmetry at x = X. Rows, bottom up: VSS rail; foot device (turned on its side under
 # the pair); the common-centroid NMOS quad between its dummies, the output NMOS outside them;
 # VDDP rail; the PMOS row (equaliser on the axis, the cross-coupled pair either side of it,
-# the precharge devices, the output PMOS); the cross-coupling of the PMOS gates; SAP_B.
+# the precharge devices, the output PMOS); SAP_B. ST and SB from the PMOS gates up to the read
+# row are gbf_nodes's.
 # The MIM caps lie over the NMOS rows in met3/met4, mirror images about the axis.
 proc gbf_sa {X} {
   global gbf_w

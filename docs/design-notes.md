@@ -202,3 +202,35 @@ layout in `docs/gb_foot_layout.png`.
 - Cause: the amplifier's VDDP rail and the precharge row's were joined only by the level above.
 - Fix: a met2 strap at the right end joins them; the VSS rails are joined the same way
   along the caps' VSS columns.
+
+### ST and SB were not mirror images where they cross
+- What failed: the architecture asks that the amplifier's ST and SB be routed as mirror
+  images about its axis. The extracted slice (`signoff extract signoff/slice.toml gb_slice`,
+  Magic, wiring coupling only) gave ST 10.41 fF and SB 10.16 fF in all; ST-SAP_B 0.73
+  against SB-SAP_B 0.82 fF, ST-BL1 0.38 against SB-BLB 0.42 fF, ST-FOOT 1.04 against
+  SB-FOOT 0.69 fF.
+- Cause: where the PMOS gates cross-couple, ST was one met1 bar and SB a higher met1 bar
+  with a met2 jump over ST's; at the read row ST's strips were joined by a met1 bar under the
+  row and SB's by a met2 bar inside it. Only one node could take each crossing, and it was
+  not drawn the same way for both.
+- Fix: gbf_nodes draws ST and SB from the PMOS gates up to the read strips as one picture,
+  mirror images about the axis. Each node has an outer met1 bar (its output PMOS gate, its
+  track, its outer read strip) and an inner met1 piece on the far side (the pair's gate up to
+  the inner read strip) with a met1 bar across the axis to a via and a met2 link back to its
+  track. Each node crosses the other once, in met2 over met1, at mirror-image points. Where
+  the two cross the axis they cannot lie at the same height: ST's bar runs at y 9.3, SB's at
+  9.9. That is the only difference between the two drawings there.
+- After (same extraction): ST 10.12 fF, SB 9.61 fF in all. ST-BL and SB-BLB1 are both
+  0.354 fF, ST-BL1 0.360 against SB-BLB 0.373 fF, ST-SO_R 0.337 against SB-SO_S 0.343 fF
+  (1.8%), ST-SAP_B 0.736 against SB-SAP_B 0.700 fF. These are still outside 2%:
+  ST-VSS 2.68 against SB-VSS 2.42 fF, SB-VDDP 2.64 against ST-VDDP 2.53 fF, ST-FOOT 1.04
+  against SB-FOOT 0.69 fF, ST-SAE 0.011 against SB-SAE 0.002 fF. The change left each of
+  these within 0.03 fF of its figure before. They come from the NMOS quad, which is
+  common-centroid (A B B A on one diffusion) and cannot also be a mirror image. A row where
+  each A device's mirror image is a B device puts A's centroid on one side and B's on the
+  other. So ST's gate bar lies below the quad, 0.225 um from the foot device's drain strip
+  (FOOT), next to the dummies' gate bars (VSS) and near the SAE gate contact. SB's bar lies
+  above, facing the VDDP rail. A FOOT met2 stub across SB's bar, drawn as the mirror image of
+  the riser, was tried. It raised SB-FOOT by 0.10 fF but ST-FOOT by 0.05 fF as well, so it was
+  left out. Matching these figures needs a quad that is both common-centroid and a mirror
+  image: a 2 x 2 cross-quad (A B over B A).
