@@ -6,8 +6,8 @@ PART    ?= 0
 JOBS    ?= $(shell nproc)
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) -j $(JOBS)
 
-.PHONY: all build cases rtl test march march-all addr access sleep sleep_phase power rsnm sa_offset \
-        ctrl_wake clean
+.PHONY: all build cases rtl test march march-all addr addr-all access sleep sleep_phase power rsnm \
+        sa_offset ctrl_wake rowdec wmargin header clean
 
 all: build
 
@@ -31,6 +31,13 @@ march: build
 march-all: build
 	$(call SIM,march) --at part=0,1,2,3
 
+# 32 distinct words written and read back, at typical: one part (PART=0..1) or both
+addr: build
+	$(call SIM,addr) --at part=$(PART)
+
+addr-all: build
+	$(call SIM,addr) --at part=0,1
+
 access: build
 	$(call SIM,access)
 
@@ -51,6 +58,16 @@ sa_offset: build
 
 ctrl_wake: build
 	$(call SIM,ctrl_wake)
+
+# block benches: gb_rowdec's decode, the write margin (30 samples at a corner), gb_header
+rowdec:
+	$(call SIM,rowdec)
+
+wmargin:
+	$(call SIM,wmargin)
+
+header:
+	$(call SIM,header)
 
 # the tests: what CI runs (build, then signoff run on each configuration)
 test: build
