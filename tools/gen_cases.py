@@ -259,6 +259,105 @@ def power():
     return case
 
 
+# The addr bench (DR-1, R-8): 32 distinct words, written and read back. Word w's data is the
+# XOR of the masks of its set address bits, so words one address bit apart differ in that
+# bit's mask (at least four lanes), and the five masks are independent, so the 32 words are
+# distinct. The masks' span leaves out 0xFF, so the complement of any word's data is no
+# word's data: a part's words start as their complements, distinct from all 32 words.
+ADDR_MASKS = (0x1D, 0x6A, 0xB4, 0xC7, 0x39)     # A0, A1, A2, A3, A4
+ADDR_MIN_LANES = 4
+ADDR_PARTS = 2                                   # 16 words a part, one run each
+
+
+def addr_data(w):
+    d = 0
+    for i, m in enumerate(ADDR_MASKS):
+        if (w >> i) & 1:
+            d ^= m
+    return d
+
+
+def check_addr_data():
+    """The data rule, checked before the case is written: fails (SystemExit) otherwise."""
+    errors = []
+    if len(ADDR_MASKS) != 5 or any(not 0 <= m <= 0xFF for m in ADDR_MASKS):
+        errors.append("five byte masks are needed, one per address bit")
+    data = [addr_data(w) for w in range(32)]
+    if len(set(data)) != 32:
+        errors.append("the 32 words' data are not distinct (masks not independent)")
+    for w in range(32):
+        for i in range(5):
+            n = bin(data[w] ^ data[w ^ (1 << i)]).count("1")
+            if n < ADDR_MIN_LANES:
+                errors.append(f"words {w} and {w ^ (1 << i)} differ in {n} lanes")
+    for p in range(ADDR_PARTS):
+        start = [word_of(addr_case_array(p), w) for w in range(32)]
+        if len(set(start)) != 32:
+            errors.append(f"part {p}: the 32 words do not start distinct")
+    if errors:
+        raise SystemExit("addr data rule broken: " + "; ".join(errors))
+
+
+def addr_case_array(part):
+    """Part p's initial array: its own words 16p..16p+15 hold the complement of their data,
+    every other word its own data."""
+    array = {}
+    for w in range(32):
+        d = addr_data(w)
+        if w >> 4 == part:
+            d ^= 0xFF
+        set_word(array, w, d)
+    return array
+
+
+def addr(part):
+    """Part p: write words 16p..16p+15 with their data (each write flips every cell of the
+    word), then read them back in the same order."""
+    e0 = ready_edge(0)
+    words = list(range(16 * part, 16 * part + 16))
+    # DOUT starts at 0xFF, the complement of part 0's first read (0x00) and far from part 1's
+    case = Case(f"addr_p{part}", addr_case_array(part), dout0=0xFF,
+                pd_fall_ns=edge(0) + PD_RELEASE_AFTER, n_edges=e0 + 32 + 1)
+    k = e0
+    for w in words:
+        case.op(k, 'W', w, addr_data(w)); k += 1
+    for w in words:
+        case.op(k, 'R', w); k += 1
+    case.ready = e0
+    return case
+
+
+def addr_symbolic():
+    """One case file for both parts: where part 0 and part 1 differ (A4 and the lanes of A4's
+    mask during the accesses; the cells of words whose start depends on the part), the level
+    is an expression of the deck's parameter prt."""
+    check_addr_data()
+    c0, c1 = addr(0), addr(1)
+    s0, s1 = pin_waves(c0), pin_waves(c1)
+    steps = {}
+    for n in s0:
+        steps[n] = []
+        for (t, v0), (t1, v1) in zip(s0[n], s1[n]):
+            assert t == t1
+            steps[n].append((t, v0 if v0 == v1 else ("prt" if v1 else "1-prt")))
+    ic = supply_ic()
+    for (r, c) in sorted(c0.array0):
+        b, h = c // 2, c % 2
+        inst = f"xcore.xs{b}" if h == 0 else f"xcore.xk{b}"
+        v0, v1 = c0.array0[(r, c)], c1.array0[(r, c)]
+        if v0 == v1:
+            q, qb = ("{vdd}", "0") if v0 else ("0", "{vdd}")
+        else:
+            q, qb = ("{vdd*prt}", "{vdd*(1-prt)}") if v1 else ("{vdd*(1-prt)}", "{vdd*prt}")
+        ic.append(f".ic v({inst}.q{r})={q} v({inst}.qb{r})={qb}")
+    for b in range(BITS):
+        v = (c0.dout0 >> b) & 1
+        ic.append(f".ic v(xcore.xo{b}.q)={'{vdd}' if v else '0'} "
+                  f"v(xcore.xo{b}.qb)={'0' if v else '{vdd}'}")
+    c0.name = "addr"
+    return c0, steps, ic
+
+
 def all_cases():
     return [march(p) for p in range(4)] + [access(), sleep(), sleep_phase(), power()]
 
@@ -396,6 +495,7 @@ def main():
     folder = os.path.join(ROOT, "tests", "cases")
     os.makedirs(folder, exist_ok=True)
     write(*march_symbolic()[:1], folder, *march_symbolic()[1:])
+    write(*addr_symbolic()[:1], folder, *addr_symbolic()[1:])
     for case in [access(), sleep(), sleep_phase(), power()]:
         write(case, folder)
     return 0
