@@ -85,6 +85,23 @@ The project's own rows (second review of the plan, `sleep_phase` bench, same run
 | highest WL from PD at its setup limit (a write offered) to the first access after wake, mV | <= 100 | 4.24 | 2.81 | **5.72** | 2.30 | 4.83 | met |
 | DOUT and the consumer's flop hold through PD at its setup limit | 1 | 1 | 1 | 1 | 1 | 1 | met |
 
+The project's rows of the block benches and the addr bench, each run with `signoff sim`
+(one bench at one corner, every block the schematic), not yet in a CI run:
+
+| row (project) | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
+|---|---|---|---|---|---|---|---|
+| row addresses decoded, gb_rowdec alone (rowdec) | >= 16 | 16 | 16 | 16 | 16 | 16 | met |
+| addr: bits right a part (2 parts of 16 words) | >= 128 | 128 (x2) | | | | | met, all 256 bits |
+| shortest writing WL pulse / chain's write pulse, worst of 30 samples (wmargin) | <= 0.5 | | 0.113 | | 0.078 | **0.197** | met |
+| header on resistance at 0.4 mA, ohm (header) | <= 125 | | 65.7 | | | | met |
+| header off current in SLEEP, VDDP at 0 V, uA (header) | <= 3 | | | 0.150 | | | met |
+
+The planted predecoder aliasing (tests/faults/rowdec_alias.patch, one NAND input on the
+wrong address flop) reads 12 of 16 addresses in rowdec at every corner: signoff's faults
+check catches it through rowdec_decode. Run time with `signoff sim` at one simulation a
+core: rowdec about 20 s a corner, header a few seconds, wmargin 23-27 s a sample (30
+samples 11-14 min on one core), addr 9.5-10.5 min a part at tt.
+
 The run's verdict is SIGNOFF OPEN: every item that fails is on the pending list
 (signoff/pending: the model, the FSM bench, reset test and flow, not built yet). Only
 SIGNOFF PASS is signed off, so the macro is not signed off yet.
@@ -149,7 +166,8 @@ under `$PDK_ROOT`.
 
 Each bench has a make target (`make access CORNER=ss_cold`, `make sleep`,
 `make sleep_phase`, `make power`,
-`make rsnm`, `make sa_offset`, `make ctrl_wake`). Generated test cases
+`make rsnm`, `make sa_offset`, `make ctrl_wake`, `make rowdec`, `make header CORNER=ss_cold`,
+`make wmargin CORNER=fs_hot`, `make addr PART=1` or `make addr-all`). Generated test cases
 (`tests/cases/*.sp`, pin stimulus and the initial array) come from `tools/gen_cases.py`
 (`make cases`).
 

@@ -126,3 +126,27 @@ Figures name the run that made them (bench, corner, netlist).
   until the first access after wake (at most 100 mV), DOUT's hold and word 0's 0xFF. In
   the CI run (five corners, schematic): 0.89-1.03 ns (worst ss_cold), 2.3-5.7 mV, held,
   64 of 64 bits. The mapped gb_ctrl's own PD paths come with its flow (pending).
+
+## Block benches (rowdec, header, wmargin) and the addr bench
+
+### The planted decoder fault voided the rowdec run instead of failing its row
+- What failed: with the predecoder aliasing planted (tests/faults/rowdec_alias.patch),
+  every corner's rowdec run gave no figure: the delay measure of row 1's wordline, which
+  the fault leaves low, found no edge, and ngspice voids a run whose failed measure other
+  lines use (rowdec, five corners, schematic). A void run is no catch.
+- Cause: the deck measured WLEN-to-WL delay for every address, decoded or not.
+- Fix: the delay is measured only for an address whose own wordline rose above 90 % of
+  VDDP (the others already count as failed), and tw, tl are the bench's may_fail. The
+  fault then reads rowdec_decode = 12 at all five corners, the clean netlist 16.
+
+### The write-margin search parsed the circuit again at every step
+- What failed: the first wmargin deck set each trial pulse with alterparam and reset:
+  30 samples at fs_hot took 10.3 min on two cores (about 41 s a sample), 90 samples a CI
+  run about an hour of core time.
+- Cause: each reset parses the deck again and expands every kit device anew, about 1 s
+  for this circuit's 300 devices, 19 times a run.
+- Fix: the pulse sources (WL, WSEL0, PRE_B) are set with alter on their PWL vectors; only
+  the change of write direction (the cell's .ic) takes one alterparam and reset. The search
+  starts at half the chain's pulse and halves 6 times (ratio within 1/128 where it matters):
+  26 s a sample at ss_cold, the same figures as before (ss_cold nominal: 0.194 ns of
+  2.15 ns, ratio 0.090, wmargin, schematic).

@@ -7,17 +7,17 @@ corner, netlist); "not built yet" rows stand in signoff/pending.
 
 | finding | covered by | result |
 |---|---|---|
-| DR-1 checkerboard blind to address and lane faults | sleep bench: words 0, 1, 2, 4, 8, 16, 31, 15 with distinct asymmetric data; `addr` bench (32 distinct words) | sleep, five corners (schematic): 64 of 64 bits; addr bench and the planted predecoder aliasing: not built yet (pending) |
+| DR-1 checkerboard blind to address and lane faults | sleep bench: words 0, 1, 2, 4, 8, 16, 31, 15 with distinct asymmetric data; `addr` bench: 32 distinct words, each the XOR of five byte masks, one per set address bit (one-address-bit neighbours at least four lanes apart, checked by tools/gen_cases.py before it writes the case), in two parts of 16 words; the planted predecoder aliasing (tests/faults/rowdec_alias.patch) aimed at the `rowdec` block bench (R-3) | sleep, five corners (schematic): 64 of 64 bits; addr at tt (`signoff sim`, schematic): 128 of 128 bits in each part, 256 in all; rowdec (`signoff sim`, five corners, schematic): 16 of 16 addresses; with the fault planted: rowdec 12 of 16 at all five corners (signoff's faults check, on a configuration holding only the rowdec bench, its row and the fault), addr part 0 at tt 110 of 128 (`signoff sim` on a patched copy, schematic) |
 | DR-2 timed output-latch enable | no OLE: gb_sa's two outputs set and reset gb_outbuf's latch; access bench prints so_to_dout_ns | access, five corners (schematic): SA output to DOUT 0.16-0.30 ns, every read right; march at sf_cold: 512 of 512 bits |
 | DR-3 unwritten cells metastable | every whole-macro deck sets every cell by `.ic` from tests/cases (tools/gen_cases.py) and starts with `uic`; each whole-macro post script prints idle_static_vdd_ua and idle_cycle_vdd_ua for the cycle before the first access | march, every corner and part (schematic): the cycle's average 64-113 uA (the clock, and the access chain, which runs on every edge, EN or not), 32-58 uA in CLK's low phase, which still holds the input masters taking the next access's pins; no cell sits metastable (the design review puts one metastable cell at 10-20 uA) |
-| DR-4 writes without a pulse of their own | gb_timing: write window d1..d5 (1.0 ns at tt) against the read window d1..d2 (0.43 ns) | wmargin bench (30 samples at sf_cold, ss_cold and fs_hot): not built yet (pending) |
+| DR-4 writes without a pulse of their own | gb_timing: write window d1..d5 against the read window d1..d2; `wmargin` bench: one cell with its column, gb_wdrv and both columns' write passes, the chain's WLEN write window from a gb_timing instance in the same deck, both write directions bisected in one run; project row write_pulse_ratio (max 0.5, 30 samples at fs_hot, ss_cold, sf_cold) | wmargin, 30 samples each (`signoff sim`, schematic): worst ratio 0.197 at fs_hot (shortest writing pulse 0.24-0.36 ns against a chain pulse of 1.79-1.88 ns), 0.113 at ss_cold (0.19-0.24 ns of 2.08-2.18 ns), 0.078 at sf_cold (0.12-0.15 ns of 1.91-2.00 ns); chain write window 1.48 ns at tt (nominal) |
 | DR-5 access read only the schematic column, dv read late | access bench reads both halves (h0 drawn slice column, h1 gb_column), dv when SAE crosses 10% of VDDP | access, five corners (schematic): h0 and h1 within 0.03 ns and 9 mV of each other (README); the slice is not drawn yet, so the extracted column is not in it yet (pending slice_layout) |
 | DR-6 wake-up edge starting a runt access or an idle-bus write | EN = READY sampled in gb_inreg; every access control gated by EN; sleep bench offers idle-bus and complement writes while READY is low and prints wl_max_mv | sleep, five corners (schematic): highest WL 1.6-4.7 mV, 64 of 64 bits |
 | DR-7 unsynchronised PD release, hanging gated clock | gb_ctrl: asynchronous SLEEP, two-flop synchroniser on the ungated CLK, clock-gate enable from the synchroniser, unused codes give SLEEP | ctrl_wake bench (co-simulation; `signoff sim` at tt, not run by CI, as no row judges its figures until the FSM bench): READY on the third edge after the release, SLEEP back at PD's rise; whole-macro sleep_phase bench (CI, five corners, schematic): READY rises on edge k + 1 + N_WAKE after a release just before edge k, 64 of 64 bits; Icarus reset test from every code and the PD sweep across the edge: not built yet (pending, FSM bench) |
 | DR-8 power-down destroying the last word | gb_outbuf always on, only its inputs isolated; sleep bench reads 0x00 last, PD 5.2 ns after it, checks DOUT and the consumer's flop (dout_hold) | sleep, five corners (schematic): dout_hold 1 |
 | DR-9 pins back-powering VDDP | every pin meets only gates in VDDP (gb_inreg's tristate inputs, gb_timing's clock buffer); sleep holds the pins high and counts each pin's current | sleep, five corners (schematic): pin current -0.04 to 0.00 uA |
 | DR-10 sleep state never reached | gb_header's NMOS discharges VDDP in SLEEP, break-before-make; sleep prints vddp_release_mv | sleep, five corners (schematic): 1.1-1.5 mV at release |
-| DR-11 header IR drop and leakage | header L = 0.3 um, MOS decoupling on VDDP; access bench prints the worst 100 ps average of VDD - VDDP | access, five corners (schematic): 77-101 mV, 79 mV at ss_cold; header bench: not built yet (pending) |
+| DR-11 header IR drop and leakage | header L = 0.3 um, MOS decoupling on VDDP; access bench prints the worst 100 ps average of VDD - VDDP | access, five corners (schematic): 77-101 mV, 79 mV at ss_cold; `header` bench (gb_header alone, `signoff sim`, schematic): on resistance at the 0.4 mA cycle-average load 65.7 ohm at ss_cold (row max 125), off current with VDDP discharged 0.150 uA at ff_hot (row max 3) |
 | DR-12 read SNM budgeted at the wrong corner | rsnm bench at all five corners, 30 samples | rsnm, 30 samples at each corner (schematic): worst 307 mV at sf_cold; in this kit sf is the fast-NMOS corner (docs/design-notes.md) |
 | DR-13 march too long for one run and for CI | march in four parts; whole-macro decks use `uic` and 0.2 ns maximum steps; README records each bench's wall time and memory | README (CI run, seven runs side by side on 8 cores): a whole-macro run peaks at 2.44 GiB; the longest run 762 s (sleep_phase at sf_cold), march part 0 at tt 696 s; the whole signoff run 57 min |
 | issue 4 case 1: wake settling only at the latest release phase | N_WAKE = 1, the least that holds (sleep_phase: VDDP within 5% of VDD 7.3-11.8 ns after the release, worst fs_hot; N_WAKE = 0 would raise READY about 11.2 ns after it); sleep_phase bench: PD released 0.3 ns before the edge that catches it, READY checked on edge k + 1 + N_WAKE; own rows wake_phase_vddp, wake_phase_bitlines (at most 5%) and wake_phase_retention (64 bits) | fixed; sleep_phase, five corners (CI, schematic): READY 21.1-21.2 ns after the release, VDD - VDDP 0.72-1.28% and the worst bitline 0.82-1.30% below VDD at READY (worst fs_hot), 64 of 64 bits; the release just after an edge stays in the sleep bench for wake_ns |
