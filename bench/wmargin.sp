@@ -20,8 +20,8 @@
 * cell still unresolved counts as not written). Both directions are searched (0 into a cell
 * holding 1, then 1 into a cell holding 0), each by bisection in this run (one mismatch
 * draw, kept across alterparam and reset): half the chain's pulse is tried first (doubled up
-* to three times while it does not write), then 6 halvings of [50 ps, the first pulse that
-* writes]: the ratio to within 1/128 where it meets the row.
+* to three times while it does not write), then 6 halvings of the bracket (from 50 ps, or the
+* last pulse that did not write, to the first that does): below 0.5, within 1/128 of it.
 *   shortest_pulse_ns  the longer of the two directions' shortest writing pulses
 *   write_pulse_ratio  shortest_pulse_ns / chain_pulse_ns
 * No figure is printed if the cell is not written by four times the chain's pulse.
