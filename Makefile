@@ -6,8 +6,8 @@ PART    ?= 0
 JOBS    ?= $(shell nproc)
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) -j $(JOBS)
 
-.PHONY: all build cases rtl layout unit test march march-all addr access sleep sleep_phase power \
-        rsnm sa_offset ctrl_wake slice_read plot-deps plots plot-read clean
+.PHONY: all build cases rtl layout unit test march march-all addr addr-all access sleep sleep_phase \
+        power rsnm sa_offset ctrl_wake rowdec wmargin header slice_read plot-deps plots plot-read clean
 
 all: build
 
@@ -45,6 +45,13 @@ march: build
 march-all: build
 	$(call SIM,march) --at part=0,1,2,3
 
+# 32 distinct words written and read back, at typical: one part (PART=0..1) or both
+addr: build
+	$(call SIM,addr) --at part=$(PART)
+
+addr-all: build
+	$(call SIM,addr) --at part=0,1
+
 access: build
 	$(call SIM,access)
 
@@ -65,6 +72,16 @@ sa_offset: build
 
 ctrl_wake: build
 	$(call SIM,ctrl_wake)
+
+# block benches: gb_rowdec's decode, the write margin (30 samples at a corner), gb_header
+rowdec:
+	$(call SIM,rowdec)
+
+wmargin:
+	$(call SIM,wmargin)
+
+header:
+	$(call SIM,header)
 
 # the drawn slice alone, extracted (signoff/slice.toml)
 slice_read: build
