@@ -88,17 +88,19 @@ def test_average_of_a_pulse():
 
 
 def test_idle_static_window_after_the_clk_fall():
-    # the supply delivers 220 uA for 0.5 ns from the CLK fall (5 ns after the rise) and 3 uA
-    # otherwise; its source current is negative (delivered): static reads +3 uA
+    # the supply delivers 220 uA for 0.5 ns from the CLK fall (5 ns after the rise), then a
+    # 44 uA tail to 8 ns (ss_cold's), and 3 uA otherwise; its source current is negative
+    # (delivered): static reads +3 uA
     k = 3
     e = gen_cases.edge(k - 1)
     pts = [(0, -3e-6), (e + 5.0, -3e-6), (e + 5.01, -220e-6), (e + 5.5, -220e-6),
-           (e + 5.51, -3e-6), (gen_cases.edge(k + 1), -3e-6)]
+           (e + 5.51, -44e-6), (e + 8.0, -44e-6), (e + 8.01, -3e-6),
+           (gen_cases.edge(k + 1), -3e-6)]
     w = wave(gen_cases.edge(k + 1) * NS, 0.01 * NS, i_vsup=pts)
     static, cycle = gbwave.idle_current(w, k)
     near(static, 3e-6, 0.05e-6, "static current after the fall has settled")
-    # the cycle average holds the spike: 3 + 217 * 0.5/10 uA
-    near(cycle, 3e-6 + 217e-6 * 0.5 / 10, 1e-6, "cycle average")
+    # the cycle average holds the spike and the tail: 3 + (217 * 0.5 + 41 * 2.5) / 10 uA
+    near(cycle, 3e-6 + (217e-6 * 0.5 + 41e-6 * 2.5) / 10, 1e-6, "cycle average")
 
 
 # access time ------------------------------------------------------------------------------

@@ -165,18 +165,21 @@ def bits_correct(w, reads, supply):
 
 
 # R-9: the CLK fall (5 ns after the rise) draws about 220 uA at tt for its first half
-# nanosecond and the current is 0-6 uA from 6.5 ns on (march part 0, tt): the static window
-# starts at 7 ns.
-STATIC_FROM_NS = 7.0
+# nanosecond; its tail lasts to about 7 ns at tt and about 8 ns at ss_cold (44 uA from 7.0
+# to 7.5 ns, 4 uA from 8.0 to 8.5 ns: march part 0, the cycle before the first access, CI
+# run, extracted slice). The static window runs from 8.5 ns to 0.2 ns before the next rise.
+STATIC_FROM_NS = 8.5
+STATIC_TO_NS = 9.8
 
 
 def idle_current(w, first_access_edge):
     """DR-3: the VDD current (A) of the idle cycle before the first access, with every cell
-    set by .ic: (static, in CLK's low phase from 7 ns after the rise, once the CLK fall at 5 ns
-    and the chain it starts have settled, to 0.5 ns before the next rise; the cycle's average,
-    with its clock edges and the chain, which runs on every edge, EN or not)."""
+    set by .ic: (static, in CLK's low phase from STATIC_FROM_NS after the rise, once the CLK
+    fall at 5 ns has settled at every corner, to STATIC_TO_NS; the cycle's average, with its
+    clock edges and the chain, which runs on every edge, EN or not)."""
     k = first_access_edge
-    static = -w.average("i(vsup)", ns(k - 1) + STATIC_FROM_NS * 1e-9, ns(k) - 0.5e-9)
+    static = -w.average("i(vsup)", ns(k - 1) + STATIC_FROM_NS * 1e-9,
+                        ns(k - 1) + STATIC_TO_NS * 1e-9)
     cycle = -w.average("i(vsup)", ns(k - 1), ns(k) - 0.2e-9)
     return static, cycle
 

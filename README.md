@@ -45,6 +45,29 @@ the latch regenerates with no bitline load.
 Blocks are one file each in `netlist/` (gates in `netlist/gb_gates.sp`), the FSM in
 `rtl/gb_ctrl.sv`; the top, `netlist/gb_core.sp`, holds instances only.
 
+## Layout
+
+![gb_slice](docs/gb_slice.png)
+
+gb_slice, one bit of the macro (column 2b with its 16 cells and precharge, the read and
+write passes of both columns, the shared write driver and the sense amplifier), is drawn in
+Magic Tcl on the kit's device generators (no router): `layout/gb_bitcell.tcl` (the 6T cell,
+4.87 x 2.785 um, ordinary logic rules), `layout/gb_array.tcl` (16 cells, rows mirrored in
+pairs; BL and BLB on met2 between VSS shields at both edges; wordlines on poly strapped in
+met1 out to the left edge, where gb_rowdec sits), `layout/gb_foot.tcl` (at the foot the
+sense amplifier: the cross-coupled NMOS pair as an A B B A quad with dummies at its ends, the
+PMOS pair and the two MIM hold caps side by side as mirror images, top plates on ST and SB;
+then the read and write passes, the write driver and the precharge), joined by
+`layout/gb_slice.tcl`. `make layout` builds it into build/layout (never committed);
+docs/gb_slice.png is rendered from that build by `make plots` (foot at the bottom, column
+above). Every port and every probed net (ST, SB, BL, BLB, SO_S, SO_R, each cell's Q<r> and
+QB<r>) is labelled in the top cell with the schematic's name, so the same `.ic` and probes
+reach the schematic and the flat extraction. gb_column (column 2b+1) and the periphery are
+not drawn; their netlists keep estimated wire loads.
+
+`signoff run signoff/slice.toml` (kind analog, the lock's five corners repeated) judges the
+drawn slice alone: SLICE_VERDICT
+
 ## Pin timing
 
 CLK runs at 100 MHz; A, RW and DIN are sampled at its rise, and each rise with READY high
