@@ -5,7 +5,9 @@ header-classification pipeline of a switch chip. It reads in one 100 MHz cycle, 
 contents in power-down while its periphery is switched off, and runs from 1.62 to 1.98 V
 over -40 to 105 C. It is hand-written ngspice netlists on `sky130_fd_pr__nfet_01v8`,
 `sky130_fd_pr__pfet_01v8` and `sky130_fd_pr__cap_mim_m3_1`, with a SystemVerilog wake-up
-FSM co-simulated in every whole-macro bench.
+FSM co-simulated in every whole-macro bench. Its bit slice (a column, the column mux, write
+driver, precharge and sense amplifier) is drawn in Magic on the kit's device generators,
+DRC and LVS clean, and every whole-macro bench runs its extracted netlist.
 
 Its sense amplifier is a cross-coupled latch whose two nodes hold the bitline levels on
 MIM capacitors: the column mux's PMOS cuts them off from the bitlines before SAE fires, so
@@ -66,7 +68,10 @@ reach the schematic and the flat extraction. gb_column (column 2b+1) and the per
 not drawn; their netlists keep estimated wire loads.
 
 `signoff run signoff/slice.toml` (kind analog, the lock's five corners repeated) judges the
-drawn slice alone: SLICE_VERDICT
+drawn slice alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS
+"Circuits match uniquely" (156 devices, 70 nets), capacitance extraction, and its one row,
+the slice_read bench's differential at SAE (Results). **gb_slice.area_um2 = 792.72**
+(12.0 x 66.03 um: foot 12.0 x 19.6 um, 1.4 um channel, column 4.87 x 45.03 um).
 
 ## Pin timing
 
@@ -80,96 +85,145 @@ holds the last word read through writes and power-down.
 
 ## Results
 
-Run: `signoff run signoff/gurnard.toml` (CI, clean clone, 8 cores, `-j 7`), every block
-the schematic (no layout yet), gb_ctrl co-simulated; the worst corner is named. Per-corner
-figures come from the same run's bench outputs.
+Run: the CI run of d846065 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+`signoff run -j 7` on each configuration): **gb_slice is its extracted layout** in every
+bench (Magic's flat extraction with wire capacitance, build/layout/gb_slice.mag), every
+other block is its schematic (gb_column and the periphery with estimated wire loads),
+gb_ctrl co-simulated. The worst corner is in bold; per-corner figures come from the same
+run's bench outputs.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
 |---|---|---|---|---|---|---|---|
 | march, bits right a part (4 parts) | >= 128 | 128 (x4) | 128 (x4) | 128 (x4) | 128 (x4) | 128 (x4) | met, all 512 bits at every corner |
 | sleep retention, bits | >= 64 | 64 | 64 | 64 | 64 | 64 | met |
-| read access, ns (access bench) | <= 5 (stretch 3.5) | 2.163 | **3.253** | 1.705 | 2.923 | 2.733 | met; stretch met |
-| bitline dv at SAE 10%, mV | >= 120 | 660.6 | **469.2** | 821.8 | 496.4 | 608.1 | met |
+| read access, ns (access bench) | <= 5 (stretch 3.5) | 2.267 | **3.353** | 1.756 | 3.047 | 2.827 | met; stretch met |
+| bitline dv at SAE 10%, mV: ST - SB, held on the SA's inputs (access bench, dv_sae_mv) | >= 120 | 543.5 | **396.2** | 667.3 | 442.8 | 486.6 | met |
 | SA offset sigma, mV (30 samples, tt) | <= 15 | 6.27 | | | | | met |
 | read SNM, worst of 30, mV | >= 120 | 380.4 | 385.5 | 344.9 | **307.2** | 377.4 | met |
-| wake-up, ns (sleep bench) | <= 50 | 41.96 | **42.97** | 41.49 | 42.61 | 42.55 | met |
-| power-down current, uA (VDD + pins; gb_ctrl not included) | <= 10 (stretch 3) | 0.54 | 0.43 | **4.04** | 0.50 | 1.62 | met at ff_hot; stretch missed |
-| active power, mW (tt) | <= 1.5 | 0.502 | | | | | met |
+| wake-up, ns (sleep bench) | <= 50 | 42.03 | **43.17** | 41.55 | 42.72 | 42.63 | met |
+| power-down current, uA (VDD + pins; gb_ctrl not included) | <= 10 (stretch 3) | 0.55 | 0.43 | **4.04** | 0.51 | 1.63 | met at ff_hot; stretch missed |
+| active power, mW (tt) | <= 1.5 | 0.569 | | | | | met |
 | model agreement, FSM bench, reset test, flow | | | | | | | not built yet (signoff/pending) |
 
-The project's own rows (second review of the plan, `sleep_phase` bench, same run):
+The bitline_dv row reads ST - SB when SAE crosses 10% of VDDP: the differential held on
+the sense amplifier's inputs after the read mux has cut them off, which is what the latch
+resolves. BL - BLB at the same instant (bl_dv_sae_mv, printed beside it) is larger, as the
+bitlines go on discharging through the whole window: 1745 (tt), 1603 (ss_cold), 1836
+(ff_hot), 1624 (sf_cold) and 1353 mV (fs_hot), the worse half each.
+
+Before and after the slice was drawn: the same benches and corners, the CI run of d9cddc8
+(every block the schematic, gb_slice with estimated wire loads) against this run (gb_slice
+extracted):
+
+| figure | netlist | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| read access, ns | schematic (d9cddc8) | 2.163 | 3.253 | 1.705 | 2.923 | 2.733 |
+| read access, ns | extracted slice (d846065) | 2.267 | 3.353 | 1.756 | 3.047 | 2.827 |
+| ST - SB at SAE 10%, mV | schematic (d9cddc8) | 660.6 | 469.2 | 821.8 | 496.4 | 608.1 |
+| ST - SB at SAE 10%, mV | extracted slice (d846065) | 543.5 | 396.2 | 667.3 | 442.8 | 486.6 |
+| active power, mW | schematic / extracted | 0.502 / 0.569 | | | | |
+
+The drawn slice's wire (about 11 fF on each bitline, 10 fF on each SA node, which carries
+both halves' read passes) slows ST and SB in following the bitline through the read pass
+within the chain's fixed window: the held differential drops by 11-20% and the access grows
+by 0.05-0.12 ns; docs/design-notes.md has the detail.
+
+The drawn slice alone (`signoff run signoff/slice.toml`, same CI run, extracted slice,
+slice_read bench with the schematic gb_column, gb_outbuf, gb_inreg, gb_timing and gb_rowdec
+around it), reads of 0 and 1 at the far row from both halves:
+
+| figure | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
+|---|---|---|---|---|---|---|---|
+| ST - SB at SAE 10%, worse half, mV (row slice_bitline_dv) | >= 120 | 532.2 | **396.1** | 615.4 | 435.5 | 440.4 | met |
+| ST - SB at SAE 10%, half 0 / half 1, mV | | 532.2 / 546.4 | 400.4 / 396.1 | 615.4 / 668.6 | 435.5 / 445.4 | 440.4 / 469.1 | |
+| BL - BLB at SAE 10%, worse half, mV | | 1802 | 1611 | 1910 | 1669 | 1388 | |
+| SA resolve, SAE 50% to the rising output's 50%, ns | | 0.167 | **0.272** | 0.122 | 0.214 | 0.221 | printed |
+
+The project's own rows (same run): the PD pin timing cases (`sleep_phase` bench), the block
+benches and the addr bench.
 
 | row (project) | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
 |---|---|---|---|---|---|---|---|
-| VDD - VDDP at READY, release just before a capturing edge, % | <= 5 | 0.832 | 1.031 | 0.720 | 1.134 | **1.281** | met |
-| worst bitline below VDD at READY, same release, % | <= 5 | 0.975 | 1.027 | 0.824 | 1.149 | **1.295** | met |
+| VDD - VDDP at READY, release just before a capturing edge, % | <= 5 | 0.965 | 1.017 | 0.825 | 1.137 | **1.322** | met |
+| worst bitline below VDD at READY, same release, % | <= 5 | 1.151 | 1.004 | 0.964 | 1.422 | **1.541** | met |
 | retention at that release, bits | >= 64 | 64 | 64 | 64 | 64 | 64 | met |
 | PD to the last of READY, CLAMP, PRE_F, ns (gb_ctrl at 0.7 ns output delay) | <= 1.5 (PD setup) | 0.922 | **1.028** | 0.892 | 0.959 | 0.935 | met |
-| highest WL from PD at its setup limit (a write offered) to the first access after wake, mV | <= 100 | 4.24 | 2.81 | **5.72** | 2.30 | 4.83 | met |
+| highest WL from PD at its setup limit (a write offered) to the first access after wake, mV | <= 100 | 4.30 | 2.63 | **5.39** | 2.12 | 4.52 | met |
 | DOUT and the consumer's flop hold through PD at its setup limit | 1 | 1 | 1 | 1 | 1 | 1 | met |
-
-The project's rows of the block benches and the addr bench, each run with `signoff sim`
-(one bench at one corner, every block the schematic), not yet in a CI run:
-
-| row (project) | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
-|---|---|---|---|---|---|---|---|
 | row addresses decoded, gb_rowdec alone (rowdec) | >= 16 | 16 | 16 | 16 | 16 | 16 | met |
-| addr: bits right a part (2 parts of 16 words) | >= 128 | 128 (x2) | | | | | met, all 256 bits |
+| addr: 32 distinct words, bits right a part (2 parts of 16 words) | >= 128 | 128 (x2) | | | | | met, all 256 bits |
 | shortest writing WL pulse / chain's write pulse, worst of 30 samples (wmargin) | <= 0.5 | | 0.113 | | 0.078 | **0.197** | met |
 | header on resistance at 0.4 mA, ohm (header) | <= 125 | | 65.7 | | | | met |
 | header off current in SLEEP, VDDP at 0 V, uA (header) | <= 3 | | | 0.150 | | | met |
 
-The planted predecoder aliasing (tests/faults/rowdec_alias.patch, one NAND input on the
-wrong address flop) reads 12 of 16 addresses in rowdec at every corner: signoff's faults
-check catches it through rowdec_decode. Run time with `signoff sim` at one simulation a
-core: rowdec about 20 s a corner, header a few seconds, wmargin 23-27 s a sample (30
-samples 11-14 min on one core), addr 9.5-10.5 min a part at tt.
+The planted predecoder aliasing (tests/faults/rowdec_alias.patch, one predecoder NAND's
+input on the wrong address flop) reads 12 of 16 addresses in rowdec at every corner:
+signoff's faults check caught it through rowdec_decode in this run (24 s). The planted
+layout fault (tests/faults/slice_st_via_open.patch, the via from the SA pair's ST bar to the
+ST track left out) was caught by slice.toml's LVS.
 
-The run's verdict is SIGNOFF OPEN: every item that fails is on the pending list
-(signoff/pending: the model, the FSM bench, reset test and flow, not built yet). Only
-SIGNOFF PASS is signed off, so the macro is not signed off yet.
+The verdicts: `signoff run signoff/gurnard.toml` ends SIGNOFF OPEN, every item that fails
+being on the pending list (the model, the FSM bench, reset test and flow, not built yet);
+`signoff run signoff/slice.toml` ends SIGNOFF PASS. Only SIGNOFF PASS is signed off, so the
+macro as a whole is not signed off yet.
 
-Design-review figures from the same run (access and sleep benches, schematic):
+Design-review figures from the same run (access and sleep benches, extracted slice):
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| access h0 / h1, ns (DR-5) | 2.163 / 2.162 | 3.253 / 3.252 | 1.692 / 1.705 | 2.923 / 2.897 | 2.733 / 2.732 |
-| dv h0 / h1, mV (DR-5) | 663.8 / 660.6 | 470.9 / 469.2 | 824.5 / 821.8 | 505.4 / 496.4 | 611.4 / 608.1 |
-| SA output to DOUT, ns (DR-2) | 0.201 | 0.301 | 0.164 | 0.246 | 0.297 |
-| worst 100 ps VDD - VDDP, mV (DR-11) | 90.2 | 78.7 | 101.4 | 76.8 | 83.0 |
-| highest WL while READY is low, mV (DR-6) | 4.2 | 2.2 | 4.7 | 1.6 | 3.7 |
-| VDDP at PD release, mV (DR-10) | 1.5 | 1.3 | 1.3 | 1.2 | 1.1 |
-| VDD - VDDP at READY, mV (PD pin timing, the wake at a release just after an edge) | 19.8 | 12.5 | 26.4 | 15.2 | 16.5 |
+| access h0 / h1, ns (DR-5) | 2.267 / 2.257 | 3.353 / 3.336 | 1.755 / 1.756 | 3.047 / 3.037 | 2.827 / 2.823 |
+| ST - SB at SAE h0 / h1, mV (DR-5) | 543.5 / 570.0 | 396.2 / 419.5 | 667.3 / 729.9 | 442.8 / 451.4 | 486.6 / 525.1 |
+| BL - BLB at SAE h0 / h1, mV (R-2) | 1745 / 1796 | 1603 / 1637 | 1836 / 1934 | 1624 / 1635 | 1353 / 1481 |
+| SA output to DOUT, ns (DR-2) | 0.232 | 0.323 | 0.176 | 0.268 | 0.314 |
+| worst 100 ps VDD - VDDP, mV (DR-11; budget 100 at ss_cold) | 93.0 | 80.4 | 106.1 | 80.8 | 82.6 |
+| highest WL while READY is low, mV (DR-6) | 4.5 | 2.4 | 5.2 | 1.9 | 4.2 |
+| VDDP at PD release, mV (DR-10) | 1.4 | 1.2 | 1.2 | 1.1 | 1.0 |
+| VDD - VDDP at READY, mV (PD pin timing, the wake at a release just after an edge) | 19.2 | 12.2 | 25.7 | 14.9 | 16.1 |
 | DOUT holds through PD and wake (DR-8) | yes | yes | yes | yes | yes |
-| pin current in power-down, uA (DR-9) | -0.04 | 0.00 | -0.02 | 0.00 | -0.01 |
+| pin current in power-down, uA (DR-9) | -0.04 | 0.00 | -0.02 | 0.00 | 0.00 |
+| idle VDD current, static (8.5-9.8 ns after the rise) / cycle average, uA (DR-3, R-9; march part 0) | 0.49 / 76.0 | 1.10 / 63.7 | 19.6 / 111.1 | 0.53 / 64.0 | 6.22 / 76.5 |
+
+The idle static current is the macro's leakage with every cell set and CLK low, taken once
+the CLK fall (5 ns after the rise, about 220 uA at tt for its first half nanosecond, with a
+tail to about 8 ns at ss_cold) has settled; at ff_hot it is the whole macro's leakage at
+105 C with the periphery powered. The cycle average holds both CLK edges and the access
+chain, which runs on every edge, EN or not. No cell sits metastable: the design review puts
+one such cell at 10-20 uA.
 
 ![read at tt and ss_cold](docs/read_access.png)
 
 A read of word 31 (0xFF, half 1) right after a write of 0x00 to the same columns, at tt
-and ss_cold (access bench, schematic; plotted by `tools/plot_read.py` from the CI run's
+and ss_cold (access bench, extracted slice; plotted by `make plot-read` from the CI run's
 bench output): SB falls with the bitline, the read mux cuts it off and it holds on its MIM
 capacitor, then SAE regenerates the latch, SO_S rises and DOUT follows.
 
-Run time and memory (DR-13), from the same CI run, seven runs side by side on 8 cores
-(wall time of each ngspice run and its peak resident memory, sampled every 3 s): a
-whole-macro run (2,671 kit devices in gb_core, 3,055 with the bench's cells) peaks at
-2.44 GiB (2,556,128 kB).
+Run time and memory (DR-13, R-3), from the same CI run, seven simulations side by side on 8
+cores (wall time of each ngspice run and its peak resident memory, sampled every 3 s): a
+whole-macro run peaks at 2.46 GiB.
 
-| bench at tt | wall time | peak memory |
-|---|---|---|
-| march, one part | 696 s (part 0; parts 1-3: 678-705 s) | 2.44 GiB |
-| access | 374 s | 2.44 GiB |
-| sleep | 675 s | 2.44 GiB |
-| sleep_phase | 681 s | 2.44 GiB |
-| power | 614 s | 2.44 GiB |
-| rsnm, one sample | under 3 s (150 samples) | 0.03 GiB |
-| sa_offset, one sample | 3-6 s (30 samples) | 0.15 GiB |
-| ctrl_wake (`signoff sim` at tt; CI does not run it, as no row judges it yet) | 6 s | |
+| bench | runs in CI | wall time a run at tt | over all its runs | peak memory |
+|---|---|---|---|---|
+| march, one part | 20 | 715-787 s (parts 0-3) | 496-787 s | 2.46 GiB |
+| addr, one part | 2 (tt) | 595 s, 598 s | | 2.46 GiB |
+| access | 5 | 243 s | 213-276 s | 2.46 GiB |
+| sleep | 5 | 589 s | 436-589 s | 2.46 GiB |
+| sleep_phase | 5 | 520 s | 406-526 s | 2.46 GiB |
+| power | 1 (tt) | 424 s | | 2.46 GiB |
+| rsnm, one sample | 150 | under 3 s | | 0.03 GiB |
+| sa_offset, one sample | 30 (tt) | 3-6 s | | 0.15 GiB |
+| wmargin, one sample | 90 (fs_hot, ss_cold, sf_cold) | | 9-42 s, 1,689 s in all | 0.29 GiB |
+| rowdec | 5, and 5 more with the planted aliasing | 15-18 s | 15-21 s | 0.61 GiB |
+| header | 2 (ss_cold, ff_hot) | | under 3 s | 0.02 GiB |
+| slice_read (signoff/slice.toml) | 5 | 45 s | 42-54 s | 1.03 GiB |
 
-The longest run was sleep_phase at sf_cold, 762 s, under the 15-minute aim; about 210 s
-of each whole-macro run is ngspice expanding the kit's device subcircuits. The whole
-`signoff run` took 57 min (36 whole-macro runs, 150 read-SNM and 30 SA-offset samples),
-over CI's 30-minute aim and inside its 120-minute limit.
+The whole `.ci/run` took **57.3 min** (3,439 s) on 8 cores, under the 90-minute budget
+(CI's hard limit is 120): build and unit tests under a minute, `signoff run
+signoff/gurnard.toml` 56 min (38 whole-macro runs; its spec check 3,344 s, the planted
+fault 26 s), `signoff run signoff/slice.toml` about a minute. The longest run was march
+part 0 at tt, 787 s, under the 15-minute aim; about 210 s of each whole-macro run is
+ngspice expanding the kit's device subcircuits. An earlier CI run of the same benches
+(c8231df) took 65.8 min, with addr's two runs started last, alone at the run's end; addr's
+row now stands ahead of the PD pin timing rows.
 
 ## Commands for a fresh machine
 

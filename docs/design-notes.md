@@ -280,9 +280,12 @@ the whole slice in `docs/gb_slice.png`.
   configuration lists the drawn slice alone, whose extraction the row judges.
 
 ### What the extracted slice moved
-Same bench, same corner, schematic (no wire loads on the slice) against extracted
+Same bench, same corner, schematic with no wire loads on the slice against extracted
 (`signoff sim ... access --corner tt`): read access 2.158 -> 2.268 ns, ST - SB at SAE
-674 -> 542 mV (half 0 722 -> 542 mV), BL - BLB at SAE 1827 -> 1745 mV. The extraction adds
+674 -> 542 mV (half 0 722 -> 542 mV), BL - BLB at SAE 1827 -> 1745 mV. Against the first
+cut's schematic with estimated wire loads (CI run of d9cddc8) the whole CI run on the
+extracted slice moved read access by +0.05 to +0.12 ns and ST - SB by -11 to -20% at the
+five corners (README). The extraction adds
 about 11 fF of wire to each bitline and 10 fF to each SA node (ST and SB carry both halves'
 read passes), which slows the SA nodes' follow of the bitline through the 2 um read pass
 within the chain's fixed window: the differential held drops by a quarter and the access
@@ -304,6 +307,12 @@ grows by 0.11 ns. The whole CI run's figures are in the README.
 - Cause: its window began 5.5 ns after the CLK rise, 0.5 ns after CLK falls; that first
   half nanosecond carries about 220 uA at tt (march part 0), while from 6.5 ns to the next
   edge the current is 0-6 uA.
-- Fix: the window starts 7 ns after the rise (gbwave.STATIC_FROM_NS): 2.26 uA at tt
-  (access, schematic), 2.55 uA (access, extracted slice). The cycle average (83.7 uA at tt)
-  holds both CLK edges and the access chain, which runs on every edge, EN or not.
+- First fix, not enough: the window from 7 ns read 1.3-2.6 uA at tt but 12.7-14.7 uA at
+  ss_cold (CI run of c8231df, march, sleep, sleep_phase): the fall's tail lasts to about
+  8 ns there (44 uA from 7.0 to 7.5 ns, 4 uA from 8.0 to 8.5 ns, 0.6 uA after 9 ns; march
+  part 0, the cycle before the first access).
+- Fix: the window runs from 8.5 to 9.8 ns after the rise (gbwave.STATIC_FROM_NS,
+  STATIC_TO_NS); on the same run's march part 0 waveforms it reads 0.49 (tt), 1.10
+  (ss_cold), 19.6 (ff_hot: the whole macro's leakage at 105 C), 0.53 (sf_cold) and 6.2 uA
+  (fs_hot). The cycle average (64-113 uA) holds both CLK edges and the access chain, which
+  runs on every edge, EN or not.
