@@ -53,12 +53,6 @@ proc gb_via3 {x y {d3 h}} {
   gb_pad metal4 $x $y 0.33 0 h
   gb_rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
-# local interconnect to metal1: metal1 overlaps the cut by 0.03 all round and 0.06 in d
-proc gb_mcon {x y {d1 v}} {
-  gb_rect locali [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-  gb_pad metal1 $x $y 0.23 0.03 $d1
-  gb_rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-}
 # a square of side s centred at (x, y), grown by e on both ends of direction d
 proc gb_pad {layer x y s e d} {
   set hx [expr {$s/2.0 + ($d eq "h" ? $e : 0)}]

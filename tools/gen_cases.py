@@ -342,18 +342,11 @@ def addr_symbolic():
             steps[n].append((t, v0 if v0 == v1 else ("prt" if v1 else "1-prt")))
     ic = supply_ic()
     for (r, c) in sorted(c0.array0):
-        b, h = c // 2, c % 2
-        inst = f"xcore.xs{b}" if h == 0 else f"xcore.xk{b}"
         v0, v1 = c0.array0[(r, c)], c1.array0[(r, c)]
-        if v0 == v1:
-            q, qb = ("{vdd}", "0") if v0 else ("0", "{vdd}")
-        else:
-            q, qb = ("{vdd*prt}", "{vdd*(1-prt)}") if v1 else ("{vdd*(1-prt)}", "{vdd*prt}")
-        ic.append(f".ic v({inst}.q{r})={q} v({inst}.qb{r})={qb}")
-    for b in range(BITS):
-        v = (c0.dout0 >> b) & 1
-        ic.append(f".ic v(xcore.xo{b}.q)={'{vdd}' if v else '0'} "
-                  f"v(xcore.xo{b}.qb)={'0' if v else '{vdd}'}")
+        if v0 != v1:
+            v0 = ("{vdd*prt}", "{vdd*(1-prt)}") if v1 else ("{vdd*(1-prt)}", "{vdd*prt}")
+        ic.append(pair_ic(column_inst(c), f"q{r}", f"qb{r}", v0))
+    ic += outbuf_ic(c0.dout0)
     c0.name = "addr"
     return c0, steps, ic
 
@@ -425,6 +418,29 @@ def pin_waves(case):
     return steps
 
 
+def levels(v):
+    """.ic levels (Q, QB) of a latch holding v (0/1); a pair of strings passes as it is."""
+    if isinstance(v, tuple):
+        return v
+    return ("{vdd}", "0") if v else ("0", "{vdd}")
+
+
+def pair_ic(inst, a, b, v):
+    """One .ic line setting the two nodes a, b of inst to a latch holding v."""
+    q, qb = levels(v)
+    return f".ic v({inst}.{a})={q} v({inst}.{b})={qb}"
+
+
+def column_inst(c):
+    """gb_core's instance holding column c: gb_slice xs<b> (A0 = 0) or gb_column xk<b>."""
+    return f"xcore.xs{c // 2}" if c % 2 == 0 else f"xcore.xk{c // 2}"
+
+
+def outbuf_ic(dout0):
+    """gb_outbuf's latches holding the word dout0 on DOUT."""
+    return [pair_ic(f"xcore.xo{b}", "q", "qb", (dout0 >> b) & 1) for b in range(BITS)]
+
+
 def supply_ic():
     """The decks start from these states with uic (no operating point, DR-3): the macro's
     VDD at the supply, the header's gate high and its discharge on (SLEEP, PD = 1)."""
@@ -434,16 +450,8 @@ def supply_ic():
 def ic_lines(case):
     lines = supply_ic()
     for (r, c), v in sorted(case.array0.items()):
-        b, h = c // 2, c % 2
-        inst = f"xcore.xs{b}" if h == 0 else f"xcore.xk{b}"
-        q = "{vdd}" if v else "0"
-        qb = "0" if v else "{vdd}"
-        lines.append(f".ic v({inst}.q{r})={q} v({inst}.qb{r})={qb}")
-    for b in range(BITS):
-        v = (case.dout0 >> b) & 1
-        lines.append(f".ic v(xcore.xo{b}.q)={'{vdd}' if v else '0'} "
-                     f"v(xcore.xo{b}.qb)={'0' if v else '{vdd}'}")
-    return lines
+        lines.append(pair_ic(column_inst(c), f"q{r}", f"qb{r}", v))
+    return lines + outbuf_ic(case.dout0)
 
 
 def march_symbolic():
@@ -458,14 +466,11 @@ def march_symbolic():
     ic = supply_ic()
     for r in range(ROWS):
         for c in range(COLS):
-            b, h = c // 2, c % 2
-            inst = f"xcore.xs{b}" if h == 0 else f"xcore.xk{b}"
             cb = checker(r, c)
             q = f"{{prt=={r // 4} ? {0 if cb else 'vdd'} : {'vdd' if cb else 0}}}"
             qb = f"{{prt=={r // 4} ? {'vdd' if cb else 0} : {0 if cb else 'vdd'}}}"
-            ic.append(f".ic v({inst}.q{r})={q} v({inst}.qb{r})={qb}")
-    for b in range(BITS):
-        ic.append(f".ic v(xcore.xo{b}.q)=0 v(xcore.xo{b}.qb)={{vdd}}")
+            ic.append(pair_ic(column_inst(c), f"q{r}", f"qb{r}", (q, qb)))
+    ic += outbuf_ic(case.dout0)
     case.name = "march"
     return case, steps, ic
 
@@ -523,11 +528,8 @@ def write_slice(case, folder):
     ic = [".ic v(vdd)={vdd} v(vddp)={vdd}"]
     for r in range(ROWS):
         for c, inst in ((0, "xs"), (1, "xk")):
-            v = case.array0[(r, c)]
-            ic.append(f".ic v({inst}.q{r})={'{vdd}' if v else '0'} "
-                      f"v({inst}.qb{r})={'0' if v else '{vdd}'}")
-    v = case.dout0 & 1
-    ic.append(f".ic v(xo.q)={'{vdd}' if v else '0'} v(xo.qb)={'0' if v else '{vdd}'}")
+            ic.append(pair_ic(inst, f"q{r}", f"qb{r}", case.array0[(r, c)]))
+    ic.append(pair_ic("xo", "q", "qb", case.dout0 & 1))
     with open(os.path.join(folder, case.name + ".sp"), "w") as f:
         f.write("\n".join(lines + ic) + "\n")
 

@@ -203,7 +203,7 @@ the whole slice in `docs/gb_slice.png`.
 ### Shared via and tap procedures broke the metal rules
 - What failed: Magic DRC on a first drawing: met1 overlap of mcon (met1.4) and local
   interconnect overlap of the tap contacts (li.5).
-- Cause: gb_mcon grew metal1 only in its one direction, with no overlap across it;
+- Cause: gb_mcon (since removed, as nothing draws with it) grew metal1 only in its one direction, with no overlap across it;
   gb_tap drew local interconnect exactly over the contact strip.
 - Fix: metal1 overlaps the mcon by 0.03 all round and 0.06 in its direction; local
   interconnect runs 0.08 past the tap contact at both ends.
