@@ -85,7 +85,7 @@ holds the last word read through writes and power-down.
 
 ## Results
 
-Run: the CI run of d846065 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+Run: the CI run of RUNCOMMIT (`.ci/run` on a clean clone with an empty HOME, 8 cores,
 `signoff run -j 7` on each configuration): **gb_slice is its extracted layout** in every
 bench (Magic's flat extraction with wire capacitance, build/layout/gb_slice.mag), every
 other block is its schematic (gb_column and the periphery with estimated wire loads),
@@ -94,15 +94,15 @@ run's bench outputs.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
 |---|---|---|---|---|---|---|---|
-| march, bits right a part (4 parts) | >= 128 | 128 (x4) | 128 (x4) | 128 (x4) | 128 (x4) | 128 (x4) | met, all 512 bits at every corner |
-| sleep retention, bits | >= 64 | 64 | 64 | 64 | 64 | 64 | met |
-| read access, ns (access bench) | <= 5 (stretch 3.5) | 2.267 | **3.353** | 1.756 | 3.047 | 2.827 | met; stretch met |
-| bitline dv at SAE 10%, mV: ST - SB, held on the SA's inputs (access bench, dv_sae_mv) | >= 120 | 543.5 | **396.2** | 667.3 | 442.8 | 486.6 | met |
-| SA offset sigma, mV (30 samples, tt) | <= 15 | 6.27 | | | | | met |
-| read SNM, worst of 30, mV | >= 120 | 380.4 | 385.5 | 344.9 | **307.2** | 377.4 | met |
-| wake-up, ns (sleep bench) | <= 50 | 42.03 | **43.17** | 41.55 | 42.72 | 42.63 | met |
-| power-down current, uA (VDD + pins; gb_ctrl not included) | <= 10 (stretch 3) | 0.55 | 0.43 | **4.04** | 0.51 | 1.63 | met at ff_hot; stretch missed |
-| active power, mW (tt) | <= 1.5 | 0.569 | | | | | met |
+| march, bits right a part (march bench, 4 parts; extracted slice) | >= 128 | 128 (x4) | 128 (x4) | 128 (x4) | 128 (x4) | 128 (x4) | met, all 512 bits at every corner |
+| sleep retention, bits (sleep bench; extracted slice) | >= 64 | 64 | 64 | 64 | 64 | 64 | met |
+| read access, ns (access bench; extracted slice) | <= 5 (stretch 3.5) | 2.267 | **3.353** | 1.756 | 3.047 | 2.827 | met; stretch met |
+| bitline dv at SAE 10%, mV: ST - SB, held on the SA's inputs (access bench, dv_sae_mv; extracted slice) | >= 120 | 543.5 | **396.2** | 667.3 | 442.8 | 486.6 | met |
+| SA offset sigma, mV (sa_offset bench, 30 samples, tt; gb_sa schematic) | <= 15 | 6.27 | | | | | met |
+| read SNM, worst of 30, mV (rsnm bench; gb_half schematic) | >= 120 | 380.4 | 385.5 | 344.9 | **307.2** | 377.4 | met |
+| wake-up, ns (sleep bench; extracted slice) | <= 50 | 42.03 | **43.17** | 41.55 | 42.72 | 42.63 | met |
+| power-down current, uA (sleep bench, VDD + pins; gb_ctrl not included; extracted slice) | <= 10 (stretch 3) | 0.55 | 0.43 | **4.04** | 0.51 | 1.63 | met at ff_hot; stretch missed |
+| active power, mW (power bench, tt; extracted slice) | <= 1.5 | 0.569 | | | | | met |
 | model agreement, FSM bench, reset test, flow | | | | | | | not built yet (signoff/pending) |
 
 The bitline_dv row reads ST - SB when SAE crosses 10% of VDDP: the differential held on
@@ -118,9 +118,9 @@ extracted):
 | figure | netlist | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | read access, ns | schematic (d9cddc8) | 2.163 | 3.253 | 1.705 | 2.923 | 2.733 |
-| read access, ns | extracted slice (d846065) | 2.267 | 3.353 | 1.756 | 3.047 | 2.827 |
+| read access, ns | extracted slice (RUNCOMMIT) | 2.267 | 3.353 | 1.756 | 3.047 | 2.827 |
 | ST - SB at SAE 10%, mV | schematic (d9cddc8) | 660.6 | 469.2 | 821.8 | 496.4 | 608.1 |
-| ST - SB at SAE 10%, mV | extracted slice (d846065) | 543.5 | 396.2 | 667.3 | 442.8 | 486.6 |
+| ST - SB at SAE 10%, mV | extracted slice (RUNCOMMIT) | 543.5 | 396.2 | 667.3 | 442.8 | 486.6 |
 | active power, mW | schematic / extracted | 0.502 / 0.569 | | | | |
 
 The drawn slice's wire (about 11 fF on each bitline, 10 fF on each SA node, which carries
@@ -139,8 +139,8 @@ around it), reads of 0 and 1 at the far row from both halves:
 | BL - BLB at SAE 10%, worse half, mV | | 1802 | 1611 | 1910 | 1669 | 1388 | |
 | SA resolve, SAE 50% to the rising output's 50%, ns | | 0.167 | **0.272** | 0.122 | 0.214 | 0.221 | printed |
 
-The project's own rows (same run): the PD pin timing cases (`sleep_phase` bench), the block
-benches and the addr bench.
+The project's own rows (same run): the PD pin timing cases (`sleep_phase` bench, extracted
+slice), the block benches (their blocks' schematics) and the addr bench (extracted slice).
 
 | row (project) | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -150,11 +150,11 @@ benches and the addr bench.
 | PD to the last of READY, CLAMP, PRE_F, ns (gb_ctrl at 0.7 ns output delay) | <= 1.5 (PD setup) | 0.922 | **1.028** | 0.892 | 0.959 | 0.935 | met |
 | highest WL from PD at its setup limit (a write offered) to the first access after wake, mV | <= 100 | 4.30 | 2.63 | **5.39** | 2.12 | 4.52 | met |
 | DOUT and the consumer's flop hold through PD at its setup limit | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| row addresses decoded, gb_rowdec alone (rowdec) | >= 16 | 16 | 16 | 16 | 16 | 16 | met |
-| addr: 32 distinct words, bits right a part (2 parts of 16 words) | >= 128 | 128 (x2) | | | | | met, all 256 bits |
-| shortest writing WL pulse / chain's write pulse, worst of 30 samples (wmargin) | <= 0.5 | | 0.113 | | 0.078 | **0.197** | met |
-| header on resistance at 0.4 mA, ohm (header) | <= 125 | | 65.7 | | | | met |
-| header off current in SLEEP, VDDP at 0 V, uA (header) | <= 3 | | | 0.150 | | | met |
+| row addresses decoded, gb_rowdec alone (rowdec bench; schematic) | >= 16 | 16 | 16 | 16 | 16 | 16 | met |
+| addr: 32 distinct words, bits right a part (addr bench, 2 parts of 16 words; extracted slice) | >= 128 | 128 (x2) | | | | | met, all 256 bits |
+| shortest writing WL pulse / chain's write pulse, worst of 30 samples (wmargin bench; cell, driver and passes schematic) | <= 0.5 | | 0.113 | | 0.078 | **0.197** | met |
+| header on resistance at 0.4 mA, ohm (header bench; schematic) | <= 125 | | 65.7 | | | | met |
+| header off current in SLEEP, VDDP at 0 V, uA (header bench; schematic) | <= 3 | | | 0.150 | | | met |
 
 The planted predecoder aliasing (tests/faults/rowdec_alias.patch, one predecoder NAND's
 input on the wrong address flop) reads 12 of 16 addresses in rowdec at every corner:

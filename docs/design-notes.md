@@ -316,3 +316,13 @@ grows by 0.11 ns. The whole CI run's figures are in the README.
   (ss_cold), 19.6 (ff_hot: the whole macro's leakage at 105 C), 0.53 (sf_cold) and 6.2 uA
   (fs_hot). The cycle average (64-113 uA) holds both CLK edges and the access chain, which
   runs on every edge, EN or not.
+
+## CI time
+
+### addr's two runs formed the run's tail
+- What failed: nothing failed, but the CI run of c8231df took 65.8 min, of which the last
+  ten or so ran addr's two whole-macro runs alone on two of the eight cores.
+- Cause: signoff starts the runs in the order of the rows, and addr's row stood last in
+  signoff/gurnard.toml.
+- Fix: addr's row stands ahead of the PD pin timing rows; the next CI run took 57.3 min
+  (d846065), the same runs in a better order.
