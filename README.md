@@ -85,7 +85,8 @@ holds the last word read through writes and power-down.
 
 ## Results
 
-Run: the CI run of RUNCOMMIT (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+Run: the CI run of 305ec80 (`.ci/run` on a clean clone with ../shared beside it and an empty
+HOME, 8 cores,
 `signoff run -j 7` on each configuration): **gb_slice is its extracted layout** in every
 bench (Magic's flat extraction with wire capacitance, build/layout/gb_slice.mag), every
 other block is its schematic (gb_column and the periphery with estimated wire loads),
@@ -118,9 +119,9 @@ extracted):
 | figure | netlist | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | read access, ns | schematic (d9cddc8) | 2.163 | 3.253 | 1.705 | 2.923 | 2.733 |
-| read access, ns | extracted slice (RUNCOMMIT) | 2.267 | 3.353 | 1.756 | 3.047 | 2.827 |
+| read access, ns | extracted slice (305ec80) | 2.267 | 3.353 | 1.756 | 3.047 | 2.827 |
 | ST - SB at SAE 10%, mV | schematic (d9cddc8) | 660.6 | 469.2 | 821.8 | 496.4 | 608.1 |
-| ST - SB at SAE 10%, mV | extracted slice (RUNCOMMIT) | 543.5 | 396.2 | 667.3 | 442.8 | 486.6 |
+| ST - SB at SAE 10%, mV | extracted slice (305ec80) | 543.5 | 396.2 | 667.3 | 442.8 | 486.6 |
 | active power, mW | schematic / extracted | 0.502 / 0.569 | | | | |
 
 The drawn slice's wire (about 11 fF on each bitline, 10 fF on each SA node, which carries
@@ -203,27 +204,27 @@ whole-macro run peaks at 2.46 GiB.
 
 | bench | runs in CI | wall time a run at tt | over all its runs | peak memory |
 |---|---|---|---|---|
-| march, one part | 20 | 715-787 s (parts 0-3) | 496-787 s | 2.46 GiB |
-| addr, one part | 2 (tt) | 595 s, 598 s | | 2.46 GiB |
-| access | 5 | 243 s | 213-276 s | 2.46 GiB |
-| sleep | 5 | 589 s | 436-589 s | 2.46 GiB |
-| sleep_phase | 5 | 520 s | 406-526 s | 2.46 GiB |
-| power | 1 (tt) | 424 s | | 2.46 GiB |
+| march, one part | 20 | 625-670 s (parts 0-3) | 535-766 s | 2.46 GiB |
+| addr, one part | 2 (tt) | 664 s, 676 s | | 2.46 GiB |
+| access | 5 | 291 s | 264-337 s | 2.46 GiB |
+| sleep | 5 | 622 s | 508-703 s | 2.46 GiB |
+| sleep_phase | 5 | 508 s | 448-571 s | 2.46 GiB |
+| power | 1 (tt) | 430 s | | 2.46 GiB |
 | rsnm, one sample | 150 | under 3 s | | 0.03 GiB |
 | sa_offset, one sample | 30 (tt) | 3-6 s | | 0.15 GiB |
-| wmargin, one sample | 90 (fs_hot, ss_cold, sf_cold) | | 9-42 s, 1,689 s in all | 0.29 GiB |
-| rowdec | 5, and 5 more with the planted aliasing | 15-18 s | 15-21 s | 0.61 GiB |
+| wmargin, one sample | 90 (fs_hot, ss_cold, sf_cold) | | 9-42 s, 1,800 s in all | 0.29 GiB |
+| rowdec | 5, and 5 more with the planted aliasing | 18-21 s | 15-24 s | 0.61 GiB |
 | header | 2 (ss_cold, ff_hot) | | under 3 s | 0.02 GiB |
-| slice_read (signoff/slice.toml) | 5 | 45 s | 42-54 s | 1.03 GiB |
+| slice_read (signoff/slice.toml) | 5 | 60 s | 57-60 s | 1.03 GiB |
 
-The whole `.ci/run` took **57.3 min** (3,439 s) on 8 cores, under the 90-minute budget
+The whole `.ci/run` took **58.7 min** (3,519 s) on 8 cores, under the 90-minute budget
 (CI's hard limit is 120): build and unit tests under a minute, `signoff run
-signoff/gurnard.toml` 56 min (38 whole-macro runs; its spec check 3,344 s, the planted
-fault 26 s), `signoff run signoff/slice.toml` about a minute. The longest run was march
-part 0 at tt, 787 s, under the 15-minute aim; about 210 s of each whole-macro run is
-ngspice expanding the kit's device subcircuits. An earlier CI run of the same benches
-(c8231df) took 65.8 min, with addr's two runs started last, alone at the run's end; addr's
-row now stands ahead of the PD pin timing rows.
+signoff/gurnard.toml` 57 min (38 whole-macro runs; its spec check 3,417 s, the planted
+fault 26 s), `signoff run signoff/slice.toml` about a minute and a half. The longest run
+was a march part at 766 s, under the 15-minute aim; about 210 s of each whole-macro run is
+ngspice expanding the kit's device subcircuits. Earlier CI runs of the same benches took
+65.8 min (c8231df, with addr's two runs started last, alone at the run's end) and 57.3 min
+(d846065, addr's row ahead of the PD pin timing rows, as now).
 
 ## Commands for a fresh machine
 

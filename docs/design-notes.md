@@ -325,4 +325,4 @@ grows by 0.11 ns. The whole CI run's figures are in the README.
 - Cause: signoff starts the runs in the order of the rows, and addr's row stood last in
   signoff/gurnard.toml.
 - Fix: addr's row stands ahead of the PD pin timing rows; the next CI run took 57.3 min
-  (d846065), the same runs in a better order.
+  (d846065) and 58.7 min (305ec80), the same runs in a better order.
