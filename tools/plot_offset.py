@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""The SA offset samples for the datasheet: docs/sa_offset.png.
+
+Usage: python3 tools/plot_offset.py SA_OFFSET_FOLDER [OUT.png]
+SA_OFFSET_FOLDER is build/signoff/gurnard/spec/sa_offset, holding one folder a mismatch
+sample (tt_sample_N) whose run.log prints `offset_mv = number`. A sample without it stops the
+script. The plot is the histogram of the samples with their mean and sigma.
+"""
+import glob
+import os
+import re
+import statistics
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def offsets(folder):
+    runs = sorted(glob.glob(os.path.join(folder, "tt_sample_*")),
+                  key=lambda p: int(p.rsplit("_", 1)[1]))
+    if not runs:
+        raise SystemExit(f"{folder}: no tt_sample_N folders")
+    vals = []
+    for r in runs:
+        path = os.path.join(r, "run.log")
+        try:
+            m = re.findall(r"^offset_mv\s*=\s*(\S+)\s*$", open(path).read(), re.M)
+        except OSError as e:
+            raise SystemExit(f"{path}: {e.strerror}")
+        if not m:
+            raise SystemExit(f"{path}: no 'offset_mv = ...' line")
+        vals.append(float(m[-1]))
+    return vals
+
+
+def main():
+    if len(sys.argv) < 2:
+        raise SystemExit(__doc__)
+    out = sys.argv[2] if len(sys.argv) > 2 else "docs/sa_offset.png"
+    v = offsets(sys.argv[1])
+    mu, sd = statistics.mean(v), statistics.stdev(v)
+    fig, ax = plt.subplots(figsize=(4.6, 2.8))
+    ax.hist(v, bins=12, color="#4a7ab5", edgecolor="white")
+    ax.axvline(mu, color="k", lw=1)
+    ax.set_title(f"SA input offset, {len(v)} samples at tt (sa_offset bench, schematic)\n"
+                 f"mean {mu:.2f} mV, sigma {sd:.2f} mV (limit 15 mV)", fontsize=8)
+    ax.set_xlabel("offset (mV)", fontsize=8)
+    ax.set_ylabel("samples", fontsize=8)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90, metadata={"Software": "tools/plot_offset.py (gurnard-bank), from the sa_offset bench"})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
