@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) -j $(JOBS)
 
 .PHONY: all build cases rtl layout unit test march march-all addr addr-all access sleep sleep_phase \
-        power rsnm sa_offset ctrl_wake rowdec wmargin header slice_read plot-deps plots plot-read clean
+        power rsnm sa_offset fsm rowdec wmargin header slice_read plot-deps plots plot-read clean
 
 all: build
 
@@ -70,8 +70,10 @@ rsnm: build
 sa_offset: build
 	$(call SIM,sa_offset)
 
-ctrl_wake: build
-	$(call SIM,ctrl_wake)
+# gb_ctrl inside the timed model, in Icarus: the self-checking bench and the reset test
+# (a command bench with no corners; it compiles rtl/*.sv and model/gb_model.sv itself)
+fsm:
+	$(call SIM,fsm)
 
 # block benches: gb_rowdec's decode, the write margin (30 samples at a corner), gb_header
 rowdec:

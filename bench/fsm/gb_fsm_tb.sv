@@ -1,0 +1,361 @@
+`timescale 1ns/1ps
+// gb_fsm_tb: self-checking bench of the timed model gb_model (model/gb_model.sv) with the
+// wake-up FSM gb_ctrl (rtl/gb_ctrl.sv) inside it, CLK at 100 MHz (rising at 5 + 10 n ns).
+//
+// From power-up with PD = 1 from time zero (no other reset) it wakes the macro, writes all 32
+// words, makes N_ACCESS random accesses (reads and writes, fixed seed) with sleeps at random
+// points, and reads all 32 words back. A reference array holds what each word must be; it
+// takes an access only on an edge where the bench itself expects READY high, so an access
+// that the macro takes while READY should be low shows as a wrong word. Each failing
+// instance of a check counts one failure:
+//   read_data      DOUT equals the reference word the model's access time (T_ACCESS) plus
+//                  1 ps after a read's edge; unknown before that is no failure
+//   read_in_cycle  DOUT still equals it 1 ps before the next edge (a read within one cycle)
+//   dout_hold      DOUT does not move from a read's word until the next read: through
+//                  writes, PD's rise, the sleep and the wake (DR-8)
+//   ready_edge     READY, 1 ps before and after every edge, is the bench's expectation: low
+//                  from PD's rise, high from edge k + 1 + N_WAKE after a release caught at
+//                  edge k (the first edge after PD's fall)
+//   ready_change   READY moves only at a CLK rise or at PD's rise
+//   sleep_entry    1 ps after PD's rise: READY 0 and gb_ctrl's clamp 1, pre_f 1, hdr_en 0
+//   outputs        1 ps before and after every edge, gb_ctrl's clamp, pre_f and hdr_en are
+//                  the mode's: SLEEP's (1, 1, 0) while PD = 1, (1, 1, 1) while waking,
+//                  RUN's (0, 0, 1) while READY is expected high
+//   header_on      1 ps after PD's fall: hdr_en 1
+//   watchdog       the run ends within its count of edges
+// Sleeps: PD rises in the second half of a cycle, 5.0 to 8.5 ns after the edge (8.5 ns is
+// its setup limit, 1.5 ns before the next edge: every third sleep and the first), with a
+// write of a word's complement offered at that next edge; the macro sleeps 1 to 20 cycles;
+// PD falls at a random phase at least 0.1 ns from an edge. On every edge while READY is low
+// one of these is offered: a write of a word's complement, a read, the idle bus (A = 0,
+// RW = 0, DIN = 0x00) or A = 0, RW = 0 with word 0's complement (DR-6). After each wake,
+// word 0 and every word that such an offered write addressed are read back.
+//
+// Prints `RESULT name number` lines (failures, unknown_outputs: every sampled FSM output
+// that is X or Z, and the counts of what ran), `CHECK name count` for each check that
+// failed, and at most ten `FAIL` lines a check. bench/fsm/run.py reads them.
+module gb_fsm_tb;
+    parameter int N_WAKE      = 1;     // gb_ctrl's wake edges after the synchroniser
+    parameter int SEED        = 20231; // fixed seed of the random traffic
+    parameter int N_ACCESS    = 4000;  // random accesses after the fill
+    parameter int SLEEP_EVERY = 100;   // a sleep starts before an access with a chance of 1 in this
+
+    localparam real T_CLK      = 10.0;  // ns, 100 MHz
+    localparam real T_PD_SETUP = 1.5;   // PD's setup before the CLK rise, ns (architecture: Pins)
+    localparam real T_LATE     = T_CLK / 2.0 - T_PD_SETUP;  // PD's latest rise after the fall
+    localparam int  MAX_EDGES  = 4 * (N_ACCESS + 1000);
+
+    logic       CLK = 1'b0;
+    logic       PD  = 1'b1;   // 1 through power-up, from time zero
+    logic [4:0] A   = '0;
+    logic       RW  = 1'b0;
+    logic [7:0] DIN = '0;
+    wire  [7:0] DOUT;
+    wire        READY;
+
+    gb_model #(.N_WAKE(N_WAKE)) dut (
+        .A(A), .RW(RW), .DIN(DIN), .DOUT(DOUT), .CLK(CLK), .PD(PD), .READY(READY)
+    );
+
+    // gb_ctrl's other outputs, by its port names
+    wire clamp  = dut.u_ctrl.clamp;
+    wire pre_f  = dut.u_ctrl.pre_f;
+    wire hdr_en = dut.u_ctrl.hdr_en;
+
+    real T_ACC;  // the model's read access at its corner
+    initial T_ACC = dut.T_ACCESS;
+
+    always #(T_CLK / 2.0) CLK = ~CLK;
+
+    // ---- bookkeeping of checks
+    localparam int C_READ = 0, C_CYCLE = 1, C_HOLD = 2, C_READY = 3, C_RCHG = 4, C_SLEEP = 5,
+                   C_OUTS = 6, C_HDR = 7, C_WDOG = 8, N_CHK = 9;
+    string chk_name [N_CHK];
+    int    chk_fail [N_CHK];
+    int    unknown_outputs = 0;
+    int    n_samples = 0;
+    initial begin
+        chk_name[C_READ]  = "read_data";
+        chk_name[C_CYCLE] = "read_in_cycle";
+        chk_name[C_HOLD]  = "dout_hold";
+        chk_name[C_READY] = "ready_edge";
+        chk_name[C_RCHG]  = "ready_change";
+        chk_name[C_SLEEP] = "sleep_entry";
+        chk_name[C_OUTS]  = "outputs";
+        chk_name[C_HDR]   = "header_on";
+        chk_name[C_WDOG]  = "watchdog";
+        for (int i = 0; i < N_CHK; i++) chk_fail[i] = 0;
+    end
+
+    task automatic fail(input int c, input string msg);
+        chk_fail[c]++;
+        if (chk_fail[c] <= 10) $display("FAIL %s: at %0.3f ns: %s", chk_name[c], $realtime, msg);
+    endtask
+
+    // Every sample of gb_ctrl's four outputs counts its X and Z values.
+    task automatic count_unknowns();
+        logic [3:0] o;
+        o = {READY, clamp, pre_f, hdr_en};
+        n_samples += 4;
+        for (int i = 0; i < 4; i++) if (o[i] === 1'bx || o[i] === 1'bz) unknown_outputs++;
+    endtask
+
+    // ---- the bench's own expectation of the macro
+    logic [7:0] ref_mem [0:31];
+    bit         ref_ok  [0:31];
+    bit         exp_ready  = 1'b0;   // READY expected high (accesses taken)
+    int         ready_at   = -1;     // edge at which READY must rise, -1: none pending
+    int         edge_n     = -1;     // index of the last CLK rise (0 at 5 ns)
+    realtime    t_edge     = -1.0;
+    realtime    t_pd_rise  = -1.0;
+    // DOUT: the word that it must hold, and the read whose word is pending
+    bit         dout_hold  = 1'b0;
+    logic [7:0] dout_exp;
+    int         rd_seq     = 0;
+    bit         cyc_pend   = 1'b0;   // a read at the last edge, checked before the next
+    logic [7:0] cyc_word;
+    // counts
+    int n_access = 0, n_read = 0, n_write = 0, n_read_checked = 0, n_sleep = 0,
+        n_sleep_limit = 0, n_offered = 0, n_wake_checked = 0;
+
+    initial for (int w = 0; w < 32; w++) begin ref_ok[w] = 1'b0; ref_mem[w] = 8'bx; end
+
+    // The read's word, T_ACCESS + 1 ps after its edge; then DOUT must hold it.
+    task automatic check_read(input logic [7:0] word, input logic [4:0] a, input int seq);
+        #(T_ACC + 0.001);
+        if (seq != rd_seq) return;  // a later read took over: read_in_cycle has failed
+        n_read_checked++;
+        if (DOUT !== word)
+            fail(C_READ, $sformatf("word %0d: DOUT %h, expected %h", a, DOUT, word));
+        dout_exp  = word;
+        dout_hold = (DOUT === word);
+    endtask
+
+    // At each CLK rise: the access that the bench expects, and READY's expected rise.
+    always @(posedge CLK) begin : at_edge
+        edge_n++;
+        t_edge = $realtime;
+        if (exp_ready) begin
+            n_access++;
+            if (RW === 1'b0) begin
+                ref_mem[A] = DIN;
+                ref_ok[A]  = 1'b1;
+                n_write++;
+            end else begin
+                if (!ref_ok[A]) fail(C_READ, $sformatf("bench read unwritten word %0d", A));
+                n_read++;
+                rd_seq++;
+                cyc_pend = 1'b1;
+                cyc_word = ref_mem[A];
+                fork
+                    check_read(ref_mem[A], A, rd_seq);
+                join_none
+            end
+        end
+        if (ready_at == edge_n) begin
+            exp_ready = 1'b1;
+            ready_at  = -1;
+            n_wake_checked++;
+        end
+        if (edge_n > MAX_EDGES) begin
+            fail(C_WDOG, $sformatf("%0d edges, more than the run's %0d", edge_n, MAX_EDGES));
+            report();
+        end
+    end
+
+    // gb_ctrl's clamp, pre_f and hdr_en against the mode
+    task automatic check_outputs(input string where);
+        logic [2:0] want;
+        if (PD === 1'b1)    want = 3'b110;
+        else if (exp_ready) want = 3'b001;
+        else                want = 3'b111;
+        if ({clamp, pre_f, hdr_en} !== want)
+            fail(C_OUTS, $sformatf("%s: clamp, pre_f, hdr_en %b%b%b, expected %b (PD %b)",
+                                   where, clamp, pre_f, hdr_en, want, PD));
+    endtask
+
+    // 1 ps before each edge (from the second): READY, the outputs, DOUT held or read in cycle
+    always @(negedge CLK) begin : pre_edge
+        #(T_CLK / 2.0 - 0.001);
+        count_unknowns();
+        if (READY !== exp_ready)
+            fail(C_READY, $sformatf("before edge %0d: READY %b, expected %b", edge_n + 1, READY, exp_ready));
+        check_outputs("before an edge");
+        if (cyc_pend) begin
+            cyc_pend = 1'b0;
+            if (DOUT !== cyc_word)
+                fail(C_CYCLE, $sformatf("DOUT %h, expected %h", DOUT, cyc_word));
+        end
+        if (dout_hold && DOUT !== dout_exp)
+            fail(C_HOLD, $sformatf("before edge %0d: DOUT %h, holding %h", edge_n + 1, DOUT, dout_exp));
+        if (exp_ready && RW === 1'b1) dout_hold = 1'b0;  // the coming edge is a read
+    end
+
+    // 1 ps after each edge
+    always @(posedge CLK) begin : post_edge
+        #0.001;
+        count_unknowns();
+        if (READY !== exp_ready)
+            fail(C_READY, $sformatf("after edge %0d: READY %b, expected %b", edge_n, READY, exp_ready));
+        check_outputs("after an edge");
+    end
+
+    // DOUT moves only from a read's edge to its word
+    always @(DOUT) begin
+        if (dout_hold) fail(C_HOLD, $sformatf("DOUT moved to %h, holding %h", DOUT, dout_exp));
+    end
+
+    // READY moves only at a CLK rise or at PD's rise
+    always @(READY) begin
+        if ($realtime > 0.0 && $realtime != t_edge && $realtime != t_pd_rise)
+            fail(C_RCHG, $sformatf("READY moved to %b between edges", READY));
+    end
+
+    // PD's rise: SLEEP's outputs at once
+    always @(posedge PD) begin
+        #0.001;
+        count_unknowns();
+        if ({READY, clamp, pre_f, hdr_en} !== 4'b0110)
+            fail(C_SLEEP, $sformatf("READY, clamp, pre_f, hdr_en %b%b%b%b, expected 0110",
+                                    READY, clamp, pre_f, hdr_en));
+    end
+
+    // PD's fall: the release is caught at the next edge k (never within 0.1 ns of an edge
+    // here), READY must rise at edge k + 1 + N_WAKE; the header turns on at once
+    always @(negedge PD) begin
+        ready_at = edge_n + 1 + 1 + N_WAKE;
+        #0.001;
+        count_unknowns();
+        if (hdr_en !== 1'b1) fail(C_HDR, $sformatf("hdr_en %b 1 ps after PD's fall", hdr_en));
+    end
+
+    // ---- the driver: sits at a CLK fall, drives the pins for the coming edge
+    int seed = SEED;
+    bit offered [0:31];   // words addressed by writes offered while READY was low
+
+    function automatic int urand(input int n);  // 0 .. n-1
+        urand = $unsigned($random(seed)) % n;
+    endfunction
+
+    task automatic drive(input logic [4:0] a, input logic rw, input logic [7:0] d);
+        A = a; RW = rw; DIN = d;
+    endtask
+
+    // one access (READY expected high at the coming edge), then on to the next fall
+    task automatic access(input logic [4:0] a, input logic rw, input logic [7:0] d);
+        if (!exp_ready) fail(C_WDOG, "driver: access offered while READY is expected low");
+        drive(a, rw, d);
+        @(negedge CLK);
+    endtask
+
+    // traffic offered while READY is low: none of it may change anything
+    task automatic offer_not_ready();
+        logic [4:0] a;
+        a = urand(32);
+        case (urand(4))
+            0: begin drive(a, 1'b0, ~ref_mem[a]); offered[a] = 1'b1; end  // write of the complement
+            1: drive(a, 1'b1, 8'h00);                                       // read
+            2: begin drive(5'd0, 1'b0, 8'h00); offered[0] = 1'b1; end      // the idle bus
+            3: begin drive(5'd0, 1'b0, ~ref_mem[0]); offered[0] = 1'b1; end
+        endcase
+        n_offered++;
+    endtask
+
+    // PD falls at a random phase p, 0.1 to 9.9 ns after an edge, with traffic on every edge
+    // until READY is expected; then word 0 and every word offered a write are read back.
+    task automatic release_and_wake();
+        int p_ps;
+        offer_not_ready();
+        p_ps = 100 + urand(9801);           // 0.100 .. 9.900 ns after an edge
+        if (p_ps >= 5000) begin             // before the coming edge
+            #((p_ps - 5000) / 1000.0);
+            PD = 1'b0;
+        end else begin                      // after the coming edge, before the next fall
+            @(posedge CLK);
+            #(p_ps / 1000.0);
+            PD = 1'b0;
+        end
+        @(negedge CLK);
+        while (!exp_ready) begin
+            offer_not_ready();
+            @(negedge CLK);
+        end
+        offered[0] = 1'b1;
+        for (int w = 0; w < 32; w++) if (offered[w] && ref_ok[w]) access(w, 1'b1, 8'h00);
+        for (int w = 0; w < 32; w++) offered[w] = 1'b0;
+    endtask
+
+    // A sleep: a write of a word's complement offered at the coming edge; PD rises 0 to 3.5 ns
+    // after the fall (3.5 ns: the setup limit); 1 to 20 cycles asleep; the wake.
+    task automatic sleep(input bit at_limit);
+        logic [4:0] a;
+        real d;
+        a = urand(32);
+        drive(a, 1'b0, ~ref_mem[a]);
+        offered[a] = 1'b1;
+        d = at_limit ? T_LATE : urand(int'(T_LATE * 1000.0) + 1) / 1000.0;
+        #(d);
+        t_pd_rise = $realtime;
+        exp_ready = 1'b0;
+        ready_at  = -1;
+        PD = 1'b1;
+        n_sleep++;
+        if (at_limit) n_sleep_limit++;
+        @(negedge CLK);
+        repeat (1 + urand(20)) begin
+            offer_not_ready();
+            @(negedge CLK);
+        end
+        release_and_wake();
+    endtask
+
+    task automatic report();
+        int total;
+        total = 0;
+        for (int i = 0; i < N_CHK; i++) total += chk_fail[i];
+        $display("RESULT failures %0d", total);
+        $display("RESULT unknown_outputs %0d", unknown_outputs);
+        $display("RESULT output_samples %0d", n_samples);
+        $display("RESULT accesses %0d", n_access);
+        $display("RESULT reads_checked %0d", n_read_checked);
+        $display("RESULT writes %0d", n_write);
+        $display("RESULT sleeps %0d", n_sleep);
+        $display("RESULT sleeps_at_pd_setup_limit %0d", n_sleep_limit);
+        $display("RESULT wakes_checked %0d", n_wake_checked);
+        $display("RESULT edges_offered_while_not_ready %0d", n_offered);
+        for (int i = 0; i < N_CHK; i++)
+            if (chk_fail[i] > 0) $display("CHECK %s %0d", chk_name[i], chk_fail[i]);
+        $finish;
+    endtask
+
+    initial begin : driver
+        int nth;
+        for (int w = 0; w < 32; w++) offered[w] = 1'b0;
+        // power-up: PD = 1 through edges 0 to 2, traffic offered on each
+        @(negedge CLK);
+        repeat (2) begin
+            offer_not_ready();
+            @(negedge CLK);
+        end
+        release_and_wake();
+        // fill: all 32 words
+        for (int w = 0; w < 32; w++) access(w, 1'b0, urand(256));
+        // random traffic with sleeps at random points
+        nth = 0;
+        for (int i = 0; i < N_ACCESS; i++) begin
+            if (urand(SLEEP_EVERY) == 0 || i == N_ACCESS / 2) begin
+                sleep(nth % 3 == 0);
+                nth++;
+            end
+            if (urand(2) == 0) access(urand(32), 1'b1, 8'h00);
+            else               access(urand(32), 1'b0, urand(256));
+        end
+        // every word read back, a sleep at the setup limit, every word again
+        for (int w = 0; w < 32; w++) access(w, 1'b1, 8'h00);
+        sleep(1'b1);
+        for (int w = 0; w < 32; w++) access(w, 1'b1, 8'h00);
+        access(5'd0, 1'b1, 8'h00);  // a last read, checked before the run ends
+        @(negedge CLK);
+        report();
+    end
+endmodule
