@@ -1,0 +1,13 @@
+`timescale 1ns/1ps
+// fsm bench runner test: a testbench that runs to $finish and reports two failed checks
+module gb_fsm_tb;
+    initial begin
+        #10;
+        $display("FAIL read_data: at 10.000 ns: word 3: DOUT 00, expected ff");
+        $display("RESULT failures 2");
+        $display("RESULT unknown_outputs 0");
+        $display("RESULT accesses 7");
+        $display("CHECK read_data 2");
+        $finish;
+    end
+endmodule
