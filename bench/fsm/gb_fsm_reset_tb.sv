@@ -3,8 +3,13 @@
 // CLK at 100 MHz (rising at 5 + 10 n ns). gb_ctrl has no reset pin: PD = 1 through
 // power-up is its reset (architecture: Pins; design review DR-7).
 //
-// Every case is its own gb_model, a fresh power-up with PD = 1 from time zero (no edge on PD,
-// no other reset), PD falling at T_REL and rising again at 160 ns (5 ns before edge 16):
+// Every case is its own gb_model and a fresh power-up with no reset but PD: PD undefined (X)
+// while the supply comes up, 1 from T_PWR = 1 ns, falling at T_REL and rising again at 160 ns
+// (5 ns before edge 16). A flop's reset acts on PD's level in silicon but on its edge in
+// Verilog, so the power-up is PD's rise with the supply:
+//   held    PD = 1 from time zero with no edge at all, never released: the outputs must still
+//           be known and SLEEP's at every sample (gb_ctrl gates them with PD), whether or not
+//           its flops ever see an edge.
 //   sweep   N_SWEEP cases: PD's release swept across edge 4 (45 ns), STEP_PS apart over
 //           +- SWEEP_PS.
 //   forced  every code of the FSM's flops {s2, s1, state[1:0]} (16) forced in each of three
@@ -15,8 +20,8 @@
 // flops u_ctrl.s1, u_ctrl.s2; the outputs are read by gb_ctrl's port names. State codes:
 // SLEEP 2'b00, RUN 2'b11; 2'b01 and 2'b10 are unused.
 //
-// Samples of gb_ctrl's four outputs (READY, clamp, pre_f, hdr_en): 1 ps and 4 ns after
-// time zero, 1 ps before and after every edge 0 to 16, 1 ps after PD's fall, after a force
+// Samples of gb_ctrl's four outputs (READY, clamp, pre_f, hdr_en): 1 ps after T_PWR (after
+// time zero in the held case), 4 ns after time zero, 1 ps before and after every edge 0 to 16, 1 ps after PD's fall, after a force
 // and after its release, and 1 ps after PD's rise. unknown_outputs counts every sampled value
 // that is X or Z. Checks, each failing instance counting one failure:
 //   sleep_outputs   PD = 1 at a sample: READY 0, clamp 1, pre_f 1, hdr_en 0 (power-up too)
@@ -38,9 +43,11 @@ module gb_fsm_reset_tb;
     parameter int SWEEP_PS = 300;   // PD's release swept over +- this around edge 4
     parameter int STEP_PS  = 5;
 
+    localparam int  N_HELD    = 1;
     localparam int  N_SWEEP   = 2 * SWEEP_PS / STEP_PS + 1;
     localparam int  N_FORCED  = 16 * 3 * 2;
-    localparam int  N_CASES   = N_SWEEP + N_FORCED;
+    localparam int  N_CASES   = N_HELD + N_SWEEP + N_FORCED;
+    localparam real T_PWR     = 1.0;
     localparam int  LAST_EDGE = 16;
     localparam real T_PD_RISE = 160.0;
     localparam real T_END     = 175.0;
@@ -91,18 +98,21 @@ module gb_fsm_reset_tb;
 
     for (genvar c = 0; c < N_CASES; c++) begin : g_case
         // the case's scenario
-        localparam bit  SWEEP   = (c < N_SWEEP);
-        localparam int  J       = SWEEP ? 0 : c - N_SWEEP;
+        localparam bit  HELD    = (c < N_HELD);
+        localparam bit  SWEEP   = !HELD && (c < N_HELD + N_SWEEP);
+        localparam int  I       = c - N_HELD;              // the sweep's step
+        localparam int  J       = (HELD || SWEEP) ? 0 : c - N_HELD - N_SWEEP;
         localparam int  CODE    = J % 16;              // {s2, s1, state[1:0]}
         localparam int  MODE    = (J / 16) % 3;        // 0 asleep, 1 waking, 2 running
         localparam real PHASE   = (J / 48 == 0) ? 2.0 : 7.0;
-        localparam real T_REL   = SWEEP ? 45.0 + (c * STEP_PS - SWEEP_PS) / 1000.0
+        localparam real T_REL   = HELD  ? 1.0e9
+                                : SWEEP ? 45.0 + (I * STEP_PS - SWEEP_PS) / 1000.0
                                         : (MODE == 0 ? 41.0 : 31.0);
-        localparam real T_FORCE = SWEEP ? -1.0
+        localparam real T_FORCE = (HELD || SWEEP) ? -1.0
                                         : (MODE == 0 ? 25.0 : MODE == 1 ? 35.0 : 55.0) + PHASE;
         localparam real T_FREL  = T_FORCE + 0.5;
 
-        logic pd = 1'b1;
+        logic pd = HELD ? 1'b1 : 1'bx;
         wire  ready;
         wire  [7:0] dout;
         gb_model #(.N_WAKE(N_WAKE)) u_m (
@@ -133,18 +143,22 @@ module gb_fsm_reset_tb;
 
         // PD and the force
         initial begin
-            k  = edge_at_or_after(T_REL);
-            e0 = SWEEP ? k : edge_at_or_after((T_FREL > T_REL ? T_FREL : T_REL) + 1.0e-6);
-            #0.001 sample("power-up");
-            #3.999 sample("before the first edge");
+            k  = HELD ? 1000 : edge_at_or_after(T_REL);
+            e0 = (HELD || SWEEP) ? k : edge_at_or_after((T_FREL > T_REL ? T_FREL : T_REL) + 1.0e-6);
+            if (HELD) #0.001 sample("time zero");
+            else      #(T_PWR + 0.001) sample("power-up");
+            #(4.0 - $realtime) sample("before the first edge");
         end
-        initial begin
-            #(T_REL) pd = 1'b0;
-            #0.001 sample("after PD's fall");
-            #(T_PD_RISE - T_REL - 0.001) pd = 1'b1;
-            #0.001 sample("after PD's rise");
+        if (!HELD) begin : g_pd
+            initial begin
+                #(T_PWR) pd = 1'b1;
+                #(T_REL - T_PWR) pd = 1'b0;
+                #0.001 sample("after PD's fall");
+                #(T_PD_RISE - T_REL - 0.001) pd = 1'b1;
+                #0.001 sample("after PD's rise");
+            end
         end
-        if (!SWEEP) begin : g_force
+        if (!HELD && !SWEEP) begin : g_force
             initial begin
                 #(T_FORCE);
                 forcing = 1'b1;
@@ -195,7 +209,7 @@ module gb_fsm_reset_tb;
         end
 
         always @(ready) begin
-            if ($realtime > 0.0 && !is_edge_time($realtime) && $realtime != T_PD_RISE && !forcing)
+            if ($realtime > T_PWR && !is_edge_time($realtime) && $realtime != T_PD_RISE && !forcing)
                 fail(C_RCHG, c, $sformatf("READY moved to %b between edges", ready));
         end
 
@@ -226,6 +240,7 @@ module gb_fsm_reset_tb;
             $display("RESULT failures %0d", total);
             $display("RESULT unknown_outputs %0d", unknown_outputs);
             $display("RESULT output_samples %0d", n_samples);
+            $display("RESULT held_cases %0d", N_HELD);
             $display("RESULT sweep_steps %0d", N_SWEEP);
             $display("RESULT sweep_step_ps %0d", STEP_PS);
             $display("RESULT sweep_ready_one_edge_later %0d", n_late);

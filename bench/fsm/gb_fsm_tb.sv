@@ -2,9 +2,10 @@
 // gb_fsm_tb: self-checking bench of the timed model gb_model (model/gb_model.sv) with the
 // wake-up FSM gb_ctrl (rtl/gb_ctrl.sv) inside it, CLK at 100 MHz (rising at 5 + 10 n ns).
 //
-// From power-up with PD = 1 from time zero (no other reset) it wakes the macro, writes all 32
-// words, makes N_ACCESS random accesses (reads and writes, fixed seed) with sleeps at random
-// points, and reads all 32 words back. A reference array holds what each word must be; it
+// From power-up with PD = 1 (undefined while the supply comes up, 1 from 1 ns; no other
+// reset: a flop's reset acts on PD's level in silicon, on its edge in Verilog) it wakes the
+// macro, writes all 32 words, makes N_ACCESS random accesses (reads and writes, fixed seed)
+// with sleeps at random points, and reads all 32 words back. A reference array holds what each word must be; it
 // takes an access only on an edge where the bench itself expects READY high, so an access
 // that the macro takes while READY should be low shows as a wrong word. Each failing
 // instance of a check counts one failure:
@@ -46,7 +47,7 @@ module gb_fsm_tb;
     localparam int  MAX_EDGES  = 4 * (N_ACCESS + 1000);
 
     logic       CLK = 1'b0;
-    logic       PD  = 1'b1;   // 1 through power-up, from time zero
+    logic       PD  = 1'bx;   // undefined until the supply is up, then 1 through power-up
     logic [4:0] A   = '0;
     logic       RW  = 1'b0;
     logic [7:0] DIN = '0;
@@ -331,6 +332,9 @@ module gb_fsm_tb;
     initial begin : driver
         int nth;
         for (int w = 0; w < 32; w++) offered[w] = 1'b0;
+        #1.0;
+        t_pd_rise = $realtime;
+        PD = 1'b1;
         // power-up: PD = 1 through edges 0 to 2, traffic offered on each
         @(negedge CLK);
         repeat (2) begin
