@@ -10,6 +10,8 @@
 //   held    PD = 1 from time zero with no edge at all, never released: the outputs must still
 //           be known and SLEEP's at every sample (gb_ctrl gates them with PD), whether or not
 //           its flops ever see an edge.
+//   no-edge PD = 1 from time zero with no edge (as d_cosim starts gb_ctrl in the transistor
+//           benches), released at 41 ns: known outputs, READY on its edge, as in the sweep.
 //   sweep   N_SWEEP cases: PD's release swept across edge 4 (45 ns), STEP_PS apart over
 //           +- SWEEP_PS.
 //   forced  every code of the FSM's flops {s2, s1, state[1:0]} (16) forced in each of three
@@ -29,7 +31,7 @@
 //                   (0, 1, 1) or RUN's (1, 0, 0)
 //   ready_header    READY is never 1 while hdr_en is not 1 (watched at every change)
 //   ready_change    READY moves only at a CLK rise, at PD's rise or within a force
-//   release_edge    (sweep) READY rises once, at edge k + 1 + N_WAKE or k + 2 + N_WAKE,
+//   release_edge    (sweep, no-edge) READY rises once, at edge k + 1 + N_WAKE or k + 2 + N_WAKE,
 //                   k being the first edge at or after PD's fall
 //   unused_exit     an edge that moves state out of an unused code (or X) takes it to
 //                   SLEEP, with SLEEP's outputs
@@ -43,7 +45,7 @@ module gb_fsm_reset_tb;
     parameter int SWEEP_PS = 300;   // PD's release swept over +- this around edge 4
     parameter int STEP_PS  = 5;
 
-    localparam int  N_HELD    = 1;
+    localparam int  N_HELD    = 2;     // held, no-edge
     localparam int  N_SWEEP   = 2 * SWEEP_PS / STEP_PS + 1;
     localparam int  N_FORCED  = 16 * 3 * 2;
     localparam int  N_CASES   = N_HELD + N_SWEEP + N_FORCED;
@@ -98,21 +100,24 @@ module gb_fsm_reset_tb;
 
     for (genvar c = 0; c < N_CASES; c++) begin : g_case
         // the case's scenario
-        localparam bit  HELD    = (c < N_HELD);
-        localparam bit  SWEEP   = !HELD && (c < N_HELD + N_SWEEP);
+        localparam bit  HELD    = (c == 0);
+        localparam bit  NOEDGE  = (c == 1);
+        localparam bit  SWEEP   = (c >= N_HELD) && (c < N_HELD + N_SWEEP);
+        localparam bit  REL     = SWEEP || NOEDGE;              // READY's edge checked
         localparam int  I       = c - N_HELD;              // the sweep's step
         localparam int  J       = (HELD || SWEEP) ? 0 : c - N_HELD - N_SWEEP;
         localparam int  CODE    = J % 16;              // {s2, s1, state[1:0]}
         localparam int  MODE    = (J / 16) % 3;        // 0 asleep, 1 waking, 2 running
         localparam real PHASE   = (J / 48 == 0) ? 2.0 : 7.0;
-        localparam real T_REL   = HELD  ? 1.0e9
-                                : SWEEP ? 45.0 + (I * STEP_PS - SWEEP_PS) / 1000.0
-                                        : (MODE == 0 ? 41.0 : 31.0);
-        localparam real T_FORCE = (HELD || SWEEP) ? -1.0
+        localparam real T_REL   = HELD   ? 1.0e9
+                                : NOEDGE ? 41.0
+                                : SWEEP  ? 45.0 + (I * STEP_PS - SWEEP_PS) / 1000.0
+                                         : (MODE == 0 ? 41.0 : 31.0);
+        localparam real T_FORCE = (HELD || REL) ? -1.0
                                         : (MODE == 0 ? 25.0 : MODE == 1 ? 35.0 : 55.0) + PHASE;
         localparam real T_FREL  = T_FORCE + 0.5;
 
-        logic pd = HELD ? 1'b1 : 1'bx;
+        logic pd = (HELD || NOEDGE) ? 1'b1 : 1'bx;
         wire  ready;
         wire  [7:0] dout;
         gb_model #(.N_WAKE(N_WAKE)) u_m (
@@ -144,21 +149,22 @@ module gb_fsm_reset_tb;
         // PD and the force
         initial begin
             k  = HELD ? 1000 : edge_at_or_after(T_REL);
-            e0 = (HELD || SWEEP) ? k : edge_at_or_after((T_FREL > T_REL ? T_FREL : T_REL) + 1.0e-6);
-            if (HELD) #0.001 sample("time zero");
+            e0 = (HELD || REL) ? k : edge_at_or_after((T_FREL > T_REL ? T_FREL : T_REL) + 1.0e-6);
+            if (HELD || NOEDGE) #0.001 sample("time zero");
             else      #(T_PWR + 0.001) sample("power-up");
             #(4.0 - $realtime) sample("before the first edge");
         end
         if (!HELD) begin : g_pd
             initial begin
-                #(T_PWR) pd = 1'b1;
+                #(T_PWR);
+                if (!NOEDGE) pd = 1'b1;
                 #(T_REL - T_PWR) pd = 1'b0;
                 #0.001 sample("after PD's fall");
                 #(T_PD_RISE - T_REL - 0.001) pd = 1'b1;
                 #0.001 sample("after PD's rise");
             end
         end
-        if (!HELD && !SWEEP) begin : g_force
+        if (!HELD && !REL) begin : g_force
             initial begin
                 #(T_FORCE);
                 forcing = 1'b1;
@@ -199,7 +205,7 @@ module gb_fsm_reset_tb;
                                                  n, e0, state, ready, clamp, pre_f, hdr_en));
                 end
             end
-            if (SWEEP && rise_edge < 0)
+            if (REL && rise_edge < 0)
                 fail(C_REL, c, $sformatf("READY never rose after PD's fall at %0.3f ns", T_REL));
         end
 
@@ -209,11 +215,11 @@ module gb_fsm_reset_tb;
         end
 
         always @(ready) begin
-            if ($realtime > T_PWR && !is_edge_time($realtime) && $realtime != T_PD_RISE && !forcing)
+            if ($realtime > (NOEDGE ? 0.0 : T_PWR) && !is_edge_time($realtime) && $realtime != T_PD_RISE && !forcing)
                 fail(C_RCHG, c, $sformatf("READY moved to %b between edges", ready));
         end
 
-        if (SWEEP) begin : g_rise
+        if (REL) begin : g_rise
             always @(posedge ready) begin
                 if ($realtime < T_PD_RISE) begin
                     if (rise_edge >= 0)
@@ -240,7 +246,7 @@ module gb_fsm_reset_tb;
             $display("RESULT failures %0d", total);
             $display("RESULT unknown_outputs %0d", unknown_outputs);
             $display("RESULT output_samples %0d", n_samples);
-            $display("RESULT held_cases %0d", N_HELD);
+            $display("RESULT power_up_no_edge_cases %0d", N_HELD);
             $display("RESULT sweep_steps %0d", N_SWEEP);
             $display("RESULT sweep_step_ps %0d", STEP_PS);
             $display("RESULT sweep_ready_one_edge_later %0d", n_late);
