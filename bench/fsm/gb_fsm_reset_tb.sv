@@ -23,9 +23,9 @@
 // SLEEP 2'b00, RUN 2'b11; 2'b01 and 2'b10 are unused.
 //
 // Samples of gb_ctrl's four outputs (READY, clamp, pre_f, hdr_en): 1 ps after T_PWR (after
-// time zero in the held case), 4 ns after time zero, 1 ps before and after every edge 0 to 16, 1 ps after PD's fall, after a force
-// and after its release, and 1 ps after PD's rise. unknown_outputs counts every sampled value
-// that is X or Z. Checks, each failing instance counting one failure:
+// time zero in the held and no-edge cases), 4 ns after time zero, 1 ps before and after
+// every edge 0 to 16, 1 ps after PD's fall, after a force and after its release, and 1 ps
+// after PD's rise. unknown_outputs counts every sampled value that is X or Z. Checks, each failing instance counting one failure:
 //   sleep_outputs   PD = 1 at a sample: READY 0, clamp 1, pre_f 1, hdr_en 0 (power-up too)
 //   mode_outputs    PD = 0 at a sample: hdr_en 1, and READY, clamp, pre_f are SLEEP's
 //                   (0, 1, 1) or RUN's (1, 0, 0)
@@ -87,7 +87,8 @@ module gb_fsm_reset_tb;
     function automatic bit is_edge_time(input realtime t);
         int n;
         n = $rtoi((t - 5.0) / 10.0 + 0.5);
-        is_edge_time = (t >= 4.9) && ((t - (5.0 + 10.0 * n)) < 1.0e-6) && ((t - (5.0 + 10.0 * n)) > -1.0e-6);
+        is_edge_time = (t >= 4.9) && (t - (5.0 + 10.0 * n) < 1.0e-6)
+                       && (t - (5.0 + 10.0 * n) > -1.0e-6);
     endfunction
 
     // the index of the first edge at or after t
@@ -103,9 +104,9 @@ module gb_fsm_reset_tb;
         localparam bit  HELD    = (c == 0);
         localparam bit  NOEDGE  = (c == 1);
         localparam bit  SWEEP   = (c >= N_HELD) && (c < N_HELD + N_SWEEP);
-        localparam bit  REL     = SWEEP || NOEDGE;              // READY's edge checked
-        localparam int  I       = c - N_HELD;              // the sweep's step
-        localparam int  J       = (HELD || SWEEP) ? 0 : c - N_HELD - N_SWEEP;
+        localparam bit  REL     = SWEEP || NOEDGE;     // READY's edge checked
+        localparam int  I       = c - N_HELD;          // the sweep's step
+        localparam int  J       = (HELD || REL) ? 0 : c - N_HELD - N_SWEEP;
         localparam int  CODE    = J % 16;              // {s2, s1, state[1:0]}
         localparam int  MODE    = (J / 16) % 3;        // 0 asleep, 1 waking, 2 running
         localparam real PHASE   = (J / 48 == 0) ? 2.0 : 7.0;
@@ -130,7 +131,6 @@ module gb_fsm_reset_tb;
 
         bit      forcing = 1'b0;
         int      k, e0, rise_edge = -1;
-        realtime t_rise = -1.0;
 
         task automatic sample(input string where);
             logic [3:0] o;
@@ -151,7 +151,7 @@ module gb_fsm_reset_tb;
             k  = HELD ? 1000 : edge_at_or_after(T_REL);
             e0 = (HELD || REL) ? k : edge_at_or_after((T_FREL > T_REL ? T_FREL : T_REL) + 1.0e-6);
             if (HELD || NOEDGE) #0.001 sample("time zero");
-            else      #(T_PWR + 0.001) sample("power-up");
+            else #(T_PWR + 0.001) sample("power-up");
             #(4.0 - $realtime) sample("before the first edge");
         end
         if (!HELD) begin : g_pd
