@@ -104,7 +104,7 @@ run's bench outputs.
 | wake-up, ns (sleep bench; extracted slice) | <= 50 | 42.03 | **43.17** | 41.55 | 42.72 | 42.63 | met |
 | power-down current, uA (sleep bench, VDD + pins; gb_ctrl not included; extracted slice) | <= 10 (stretch 3) | 0.55 | 0.43 | **4.04** | 0.51 | 1.63 | met at ff_hot; stretch missed |
 | active power, mW (power bench, tt; extracted slice) | <= 1.5 | 0.569 | | | | | met |
-| model agreement, FSM bench, reset test, flow | | | | | | | not built yet (signoff/pending) |
+| model agreement, FSM flow | | | | | | | not built yet (signoff/pending) |
 
 The bitline_dv row reads ST - SB when SAE crosses 10% of VDDP: the differential held on
 the sense amplifier's inputs after the read mux has cut them off, which is what the latch
@@ -163,8 +163,17 @@ signoff's faults check caught it through rowdec_decode in this run (24 s). The p
 layout fault (tests/faults/slice_st_via_open.patch, the via from the SA pair's ST bar to the
 ST track left out) was caught by slice.toml's LVS.
 
+The FSM's bench and reset test (`make fsm`: gb_ctrl inside the timed model gb_model with its
+tt parameters, Icarus; `signoff sim` at commit 0ff622f, not yet a CI run): rows logic_bench
+and logic_reset met, 0 failures and 0 unknown outputs, over 4,272 accesses (2,248 reads
+checked) with 36 sleeps (13 with PD at its 1.5 ns setup limit), 37 wakes each raising READY
+on edge k + 1 + N_WAKE, PD's release swept across an edge in 121 steps of 5 ps, and 96
+forced codes of the FSM's flops. The planted logic fault (tests/faults/ctrl_unused_dont_care.patch,
+the unused state codes left as don't-care) gives 2,328 unknown outputs and 1,512 failures
+(`signoff sim` on a patched copy).
+
 The verdicts: `signoff run signoff/gurnard.toml` ends SIGNOFF OPEN, every item that fails
-being on the pending list (the model, the FSM bench, reset test and flow, not built yet);
+being on the pending list (the model and the FSM's flow, not built yet);
 `signoff run signoff/slice.toml` ends SIGNOFF PASS. Only SIGNOFF PASS is signed off, so the
 macro as a whole is not signed off yet.
 
@@ -245,7 +254,8 @@ sky130A kit under `$PDK_ROOT`.
 
 Each bench has a make target (`make access CORNER=ss_cold`, `make addr PART=1` or `make addr-all`, `make sleep`,
 `make sleep_phase`, `make power`, `make rsnm`, `make sa_offset`, `make rowdec`,
-`make wmargin CORNER=fs_hot`, `make header CORNER=ss_cold`, `make ctrl_wake`, and `make slice_read` for the slice alone).
+`make wmargin CORNER=fs_hot`, `make header CORNER=ss_cold`, `make fsm` (gb_ctrl's self-checking bench and reset test,
+in Icarus), and `make slice_read` for the slice alone).
 `make layout` draws the slice into build/layout (gb_slice.mag, gb_slice.gds; never
 committed), `make unit` runs the measurements' unit tests alone, and `make plots` renders
 docs/gb_slice.png from the built layout (`make plot-read`: docs/read_access.png from the last

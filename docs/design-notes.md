@@ -317,6 +317,22 @@ grows by 0.11 ns. The whole CI run's figures are in the README.
   (fs_hot). The cycle average (64-113 uA) holds both CLK edges and the access chain, which
   runs on every edge, EN or not.
 
+## Logic benches (bench/fsm)
+
+### The reset test's power-up hid a gated FSM's unknown flops
+- What failed: with PD = 1 from time zero as the only power-up, the reset test passed the
+  present gb_ctrl but, on a scratch copy whose every flop's clock passes a gate enabled by
+  PD low (the clock gate that R-5 asks for), READY was X from PD's release to the first
+  gated edge, state went to X at the next edge and READY rose one edge late (fsm bench,
+  Icarus, 11 failures and 12 unknown outputs in the no-edge case).
+- Cause: silicon resets the flops on PD's level, Verilog only on PD's edge, and PD = 1 from
+  time zero has none; with no clock while PD = 1 the flops see no event before the release.
+  d_cosim starts gb_ctrl that way in every transistor bench.
+- Fix: both testbenches power up with PD undefined, then 1 at 1 ns (its rise with the
+  supply); the reset test keeps two cases with PD = 1 from time zero and no edge: one held
+  (the outputs must stay known and SLEEP's through PD's gates) and one released at 41 ns,
+  the d_cosim start, which a gb_ctrl with a root clock gate must still pass.
+
 ## CI time
 
 ### addr's two runs formed the run's tail

@@ -14,9 +14,9 @@ corner, netlist); "not built yet" rows stand in signoff/pending.
 | DR-3 unwritten cells metastable | every whole-macro deck sets every cell by `.ic` from tests/cases (tools/gen_cases.py) and starts with `uic`; each whole-macro post script prints idle_static_vdd_ua and idle_cycle_vdd_ua for the cycle before the first access | march part 0, five corners, CI run of 305ec80 (extracted slice): static 0.49 uA (tt), 1.10 (ss_cold), 0.53 (sf_cold), 6.2 (fs_hot) and 19.6 uA (ff_hot: the whole macro's leakage at 105 C), the cycle's average 64-113 uA (both CLK edges, and the access chain, which runs on every edge, EN or not); no cell sits metastable (the design review puts one metastable cell at 10-20 uA). The earlier static figure, 32-58 uA, was the CLK fall's transient (R-9) |
 | DR-4 writes without a pulse of their own | gb_timing: write window d1..d5 against the read window d1..d2; `wmargin` bench: one cell with its column, gb_wdrv and both columns' write passes, the chain's WLEN write window from a gb_timing instance in the same deck, both write directions bisected in one run; project row write_pulse_ratio (max 0.5, 30 samples at fs_hot, ss_cold, sf_cold) | wmargin, 30 samples each, CI run of 305ec80 (schematic cell, driver and passes): worst ratio 0.197 at fs_hot (shortest writing pulse 0.24-0.36 ns against a chain pulse of 1.79-1.88 ns), 0.113 at ss_cold, 0.078 at sf_cold; chain write window 1.48 ns at tt (nominal, `signoff sim`) |
 | DR-5 access read only the schematic column, dv read late | access bench reads both halves (h0 drawn slice column, h1 gb_column), dv when SAE crosses 10% of VDDP | access, five corners, CI run of 305ec80: half 0 reads the extracted slice's column, half 1 gb_column (schematic); h0 and h1 within 0.02 ns, ST - SB 9-63 mV apart (h0 the lower: its bitline carries the drawn wire); worst 3.353 ns and 396.2 mV at ss_cold (README) |
-| DR-6 wake-up edge starting a runt access or an idle-bus write | EN = READY sampled in gb_inreg; every access control gated by EN; sleep bench offers idle-bus and complement writes while READY is low and prints wl_max_mv | sleep, five corners, CI run of 305ec80 (extracted slice): highest WL while READY is low 1.9-5.2 mV (worst ff_hot), 64 of 64 bits |
-| DR-7 unsynchronised PD release, hanging gated clock | gb_ctrl: asynchronous SLEEP, two-flop synchroniser on the ungated CLK, clock-gate enable from the synchroniser, unused codes give SLEEP | ctrl_wake bench (co-simulation; `signoff sim` at tt, not run by CI, as no row judges its figures until the FSM bench): READY on the third edge after the release, SLEEP back at PD's rise; sleep_phase, five corners, CI run of 305ec80 (extracted slice): READY 21.1-21.2 ns after a release just before edge k, on edge k + 1 + N_WAKE, 64 of 64 bits; Icarus reset test from every code and the PD sweep across the edge: not built yet (pending, FSM bench) |
-| DR-8 power-down destroying the last word | gb_outbuf always on, only its inputs isolated; sleep bench reads 0x00 last, PD 5.2 ns after it, checks DOUT and the consumer's flop (dout_hold) | sleep, five corners, CI run of 305ec80 (extracted slice): dout_hold 1 |
+| DR-6 wake-up edge starting a runt access or an idle-bus write | EN = READY sampled in gb_inreg; every access control gated by EN; sleep bench offers idle-bus and complement writes while READY is low and prints wl_max_mv; the fsm bench (Icarus, gb_model) offers writes, reads and the idle bus on each of 490 edges while READY is low and reads every word they addressed back (failures 0, `signoff sim` at commit 0ff622f) | sleep, five corners, CI run of 305ec80 (extracted slice): highest WL while READY is low 1.9-5.2 mV (worst ff_hot), 64 of 64 bits |
+| DR-7 unsynchronised PD release, hanging gated clock | gb_ctrl: asynchronous SLEEP, two-flop synchroniser on the ungated CLK, clock-gate enable from the synchroniser, unused codes give SLEEP; the fsm bench's reset test | fsm bench (Icarus, gb_ctrl inside gb_model with its tt parameters; `signoff sim` at commit 0ff622f): failures 0 and unknown_outputs 0 (rows logic_bench, logic_reset); READY on edge k + 1 + N_WAKE after each of 37 releases at random phases, SLEEP's outputs at once at each of 36 PD rises; reset test: PD's release swept over +-300 ps around an edge in 121 steps of 5 ps, each from a fresh power-up (READY on edge k + 2, never high with the header off), 96 forced codes of {s2, s1, state} asleep, waking and running (every unused code left for SLEEP, then RUN), power-up with PD = 1 from time zero and no edge, held and released; the planted fault ctrl_unused_dont_care (unused codes as don't-care): 2,328 unknown outputs (patched copy, same command); sleep_phase, five corners, CI run of 305ec80 (extracted slice): READY 21.1-21.2 ns after a release just before edge k, on edge k + 1 + N_WAKE, 64 of 64 bits |
+| DR-8 power-down destroying the last word | gb_outbuf always on, only its inputs isolated; sleep bench reads 0x00 last, PD 5.2 ns after it, checks DOUT and the consumer's flop (dout_hold); the fsm bench (Icarus, gb_model) checks that DOUT never moves from a read's word until the next read, through 36 sleeps and wakes (failures 0, `signoff sim` at commit 0ff622f) | sleep, five corners, CI run of 305ec80 (extracted slice): dout_hold 1 |
 | DR-9 pins back-powering VDDP | every pin meets only gates in VDDP (gb_inreg's tristate inputs, gb_timing's clock buffer); sleep holds the pins high and counts each pin's current | sleep, five corners, CI run of 305ec80 (extracted slice): pin current -0.04 to 0.00 uA |
 | DR-10 sleep state never reached | gb_header's NMOS discharges VDDP in SLEEP, break-before-make; sleep prints vddp_release_mv | sleep, five corners, CI run of 305ec80 (extracted slice): VDDP 1.0-1.4 mV at release |
 | DR-11 header IR drop and leakage | header L = 0.3 um, MOS decoupling on VDDP; access bench prints the worst 100 ps average of VDD - VDDP | access, five corners, CI run of 305ec80 (extracted slice): worst 100 ps VDD - VDDP 80.4 mV at ss_cold (budget 100 there), 106.1 mV at ff_hot; `header` bench, same run: on resistance at the 0.4 mA cycle-average load 65.7 ohm at ss_cold (row max 125), off current with VDDP discharged 0.150 uA at ff_hot (row max 3) |
