@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) -j $(JOBS)
 
 .PHONY: all build cases rtl layout unit test march march-all addr addr-all access sleep sleep_phase \
-        power rsnm sa_offset fsm rowdec wmargin header slice_read plot-deps plots plot-read clean
+        power rsnm sa_offset fsm rowdec wmargin header slice_read plot-deps plots datasheet clean
 
 all: build
 
@@ -105,14 +105,21 @@ $(PLOTENV)/.done: tools/requirements-plot.txt
 	$(PLOTENV)/bin/pip install -q -r tools/requirements-plot.txt
 	touch $@
 
-# docs/gb_slice.png from the built layout; docs/read_access.png from the access bench's runs
-# at tt and ss_cold of the last `signoff run signoff/gurnard.toml` (make test)
+# every PNG of the datasheet and the README: docs/gb_slice.png from the built layout; the rest
+# from the benches' runs of the last `signoff run signoff/gurnard.toml` (make test), in SPEC
+SPEC = build/signoff/gurnard/spec
+
 plots: plot-deps layout
 	$(PLOTENV)/bin/python tools/plot_layout.py build/layout/gb_slice.gds gb_slice docs/gb_slice.png --px 280
+	$(PLOTENV)/bin/python tools/plot_read.py $(SPEC)/access/tt,$(SPEC)/access/ss_cold docs/read_access.png
+	$(PLOTENV)/bin/python tools/plot_corners.py $(SPEC) docs
+	$(PLOTENV)/bin/python tools/plot_wake.py $(SPEC)/sleep/tt docs/wake.png
+	$(PLOTENV)/bin/python tools/plot_offset.py $(SPEC)/sa_offset docs/sa_offset.png
 
-plot-read: plot-deps
-	$(PLOTENV)/bin/python tools/plot_read.py \
-	  build/signoff/gurnard/spec/access/tt,build/signoff/gurnard/spec/access/ss_cold docs/read_access.png
+# the datasheet's table of rows from the last `make test` (RUN names the run, e.g. RUN="the CI run of 1a2b3c4")
+RUN ?= the last make test
+datasheet:
+	python3 tools/datasheet_tables.py "$(RUN)" docs/datasheet.md
 
 clean:
 	rm -rf build
