@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) -j $(JOBS)
 
 .PHONY: all build cases rtl layout unit test march march-all addr addr-all access sleep sleep_phase \
-        power rsnm sa_offset ctrl_wake rowdec wmargin header slice_read plot-deps plots plot-read clean
+        power rsnm sa_offset ctrl_wake rowdec wmargin header slice_read model plot-deps plots plot-read clean
 
 all: build
 
@@ -82,6 +82,11 @@ wmargin:
 
 header:
 	$(call SIM,header)
+
+# the model against the transistors at one corner (CORNER=tt): block runs, gb_model's
+# parameters (gb_model_params.txt in the run folder), its Icarus run and the whole-macro read
+model: build
+	$(call SIM,model)
 
 # the drawn slice alone, extracted (signoff/slice.toml)
 slice_read: build

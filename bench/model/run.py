@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+"""model bench: gb_model's parameters from block runs at the corner, its read access in Icarus,
+and the transistors' read access at the same corner (row model_agreement).
+
+Run by signoff as a command bench, once a corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER (the
+kit at the corner) and $SIGNOFF_NETLIST (the blocks listed in the bench's `cell`: gb_slice
+extracted, the rest schematic) included by every deck:
+  1. bench/model/stages.sp: one bit read through gb_inreg's clock path, gb_timing, gb_rowdec,
+     gb_slice, gb_column and gb_outbuf behind gb_header; the six stage delays of the worst
+     read (by CLK to DOUT) and the checks (bench/post/model.py).
+  2. bench/model/wake.sp: gb_core's blocks in SLEEP, then the header's turn-on: I_PD_UA and
+     T_VDDP_ON.
+  3. gb_model_params.txt in the run folder: NAME = value, the corner's parameter set.
+  4. Icarus: model/gb_model.sv, every rtl/*.sv and bench/model/gb_model_access_tb.sv, the
+     parameters passed by -P; the access bench's sequence; model_access_ns, the worst read's
+     CLK rise to DOUT's final word.
+  5. bench/access.sp assembled here (the transistors' whole-macro read, gb_ctrl co-simulated),
+     measured by bench/post/access.py: access_ns.
+  6. access_error_pct = 100 |model - transistors| / transistors; model_minus_access_pct signed.
+Exits non-zero on a failed simulation, a missing measure, an unparsed line or a wrong word.
+"""
+import glob
+import os
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "bench", "post"))
+import deck  # noqa: E402
+import model  # noqa: E402
+import access  # noqa: E402  (the access bench's measurement)
+from gbwave import Wave, ns, gen_cases, stop_on_misses  # noqa: E402
+
+NS = 1e-9
+# I_PD_UA's windows in the wake deck (ns): settled over B-C, checked against A-B
+PD_A, PD_B, PD_C = 50.0, 100.0, gen_cases.MODEL_SLEEP_NS
+PINS = ["clk"] + [f"a{i}" for i in range(5)] + ["rw"] + [f"din{i}" for i in range(8)]
+
+
+def netlist_kinds(path):
+    """(extracted, schematic) block names, from the netlist's '* NAME[, extracted by ...]' heads."""
+    ext, sch = [], []
+    with open(path) as f:
+        for ln in f:
+            if ln.startswith("* ") and not ln.startswith("* The cells"):
+                head = ln[2:].strip()
+                name = head.split(",")[0].split()[0] if head else ""
+                if not name or name.startswith("sky130_fd_sc"):
+                    continue
+                (ext if "extracted" in head else sch).append(name)
+    if not ext and not sch:
+        raise SystemExit(f"{path}: no block heads found")
+    return ext, sch
+
+
+def stage_params(supply):
+    """Step 1: the stages deck and its measurement."""
+    path = deck.assemble("bench/model/stages.sp", "model_stages")
+    dat = deck.run_ngspice(path, "model_stages", "model_stages.dat")
+    w = Wave(dat)
+    case = gen_cases.slice_read()
+    reads = {k: (a, e) for k, a, e in gen_cases.expected(case)}
+    misses, measured = [], []
+    for k in case.measured:
+        addr, exp = reads[k]
+        h, bit = addr & 1, exp & 1
+        got = model.bit_at(w, "v(dout)", ns(k + 1) - 0.1 * NS, supply)
+        if got != bit:
+            misses.append(f"edge {k} word {addr} (half {h}): expected {bit}, DOUT {got}")
+            continue
+        s = model.stages(model.read_events(w, ns(k), ns(k + 1), h, bit, supply))
+        measured.append((f"edge {k} word {addr} half {h} bit {bit}", s))
+        print(f"stages read edge {k} word {addr} half {h} bit {bit}: "
+              + ", ".join(f"{n} {s[n]:.4f}" for n in model.STAGES)
+              + f", CLK to DOUT {s['total']:.4f} ns, decoder {s['T_CLK_DEC']:.4f} ns, "
+              f"cut-off dv {s['DV_CUT_MV']:.1f} mV")
+    stop_on_misses(misses, "the stages deck's reads")
+    label, worst = model.worst_read(measured)
+    print(f"stages: worst read (CLK to DOUT) {label}")
+    return worst
+
+
+def wake_params():
+    """Step 2: the wake and leakage deck."""
+    path = deck.assemble("bench/model/wake.sp", "model_wake")
+    dat = deck.run_ngspice(path, "model_wake", "model_wake.dat")
+    w = Wave(dat)
+    names = ["i(vsup)"] + [f"i(vi_{p})" for p in PINS]
+    # the pins' sources sense current into the macro as positive: flip them to the supply's sign
+    i_vdd = model.settled_current(w, ["i(vsup)"], PD_A * NS, PD_B * NS, PD_C * NS)
+    i_pins = -model.settled_current(w, names[1:], PD_A * NS, PD_B * NS, PD_C * NS, floor=1e-9)
+    t_on = model.vddp_on(w, PD_C * NS - 1 * NS, w.t[-1])
+    print(f"wake: VDD {i_vdd * 1e6:.4f} uA and pins {i_pins * 1e6:.4f} uA in SLEEP "
+          f"({PD_B:.0f}-{PD_C:.0f} ns)")
+    return {"I_PD_UA": (i_vdd + i_pins) * 1e6, "T_VDDP_ON": t_on / NS}
+
+
+def write_case_include(folder):
+    """gb_model_access_case.svh: the access bench's sequence for the Icarus testbench."""
+    case = gen_cases.access()
+    exp = {k: e for k, a, e in gen_cases.expected(case)}
+    first = case.ready
+    ks = sorted(case.ops)
+    if ks != list(range(first, first + len(ks))):
+        raise SystemExit("the access case's operations are not on consecutive edges")
+    lines = ["// Generated by bench/model/run.py from tools/gen_cases.py access(); do not edit.",
+             f"localparam int N_OPS = {len(ks)};",
+             f"localparam int FIRST_EDGE = {first};",
+             f"localparam real T0_NS = {gen_cases.T0};",
+             f"localparam real PERIOD_NS = {gen_cases.PERIOD};",
+             f"localparam real PIN_AFTER_NS = {gen_cases.PIN_AFTER};",
+             f"localparam real PD_FALL_NS = {case.pd[1][0]};",
+             "task automatic load_case;"]
+    for wd in range(32):
+        lines.append(f"    preload[{wd}] = 8'h{gen_cases.word_of(case.array0, wd):02X};")
+    for i, k in enumerate(ks):
+        kind, addr, data = case.ops[k]
+        if kind not in ("R", "W"):
+            raise SystemExit(f"edge {k}: operation {kind} not in the model's testbench")
+        value = exp[k] if kind == "R" else data
+        lines.append(f'    op_kind[{i}] = "{kind}"; op_addr[{i}] = 5\'d{addr}; '
+                     f"op_data[{i}] = 8'h{value:02X};")
+    lines.append("endtask")
+    with open(os.path.join(folder, "gb_model_access_case.svh"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return sum(1 for k in ks if case.ops[k][0] == "R")
+
+
+def model_access(folder, corner, params):
+    """Step 4: compile and run the model's testbench; the worst read access (ns)."""
+    n_reads = write_case_include(folder)
+    rtl = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+    if not rtl:
+        raise SystemExit("no rtl/*.sv")
+    top = "gb_model_access_tb"
+    vvp = os.path.join(folder, top + ".vvp")
+    cmd = ["iverilog", "-g2012", "-o", vvp, "-s", top, "-I", folder,
+           f'-DGB_CORNER="{corner}"']
+    cmd += [f"-P{top}.{n}={params[n]:.6f}" for n in model.PARAMS]
+    cmd += [os.path.join(ROOT, "model", "gb_model.sv")] + rtl
+    cmd += [os.path.join(HERE, "gb_model_access_tb.sv")]
+    log = os.path.join(folder, "model_icarus.log")
+    with open(log, "w") as f:
+        f.write(" ".join(cmd) + "\n")
+        rc = subprocess.call(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=folder)
+    if rc != 0:
+        sys.stderr.write(open(log).read())
+        raise SystemExit(f"iverilog failed (exit {rc}); see {log}")
+    res = subprocess.run(["vvp", "-n", vvp], cwd=folder, capture_output=True, text=True)
+    with open(log, "a") as f:
+        f.write(res.stdout + res.stderr)
+    for ln in res.stdout.splitlines():
+        print(f"model {ln}")
+    if res.returncode != 0 or res.stderr.strip():
+        sys.stderr.write(res.stderr)
+        raise SystemExit(f"the model's testbench failed (exit {res.returncode}); see {log}")
+    worst, _ = model.parse_tb(res.stdout, n_reads)
+    return worst
+
+
+def transistor_access():
+    """Step 5: the access bench's deck, assembled here, and its measurement."""
+    path = deck.assemble("bench/access.sp", "access")
+    deck.run_ngspice(path, "access", "access.dat")
+    lines = []
+    fig = access.measure(say=lines.append)
+    for ln in lines:
+        # the access bench's own figures, shown as notes (its rows judge them in bench access)
+        print("access: " + ln.replace(" = ", " "))
+    if "access_ns" not in fig:
+        raise SystemExit("the access measurement gave no access_ns")
+    return fig["access_ns"]
+
+
+def main():
+    corner = deck.env("SIGNOFF_CORNER")
+    supply = float(deck.env("SIGNOFF_VDD"))
+    folder = deck.env("SIGNOFF_DIR")
+    ext, sch = netlist_kinds(deck.env("SIGNOFF_NETLIST"))
+    print(f"netlist: extracted {', '.join(ext) or 'none'}; schematic {', '.join(sch)}")
+    source = (f"bench model, corner {corner}, gb_slice "
+              f"{'extracted' if 'gb_slice' in ext else 'schematic'}")
+    t_start = time.time()
+    params = stage_params(supply)
+    t_stages = time.time()
+    params.update(wake_params())
+    t_wake = time.time()
+    text = model.format_params(corner, params, source)
+    with open(os.path.join(folder, "gb_model_params.txt"), "w") as f:
+        f.write(text)
+    for ln in text.splitlines():
+        if not ln.startswith("#"):
+            print("param " + ln.replace(" = ", " "))
+    model_ns = model_access(folder, corner, params)
+    t_model = time.time()
+    transistor_ns = transistor_access()
+    t_access = time.time()
+    err, signed = model.error_pct(model_ns, transistor_ns)
+    print(f"run time: stages {t_stages - t_start:.0f} s, wake {t_wake - t_stages:.0f} s, "
+          f"model {t_model - t_wake:.0f} s, access {t_access - t_model:.0f} s")
+    for n in model.STAGES + ["T_CLK_DEC", "T_ACT_WLEN", "T_VDDP_ON"]:
+        print(f"{n.lower()}_ns = {params[n]:.4f}")
+    print(f"stages_sum_ns = {sum(params[n] for n in model.STAGES):.4f}")
+    print(f"i_pd_ua = {params['I_PD_UA']:.4f}")
+    print(f"dv_cut_mv = {params['DV_CUT_MV']:.2f}")
+    print(f"model_access_ns = {model_ns:.4f}")
+    print(f"access_ns = {transistor_ns:.4f}")
+    print(f"model_minus_access_pct = {signed:.3f}")
+    print(f"access_error_pct = {err:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+model wake: gb_model's wake-up time and power-down current, from the blocks at the corner
+* gb_core's blocks (gb_header, gb_inreg, gb_timing, gb_rowdec and its clamps, 8 x gb_slice,
+* 8 x gb_column, 8 x gb_outbuf; gb_slice as signoff hands it over: extracted) with gb_ctrl's
+* outputs driven from the bench through sky130_fd_sc_hd__buf_2 on VDD (the FSM's output
+* drivers in the macro), on VDD through the bench supply's stated impedance (2 ohm, 0.5 nH,
+* 20 pF of grid decoupling, as bench/inc/macro.sp states it). Every cell holds the access
+* bench's array by .ic (DR-3); pins held high through sky130_fd_sc_hd__buf_4 on the bench
+* supply, each with a 0 V source that senses the current the macro draws through it; CLK low.
+* Sequence (tests/cases/model_wake.sp): SLEEP (HDR_EN low, CLAMP and PRE_F high, READY low)
+* from 0 with VDDP discharged, then HDR_EN rises at t_hdr_on (150 ns), CLAMP and PRE_F
+* staying high (the FSM releases them only with READY). bench/post/model.py takes:
+*   I_PD_UA    the VDD current plus the pins' currents over 100-150 ns, which must agree
+*              with that over 50-100 ns within 5 % (or 1 nA): a settled transient, never an
+*              operating point
+*   T_VDDP_ON  HDR_EN's 50 % rise to VDDP within 5 % of VDD for good: gb_header's turn-on
+*              ramp into its decoupling and the whole periphery's capacitance on VDDP
+*              (bitlines precharged under PRE_F, SA nodes, every VDDP block)
+.include $ROOT/netlist/gb_core.sp
+.include $ROOT/tests/cases/model_wake.sp
+
+vsup vsup 0 {vdd}
+rsup vsup vsup1 2
+lsup vsup1 vdd 0.5n
+cgrid vdd 0 20p
+vbench vbench 0 {vdd}
+
+* gb_ctrl's output drivers (on VDD)
+xo_hdr s_hdr_en 0 0 vdd vdd hdr_en sky130_fd_sc_hd__buf_2
+xo_cl s_clamp 0 0 vdd vdd clamp sky130_fd_sc_hd__buf_2
+xo_pf s_pre_f 0 0 vdd vdd pre_f sky130_fd_sc_hd__buf_2
+xo_rdy s_ready 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
+
+* pin drivers, each with its current sense (i(vi_X) > 0 into the macro)
+xb_clk s_clk 0 0 vbench vbench d_clk sky130_fd_sc_hd__buf_4
+vi_clk d_clk clk 0
+xb_a0 s_a0 0 0 vbench vbench d_a0 sky130_fd_sc_hd__buf_4
+vi_a0 d_a0 a0 0
+xb_a1 s_a1 0 0 vbench vbench d_a1 sky130_fd_sc_hd__buf_4
+vi_a1 d_a1 a1 0
+xb_a2 s_a2 0 0 vbench vbench d_a2 sky130_fd_sc_hd__buf_4
+vi_a2 d_a2 a2 0
+xb_a3 s_a3 0 0 vbench vbench d_a3 sky130_fd_sc_hd__buf_4
+vi_a3 d_a3 a3 0
+xb_a4 s_a4 0 0 vbench vbench d_a4 sky130_fd_sc_hd__buf_4
+vi_a4 d_a4 a4 0
+xb_rw s_rw 0 0 vbench vbench d_rw sky130_fd_sc_hd__buf_4
+vi_rw d_rw rw 0
+xb_din0 s_din0 0 0 vbench vbench d_din0 sky130_fd_sc_hd__buf_4
+vi_din0 d_din0 din0 0
+xb_din1 s_din1 0 0 vbench vbench d_din1 sky130_fd_sc_hd__buf_4
+vi_din1 d_din1 din1 0
+xb_din2 s_din2 0 0 vbench vbench d_din2 sky130_fd_sc_hd__buf_4
+vi_din2 d_din2 din2 0
+xb_din3 s_din3 0 0 vbench vbench d_din3 sky130_fd_sc_hd__buf_4
+vi_din3 d_din3 din3 0
+xb_din4 s_din4 0 0 vbench vbench d_din4 sky130_fd_sc_hd__buf_4
+vi_din4 d_din4 din4 0
+xb_din5 s_din5 0 0 vbench vbench d_din5 sky130_fd_sc_hd__buf_4
+vi_din5 d_din5 din5 0
+xb_din6 s_din6 0 0 vbench vbench d_din6 sky130_fd_sc_hd__buf_4
+vi_din6 d_din6 din6 0
+xb_din7 s_din7 0 0 vbench vbench d_din7 sky130_fd_sc_hd__buf_4
+vi_din7 d_din7 din7 0
+
+xcore a0 a1 a2 a3 a4 rw din0 din1 din2 din3 din4 din5 din6 din7 clk
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 ready clamp pre_f hdr_en vdd 0 gb_core
+
+* DOUT's loads, as in the whole-macro decks: 10 fF of wire and a flop's D pin each
+cw0 dout0 0 10f
+cw1 dout1 0 10f
+cw2 dout2 0 10f
+cw3 dout3 0 10f
+cw4 dout4 0 10f
+cw5 dout5 0 10f
+cw6 dout6 0 10f
+cw7 dout7 0 10f
+xq0 d_clk dout0 0 0 vbench vbench q0 sky130_fd_sc_hd__dfxtp_1
+xq1 d_clk dout1 0 0 vbench vbench q1 sky130_fd_sc_hd__dfxtp_1
+xq2 d_clk dout2 0 0 vbench vbench q2 sky130_fd_sc_hd__dfxtp_1
+xq3 d_clk dout3 0 0 vbench vbench q3 sky130_fd_sc_hd__dfxtp_1
+xq4 d_clk dout4 0 0 vbench vbench q4 sky130_fd_sc_hd__dfxtp_1
+xq5 d_clk dout5 0 0 vbench vbench q5 sky130_fd_sc_hd__dfxtp_1
+xq6 d_clk dout6 0 0 vbench vbench q6 sky130_fd_sc_hd__dfxtp_1
+xq7 d_clk dout7 0 0 vbench vbench q7 sky130_fd_sc_hd__dfxtp_1
+
+.save v(vdd) v(xcore.vddp) v(hdr_en) i(vsup) i(vi_clk) i(vi_a0) i(vi_a1) i(vi_a2) i(vi_a3)
++ i(vi_a4) i(vi_rw) i(vi_din0) i(vi_din1) i(vi_din2) i(vi_din3) i(vi_din4) i(vi_din5)
++ i(vi_din6) i(vi_din7)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* uic: every cell from the case's .ic, VDDP discharged as in SLEEP
+tran 0.1n $&t_stop 0 1n uic
+wrdata model_wake.dat v(vdd) v(xcore.vddp) v(hdr_en) i(vsup) i(vi_clk) i(vi_a0) i(vi_a1)
++ i(vi_a2) i(vi_a3) i(vi_a4) i(vi_rw) i(vi_din0) i(vi_din1) i(vi_din2) i(vi_din3) i(vi_din4)
++ i(vi_din5) i(vi_din6) i(vi_din7)
+.endc
+.end
