@@ -210,11 +210,13 @@ def test_vddp_never_settled_fails():
 
 
 def test_settled_current():
-    # the supply delivers 4 uA (i(vsup) = -4 uA), then 4.1 uA: settled within 5 %
-    w = wave(150, 0.5, {"i(vsup)": [(0, -4e-6), (100, -4e-6), (100.5, -4.1e-6), (150, -4.1e-6)]})
-    near(model.settled_current(w, ["i(vsup)"], 50 * NS, 100 * NS, 150 * NS), 4.1e-6, 1e-9, "I_PD")
-    w = wave(150, 0.5, {"i(vsup)": [(0, -4e-6), (100, -4e-6), (100.5, -8e-6), (150, -8e-6)]})
-    fails(model.settled_current, w, ["i(vsup)"], 50 * NS, 100 * NS, 150 * NS)
+    # the macro draws 4 uA, then 4.1 uA, plus 0.5 uA through a pin: settled within 5 %
+    w = wave(150, 0.5, {"i(vi_vdd)": [(0, 4e-6), (100, 4e-6), (100.5, 4.1e-6), (150, 4.1e-6)],
+                        "i(vi_a0)": [(0, 0.5e-6), (150, 0.5e-6)]})
+    names = ["i(vi_vdd)", "i(vi_a0)"]
+    near(model.settled_current(w, names, 50 * NS, 100 * NS, 150 * NS), 4.6e-6, 1e-9, "I_PD")
+    w = wave(150, 0.5, {"i(vi_vdd)": [(0, 4e-6), (100, 4e-6), (100.5, 8e-6), (150, 8e-6)]})
+    fails(model.settled_current, w, ["i(vi_vdd)"], 50 * NS, 100 * NS, 150 * NS)
 
 
 # the parameter file ---------------------------------------------------------------------------------

@@ -88,10 +88,9 @@ def wake_params():
     path = deck.assemble("bench/model/wake.sp", "model_wake")
     dat = deck.run_ngspice(path, "model_wake", "model_wake.dat")
     w = Wave(dat)
-    names = ["i(vsup)"] + [f"i(vi_{p})" for p in PINS]
-    # the pins' sources sense current into the macro as positive: flip them to the supply's sign
-    i_vdd = model.settled_current(w, ["i(vsup)"], PD_A * NS, PD_B * NS, PD_C * NS)
-    i_pins = -model.settled_current(w, names[1:], PD_A * NS, PD_B * NS, PD_C * NS, floor=1e-9)
+    pins = [f"i(vi_{p})" for p in PINS]
+    i_vdd = model.settled_current(w, ["i(vi_vdd)"], PD_A * NS, PD_B * NS, PD_C * NS)
+    i_pins = model.settled_current(w, pins, PD_A * NS, PD_B * NS, PD_C * NS)
     t_on = model.vddp_on(w, PD_C * NS - 1 * NS, w.t[-1])
     print(f"wake: VDD {i_vdd * 1e6:.4f} uA and pins {i_pins * 1e6:.4f} uA in SLEEP "
           f"({PD_B:.0f}-{PD_C:.0f} ns)")

@@ -9,9 +9,10 @@ model wake: gb_model's wake-up time and power-down current, from the blocks at t
 * Sequence (tests/cases/model_wake.sp): SLEEP (HDR_EN low, CLAMP and PRE_F high, READY low)
 * from 0 with VDDP discharged, then HDR_EN rises at t_hdr_on (150 ns), CLAMP and PRE_F
 * staying high (the FSM releases them only with READY). bench/post/model.py takes:
-*   I_PD_UA    the VDD current plus the pins' currents over 100-150 ns, which must agree
-*              with that over 50-100 ns within 5 % (or 1 nA): a settled transient, never an
-*              operating point
+*   I_PD_UA    the macro's VDD current plus the pins' currents over 100-150 ns, which must
+*              agree with that over 50-100 ns within 5 % (or 1 nA): a settled transient, never
+*              an operating point. Gear integration: the trapezoidal rule's ringing on the
+*              pins' gate capacitance at 1 ns steps read +-0.2 uA in alternate windows (tt)
 *   T_VDDP_ON  HDR_EN's 50 % rise to VDDP within 5 % of VDD for good: gb_header's turn-on
 *              ramp into its decoupling and the whole periphery's capacitance on VDDP
 *              (bitlines precharged under PRE_F, SA nodes, every VDDP block)
@@ -20,8 +21,11 @@ model wake: gb_model's wake-up time and power-down current, from the blocks at t
 
 vsup vsup 0 {vdd}
 rsup vsup vsup1 2
-lsup vsup1 vdd 0.5n
-cgrid vdd 0 20p
+lsup vsup1 vgrid 0.5n
+cgrid vgrid 0 20p
+* the macro's VDD (gb_core and gb_ctrl's output drivers) behind a 0 V source that senses its
+* current (i(vi_vdd) > 0 into the macro), apart from the grid decoupling's
+vi_vdd vgrid vdd 0
 vbench vbench 0 {vdd}
 
 * gb_ctrl's output drivers (on VDD)
@@ -83,7 +87,8 @@ xq5 d_clk dout5 0 0 vbench vbench q5 sky130_fd_sc_hd__dfxtp_1
 xq6 d_clk dout6 0 0 vbench vbench q6 sky130_fd_sc_hd__dfxtp_1
 xq7 d_clk dout7 0 0 vbench vbench q7 sky130_fd_sc_hd__dfxtp_1
 
-.save v(vdd) v(xcore.vddp) v(hdr_en) i(vsup) i(vi_clk) i(vi_a0) i(vi_a1) i(vi_a2) i(vi_a3)
+.option method=gear
+.save v(vdd) v(xcore.vddp) v(hdr_en) i(vi_vdd) i(vi_clk) i(vi_a0) i(vi_a1) i(vi_a2) i(vi_a3)
 + i(vi_a4) i(vi_rw) i(vi_din0) i(vi_din1) i(vi_din2) i(vi_din3) i(vi_din4) i(vi_din5)
 + i(vi_din6) i(vi_din7)
 .control
@@ -92,7 +97,7 @@ set wr_singlescale
 set wr_vecnames
 * uic: every cell from the case's .ic, VDDP discharged as in SLEEP
 tran 0.1n $&t_stop 0 1n uic
-wrdata model_wake.dat v(vdd) v(xcore.vddp) v(hdr_en) i(vsup) i(vi_clk) i(vi_a0) i(vi_a1)
+wrdata model_wake.dat v(vdd) v(xcore.vddp) v(hdr_en) i(vi_vdd) i(vi_clk) i(vi_a0) i(vi_a1)
 + i(vi_a2) i(vi_a3) i(vi_a4) i(vi_rw) i(vi_din0) i(vi_din1) i(vi_din2) i(vi_din3) i(vi_din4)
 + i(vi_din5) i(vi_din6) i(vi_din7)
 .endc

@@ -120,10 +120,10 @@ def vddp_on(w, t0, t1, tol=0.05):
 
 
 def settled_current(w, names, a, b, c, rel=0.05, floor=1e-9):
-    """The summed average current of names (A, into the macro: minus the source's current)
+    """The summed average current of names (A; 0 V sense sources, positive into the macro)
     over [b, c], which must agree with that over [a, b] within rel (or floor)."""
-    first = sum(-w.average(n, a, b) for n in names)
-    last = sum(-w.average(n, b, c) for n in names)
+    first = sum(w.average(n, a, b) for n in names)
+    last = sum(w.average(n, b, c) for n in names)
     if abs(last - first) > max(rel * abs(last), floor):
         raise SystemExit(f"current not settled: {first * 1e6:.4f} uA over {a / NS:.0f}-{b / NS:.0f} ns, "
                          f"{last * 1e6:.4f} uA over {b / NS:.0f}-{c / NS:.0f} ns")
