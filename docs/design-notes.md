@@ -326,3 +326,28 @@ grows by 0.11 ns. The whole CI run's figures are in the README.
   signoff/gurnard.toml.
 - Fix: addr's row stands ahead of the PD pin timing rows; the next CI run took 57.3 min
   (d846065) and 58.7 min (305ec80), the same runs in a better order.
+
+## The model bench (bench/model)
+
+The model's read access is the sum of six stage delays measured at each corner on one bit
+read through the blocks that make them (bench/model/stages.sp: gb_inreg's clock path,
+gb_timing, gb_rowdec, the extracted gb_slice, gb_column and gb_outbuf behind gb_header),
+compared with the whole-macro access bench's deck run again in the same folder.
+
+### The power-down current was not settled
+- What failed: the first run at tt (bench model, extracted slice) stopped at I_PD_UA's
+  settling check: 0.0009 uA over 50-100 ns of SLEEP, 0.0483 uA over 100-150 ns.
+- Cause: the figure summed the supply source's current and the fifteen pins' 0 V senses.
+  The supply's current carries the 20 pF grid decoupling's charge as VDD settles by
+  microvolts, and the pins' currents, into gate capacitance at 1 ns steps under the
+  trapezoidal rule, rang +-0.2 uA from one window to the next; the macro draws 6 nA.
+- Fix: a 0 V source senses the macro's own VDD behind the grid decoupling, and the wake
+  deck integrates by Gear. The same run then read 0.0063 uA in both windows (tt) and
+  1.753 uA (ff_hot), the pins 0.0000 uA.
+
+### Icarus could not pass a string parameter on
+- What failed: the model's testbench did not elaborate: `Unable to bind variable CORNER`,
+  with the corner's name given by -P and passed to gb_model's CORNER.
+- Cause: Icarus 13 cannot use a string parameter of one module in another's parameter
+  override or in a localparam (a three-line module shows it); -P itself works.
+- Fix: the corner's name comes in as a define (-DGB_CORNER), the delays by -P.
