@@ -29,8 +29,9 @@
 //
 // Wake-up and power-down: VDDP is within 5 % of VDD T_VDDP_ON after the header turns on (PD's
 // fall); an access taken before that returns unknown data (a read) or leaves the word
-// unknown (a write). I_PD_UA is the macro's VDD current in SLEEP at the corner, for the
-// chip's power estimate (real variable i_vdd_ua).
+// unknown (a write). I_PD_UA is the macro's VDD current plus its pins' in SLEEP at the corner
+// (pins held high, CLK held; gb_ctrl not included: its transistors are not in the bench),
+// for the chip's power estimate (real variable i_vdd_ua).
 //
 // Pin timing checked here: PD may rise only after the read in flight has put out its word and
 // at least T_PD_SETUP before the next CLK rise (the architecture's PD setup). A PD rise that
@@ -41,22 +42,24 @@
 module gb_model #(
     parameter string CORNER       = "tt",   // the corner of the parameter set, for messages
     parameter int    N_WAKE       = 1,      // gb_ctrl's wake edges after the synchroniser
-    // read access, ns (defaults: tt, 1.8 V, 25 C; every corner's set is written by the bench)
-    parameter real   T_CLK_ACT    = 0.45,
-    parameter real   T_ACT_WL     = 0.50,
-    parameter real   T_WL_CUT     = 0.55,
-    parameter real   T_CUT_SAE    = 0.25,
-    parameter real   T_SAE_SO     = 0.15,
-    parameter real   T_SO_DOUT    = 0.35,
+    // Defaults: the tt set (1.8 V, 27 C) of model/gb_model_corners.svh, which holds every
+    // corner's set as the `model` bench measured it (GB_MODEL_<CORNER> macros).
+    // read access, ns
+    parameter real   T_CLK_ACT    = 0.3127,
+    parameter real   T_ACT_WL     = 0.7743,
+    parameter real   T_WL_CUT     = 0.6044,
+    parameter real   T_CUT_SAE    = 0.1012,
+    parameter real   T_SAE_SO     = 0.1659,
+    parameter real   T_SO_DOUT    = 0.2111,
     // checks of the read, from the same runs
-    parameter real   T_CLK_DEC    = 0.70,   // CLK to the row decoder's last input settled, ns
-    parameter real   T_ACT_WLEN   = 0.40,   // ACT to WLEN at 50 %, ns
-    parameter real   DV_CUT_MV    = 400.0,  // ST - SB at the cut-off, mV
+    parameter real   T_CLK_DEC    = 0.6423, // CLK to the row decoder's last input settled, ns
+    parameter real   T_ACT_WLEN   = 0.5748, // ACT to WLEN at 50 %, ns
+    parameter real   DV_CUT_MV    = 501.9902, // ST - SB at the cut-off, mV
     parameter real   DV_FLOOR_MV  = 120.0,  // the specification's least differential at SAE
     // wake-up and power-down
-    parameter real   T_VDDP_ON    = 8.0,    // PD's fall to VDDP within 5 % of VDD, ns
+    parameter real   T_VDDP_ON    = 7.8335, // HDR_EN's rise (PD's fall) to VDDP within 5 % of VDD, ns
     parameter real   T_PD_SETUP   = 1.5,    // PD's rise to the next CLK rise, least, ns
-    parameter real   I_PD_UA      = 4.0     // VDD current in SLEEP, uA
+    parameter real   I_PD_UA      = 0.0063  // VDD and pin current in SLEEP, uA
 ) (
     input  logic [4:0] A,
     input  logic       RW,

@@ -334,3 +334,30 @@ def test_model_corners_writes_every_corner():
         fails(model_corners.main, [run_dir, out, "--run", "test run"])
     finally:
         shutil.rmtree(folder, ignore_errors=True)
+
+
+def test_committed_corner_sets_elaborate():
+    # every macro of model/gb_model_corners.svh is a valid parameter list for gb_model
+    import glob
+    import subprocess
+    import model_corners
+    if not shutil.which("iverilog"):
+        raise AssertionError("iverilog is not installed")
+    folder = tempfile.mkdtemp(prefix="gb_model_svh_")
+    try:
+        top = os.path.join(folder, "top.sv")
+        with open(top, "w") as f:
+            f.write('`include "gb_model_corners.svh"\nmodule top;\n'
+                    "    logic [7:0] d0, d1, d2, d3, d4; logic r0, r1, r2, r3, r4;\n")
+            for i, c in enumerate(model_corners.CORNERS):
+                f.write(f"    gb_model #(`GB_MODEL_{c.upper()}) u{i} (.A(5'd0), .RW(1'b1), "
+                        f".DIN(8'd0), .DOUT(d{i}), .CLK(1'b0), .PD(1'b1), .READY(r{i}));\n")
+            f.write("endmodule\n")
+        cmd = ["iverilog", "-g2012", "-s", "top", "-o", os.path.join(folder, "t.vvp"),
+               "-I", os.path.join(ROOT, "model"), os.path.join(ROOT, "model", "gb_model.sv"),
+               top] + sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+        res = subprocess.run(cmd, capture_output=True, text=True)
+        if res.returncode != 0:
+            raise AssertionError(res.stdout + res.stderr)
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
