@@ -13,7 +13,8 @@ model stages: the read's stage delays of gb_model, from the blocks that make the
 * Each control that reaches all eight bits carries the other seven bits' gate load (about
 * 1 fF per um of gate width), and the far wordline the other seven bits' 28 access gates and
 * their met1, as bench/slice_read.sp loads them.
-* DOUT carries 10 fF of wire and a sky130_fd_sc_hd__dfxtp_1 D pin, as in the whole-macro decks.
+* DOUT carries 10 fF of wire and a sky130_fd_sc_hd__dfxtp_1 D pin, and CLK the eight consumer
+* flops' clock pins and gb_ctrl's input buffer, as in the whole-macro decks.
 * Pins (A, RW, DIN, CLK) are driven by sky130_fd_sc_hd__buf_4 on a bench supply from the PWL
 * sources of tests/cases/slice_read.sp (the access bench's reads: far row, both halves, 0 and
 * 1, each right after a write of the opposite data); READY, PRE_F, CLAMP and HDR_EN come
@@ -77,6 +78,16 @@ xo so_s so_r clamp dout vdd 0 gb_outbuf
 * DOUT's load: wire and the consumer's flop, clocked by the bench clock
 cdout dout 0 10f
 xq clk dout 0 0 vbench vbench q sky130_fd_sc_hd__dfxtp_1
+* the CLK pin's other loads in the whole-macro decks (bench/inc/macro.sp, gb_ctrl_cosim.sp),
+* which set its edge: the other seven bits' consumer flops and gb_ctrl's CLK input buffer
+xq1 clk 0 0 0 vbench vbench q1 sky130_fd_sc_hd__dfxtp_1
+xq2 clk 0 0 0 vbench vbench q2 sky130_fd_sc_hd__dfxtp_1
+xq3 clk 0 0 0 vbench vbench q3 sky130_fd_sc_hd__dfxtp_1
+xq4 clk 0 0 0 vbench vbench q4 sky130_fd_sc_hd__dfxtp_1
+xq5 clk 0 0 0 vbench vbench q5 sky130_fd_sc_hd__dfxtp_1
+xq6 clk 0 0 0 vbench vbench q6 sky130_fd_sc_hd__dfxtp_1
+xq7 clk 0 0 0 vbench vbench q7 sky130_fd_sc_hd__dfxtp_1
+xiclk clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__buf_1
 
 * the other seven bits' gate load on each control: SAE 7 x 4 um (SA foot), SAP_B 7 x 5 um
 * (SA precharge and equaliser), RSEL_B<h> 7 x 4 um (two read passes), WSEL<h> 7 x 2 um,
