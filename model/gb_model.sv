@@ -45,16 +45,16 @@ module gb_model #(
     // Defaults: the tt set (1.8 V, 27 C) of model/gb_model_corners.svh, which holds every
     // corner's set as the `model` bench measured it (GB_MODEL_<CORNER> macros).
     // read access, ns
-    parameter real   T_CLK_ACT    = 0.3127,
-    parameter real   T_ACT_WL     = 0.7743,
-    parameter real   T_WL_CUT     = 0.6044,
-    parameter real   T_CUT_SAE    = 0.1012,
-    parameter real   T_SAE_SO     = 0.1659,
-    parameter real   T_SO_DOUT    = 0.2111,
+    parameter real   T_CLK_ACT    = 0.3264,
+    parameter real   T_ACT_WL     = 0.7749,
+    parameter real   T_WL_CUT     = 0.5966,
+    parameter real   T_CUT_SAE    = 0.1068,
+    parameter real   T_SAE_SO     = 0.1661,
+    parameter real   T_SO_DOUT    = 0.2109,
     // checks of the read, from the same runs
-    parameter real   T_CLK_DEC    = 0.6423, // CLK to the row decoder's last input settled, ns
-    parameter real   T_ACT_WLEN   = 0.5748, // ACT to WLEN at 50 %, ns
-    parameter real   DV_CUT_MV    = 501.9902, // ST - SB at the cut-off, mV
+    parameter real   T_CLK_DEC    = 0.6501, // CLK to the row decoder's last input settled, ns
+    parameter real   T_ACT_WLEN   = 0.5765, // ACT to WLEN at 50 %, ns
+    parameter real   DV_CUT_MV    = 494.5355, // ST - SB at the cut-off, mV
     parameter real   DV_FLOOR_MV  = 120.0,  // the specification's least differential at SAE
     // wake-up and power-down
     parameter real   T_VDDP_ON    = 7.8335, // HDR_EN's rise (PD's fall) to VDDP within 5 % of VDD, ns

@@ -130,31 +130,31 @@ both halves' read passes) slows ST and SB in following the bitline through the r
 within the chain's fixed window: the held differential drops by 11-20% and the access grows
 by 0.05-0.12 ns; docs/design-notes.md has the detail.
 
-The timed model against the transistors (model bench, `signoff sim signoff/gurnard.toml model`
-of 4b67cbb at each corner, not yet a CI run; gb_slice extracted, the other blocks schematic).
-gb_model's read access is the sum of six stage delays measured at the corner on one bit read
-through gb_inreg's clock path, gb_timing, gb_rowdec, the slice, its column and gb_outbuf behind
-gb_header (bench/model/stages.sp), run in Icarus on the access bench's sequence; the
-transistors' access is the access bench's deck run again in the same folder. Each corner's
-parameter set is in model/gb_model_corners.svh (tools/model_corners.py).
+The timed model against the transistors (model bench, one `signoff sim signoff/gurnard.toml
+model` run of 4e2077e at the five corners, not yet a CI run; gb_slice extracted, the other
+blocks schematic). gb_model's read access is the sum of six stage delays measured at the
+corner on one bit read through gb_inreg's clock path, gb_timing, gb_rowdec, the slice, its
+column and gb_outbuf behind gb_header (bench/model/stages.sp), run in Icarus on the access
+bench's sequence; the transistors' access is the access bench's deck run again in the same
+folder. Each corner's parameter set is in model/gb_model_corners.svh (tools/model_corners.py).
 
 | figure | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
 |---|---|---|---|---|---|---|---|
-| model error on read access, % (row model_agreement) | <= 15 | 4.258 | 3.472 | 2.110 | 4.300 | **4.430** | met |
-| model read access, ns (gb_model in Icarus) | | 2.170 | 3.237 | 1.719 | 2.916 | 2.702 | |
+| model error on read access, % (row model_agreement) | <= 15 | **3.729** | 3.591 | 1.768 | 3.479 | 3.687 | met |
+| model read access, ns (gb_model in Icarus) | | 2.182 | 3.233 | 1.725 | 2.941 | 2.723 | |
 | transistors' read access, ns (access deck in the model bench) | | 2.267 | 3.353 | 1.756 | 3.047 | 2.827 | |
-| CLK to ACT / ACT to far WL / WL to cut-off, ns | | 0.313 / 0.774 / 0.604 | 0.482 / 1.169 / 0.862 | 0.253 / 0.617 / 0.480 | 0.389 / 1.095 / 0.812 | 0.393 / 0.939 / 0.718 | |
-| cut-off to SAE / SAE to SA output / SA output to DOUT, ns | | 0.101 / 0.166 / 0.211 | 0.137 / 0.276 / 0.312 | 0.078 / 0.118 / 0.173 | 0.136 / 0.229 / 0.256 | 0.161 / 0.210 / 0.282 | |
-| ST - SB at the cut-off, worst read, mV | | 502.0 | 358.7 | 603.0 | 399.3 | 411.8 | |
+| CLK to ACT / ACT to far WL / WL to cut-off, ns | | 0.326 / 0.775 / 0.597 | 0.477 / 1.168 / 0.864 | 0.263 / 0.621 / 0.474 | 0.413 / 1.101 / 0.800 | 0.413 / 0.938 / 0.720 | |
+| cut-off to SAE / SAE to SA output / SA output to DOUT, ns | | 0.107 / 0.166 / 0.211 | 0.136 / 0.276 / 0.312 | 0.080 / 0.124 / 0.162 | 0.137 / 0.230 / 0.259 | 0.160 / 0.208 / 0.285 | |
+| ST - SB at the cut-off, worst read, mV | | 494.5 | 359.7 | 591.1 | 390.9 | 412.2 | |
 | header on to VDDP within 5 % of VDD, ns (bench/model/wake.sp) | | 7.83 | 10.45 | 6.65 | 8.92 | 11.09 | |
 | VDD and pin current in SLEEP, uA (same deck; CLK held, gb_ctrl not included) | | 0.0063 | 0.0016 | 1.753 | 0.0016 | 0.735 | |
 
-The model reads 2-4.4 % fast at every corner: its deck reads one bit, while the access bench
-takes the last of eight DOUT bits with eight sense amplifiers drawing on VDDP. The sleep
-bench's power-down current at ff_hot (4.04 uA) also holds the co-simulated gb_ctrl's input
-buffers, whose CLK runs at 100 MHz; the model bench holds CLK and leaves gb_ctrl out. One
-model run takes about 6 min a corner (stages deck about 1 min, wake deck 1-1.5 min, Icarus
-under a second, the access deck 3.5-4 min), two corners side by side on this machine.
+The model reads 1.8-3.7 % fast at every corner: its deck reads one bit, while the access
+bench takes the last of eight DOUT bits (docs/design-notes.md). The sleep bench's power-down
+current at ff_hot (4.04 uA) also holds the co-simulated gb_ctrl's input buffers, whose CLK
+runs at 100 MHz; the model bench holds CLK and leaves gb_ctrl out. One model run takes about
+6 min a corner (stages deck 1-1.5 min, wake deck about 1 min, Icarus under a second, the
+access deck 3.5-4.5 min); the five corners took 17.8 min, two side by side on this machine.
 
 The drawn slice alone (`signoff run signoff/slice.toml`, same CI run, extracted slice,
 slice_read bench with the schematic gb_column, gb_outbuf, gb_inreg, gb_timing and gb_rowdec

@@ -351,3 +351,19 @@ compared with the whole-macro access bench's deck run again in the same folder.
 - Cause: Icarus 13 cannot use a string parameter of one module in another's parameter
   override or in a localparam (a three-line module shows it); -P itself works.
 - Fix: the corner's name comes in as a define (-DGB_CORNER), the delays by -P.
+
+### The model read 2-4.4 % fast at every corner
+- What failed: nothing missed the 15 % row, but the first runs (bench model of 4b67cbb,
+  extracted slice) read the model fast at every corner: 4.26 % (tt), 3.47 (ss_cold), 2.11
+  (ff_hot), 4.30 (sf_cold), 4.43 (fs_hot).
+- Cause, measured against the access bench's waveforms at tt (CI run of 305ec80): VDDP
+  through the read was alike in both decks (1.730 V least in the block deck, 1.737 V in the
+  macro), but the macro's CLK pin edge took 55 ps (20-80 %) against the block deck's 29 ps:
+  the whole-macro harness hangs eight consumer flops and gb_ctrl's input buffer on CLK,
+  the block deck one flop. The rest is the access bench taking the last of eight DOUT bits
+  (SAE to the last SA output 0.177 ns against 0.166 ns for one bit, SA output to DOUT
+  0.221 ns against 0.211 ns).
+- Fix: the block deck's CLK carries the same loads (seven more flops' clock pins and a
+  sky130_fd_sc_hd__buf_1): +12 ps CLK to DOUT at tt. The run of 4e2077e reads 3.73 % (tt),
+  3.59 (ss_cold), 1.77 (ff_hot), 3.48 (sf_cold), 3.69 % (fs_hot). The last-of-eight spread
+  stays: the deck reads one bit, as the model's stages are per bit.

@@ -30,7 +30,7 @@ corner, netlist); "not built yet" rows stand in signoff/pending.
 | R-3 CI near its hard limit | CI budget 90 min on 8 cores, recorded in the README with each bench's time; the predecoder aliasing aimed at the rowdec bench (seconds a run), the layout fault at LVS; addr in two parts within 15 min a run, its row ahead of the PD pin timing rows so that its runs do not form the run's tail | the whole `.ci/run` 58.7 min on 8 cores (budget 90), the longest run 766 s (a march part) (README); the rowdec fault reruns 5 runs of 15-24 s, the layout fault one LVS |
 | R-4 nets inside the slice named by hierarchy | each cell's Q and QB are ports of gb_bitcell and nets of gb_slice (Q<r>, QB<r>); ST, SB, BL, BLB, SO_S, SO_R and every Q/QB labelled in the layout's top cell; gurnard.toml gives gb_slice its layout key, so every whole-macro bench runs the flat extraction with the same generated cases | CI run of 305ec80: every whole-macro bench ran gb_slice's flat extraction (build/signoff/gurnard/netlists/gb_slice.spice) with the same generated cases and probes; march 512 of 512 bits at every corner |
 | R-5 the FSM's clocked synchroniser in power-down | belongs to the model and logic work: gb_ctrl's clock gate and mapped netlist on transistors in the sleep bench | not built yet (pending pd_current_fsm) |
-| R-6 a model that misses the chain | the model bench's block deck (bench/model/stages.sp) reads one bit through gb_inreg's clock path, gb_timing's chain, gb_rowdec, the slice, its column and gb_outbuf behind gb_header and the bench supply's impedance; the six stages telescope to the deck's CLK-to-DOUT | model bench, `signoff sim` of 4b67cbb at five corners (extracted slice; not yet a CI run): access_error_pct 4.258 (tt), 3.472 (ss_cold), 2.110 (ff_hot), 4.300 (sf_cold), 4.430 (fs_hot), the model 2-4.4 % fast at every corner, so no part is held constant over the corners |
+| R-6 a model that misses the chain | the model bench's block deck (bench/model/stages.sp) reads one bit through gb_inreg's clock path, gb_timing's chain, gb_rowdec, the slice, its column and gb_outbuf behind gb_header and the bench supply's impedance; the six stages telescope to the deck's CLK-to-DOUT | model bench, `signoff sim` of 4e2077e at five corners (extracted slice; not yet a CI run): access_error_pct 3.729 (tt), 3.591 (ss_cold), 1.768 (ff_hot), 3.479 (sf_cold), 3.687 (fs_hot), the model 1.8-3.7 % fast at every corner, so no part is held constant over the corners |
 | R-7 a fault at a tenth of a width | belongs to the model and logic work: the model-moving fault within the kit's bins, aimed at a short row | not built yet (pending fault_circuit_model) |
 | R-8 addr's data rule | tools/gen_cases.py builds each word's data as the XOR of five byte masks, one per set address bit, and checks that words one address bit apart differ in at least four lanes before writing tests/cases/addr.sp | check passes for the project's masks; tests/test_cases.py checks that it refuses a three-lane mask, dependent masks and four masks (`make unit`); addr 256 of 256 bits (CI run of 305ec80) |
 | R-9 idle static current inside the CLK fall | gbwave.idle_current takes the static window from 8.5 to 9.8 ns after the rise (tests/test_post.py checks it against a 220 uA fall spike with a 44 uA tail to 8 ns) | the window now starts at 8.5 ns: the fall's tail lasts to about 7 ns at tt and 8 ns at ss_cold (march part 0, CI run of c8231df, where a 7 ns start still read 13-14 uA at ss_cold); static 0.49 uA (tt), 1.10 (ss_cold), 0.53 (sf_cold), 6.2 (fs_hot) and 19.6 uA (ff_hot: the whole macro's leakage at 105 C) (march part 0, CI run of 305ec80); README and DR-3 row corrected |
