@@ -342,3 +342,44 @@ grows by 0.11 ns. The whole CI run's figures are in the README.
   signoff/gurnard.toml.
 - Fix: addr's row stands ahead of the PD pin timing rows; the next CI run took 57.3 min
   (d846065) and 58.7 min (305ec80), the same runs in a better order.
+
+## The model bench (bench/model)
+
+The model's read access is the sum of six stage delays measured at each corner on one bit
+read through the blocks that make them (bench/model/stages.sp: gb_inreg's clock path,
+gb_timing, gb_rowdec, the extracted gb_slice, gb_column and gb_outbuf behind gb_header),
+compared with the whole-macro access bench's deck run again in the same folder.
+
+### The power-down current was not settled
+- What failed: the first run at tt (bench model, extracted slice) stopped at I_PD_UA's
+  settling check: 0.0009 uA over 50-100 ns of SLEEP, 0.0483 uA over 100-150 ns.
+- Cause: the figure summed the supply source's current and the fifteen pins' 0 V senses.
+  The supply's current carries the 20 pF grid decoupling's charge as VDD settles by
+  microvolts, and the pins' currents, into gate capacitance at 1 ns steps under the
+  trapezoidal rule, rang +-0.2 uA from one window to the next; the macro draws 6 nA.
+- Fix: a 0 V source senses the macro's own VDD behind the grid decoupling, and the wake
+  deck integrates by Gear. The same run then read 0.0063 uA in both windows (tt) and
+  1.753 uA (ff_hot), the pins 0.0000 uA.
+
+### Icarus could not pass a string parameter on
+- What failed: the model's testbench did not elaborate: `Unable to bind variable CORNER`,
+  with the corner's name given by -P and passed to gb_model's CORNER.
+- Cause: Icarus 13 cannot use a string parameter of one module in another's parameter
+  override or in a localparam (a three-line module shows it); -P itself works.
+- Fix: the corner's name comes in as a define (-DGB_CORNER), the delays by -P.
+
+### The model read 2-4.4 % fast at every corner
+- What failed: nothing missed the 15 % row, but the first runs (bench model of 4b67cbb,
+  extracted slice) read the model fast at every corner: 4.26 % (tt), 3.47 (ss_cold), 2.11
+  (ff_hot), 4.30 (sf_cold), 4.43 (fs_hot).
+- Cause, measured against the access bench's waveforms at tt (CI run of 305ec80): VDDP
+  through the read was alike in both decks (1.730 V least in the block deck, 1.737 V in the
+  macro), but the macro's CLK pin edge took 55 ps (20-80 %) against the block deck's 29 ps:
+  the whole-macro harness hangs eight consumer flops and gb_ctrl's input buffer on CLK,
+  the block deck one flop. The rest is the access bench taking the last of eight DOUT bits
+  (SAE to the last SA output 0.177 ns against 0.166 ns for one bit, SA output to DOUT
+  0.221 ns against 0.211 ns).
+- Fix: the block deck's CLK carries the same loads (seven more flops' clock pins and a
+  sky130_fd_sc_hd__buf_1): +12 ps CLK to DOUT at tt. The run of 4e2077e reads 3.73 % (tt),
+  3.59 (ss_cold), 1.77 (ff_hot), 3.48 (sf_cold), 3.69 % (fs_hot). The last-of-eight spread
+  stays: the deck reads one bit, as the model's stages are per bit.
