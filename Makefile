@@ -19,9 +19,9 @@ build: rtl cases layout
 
 rtl: build/gb_ctrl.vvp
 
-build/gb_ctrl.vvp: rtl/gb_ctrl.sv
+build/gb_ctrl.vvp: rtl/gb_ctrl.sv rtl/gb_clkgate.sv
 	@mkdir -p build
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $^
 
 # the generated test cases (pin stimulus and initial array), committed with their generator
 cases:

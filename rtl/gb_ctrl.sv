@@ -6,16 +6,21 @@
 //
 // PD = 1 enters SLEEP at once, whatever the clock does (asynchronous set/reset of every flop,
 // and one gate behind each output flop). PD = 0 turns the header on at once and starts the
-// wake: the release passes a two-flop synchroniser on the ungated CLK (s1 at edge k, s2 at
-// edge k+1), and READY, CLAMP and PRE_F change together at edge k + 1 + N_WAKE, from flops.
-// The reasons are in the design review of the plan, DR-6 and DR-7.
+// wake: the release passes a two-flop synchroniser (s1 at edge k, s2 at edge k+1), and READY,
+// CLAMP and PRE_F change together at edge k + 1 + N_WAKE, from flops. The reasons are in the
+// design review of the plan, DR-6 and DR-7.
+//
+// Clock: CLK goes first into the kit's clock gate (gb_clkgate: sky130_fd_sc_hd__dlclkp_1),
+// enabled by PD low, and every flop of gb_ctrl is behind it, so that no flop or latch is
+// clocked while PD = 1 (design review of the first cut, R-5: each clocked flop costs about
+// 2.5 uA at ff_hot and 100 MHz against the 10 uA power-down row).
 //
 // The port order is the co-simulation order: d_cosim's input vector is [clk pd], its output
 // vector [ready clamp pre_f hdr_en].
 module gb_ctrl #(
     parameter int N_WAKE = 1  // edges after s2 before READY: 0 or 1 (wake-up budget: 2 misses 50 ns)
 ) (
-    input  logic clk,     // bench clock, never gated here
+    input  logic clk,     // bench clock; its only load is the clock gate's CLK pin
     input  logic pd,      // 1 = power down; 1 through power-up, for at least one CLK edge
     output logic ready,   // 1 = accesses are taken (gb_inreg samples it as EN)
     output logic clamp,   // 1 = wordline clamps on, SA outputs isolated from gb_outbuf
@@ -32,12 +37,43 @@ module gb_ctrl #(
     // rise it turns the header off at once, like the SLEEP outputs below.
     assign hdr_en = ~pd;
 
-    // Synchroniser on the ungated clock. A PD fall near an edge may leave s1 metastable or give
-    // a recovery violation; s2 has a cycle to settle (DR-7). Reset by PD, so PD = 1 through
-    // power-up leaves it known. D = 1: the release is the only event it carries.
+    // Root clock gate, enabled by PD low. Its latch is transparent only while CLK is low and
+    // holds GATE through CLK's high phase, so PD's legal rise (second half of the cycle, CLK
+    // low) stops the clock with no runt, and the flops are reset by PD anyway. The release is
+    // asynchronous: a PD fall near a CLK rise may catch the latch as it closes and give one
+    // runt or late GCLK edge (edge k). Every flop behind the gate then holds its reset value
+    // at its D input except s1: s2's D is s1 (still 0), the state and output flops' D is the
+    // decode of SLEEP (wake = 0). So the runt can only leave s1 unresolved, which is what a
+    // release near the edge already does to s1 through its reset's recovery time; the latch
+    // is open again from CLK's fall, so edge k+1 is whole and s2 has a cycle to settle (DR-7).
+    // At worst the release is seen one edge later, which the wake-up budget counts as the
+    // release just after an edge.
+    logic gclk;
+    gb_clkgate u_clkgate (
+        .clk (clk),
+        .en  (~pd),
+        .gclk(gclk)
+    );
+
+    // The flops' asynchronous reset: PD. A flop's reset acts on a level, so PD = 1 through
+    // power-up leaves every flop known with no clock edge, as the silicon is. An event-driven
+    // simulator sees only edges, and a PD already 1 at time zero reaches Icarus before the
+    // flops' processes wait for its rise: outside synthesis, rst is held low for the first
+    // picosecond so that PD's level arrives as a rise. Synthesis takes PD itself.
+    logic rst;
+`ifdef SYNTHESIS
+    assign rst = pd;
+`else
+    logic sim_started = 1'b0;
+    initial #0.001 sim_started = 1'b1;
+    assign rst = pd & sim_started;
+`endif
+
+    // Synchroniser on the gated clock. Reset by PD. D = 1: the release is the only event it
+    // carries.
     logic s1, s2;
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd) begin
+    always_ff @(posedge gclk or posedge rst) begin
+        if (rst) begin
             s1 <= 1'b0;
             s2 <= 1'b0;
         end else begin
@@ -47,22 +83,10 @@ module gb_ctrl #(
     end
 
     // The synchronised release. N_WAKE = 1 takes s2, so only the synchroniser's resolved stage
-    // reaches the clock gate and the FSM; N_WAKE = 0 takes s1 so that READY rises at edge k+1,
-    // the output flops then acting as the second stage (less settling time: a wake-time option).
+    // reaches the FSM; N_WAKE = 0 takes s1 so that READY rises at edge k+1, the output flops
+    // then acting as the second stage (less settling time: a wake-time option).
     logic wake;
     assign wake = (N_WAKE == 0) ? s1 : s2;
-
-    // Clock gate at the FSM's root: latch transparent while CLK is low, AND with CLK. Its enable
-    // is the synchroniser, never the FSM's own state, so a clock gated in SLEEP cannot hang the
-    // FSM (DR-7); the latch holds the enable through CLK's high phase, so a release or a PD rise
-    // never makes a runt edge. In SLEEP the FSM's flops get no clock (the synchroniser's power
-    // is all that counts). The latch needs no reset: PD clears its input and holds every flop
-    // behind it.
-    logic en_l, gclk;
-    always_latch begin
-        if (!clk) en_l = wake;
-    end
-    assign gclk = clk & en_l;
 
     // State register. RUN is two bits away from SLEEP, so one upset cannot wake the macro;
     // the two other codes are unused and return to SLEEP at the next edge.
@@ -72,7 +96,7 @@ module gb_ctrl #(
     logic [1:0] state, state_d;
     always_comb begin
         case (state)
-            S_SLEEP: state_d = wake ? S_RUN : S_SLEEP;  // gclk runs only after the release
+            S_SLEEP: state_d = wake ? S_RUN : S_SLEEP;
             S_RUN:   state_d = wake ? S_RUN : S_SLEEP;
             default: state_d = S_SLEEP;                 // unused codes: back to SLEEP
         endcase
@@ -82,8 +106,8 @@ module gb_ctrl #(
     // of the state: no decode glitch reaches the periphery (DR-6), and every code other than
     // RUN, the unused ones included, gives SLEEP's outputs. PD sets or resets them at once.
     logic ready_q, clamp_q, pre_f_q;
-    always_ff @(posedge gclk or posedge pd) begin
-        if (pd) begin
+    always_ff @(posedge gclk or posedge rst) begin
+        if (rst) begin
             state   <= S_SLEEP;
             ready_q <= 1'b0;
             clamp_q <= 1'b1;
@@ -96,12 +120,10 @@ module gb_ctrl #(
         end
     end
 
-    // PD also forces SLEEP's values behind the flops, one gate each. A flop's reset acts on a
-    // level, but a simulator sees only PD's edges: with PD = 1 from time zero (power-up, and
-    // every bench) the flops stay unknown until the first clock edge. The gate makes the
-    // outputs known whenever PD = 1, as the silicon is, and adds no glitch: its other input
-    // is a flop, and PD only moves the output towards SLEEP or, at the release, finds the
-    // flops already reset. READY's rise and CLAMP's and PRE_F's falls still come from the flops.
+    // PD also forces SLEEP's values behind the flops, one gate each: the outputs reach SLEEP
+    // through one gate and their output buffer, not through a flop's reset-to-Q, inside PD's
+    // 1.5 ns setup. The gate adds no glitch: its other input is a flop, and PD only moves the
+    // output towards SLEEP or, at the release, finds the flops already reset. READY's rise and CLAMP's and PRE_F's falls still come from the flops.
     assign ready = ready_q & ~pd;
     assign clamp = clamp_q | pd;
     assign pre_f = pre_f_q | pd;
