@@ -6,7 +6,7 @@ PART    ?= 0
 JOBS    ?= $(shell nproc)
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) -j $(JOBS)
 
-.PHONY: all build cases rtl layout unit test march march-all addr addr-all access sleep sleep_phase \
+.PHONY: all build cases rtl layout fsm_spice fsm_flow unit test march march-all addr addr-all access sleep sleep_phase \
         power rsnm sa_offset ctrl_wake rowdec wmargin header slice_read plot-deps plots plot-read clean
 
 all: build
@@ -15,13 +15,25 @@ MAGIC    = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 PLOTENV  = build/plotenv
 
 # everything the benches need, from source
-build: rtl cases layout
+build: rtl cases layout fsm_spice
 
 rtl: build/gb_ctrl.vvp
 
 build/gb_ctrl.vvp: rtl/gb_ctrl.sv rtl/gb_clkgate.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# gb_ctrl's routed netlist on transistors (the sleep bench): the kit cells it uses, extracted
+# from the kit's Magic layouts with their junctions (flow/gb_ctrl/extract_cells.tcl), and
+# tools/v2spice.py's subcircuit gb_ctrl_mapped, all in build/fsm/gb_ctrl_mapped.sp
+fsm_spice: build/fsm/gb_ctrl_mapped.sp
+
+build/fsm/gb_ctrl_mapped.sp: netlist/gb_ctrl_mapped.v tools/v2spice.py tools/check_clock_root.py \
+                             flow/gb_ctrl/extract_cells.tcl
+	@rm -rf build/fsm && mkdir -p build/fsm
+	python3 tools/v2spice.py cells netlist/gb_ctrl_mapped.v build/fsm/cells.txt
+	$(MAGIC) flow/gb_ctrl/extract_cells.tcl > build/fsm/magic.log 2>&1 || { tail -20 build/fsm/magic.log; exit 1; }
+	python3 tools/v2spice.py spice netlist/gb_ctrl_mapped.v build/fsm/ext $@
 
 # the generated test cases (pin stimulus and initial array), committed with their generator
 cases:
@@ -72,6 +84,11 @@ sa_offset: build
 
 ctrl_wake: build
 	$(call SIM,ctrl_wake)
+
+# gb_ctrl through the ORFS flow on sky130hd, its timing at slow and fast Liberty and the
+# clock-root check; rewrites netlist/gb_ctrl_mapped.v (committed: CI checks it is unchanged)
+fsm_flow:
+	signoff sim $(CONFIG) fsm_flow
 
 # block benches: gb_rowdec's decode, the write margin (30 samples at a corner), gb_header
 rowdec:

@@ -12,6 +12,9 @@
 * gb_ctrl's output delay: a fast flop's clock-to-Q, the hold race of READY at its worst
 .param ctrl_tcq=0.2n
 .include $ROOT/bench/inc/macro.sp
+* gb_ctrl, co-simulated (Icarus through d_cosim); its outputs reach gb_core through its own
+* output drivers (sky130_fd_sc_hd__buf_2 on VDD) inside the wrapper.
+xctrl pd clk ready clamp pre_f hdr_en vdd 0 gb_ctrl_cosim tcq={ctrl_tcq}
 .include $ROOT/tests/cases/march.sp
 .save v(clk) v(vdd) i(vsup) v(ready) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
 + v(dout5) v(dout6) v(dout7)

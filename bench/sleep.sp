@@ -6,14 +6,18 @@
 * the idle bus or a complement write (DR-6); then the eight words are read, the first
 * being word 0 (0xFF). bench/post/sleep.py gives bits_correct (64), wake_ns (PD release to
 * the last DOUT bit of the first read), pd_current_ua (VDD and every pin's current, the
-* last 100 ns of sleep; gb_ctrl is co-simulated and not in it), vddp_release_mv (DR-10),
-* wl_max_mv while READY is low (DR-6) and dout_hold (DR-8).
-* gb_core on transistors, gb_ctrl co-simulated; every block is the schematic.
+* last 100 ns of sleep, gb_ctrl included), vddp_release_mv (DR-10), wl_max_mv while READY
+* is low (DR-6) and dout_hold (DR-8).
+* gb_core on transistors; gb_ctrl on transistors too (R-5): its routed netlist from the flow
+* (netlist/gb_ctrl_mapped.v) with the kit's cells extracted from their layouts, junctions
+* included (build/fsm/gb_ctrl_mapped.sp, built by make fsm_spice), on VDD, so its current in
+* SLEEP with CLK running counts in pd_current_ua. Its own output buffers drive the periphery;
+* the bench's CLK driver (a buf_4 on the bench supply) is outside VDD, and CLK's pin current
+* is counted once, through vi_clk.
 .include $ROOT/netlist/gb_core.sp
-.include $ROOT/bench/inc/gb_ctrl_cosim.sp
-* gb_ctrl's output delay: a fast flop's clock-to-Q, the hold race of READY at its worst
-.param ctrl_tcq=0.2n
+.include $ROOT/build/fsm/gb_ctrl_mapped.sp
 .include $ROOT/bench/inc/macro.sp
+xctrl pd clk ready clamp pre_f hdr_en vdd 0 gb_ctrl_mapped
 .include $ROOT/tests/cases/sleep.sp
 .save v(clk) v(pd) v(vdd) v(vsup) i(vsup) v(ready) v(xcore.vddp) v(dout0) v(dout1)
 + v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(q0) v(q1) v(q2) v(q3) v(q4)
@@ -25,8 +29,6 @@
 .control
 set wr_singlescale
 set wr_vecnames
-* XSPICE devices make ngspice tighten trtol to 1 for the whole circuit; restore its default
-set xtrtol=7
 * uic: no operating point; every cell, the supply and the header start from the .ic of the
 * generated case (an operating point of the whole array is slow and may leave cells metastable)
 tran 0.1n $&t_stop 0 0.2n uic

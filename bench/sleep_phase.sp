@@ -16,6 +16,9 @@
 * path to READY, CLAMP and PRE_F is at its longest against the setup time
 .param ctrl_tcq=0.7n
 .include $ROOT/bench/inc/macro.sp
+* gb_ctrl, co-simulated (Icarus through d_cosim); its outputs reach gb_core through its own
+* output drivers (sky130_fd_sc_hd__buf_2 on VDD) inside the wrapper.
+xctrl pd clk ready clamp pre_f hdr_en vdd 0 gb_ctrl_cosim tcq={ctrl_tcq}
 .include $ROOT/tests/cases/sleep_phase.sp
 .save v(clk) v(pd) v(vdd) i(vsup) v(ready) v(clamp) v(pre_f) v(xcore.vddp) v(dout0) v(dout1)
 + v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)

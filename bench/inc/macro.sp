@@ -1,8 +1,9 @@
 * macro.sp: the whole-macro harness shared by gurnard-bank's whole-macro benches.
-* gb_core with gb_ctrl co-simulated, the supply, the pin drivers and the DOUT loads.
-* The including deck sets .param ctrl_tcq (gb_ctrl's output delay) and gives the PWL
-* sources s_clk, s_pd, s_a0..s_a4, s_rw, s_din0..7 (a generated case from tests/cases/)
-* and the .control part.
+* gb_core, the supply, the pin drivers and the DOUT loads. The including deck adds gb_ctrl
+* as xctrl on pins pd, clk, ready, clamp, pre_f, hdr_en and VDD (co-simulated through
+* bench/inc/gb_ctrl_cosim.sp, or on transistors as gb_ctrl_mapped in the sleep bench), gives
+* the PWL sources s_clk, s_pd, s_a0..s_a4, s_rw, s_din0..7 (a generated case from
+* tests/cases/) and the .control part.
 *
 * Supply: {vdd} through 2 ohm and 0.5 nH (package and grid), with 20 pF of the chip's
 * grid decoupling at the macro's VDD: the bench's stated supply impedance.
@@ -52,10 +53,6 @@ vi_din7 d_din7 din7 0
 * The macro
 xcore a0 a1 a2 a3 a4 rw din0 din1 din2 din3 din4 din5 din6 din7 clk
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 ready clamp pre_f hdr_en vdd 0 gb_core
-*
-* gb_ctrl, co-simulated (Icarus through d_cosim); its outputs reach gb_core through its own
-* output drivers (sky130_fd_sc_hd__buf_2 on VDD) inside the wrapper.
-xctrl pd clk ready clamp pre_f hdr_en vdd 0 gb_ctrl_cosim tcq={ctrl_tcq}
 *
 * DOUT loads: 10 fF of wire and the D pin of a sky130_fd_sc_hd__dfxtp_1 (the consumer's
 * flop, clocked by the bench clock) on each bit

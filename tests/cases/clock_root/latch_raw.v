@@ -1,0 +1,13 @@
+// Clock-root checker case: must fail. A latch's enable is the raw CLK through an inverter.
+module gb_ctrl (clk, pd, ready);
+ input clk;
+ input pd;
+ output ready;
+ wire clkn, gclk, en, s1, hi;
+ sky130_fd_sc_hd__inv_1 _1_ (.A(pd), .Y(en));
+ sky130_fd_sc_hd__dlclkp_1 \u_clkgate.u_icg  (.GATE(en), .GCLK(gclk), .CLK(clk));
+ sky130_fd_sc_hd__conb_1 tie (.HI(hi));
+ sky130_fd_sc_hd__dfrtp_1 \s1$_DFF_PP0_  (.D(hi), .Q(s1), .RESET_B(en), .CLK(gclk));
+ sky130_fd_sc_hd__clkinv_1 ck_inv (.A(clk), .Y(clkn));
+ sky130_fd_sc_hd__dlxtp_1 l1 (.D(s1), .GATE(clkn), .Q(ready));
+endmodule

@@ -1,0 +1,55 @@
+"""Tests of tools/check_clock_root.py (design review R-5): the checker that the flow bench
+fsm_flow runs on gb_ctrl's mapped netlist. Netlists with a flop, a latch or a buffer on the
+raw clock must fail; the committed mapped netlist must pass."""
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import check_clock_root  # noqa: E402
+
+CASES = os.path.join(HERE, "cases", "clock_root")
+
+
+def faults_of(name):
+    with open(os.path.join(CASES, name)) as f:
+        return check_clock_root.check(f.read())
+
+
+def test_gated_netlist_passes():
+    assert faults_of("gated.v") == []
+
+
+def test_latch_behind_the_gate_passes():
+    assert faults_of("latch_gated.v") == []
+
+
+def test_flop_on_the_raw_clock_fails():
+    f = faults_of("raw_clock_flop.v")
+    assert any("s1$_DFF_PP0_" in x and "raw clock" in x for x in f), f
+
+
+def test_buffer_ahead_of_the_gate_fails():
+    f = faults_of("buffer_ahead.v")
+    assert any("clkbuf_0_clk" in x for x in f), f
+
+
+def test_latch_on_the_raw_clock_fails():
+    f = faults_of("latch_raw.v")
+    assert any("l1" in x for x in f), f
+
+
+def test_netlist_without_a_gate_or_unreadable_fails():
+    assert faults_of("raw_clock_flop.v")  # sanity: the case itself is read
+    no_gate = ("module gb_ctrl (clk, d, q);\n input clk;\n input d;\n output q;\n"
+               " sky130_fd_sc_hd__dfxtp_1 f (.D(d), .Q(q), .CLK(clk));\nendmodule\n")
+    f = check_clock_root.check(no_gate)
+    assert any("no kit clock gate" in x for x in f), f
+    assert check_clock_root.check("module gb_ctrl (clk);\n input clk;\n garbage here\nendmodule\n")
+    assert check_clock_root.check("")
+
+
+def test_committed_mapped_netlist_passes():
+    with open(os.path.join(ROOT, "netlist", "gb_ctrl_mapped.v")) as f:
+        assert check_clock_root.check(f.read()) == []
