@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) -j $(JOBS)
 
 .PHONY: all build cases rtl layout fsm_spice fsm_flow unit test march march-all addr addr-all access sleep sleep_phase \
-        power rsnm sa_offset ctrl_wake rowdec wmargin header slice_read plot-deps plots plot-read clean
+        power rsnm sa_offset ctrl_wake rowdec wmargin header slice_read plot-deps plots plot-read plot-fsm clean
 
 all: build
 
@@ -124,6 +124,10 @@ $(PLOTENV)/.done: tools/requirements-plot.txt
 # at tt and ss_cold of the last `signoff run signoff/gurnard.toml` (make test)
 plots: plot-deps layout
 	$(PLOTENV)/bin/python tools/plot_layout.py build/layout/gb_slice.gds gb_slice docs/gb_slice.png --px 280
+
+# docs/gb_ctrl_layout.png from the last fsm_flow run's routed GDS (build/flow)
+plot-fsm: plot-deps
+	$(PLOTENV)/bin/python tools/plot_layout.py build/flow/results/sky130hd/gb_ctrl/base/6_final.gds gb_ctrl docs/gb_ctrl_layout.png --px 320
 
 plot-read: plot-deps
 	$(PLOTENV)/bin/python tools/plot_read.py \

@@ -6,7 +6,7 @@
 * the idle bus or a complement write (DR-6); then the eight words are read, the first
 * being word 0 (0xFF). bench/post/sleep.py gives bits_correct (64), wake_ns (PD release to
 * the last DOUT bit of the first read), pd_current_ua (VDD and every pin's current, the
-* last 100 ns of sleep, gb_ctrl included), vddp_release_mv (DR-10), wl_max_mv while READY
+* last 100 ns of sleep, gb_ctrl included; pd_fsm_ua: gb_ctrl's share), vddp_release_mv (DR-10), wl_max_mv while READY
 * is low (DR-6) and dout_hold (DR-8).
 * gb_core on transistors; gb_ctrl on transistors too (R-5): its routed netlist from the flow
 * (netlist/gb_ctrl_mapped.v) with the kit's cells extracted from their layouts, junctions
@@ -17,7 +17,10 @@
 .include $ROOT/netlist/gb_core.sp
 .include $ROOT/build/fsm/gb_ctrl_mapped.sp
 .include $ROOT/bench/inc/macro.sp
-xctrl pd clk ready clamp pre_f hdr_en vdd 0 gb_ctrl_mapped
+* gb_ctrl's VDD through a 0 V source: its own share of the power-down current, pd_fsm_ua
+* (already inside i(vsup), which pd_current_ua counts)
+vi_fsm vdd vdd_fsm 0
+xctrl pd clk ready clamp pre_f hdr_en vdd_fsm 0 gb_ctrl_mapped
 .include $ROOT/tests/cases/sleep.sp
 .save v(clk) v(pd) v(vdd) v(vsup) i(vsup) v(ready) v(xcore.vddp) v(dout0) v(dout1)
 + v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(q0) v(q1) v(q2) v(q3) v(q4)
@@ -25,7 +28,7 @@ xctrl pd clk ready clamp pre_f hdr_en vdd 0 gb_ctrl_mapped
 + v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9) v(xcore.wl10)
 + v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15) i(vi_clk)
 + i(vi_pd) i(vi_a0) i(vi_a1) i(vi_a2) i(vi_a3) i(vi_a4) i(vi_rw) i(vi_din0) i(vi_din1)
-+ i(vi_din2) i(vi_din3) i(vi_din4) i(vi_din5) i(vi_din6) i(vi_din7)
++ i(vi_din2) i(vi_din3) i(vi_din4) i(vi_din5) i(vi_din6) i(vi_din7) i(vi_fsm)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -38,6 +41,6 @@ wrdata sleep.dat v(clk) v(pd) v(vdd) v(vsup) i(vsup) v(ready) v(xcore.vddp) v(do
 + v(xcore.wl4) v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9)
 + v(xcore.wl10) v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15)
 + i(vi_clk) i(vi_pd) i(vi_a0) i(vi_a1) i(vi_a2) i(vi_a3) i(vi_a4) i(vi_rw) i(vi_din0)
-+ i(vi_din1) i(vi_din2) i(vi_din3) i(vi_din4) i(vi_din5) i(vi_din6) i(vi_din7)
++ i(vi_din1) i(vi_din2) i(vi_din3) i(vi_din4) i(vi_din5) i(vi_din6) i(vi_din7) i(vi_fsm)
 .endc
 .end

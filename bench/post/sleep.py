@@ -31,6 +31,8 @@ wake = last - t_rel
 t_end = t_rel
 i_vdd = -w.average("i(vsup)", t_end - 100e-9, t_end)
 i_pins = sum(w.average(f"i(vi_{p})", t_end - 100e-9, t_end) for p in PINS)
+# gb_ctrl's own VDD current in the same window, a part of i_vdd
+i_fsm = w.average("i(vi_fsm)", t_end - 100e-9, t_end)
 
 # DR-10: VDDP at the release; DR-6: highest wordline while READY is low, from the release
 lo, hi = case.lowready
@@ -52,6 +54,7 @@ hold = hold and all(w.at(f"v(q{b})", t_q) < 0.1 * supply for b in range(gen_case
 
 print(f"pd_vdd_ua = {i_vdd * 1e6:.4f}")
 print(f"pd_pins_ua = {i_pins * 1e6:.4f}")
+print(f"pd_fsm_ua = {i_fsm * 1e6:.4f}")
 print(f"vddp_release_mv = {vddp_rel * 1e3:.2f}")
 print(f"wl_max_mv = {wl_max * 1e3:.2f}")
 print(f"vddp_gap_ready_mv = {vddp_gap * 1e3:.2f}")

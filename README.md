@@ -5,7 +5,8 @@ header-classification pipeline of a switch chip. It reads in one 100 MHz cycle, 
 contents in power-down while its periphery is switched off, and runs from 1.62 to 1.98 V
 over -40 to 105 C. It is hand-written ngspice netlists on `sky130_fd_pr__nfet_01v8`,
 `sky130_fd_pr__pfet_01v8` and `sky130_fd_pr__cap_mim_m3_1`, with a SystemVerilog wake-up
-FSM co-simulated in every whole-macro bench. Its bit slice (a column, the column mux, write
+FSM, co-simulated in the whole-macro benches and run as its routed sky130hd netlist on
+transistors in the sleep bench. Its bit slice (a column, the column mux, write
 driver, precharge and sense amplifier) is drawn in Magic on the kit's device generators,
 DRC and LVS clean, and every whole-macro bench runs its extracted netlist.
 
@@ -83,6 +84,47 @@ phase; READY then rises on the third CLK edge after the release (N_WAKE = 1), 20
 30 ns after it with the phase, and the first access is the edge after READY rises. DOUT
 holds the last word read through writes and power-down.
 
+## gb_ctrl: clock gate, flow and power-down
+
+![gb_ctrl](docs/gb_ctrl_layout.png)
+
+gb_ctrl (`rtl/gb_ctrl.sv`) takes CLK straight into the kit's clock gate,
+`sky130_fd_sc_hd__dlclkp_1` (`rtl/gb_clkgate.sv`; a behavioural latch and AND for Icarus),
+enabled by PD low; every flop (the two-flop synchroniser and the output flops) is behind
+it, so nothing of gb_ctrl is clocked in power-down (design review R-5). The stock ORFS flow
+takes it through sky130hd (`flow/gb_ctrl/`: config.mk, constraint.sdc; 60 x 60 um, 19
+cells, the picture above from the routed GDS); the bench `fsm_flow` (`make fsm_flow`,
+`flow/gb_ctrl/run.sh`, about 55 s) runs the flow, the bench's own OpenSTA script on the
+routed netlist and SPEF at the kit's slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C)
+Liberty, one corner a session with a 5% derate, counts the detailed route's DRC
+violations, checks that nothing stands between the CLK port and the clock gate
+(`tools/check_clock_root.py`), and rewrites the committed generated netlist
+`netlist/gb_ctrl_mapped.v`. The sleep bench runs that netlist on the kit's cells extracted
+from their Magic layouts with junctions (`make fsm_spice`: `flow/gb_ctrl/extract_cells.tcl`,
+`tools/v2spice.py`, into build/fsm/).
+
+The constraints: CLK 10 ns; PD arrives 5.0 to 8.5 ns after the CLK rise (it may rise only
+in the second half of a cycle, 1.5 ns before the next edge), READY, CLAMP, PRE_F and HDR_EN
+have 0.7 ns of output delay (the periphery, as in the sleep_phase bench), so PD's rise
+reaches them within 0.8 ns less 0.1 ns of clock uncertainty; PD's fall moves none of them
+through their output gates (false path, proved in the SDC); recovery and removal of PD at
+the flops and its setup at the clock gate are timed in the same window.
+
+| figure | run | value | limit |
+|---|---|---|---|
+| worst setup slack, ns (slow: PD to CLAMP) | fsm_flow, slow and fast Liberty, 5% derate, routed netlist + SPEF | 0.0022 | >= 0 |
+| worst hold slack, ns (fast) | same | 0.1688 | >= 0 |
+| detailed-route DRC violations | same | 0 | 0 |
+| power-down current, uA (VDD + pins, gb_ctrl included) | sleep, ff_hot, gb_slice extracted, gb_ctrl routed netlist on extracted cells | 4.9136 | <= 10 (stretch 3) |
+| of which gb_ctrl's VDD, uA (pd_fsm_ua) | same | 1.6926 | (budget 3) |
+| wake-up, ns | sleep, ss_cold, same netlists | 43.149 | <= 50 |
+| power-down current / gb_ctrl's share, uA | sleep, ss_cold, same netlists | 1.2736 / 1.3009 | |
+
+The setup slack is thin: the 0.1 ns clock uncertainty and the derate are all the margin on
+PD's path to CLAMP at the slow corner. gb_ctrl's share of the power-down current is nearly
+all the clock gate's own CLK pin (1.685 uA with CLK running, 0.019 uA with CLK held, ff_hot,
+gb_ctrl alone; docs/design-notes.md).
+
 ## Results
 
 Run: the CI run of 305ec80 (`.ci/run` on a clean clone with ../shared beside it and an empty
@@ -102,9 +144,10 @@ run's bench outputs.
 | SA offset sigma, mV (sa_offset bench, 30 samples, tt; gb_sa schematic) | <= 15 | 6.27 | | | | | met |
 | read SNM, worst of 30, mV (rsnm bench; gb_half schematic) | >= 120 | 380.4 | 385.5 | 344.9 | **307.2** | 377.4 | met |
 | wake-up, ns (sleep bench; extracted slice) | <= 50 | 42.03 | **43.17** | 41.55 | 42.72 | 42.63 | met |
-| power-down current, uA (sleep bench, VDD + pins; gb_ctrl not included; extracted slice) | <= 10 (stretch 3) | 0.55 | 0.43 | **4.04** | 0.51 | 1.63 | met at ff_hot; stretch missed |
+| power-down current, uA (sleep bench, VDD + pins; gb_ctrl not included; extracted slice) | <= 10 (stretch 3) | 0.55 | 0.43 | **4.04** | 0.51 | 1.63 | met at ff_hot; stretch missed; with gb_ctrl on transistors 4.91 at ff_hot (section gb_ctrl above, not from this CI run) |
 | active power, mW (power bench, tt; extracted slice) | <= 1.5 | 0.569 | | | | | met |
-| model agreement, FSM bench, reset test, flow | | | | | | | not built yet (signoff/pending) |
+| model agreement, FSM bench, reset test | | | | | | | not built yet (signoff/pending) |
+| FSM flow: setup / hold slack, ns; route violations (fsm_flow, not in this CI run) | >= 0; >= 0; 0 | 0.0022; 0.1688; 0 | | | | | met (section gb_ctrl above) |
 
 The bitline_dv row reads ST - SB when SAE crosses 10% of VDDP: the differential held on
 the sense amplifier's inputs after the read mux has cut them off, which is what the latch
@@ -229,8 +272,9 @@ ngspice expanding the kit's device subcircuits. Earlier CI runs of the same benc
 ## Commands for a fresh machine
 
 The project needs the machine's `signoff` command (the project's sign-off; only a last line
-of `SIGNOFF PASS` is signed off), ngspice, Magic, Icarus Verilog, python3, make and the
-sky130A kit under `$PDK_ROOT`.
+of `SIGNOFF PASS` is signed off), ngspice, Magic, Icarus Verilog, python3, make, the
+sky130A kit under `$PDK_ROOT`, and for gb_ctrl's flow OpenROAD-flow-scripts under
+`$FLOW_HOME` with yosys, openroad, sta and klayout on the PATH.
 
 - The main job, the whole-macro march at typical (part 0 of 4; `PART=1..3` for the rest,
   `make march-all` for all four), on the extracted slice:
@@ -245,7 +289,9 @@ sky130A kit under `$PDK_ROOT`.
 
 Each bench has a make target (`make access CORNER=ss_cold`, `make addr PART=1` or `make addr-all`, `make sleep`,
 `make sleep_phase`, `make power`, `make rsnm`, `make sa_offset`, `make rowdec`,
-`make wmargin CORNER=fs_hot`, `make header CORNER=ss_cold`, `make ctrl_wake`, and `make slice_read` for the slice alone).
+`make wmargin CORNER=fs_hot`, `make header CORNER=ss_cold`, `make ctrl_wake`, `make fsm_flow`, and `make slice_read` for the slice alone).
+`make fsm_spice` builds gb_ctrl's netlist on transistors (part of `make build`), and
+`make plot-fsm` renders docs/gb_ctrl_layout.png from the last fsm_flow run.
 `make layout` draws the slice into build/layout (gb_slice.mag, gb_slice.gds; never
 committed), `make unit` runs the measurements' unit tests alone, and `make plots` renders
 docs/gb_slice.png from the built layout (`make plot-read`: docs/read_access.png from the last

@@ -317,6 +317,81 @@ grows by 0.11 ns. The whole CI run's figures are in the README.
   (fs_hot). The cycle average (64-113 uA) holds both CLK edges and the access chain, which
   runs on every edge, EN or not.
 
+## gb_ctrl: root clock gate, flow and power-down (R-5)
+
+### With the clock gated in SLEEP, the co-simulated FSM woke in X
+- What failed: with CLK behind the kit clock gate (rtl/gb_clkgate.sv), ctrl_wake at tt
+  (co-simulated) saw READY cross mid-rail 0.85 ns after PD's release, with no CLK edge
+  between (edges_to_ready = 0, against 3).
+- Cause: every flop is reset by PD as a level in silicon, but Icarus sees only edges, and
+  PD = 1 from time zero reaches it before the flops' processes wait for its rise. The first
+  cut hid this: its synchroniser was clocked in SLEEP, so the first edge reset it. Behind
+  the gate no edge comes, and the outputs went unknown at the release.
+- Fix: outside synthesis the flops' reset is PD held low for the first picosecond, so PD's
+  level arrives as a rise (rtl/gb_ctrl.sv, rst); synthesis takes PD itself. ctrl_wake at tt:
+  READY 30.31 ns after the release, edges_to_ready = 3 (2 + N_WAKE), SLEEP at PD's rise
+  within 0.45 ns.
+
+### The platform's power grid did not fit a 30 um core
+- What failed: the flow stopped at its power grid, PDN-0185 (no room for the met5 straps,
+  27.2 um pitch, 13.6 um offset, in a 30 x 30 um core).
+- Cause: the stock sky130hd grid needs a core wider than about 29 um; gb_ctrl's 19 cells
+  fill some 170 um2.
+- Fix: a 50 x 50 um core in a 60 x 60 um die (flow/gb_ctrl/config.mk).
+
+### PD's path to CLAMP missed the 1.5 ns PD setup at the slow corner
+- What failed: the first routed gb_ctrl timed -0.551 ns of setup slack at ss, 1.60 V,
+  -40 C (bench STA, 5% derate): PD (8.5 ns after the edge) to CLAMP (0.7 ns of output delay,
+  0.1 ns uncertainty).
+- Cause: four things. The worst path was PD's fall, which moves no output (false); the flow
+  put a buf_6 on the PD input (0.25 ns); the platform sizes cells only within their
+  footprint (MATCH_CELL_FOOTPRINT), so the OR gate and its buffers stayed small; and once
+  sizing was free, the resizer took delay cells (dlymetal6s2s_1) as READY's and PRE_F's
+  output drivers.
+- Fix: a false path from PD's fall to READY, CLAMP and PRE_F, with its proof in
+  flow/gb_ctrl/constraint.sdc; output ports buffered, inputs not (BUFFER_PORTS_ARGS); the
+  footprint rule overridden; the delay cells on the flow's don't-use list; the derate in the
+  SDC, so the flow repairs what the bench times. Slow corner, same bench: +0.002 ns (CLAMP,
+  the last of the three); the margin is the 0.1 ns uncertainty and the derate, no more.
+
+### Magic wrote its extraction into the kit
+- What failed: the first extraction of the kit cells (ext2spice of a loaded kit cell) wrote
+  sky130_fd_sc_hd__dfrtp_1.ext and conb_1.ext into the kit's mag folder (removed at once).
+- Cause: Magic writes a cell's .ext beside the .mag it loaded, and the kit folder is
+  writable here.
+- Fix: flow/gb_ctrl/extract_cells.tcl copies each .mag into build/fsm/ext/ and extracts the
+  copy; nothing is written under $PDK_ROOT.
+
+### OpenSTA's check_setup answers 1 when it is clean
+- What failed: the bench's timing run failed every corner on a clean design.
+- Cause: check_setup returns 1 when it finds nothing and 0 when it prints a warning; the
+  script took any output as a failure.
+- Fix: flow/gb_ctrl/sta.tcl fails the corner when check_setup answers anything but 1; a
+  copy of the SDC without output delays (four unconstrained endpoints) answered 0.
+
+### The clocked synchroniser would have broken the power-down row (R-5)
+- What failed: in the first cut the synchroniser (s1, s2) and the FSM's clock-gate latch ran
+  on the raw CLK in SLEEP: by the kit's Liberty some 2.5 uA each at ff_hot and 100 MHz,
+  about 12 uA with the rest of the macro's 4.04 uA, against the 10 uA row (design review).
+- Cause: the synchroniser was kept on the ungated CLK so that a gated clock could not hang
+  the FSM (DR-7).
+- Fix: CLK goes first into the kit's clock gate, sky130_fd_sc_hd__dlclkp_1, enabled by PD
+  low, and every flop is behind it (rtl/gb_ctrl.sv; the release's runt is argued there);
+  the flow puts nothing ahead of the gate, which tools/check_clock_root.py checks on the
+  routed netlist. Measured in the sleep bench with gb_ctrl's routed netlist on transistors
+  (kit cells extracted with junctions), gb_slice extracted: pd_current_ua 4.91 uA at ff_hot
+  and 1.27 uA at ss_cold; gb_ctrl's own VDD current in the same window, pd_fsm_ua, 1.69 uA
+  at ff_hot and 1.30 uA at ss_cold. Alone (a scratch deck of gb_ctrl_mapped at ff_hot, CLK
+  from a buf_4), it drew 1.685 uA with CLK running and 0.019 uA with CLK held low: nearly
+  all of it is the dlclkp_1's internal clock inverter, about 8.4 fF switched each cycle at
+  1.98 V.
+- Why pd_current_ua rose by less than gb_ctrl's share (4.04 to 4.91 uA): the co-simulation
+  wrapper's own cells on VDD, a buf_1 on CLK toggling at 100 MHz, a buf_1 on PD and four
+  buf_2, were in the 4.04 uA and are gone; they drew 0.66 uA at ff_hot (scratch deck).
+- At ss_cold pd_fsm_ua (1.30 uA) reads above pd_vdd_ua (1.29 uA): i(vsup) is averaged
+  through the bench's supply impedance (2 ohm, 0.5 nH, 20 pF), where 1 mV on the 20 pF over
+  the 100 ns window is 0.2 uA; the two agree within that.
+
 ## CI time
 
 ### addr's two runs formed the run's tail
