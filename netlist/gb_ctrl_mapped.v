@@ -30,8 +30,8 @@ module gb_ctrl (clamp,
  sky130_fd_sc_hd__nor2b_1 _2_ (.A(pd),
     .B_N(ready_q),
     .Y(net3));
- sky130_fd_sc_hd__or2_1 _3_ (.A(pd),
-    .B(clamp_q),
+ sky130_fd_sc_hd__or2_4 _3_ (.A(clamp_q),
+    .B(pd),
     .X(net1));
  sky130_fd_sc_hd__inv_1 _4_ (.A(pd),
     .Y(net2));
@@ -50,7 +50,7 @@ module gb_ctrl (clamp,
     .X(net8));
  sky130_fd_sc_hd__buf_6 place6 (.A(net1),
     .X(pre_f));
- sky130_fd_sc_hd__buf_6 place7 (.A(net1),
+ sky130_fd_sc_hd__buf_12 place7 (.A(net1),
     .X(clamp));
  sky130_fd_sc_hd__buf_6 place8 (.A(net2),
     .X(hdr_en));
@@ -61,11 +61,11 @@ module gb_ctrl (clamp,
  sky130_fd_sc_hd__dfrtp_1 \ready_q$_DFF_PP0_  (.D(s2),
     .Q(ready_q),
     .RESET_B(net8),
-    .CLK(clknet_1_1__leaf_gclk));
+    .CLK(clknet_1_0__leaf_gclk));
  sky130_fd_sc_hd__dfrtp_1 \s1$_DFF_PP0_  (.D(net),
     .Q(s1),
     .RESET_B(net8),
-    .CLK(clknet_1_0__leaf_gclk));
+    .CLK(clknet_1_1__leaf_gclk));
  sky130_fd_sc_hd__conb_1 \s1$_DFF_PP0__1  (.HI(net));
  sky130_fd_sc_hd__dfrtp_1 \s2$_DFF_PP0_  (.D(s1),
     .Q(s2),

@@ -36,6 +36,10 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__dlymetal6s2s_1 sky130_fd_sc_hd__dlymet
     sky130_fd_sc_hd__dlygate4sd2_1 sky130_fd_sc_hd__dlygate4sd3_1 \
     sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s18_1 \
     sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s50_1
+# The OR gates that force CLAMP and PRE_F on PD's rise are on its 0.8 ns path; the flow's
+# repair left an or2_1 there (+0.002 ns at the slow corner, where an or2_2 gives +0.08 ns
+# on the same routed netlist), so the two smallest ORs are kept out
+export DONT_USE_CELLS += sky130_fd_sc_hd__or2_0 sky130_fd_sc_hd__or2_1
 
 # About 20 cells (some 170 um2 after synthesis): a 50 x 50 um core, wide enough for the
 # platform's met4 and met5 stripes (pitch 27 um, PDN-0185 on a 30 um core).

@@ -112,17 +112,17 @@ the flops and its setup at the clock gate are timed in the same window.
 
 | figure | run | value | limit |
 |---|---|---|---|
-| worst setup slack, ns (slow: PD to CLAMP) | fsm_flow, slow and fast Liberty, 5% derate, routed netlist + SPEF | 0.0022 | >= 0 |
-| worst hold slack, ns (fast) | same | 0.1688 | >= 0 |
+| worst setup slack, ns (slow: PD to CLAMP) | fsm_flow, slow and fast Liberty, 5% derate, routed netlist + SPEF | 0.1322 | >= 0 |
+| worst hold slack, ns (fast) | same | 0.1624 | >= 0 |
 | detailed-route DRC violations | same | 0 | 0 |
-| power-down current, uA (VDD + pins, gb_ctrl included) | sleep, ff_hot, gb_slice extracted, gb_ctrl routed netlist on extracted cells | 4.9136 | <= 10 (stretch 3) |
-| of which gb_ctrl's VDD, uA (pd_fsm_ua) | same | 1.6926 | (budget 3) |
-| wake-up, ns | sleep, ss_cold, same netlists | 43.149 | <= 50 |
-| power-down current / gb_ctrl's share, uA | sleep, ss_cold, same netlists | 1.2736 / 1.3009 | |
+| power-down current, uA (VDD + pins, gb_ctrl included) | sleep, ff_hot, gb_slice extracted, gb_ctrl routed netlist on extracted cells | 4.9109 | <= 10 (stretch 3) |
+| of which gb_ctrl's VDD, uA (pd_fsm_ua) | same | 1.6959 | (budget 3) |
+| wake-up, ns | sleep, ss_cold, same netlists | 43.141 | <= 50 |
+| power-down current / gb_ctrl's share, uA | sleep, ss_cold, same netlists | 1.265 / 1.2978 | |
 
-The setup slack is thin: the 0.1 ns clock uncertainty and the derate are all the margin on
-PD's path to CLAMP at the slow corner. gb_ctrl's share of the power-down current is nearly
-all the clock gate's own CLK pin (1.685 uA with CLK running, 0.019 uA with CLK held, ff_hot,
+PD's path to CLAMP at the slow corner is the worst setup path; its OR gate is kept at or2_2
+and up in the flow (docs/design-notes.md). gb_ctrl's share of the power-down current is nearly
+all the clock gate's own CLK pin (1.686 uA with CLK running, 0.021 uA with CLK held, ff_hot,
 gb_ctrl alone; docs/design-notes.md).
 
 ## Results
@@ -147,7 +147,7 @@ run's bench outputs.
 | power-down current, uA (sleep bench, VDD + pins; gb_ctrl not included; extracted slice) | <= 10 (stretch 3) | 0.55 | 0.43 | **4.04** | 0.51 | 1.63 | met at ff_hot; stretch missed; with gb_ctrl on transistors 4.91 at ff_hot (section gb_ctrl above, not from this CI run) |
 | active power, mW (power bench, tt; extracted slice) | <= 1.5 | 0.569 | | | | | met |
 | model agreement, FSM bench, reset test | | | | | | | not built yet (signoff/pending) |
-| FSM flow: setup / hold slack, ns; route violations (fsm_flow, not in this CI run) | >= 0; >= 0; 0 | 0.0022; 0.1688; 0 | | | | | met (section gb_ctrl above) |
+| FSM flow: setup / hold slack, ns; route violations (fsm_flow, not in this CI run) | >= 0; >= 0; 0 | 0.1322; 0.1624; 0 | | | | | met (section gb_ctrl above) |
 
 The bitline_dv row reads ST - SB when SAE crosses 10% of VDDP: the differential held on
 the sense amplifier's inputs after the read mux has cut them off, which is what the latch

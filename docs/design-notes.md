@@ -351,8 +351,11 @@ grows by 0.11 ns. The whole CI run's figures are in the README.
 - Fix: a false path from PD's fall to READY, CLAMP and PRE_F, with its proof in
   flow/gb_ctrl/constraint.sdc; output ports buffered, inputs not (BUFFER_PORTS_ARGS); the
   footprint rule overridden; the delay cells on the flow's don't-use list; the derate in the
-  SDC, so the flow repairs what the bench times. Slow corner, same bench: +0.002 ns (CLAMP,
-  the last of the three); the margin is the 0.1 ns uncertainty and the derate, no more.
+  SDC, so the flow repairs what the bench times. That gave +0.002 ns at the slow corner
+  (CLAMP): the flow's repair left an or2_1 as the forcing gate, though an or2_2 in its place
+  gives +0.081 ns and an or2_4 +0.103 ns on the same routed netlist (OpenSTA replace_cell).
+  With or2_0 and or2_1 on the don't-use list too, the flow chose an or2_4: +0.132 ns setup,
+  +0.162 ns hold (fsm_flow).
 
 ### Magic wrote its extraction into the kit
 - What failed: the first extraction of the kit cells (ext2spice of a loaded kit cell) wrote
@@ -380,15 +383,15 @@ grows by 0.11 ns. The whole CI run's figures are in the README.
   the flow puts nothing ahead of the gate, which tools/check_clock_root.py checks on the
   routed netlist. Measured in the sleep bench with gb_ctrl's routed netlist on transistors
   (kit cells extracted with junctions), gb_slice extracted: pd_current_ua 4.91 uA at ff_hot
-  and 1.27 uA at ss_cold; gb_ctrl's own VDD current in the same window, pd_fsm_ua, 1.69 uA
+  and 1.265 uA at ss_cold; gb_ctrl's own VDD current in the same window, pd_fsm_ua, 1.70 uA
   at ff_hot and 1.30 uA at ss_cold. Alone (a scratch deck of gb_ctrl_mapped at ff_hot, CLK
-  from a buf_4), it drew 1.685 uA with CLK running and 0.019 uA with CLK held low: nearly
+  from a buf_4), it drew 1.686 uA with CLK running and 0.021 uA with CLK held low: nearly
   all of it is the dlclkp_1's internal clock inverter, about 8.4 fF switched each cycle at
   1.98 V.
 - Why pd_current_ua rose by less than gb_ctrl's share (4.04 to 4.91 uA): the co-simulation
   wrapper's own cells on VDD, a buf_1 on CLK toggling at 100 MHz, a buf_1 on PD and four
   buf_2, were in the 4.04 uA and are gone; they drew 0.66 uA at ff_hot (scratch deck).
-- At ss_cold pd_fsm_ua (1.30 uA) reads above pd_vdd_ua (1.29 uA): i(vsup) is averaged
+- At ss_cold pd_fsm_ua (1.298 uA) reads above pd_vdd_ua (1.289 uA): i(vsup) is averaged
   through the bench's supply impedance (2 ohm, 0.5 nH, 20 pF), where 1 mV on the 20 pF over
   the 100 ns window is 0.2 uA; the two agree within that.
 

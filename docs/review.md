@@ -23,13 +23,13 @@ corner, netlist); "not built yet" rows stand in signoff/pending.
 | DR-12 read SNM budgeted at the wrong corner | rsnm bench at all five corners, 30 samples | rsnm, 30 samples at each corner, CI run of 305ec80 (gb_half schematic): worst 307.2 mV at sf_cold; in this kit sf is the fast-NMOS corner (docs/design-notes.md) |
 | DR-13 march too long for one run and for CI | march in four parts; whole-macro decks use `uic` and 0.2 ns maximum steps; README records each bench's wall time and memory | README (CI run of 305ec80, seven simulations side by side on 8 cores): a whole-macro run peaks at 2.46 GiB; the whole `.ci/run` 58.7 min on 8 cores (budget 90), the longest run 766 s (a march part) |
 | PD pin timing, wake settling: only at the latest release phase | N_WAKE = 1, the least that holds (sleep_phase: VDDP within 5% of VDD 7.3-11.8 ns after the release, worst fs_hot; N_WAKE = 0 would raise READY about 11.2 ns after it); sleep_phase bench: PD released 0.3 ns before the edge that catches it, READY checked on edge k + 1 + N_WAKE; own rows wake_phase_vddp, wake_phase_bitlines (at most 5%) and wake_phase_retention (64 bits) | fixed; sleep_phase, five corners, CI run of 305ec80 (extracted slice): READY 21.1-21.2 ns after the release, VDD - VDDP 0.83-1.32% and the worst bitline 0.96-1.54% below VDD at READY (worst fs_hot), 64 of 64 bits; the release just after an edge stays in the sleep bench for wake_ns |
-| PD pin timing, the FSM in power-down: leaves out the clocked FSM | the rule: gb_ctrl's mapped netlist on transistors in SLEEP at ff_hot with CLK running, its current added to pd_current_ua before the 10 uA limit, the budget shared out again | sleep bench with gb_ctrl's routed netlist on kit cells extracted with junctions (`signoff sim`, gb_slice extracted, not yet a CI run): pd_current_ua 4.91 uA at ff_hot (limit 10), of which gb_ctrl 1.69 uA (pd_fsm_ua); 1.27 uA at ss_cold, wake 43.15 ns |
-| PD pin timing, PD setup: PD just before a CLK edge starts an access that sleep cuts off | PD setup time of 1.5 ns before the CLK rise (README pin timing); sleep_phase bench raises PD at that limit with a write of 0x00 to word 0 (0xFF) offered at the edge, gb_ctrl with a slow flop's 0.7 ns output delay; own rows pd_setup_delay (at most 1.5 ns), pd_setup_no_access (highest WL at most 100 mV), pd_setup_dout_hold | fixed; sleep_phase, five corners, CI run of 305ec80 (extracted slice): PD to the last of READY, CLAMP and PRE_F 0.89-1.03 ns (worst ss_cold), highest WL 2.1-5.4 mV, DOUT and the consumer's flop held, word 0 read 0xFF; the routed gb_ctrl's own PD paths: fsm_flow's STA at the slow corner, PD at 8.5 ns to CLAMP with 0.7 ns output delay and 0.1 ns uncertainty, 5% derate: slack +0.002 ns |
+| PD pin timing, the FSM in power-down: leaves out the clocked FSM | the rule: gb_ctrl's mapped netlist on transistors in SLEEP at ff_hot with CLK running, its current added to pd_current_ua before the 10 uA limit, the budget shared out again | sleep bench with gb_ctrl's routed netlist on kit cells extracted with junctions (`signoff sim`, gb_slice extracted, not yet a CI run): pd_current_ua 4.91 uA at ff_hot (limit 10), of which gb_ctrl 1.70 uA (pd_fsm_ua); 1.265 uA at ss_cold, wake 43.14 ns |
+| PD pin timing, PD setup: PD just before a CLK edge starts an access that sleep cuts off | PD setup time of 1.5 ns before the CLK rise (README pin timing); sleep_phase bench raises PD at that limit with a write of 0x00 to word 0 (0xFF) offered at the edge, gb_ctrl with a slow flop's 0.7 ns output delay; own rows pd_setup_delay (at most 1.5 ns), pd_setup_no_access (highest WL at most 100 mV), pd_setup_dout_hold | fixed; sleep_phase, five corners, CI run of 305ec80 (extracted slice): PD to the last of READY, CLAMP and PRE_F 0.89-1.03 ns (worst ss_cold), highest WL 2.1-5.4 mV, DOUT and the consumer's flop held, word 0 read 0xFF; the routed gb_ctrl's own PD paths: fsm_flow's STA at the slow corner, PD at 8.5 ns to CLAMP with 0.7 ns output delay and 0.1 ns uncertainty, 5% derate: slack +0.132 ns |
 | R-1 measurements without tests; a garbled line passed | tests/test_post.py (`make unit`, run by `make test` in CI): each measure (crossings, averages, the idle window, access time, dv at SAE 10%, the worst by half, the 100 ps droop window, bits read right, the read-SNM square) on a synthetic waveform with a known answer, worst picks fed in both orders, missing, empty, short-row and garbled files (tests/cases/post/) | 25 passed, 0 failed in CI (20 of the measurements, 5 of the generated cases' checks); each measurement test was checked to fail on a planted slip in the measurement it covers (10% read as 50%, the idle window back at 5.5 ns, a 50 ps window, max for min, first bit for last, a swapped edge, the square's diagonal for its side, a butterfly curve unswapped) |
 | R-2 dv_sae_mv reads the SA's held nodes | access and slice_read print bl_dv_sae_mv (BL - BLB at the same instant) beside dv_sae_mv (ST - SB, which the bitline_dv row reads; README) | access, five corners, CI run of 305ec80: BL - BLB at SAE 1353-1836 mV (worst fs_hot) against ST - SB 396-667 mV; slice_read (signoff/slice.toml, same run) prints both as well |
 | R-3 CI near its hard limit | CI budget 90 min on 8 cores, recorded in the README with each bench's time; the predecoder aliasing aimed at the rowdec bench (seconds a run), the layout fault at LVS; addr in two parts within 15 min a run, its row ahead of the PD pin timing rows so that its runs do not form the run's tail | the whole `.ci/run` 58.7 min on 8 cores (budget 90), the longest run 766 s (a march part) (README); the rowdec fault reruns 5 runs of 15-24 s, the layout fault one LVS |
 | R-4 nets inside the slice named by hierarchy | each cell's Q and QB are ports of gb_bitcell and nets of gb_slice (Q<r>, QB<r>); ST, SB, BL, BLB, SO_S, SO_R and every Q/QB labelled in the layout's top cell; gurnard.toml gives gb_slice its layout key, so every whole-macro bench runs the flat extraction with the same generated cases | CI run of 305ec80: every whole-macro bench ran gb_slice's flat extraction (build/signoff/gurnard/netlists/gb_slice.spice) with the same generated cases and probes; march 512 of 512 bits at every corner |
-| R-5 the FSM's clocked synchroniser in power-down | CLK straight into sky130_fd_sc_hd__dlclkp_1 enabled by PD low, every flop behind it; tools/check_clock_root.py on the routed netlist in bench fsm_flow (nothing ahead of the gate, every flop and latch from its GCLK), with its tests (tests/test_clock_root.py: a flop, a latch and a buffer on the raw clock fail); the sleep bench runs the routed netlist on extracted kit cells, the bench's CLK driver on the bench supply | fsm_flow: check passes on netlist/gb_ctrl_mapped.v; sleep at ff_hot (`signoff sim`, not yet a CI run): pd_current_ua 4.91 uA, gb_ctrl's share 1.69 uA, nearly all the clock gate's CLK pin |
+| R-5 the FSM's clocked synchroniser in power-down | CLK straight into sky130_fd_sc_hd__dlclkp_1 enabled by PD low, every flop behind it; tools/check_clock_root.py on the routed netlist in bench fsm_flow (nothing ahead of the gate, every flop and latch from its GCLK), with its tests (tests/test_clock_root.py: a flop, a latch and a buffer on the raw clock fail); the sleep bench runs the routed netlist on extracted kit cells, the bench's CLK driver on the bench supply | fsm_flow: check passes on netlist/gb_ctrl_mapped.v; sleep at ff_hot (`signoff sim`, not yet a CI run): pd_current_ua 4.91 uA, gb_ctrl's share 1.70 uA, nearly all the clock gate's CLK pin |
 | R-6 a model that misses the chain | belongs to the model and logic work: the model's blocks include gb_timing and gb_inreg's clock path, behind gb_header | not built yet (pending model_agreement); the slice_read bench already takes its controls from gb_timing's chain for the same reason |
 | R-7 a fault at a tenth of a width | belongs to the model and logic work: the model-moving fault within the kit's bins, aimed at a short row | not built yet (pending fault_circuit_model) |
 | R-8 addr's data rule | tools/gen_cases.py builds each word's data as the XOR of five byte masks, one per set address bit, and checks that words one address bit apart differ in at least four lanes before writing tests/cases/addr.sp | check passes for the project's masks; tests/test_cases.py checks that it refuses a three-lane mask, dependent masks and four masks (`make unit`); addr 256 of 256 bits (CI run of 305ec80) |
