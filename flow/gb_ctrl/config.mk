@@ -15,7 +15,7 @@ export SDC_FILE         = $(GB_ROOT)/flow/gb_ctrl/constraint.sdc
 export CORNERS          = slow fast
 export SLOW_LIB_FILES   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
-# Hold repaired with 100 ps to spare, so the bench's 5% derate leaves it positive
+# Setup and hold repaired to 100 ps beyond the SDC (which carries the 5% derate)
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
