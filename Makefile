@@ -6,8 +6,9 @@ PART    ?= 0
 JOBS    ?= $(shell nproc)
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) -j $(JOBS)
 
-.PHONY: all build cases rtl layout unit test march march-all addr addr-all access sleep sleep_phase \
-        power rsnm sa_offset fsm rowdec wmargin header slice_read model plot-deps plots datasheet clean
+.PHONY: all build cases rtl layout fsm_spice fsm_flow unit test march march-all addr addr-all access sleep \
+        sleep_phase power rsnm sa_offset fsm rowdec wmargin header slice_read model plot-deps plots plot-fsm \
+        datasheet clean
 
 all: build
 
@@ -15,13 +16,25 @@ MAGIC    = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 PLOTENV  = build/plotenv
 
 # everything the benches need, from source
-build: rtl cases layout
+build: rtl cases layout fsm_spice
 
 rtl: build/gb_ctrl.vvp
 
-build/gb_ctrl.vvp: rtl/gb_ctrl.sv
+build/gb_ctrl.vvp: rtl/gb_ctrl.sv rtl/gb_clkgate.sv
 	@mkdir -p build
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $^
+
+# gb_ctrl's routed netlist on transistors (the sleep bench): the kit cells it uses, extracted
+# from the kit's Magic layouts with their junctions (flow/gb_ctrl/extract_cells.tcl), and
+# tools/v2spice.py's subcircuit gb_ctrl_mapped, all in build/fsm/gb_ctrl_mapped.sp
+fsm_spice: build/fsm/gb_ctrl_mapped.sp
+
+build/fsm/gb_ctrl_mapped.sp: netlist/gb_ctrl_mapped.v tools/v2spice.py tools/check_clock_root.py \
+                             flow/gb_ctrl/extract_cells.tcl
+	@rm -rf build/fsm && mkdir -p build/fsm
+	python3 tools/v2spice.py cells netlist/gb_ctrl_mapped.v build/fsm/cells.txt
+	$(MAGIC) flow/gb_ctrl/extract_cells.tcl > build/fsm/magic.log 2>&1 || { tail -20 build/fsm/magic.log; exit 1; }
+	python3 tools/v2spice.py spice netlist/gb_ctrl_mapped.v build/fsm/ext $@
 
 # the generated test cases (pin stimulus and initial array), committed with their generator
 cases:
@@ -75,6 +88,11 @@ sa_offset: build
 fsm:
 	$(call SIM,fsm)
 
+# gb_ctrl through the ORFS flow on sky130hd, its timing at slow and fast Liberty and the
+# clock-root check; rewrites netlist/gb_ctrl_mapped.v (committed: CI checks it is unchanged)
+fsm_flow:
+	signoff sim $(CONFIG) fsm_flow
+
 # block benches: gb_rowdec's decode, the write margin (30 samples at a corner), gb_header
 rowdec:
 	$(call SIM,rowdec)
@@ -125,6 +143,11 @@ plots: plot-deps layout
 RUN ?= the last make test
 datasheet:
 	python3 tools/datasheet_tables.py "$(RUN)" docs/datasheet.md
+
+# docs/gb_ctrl_layout.png from the last fsm_flow run's routed GDS (build/flow)
+plot-fsm: plot-deps
+	$(PLOTENV)/bin/python tools/plot_layout.py build/flow/results/sky130hd/gb_ctrl/base/6_final.gds gb_ctrl docs/gb_ctrl_layout.png --px 320
+
 
 clean:
 	rm -rf build
