@@ -206,10 +206,13 @@ module gb_fsm_tb;
         if (dout_hold) fail(C_HOLD, $sformatf("DOUT moved to %h, holding %h", DOUT, dout_exp));
     end
 
-    // READY moves only at a CLK rise or at PD's rise
+    // READY moves only at a CLK rise or at PD's rise. Its power-up settling from unknown to a
+    // level is no move (unknown samples count in unknown_outputs).
+    logic ready_prev = 1'bx;
     always @(READY) begin
-        if ($realtime > 0.0 && $realtime != t_edge && $realtime != t_pd_rise)
-            fail(C_RCHG, $sformatf("READY moved to %b between edges", READY));
+        if ($realtime > 0.0 && !$isunknown(ready_prev) && $realtime != t_edge && $realtime != t_pd_rise)
+            fail(C_RCHG, $sformatf("READY moved from %b to %b between edges", ready_prev, READY));
+        ready_prev = READY;
     end
 
     // PD's rise: SLEEP's outputs at once

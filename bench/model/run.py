@@ -37,7 +37,7 @@ from gbwave import Wave, ns, gen_cases, stop_on_misses  # noqa: E402
 NS = 1e-9
 # I_PD_UA's windows in the wake deck (ns): settled over B-C, checked against A-B
 PD_A, PD_B, PD_C = 50.0, 100.0, gen_cases.MODEL_SLEEP_NS
-PINS = ["clk"] + [f"a{i}" for i in range(5)] + ["rw"] + [f"din{i}" for i in range(8)]
+PINS = ["pd", "clk"] + [f"a{i}" for i in range(5)] + ["rw"] + [f"din{i}" for i in range(8)]
 
 
 def netlist_kinds(path):
@@ -91,7 +91,10 @@ def wake_params():
     pins = [f"i(vi_{p})" for p in PINS]
     i_vdd = model.settled_current(w, ["i(vi_vdd)"], PD_A * NS, PD_B * NS, PD_C * NS)
     i_pins = model.settled_current(w, pins, PD_A * NS, PD_B * NS, PD_C * NS)
-    t_on = model.vddp_on(w, PD_C * NS - 1 * NS, w.t[-1])
+    # VDDP must settle before READY rises (an access may follow it): read the ramp up to READY
+    t_ready = model.first_crossing(w, "v(ready)", w.at("v(vdd)", PD_C * NS) / 2, PD_C * NS, w.t[-1], +1)
+    t_on = model.vddp_on(w, PD_C * NS - 1 * NS, t_ready)
+    print(f"wake: READY rose {(t_ready / NS) - PD_C:.3f} ns after PD's fall")
     print(f"wake: VDD {i_vdd * 1e6:.4f} uA and pins {i_pins * 1e6:.4f} uA in SLEEP "
           f"({PD_B:.0f}-{PD_C:.0f} ns)")
     return {"I_PD_UA": (i_vdd + i_pins) * 1e6, "T_VDDP_ON": t_on / NS}

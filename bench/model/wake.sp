@@ -1,40 +1,43 @@
 model wake: gb_model's wake-up time and power-down current, from the blocks at the corner
 * gb_core's blocks (gb_header, gb_inreg, gb_timing, gb_rowdec and its clamps, 8 x gb_slice,
-* 8 x gb_column, 8 x gb_outbuf; gb_slice as signoff hands it over: extracted) with gb_ctrl's
-* outputs driven from the bench through sky130_fd_sc_hd__buf_2 on VDD (the FSM's output
-* drivers in the macro), on VDD through the bench supply's stated impedance (2 ohm, 0.5 nH,
-* 20 pF of grid decoupling, as bench/inc/macro.sp states it). Every cell holds the access
-* bench's array by .ic (DR-3); pins held high through sky130_fd_sc_hd__buf_4 on the bench
-* supply, each with a 0 V source that senses the current the macro draws through it; CLK low.
-* Sequence (tests/cases/model_wake.sp): SLEEP (HDR_EN low, CLAMP and PRE_F high, READY low)
-* from 0 with VDDP discharged, then HDR_EN rises at t_hdr_on (150 ns), CLAMP and PRE_F
-* staying high (the FSM releases them only with READY). bench/post/model.py takes:
-*   I_PD_UA    the macro's VDD current plus the pins' currents over 100-150 ns, which must
-*              agree with that over 50-100 ns within 5 % (or 1 nA): a settled transient, never
-*              an operating point. Gear integration: the trapezoidal rule's ringing on the
-*              pins' gate capacitance at 1 ns steps read +-0.2 uA in alternate windows (tt)
-*   T_VDDP_ON  HDR_EN's 50 % rise to VDDP within 5 % of VDD for good: gb_header's turn-on
-*              ramp into its decoupling and the whole periphery's capacitance on VDDP
-*              (bitlines precharged under PRE_F, SA nodes, every VDDP block)
+* 8 x gb_column, 8 x gb_outbuf; gb_slice as signoff hands it over: extracted) and gb_ctrl on
+* transistors (its routed netlist on the kit's cells extracted with their junctions,
+* build/fsm/gb_ctrl_mapped.sp from `make fsm_spice`, as in the sleep bench: R-5), on VDD
+* through the bench supply's stated impedance (2 ohm, 0.5 nH, 20 pF of grid decoupling, as
+* bench/inc/macro.sp states it). Every cell holds the access bench's array by .ic (DR-3);
+* pins held high through sky130_fd_sc_hd__buf_4 on the bench supply, each with a 0 V source
+* that senses the current the macro draws through it; CLK runs at 100 MHz throughout.
+* Sequence (tests/cases/model_wake.sp): SLEEP (PD = 1) from 0 with VDDP discharged, PD falls
+* at t_pd_fall (150 ns); gb_ctrl turns the header on at once and raises READY two edges after
+* the edge that catches the release. bench/post/model.py takes:
+*   I_PD_UA    the macro's VDD current (gb_ctrl's included) plus the pins' currents over
+*              100-150 ns, which must agree with that over 50-100 ns within 5 % (or 1 nA): a
+*              settled transient, never an operating point, with CLK running as in the sleep
+*              bench. Gear integration: the trapezoidal rule's ringing on the pins' gate
+*              capacitance at 1 ns steps read +-0.2 uA in alternate windows (tt)
+*   T_VDDP_ON  HDR_EN's 50 % rise to VDDP within 5 % of VDD for good before READY rises:
+*              gb_header's turn-on ramp into its decoupling and the whole periphery's
+*              capacitance on VDDP (bitlines precharged under PRE_F, SA nodes, every VDDP
+*              block); an access may follow READY, so the deck is read only up to READY
 .include $ROOT/netlist/gb_core.sp
+.include $ROOT/build/fsm/gb_ctrl_mapped.sp
 .include $ROOT/tests/cases/model_wake.sp
 
 vsup vsup 0 {vdd}
 rsup vsup vsup1 2
 lsup vsup1 vgrid 0.5n
 cgrid vgrid 0 20p
-* the macro's VDD (gb_core and gb_ctrl's output drivers) behind a 0 V source that senses its
-* current (i(vi_vdd) > 0 into the macro), apart from the grid decoupling's
+* the macro's VDD (gb_core and gb_ctrl) behind a 0 V source that senses its current
+* (i(vi_vdd) > 0 into the macro), apart from the grid decoupling's
 vi_vdd vgrid vdd 0
 vbench vbench 0 {vdd}
 
-* gb_ctrl's output drivers (on VDD)
-xo_hdr s_hdr_en 0 0 vdd vdd hdr_en sky130_fd_sc_hd__buf_2
-xo_cl s_clamp 0 0 vdd vdd clamp sky130_fd_sc_hd__buf_2
-xo_pf s_pre_f 0 0 vdd vdd pre_f sky130_fd_sc_hd__buf_2
-xo_rdy s_ready 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
+* gb_ctrl on VDD, its outputs into gb_core as in the sleep bench
+xctrl pd clk ready clamp pre_f hdr_en vdd 0 gb_ctrl_mapped
 
 * pin drivers, each with its current sense (i(vi_X) > 0 into the macro)
+xb_pd s_pd 0 0 vbench vbench d_pd sky130_fd_sc_hd__buf_4
+vi_pd d_pd pd 0
 xb_clk s_clk 0 0 vbench vbench d_clk sky130_fd_sc_hd__buf_4
 vi_clk d_clk clk 0
 xb_a0 s_a0 0 0 vbench vbench d_a0 sky130_fd_sc_hd__buf_4
@@ -88,7 +91,7 @@ xq6 d_clk dout6 0 0 vbench vbench q6 sky130_fd_sc_hd__dfxtp_1
 xq7 d_clk dout7 0 0 vbench vbench q7 sky130_fd_sc_hd__dfxtp_1
 
 .option method=gear
-.save v(vdd) v(xcore.vddp) v(hdr_en) i(vi_vdd) i(vi_clk) i(vi_a0) i(vi_a1) i(vi_a2) i(vi_a3)
+.save v(vdd) v(xcore.vddp) v(hdr_en) v(ready) i(vi_vdd) i(vi_pd) i(vi_clk) i(vi_a0) i(vi_a1) i(vi_a2) i(vi_a3)
 + i(vi_a4) i(vi_rw) i(vi_din0) i(vi_din1) i(vi_din2) i(vi_din3) i(vi_din4) i(vi_din5)
 + i(vi_din6) i(vi_din7)
 .control
@@ -96,8 +99,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * uic: every cell from the case's .ic, VDDP discharged as in SLEEP
-tran 0.1n $&t_stop 0 1n uic
-wrdata model_wake.dat v(vdd) v(xcore.vddp) v(hdr_en) i(vi_vdd) i(vi_clk) i(vi_a0) i(vi_a1)
+tran 0.1n $&t_stop 0 0.2n uic
+wrdata model_wake.dat v(vdd) v(xcore.vddp) v(hdr_en) v(ready) i(vi_vdd) i(vi_pd) i(vi_clk) i(vi_a0) i(vi_a1)
 + i(vi_a2) i(vi_a3) i(vi_a4) i(vi_rw) i(vi_din0) i(vi_din1) i(vi_din2) i(vi_din3) i(vi_din4)
 + i(vi_din5) i(vi_din6) i(vi_din7)
 .endc

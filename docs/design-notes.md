@@ -461,3 +461,29 @@ compared with the whole-macro access bench's deck run again in the same folder.
   sky130_fd_sc_hd__buf_1): +12 ps CLK to DOUT at tt. The run of 4e2077e reads 3.73 % (tt),
   3.59 (ss_cold), 1.77 (ff_hot), 3.48 (sf_cold), 3.69 % (fs_hot). The last-of-eight spread
   stays: the deck reads one bit, as the model's stages are per bit.
+
+### The model's power-down current left gb_ctrl out and held CLK
+- What failed: the wake deck's I_PD_UA read 1.753 uA at ff_hot (model bench, `signoff sim` of
+  4e2077e) against the sleep bench's 4.91 uA (gb_ctrl on transistors, CLK running): gb_ctrl's
+  clock gate, whose CLK pin is most of its 1.70 uA share, was not in the deck, and CLK was held
+  low, so the model's power-down current could not be the macro's.
+- Cause: the deck drove gb_ctrl's outputs from sources through buf_2 cells, from before the
+  FSM's routed netlist existed on transistors.
+- Fix: bench/model/wake.sp runs gb_ctrl's routed netlist on the extracted kit cells (as the
+  sleep bench does) with CLK at 100 MHz throughout and PD from a pin driver; HDR_EN, CLAMP,
+  PRE_F and READY now come from the FSM, and T_VDDP_ON is read up to READY's rise (an access
+  may follow it). ff_hot: I_PD_UA 3.417 uA, T_VDDP_ON 6.747 ns; fs_hot: 2.120 uA, 11.124 ns
+  (model bench, `signoff sim`, gb_slice extracted). The wake deck still reads about 1.5 uA
+  below the sleep bench at ff_hot: its array holds the access bench's words from `.ic` with
+  VDDP discharged from time zero, where the sleep bench sleeps after a run of accesses; the
+  difference is not traced further, and the power-down row is the sleep bench's.
+
+### The FSM bench took the power-up settling of READY for a move between edges
+- What failed: with gb_ctrl's simulation-only reset held low for the first picosecond (the
+  clock-gate change), the fsm bench counted one ready_change failure: READY went from unknown
+  to 0 at 0.001 ns (fsm bench, `signoff sim`, tt).
+- Cause: the check counted any change of READY away from a CLK or PD edge, its power-up
+  settling from unknown included; unknown samples are already counted by unknown_outputs.
+- Fix: ready_change counts only moves from a known level. Rerun: failures 0, unknown_outputs
+  0; the planted ctrl_unused_dont_care still gives 1,984 failures and 3,120 unknown outputs
+  (patched copy, same command).
