@@ -20,10 +20,10 @@ def near(a, b, tol, what):
         raise AssertionError(f"{what}: got {a!r}, expected {b!r} within {tol!r}")
 
 
-def fails(f, *args):
-    """f(*args) must stop with SystemExit (a measurement that can't be made)."""
+def fails(f, *args, **kw):
+    """f(*args, **kw) must stop with SystemExit (a measurement that can't be made)."""
     try:
-        f(*args)
+        f(*args, **kw)
     except SystemExit:
         return
     raise AssertionError(f"{f.__name__}{args!r} did not fail")
@@ -41,7 +41,7 @@ def pwl(points, ts):
             continue
         for (t0, v0), (t1, v1) in zip(points, points[1:]):
             if t0 <= t <= t1:
-                out.append(v0 + (v1 - v0) * (t - t0) / (t1 - t0))
+                out.append(v0 + (v1 - v0) * (t - t0) / (t1 - t0) if t1 > t0 else v1)
                 break
     return out
 
