@@ -138,11 +138,13 @@ plots: plot-deps layout
 	$(PLOTENV)/bin/python tools/plot_corners.py $(SPEC) docs
 	$(PLOTENV)/bin/python tools/plot_wake.py $(SPEC)/sleep/tt docs/wake.png
 	$(PLOTENV)/bin/python tools/plot_offset.py $(SPEC)/sa_offset docs/sa_offset.png
+	$(PLOTENV)/bin/python tools/plot_layout.py build/flow/results/sky130hd/gb_ctrl/base/6_final.gds gb_ctrl docs/gb_ctrl_layout.png --px 320
 
 # the datasheet's table of rows from the last `make test` (RUN names the run, e.g. RUN="the CI run of 1a2b3c4")
 RUN ?= the last make test
 datasheet:
 	python3 tools/datasheet_tables.py "$(RUN)" docs/datasheet.md
+	python3 tools/datasheet_tables.py "$(RUN)" README.md --spec-only
 
 # docs/gb_ctrl_layout.png from the last fsm_flow run's routed GDS (build/flow)
 plot-fsm: plot-deps

@@ -2,10 +2,12 @@
 """The datasheet's table of rows: every row of the specification and of the project, at every
 corner it is judged at, with its limit and margin, from one signoff run.
 
-Usage: python3 tools/datasheet_tables.py RUN_NAME DATASHEET.md
+Usage: python3 tools/datasheet_tables.py RUN_NAME FILE.md [--spec-only]
 Reads build/signoff/gurnard/spec/values.csv and build/signoff/slice/spec/values.csv (what
 `signoff run` wrote; `make test` runs both) and the limits of signoff/*.toml, and rewrites the
-part of DATASHEET.md between the markers '<!-- rows: begin -->' and '<!-- rows: end -->'.
+part of FILE.md between the markers '<!-- rows: begin -->' and '<!-- rows: end -->'.
+--spec-only keeps the specification's rows (signoff/gurnard.limits.toml, the locked limits)
+and leaves out the project's own: the README's table of results.
 RUN_NAME names the run in the table's heading (e.g. "the CI run of 1a2b3c4").
 A row of a configuration with no figure in the run is printed as not measured; a values.csv
 that is missing, a line that does not parse or a row with no limit stops the script.
@@ -76,12 +78,17 @@ def fmt(v):
     return f"{v:.4g}" if abs(v) < 1e4 else f"{v:.0f}"
 
 
-def table(configs):
+def table(configs, spec_only=False):
     lines = ["| row | bench | limit | " + " | ".join(CORNERS) + " | worst margin | netlist |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for cfg, values_csv in configs:
         vals = load_values(values_csv)
-        for s in load_specs(cfg):
+        rows = load_specs(cfg)
+        if spec_only:
+            with open("signoff/gurnard.limits.toml", "rb") as f:
+                locked = {r["name"] for r in tomllib.load(f).get("spec", [])}
+            rows = [r for r in rows if r["name"] in locked]
+        for s in rows:
             name = s["name"]
             bench = s["figure"].split(".")[0]
             lo, hi = s.get("min"), s.get("max")
@@ -110,11 +117,15 @@ def table(configs):
 
 
 def main():
-    if len(sys.argv) != 3:
+    args = [a for a in sys.argv[1:] if a != "--spec-only"]
+    spec_only = "--spec-only" in sys.argv[1:]
+    if len(args) != 2:
         raise SystemExit(__doc__)
-    run, sheet = sys.argv[1], sys.argv[2]
-    lines = table([("signoff/gurnard.toml", "build/signoff/gurnard/spec/values.csv"),
-                   ("signoff/slice.toml", "build/signoff/slice/spec/values.csv")])
+    run, sheet = args
+    configs = [("signoff/gurnard.toml", "build/signoff/gurnard/spec/values.csv")]
+    if not spec_only:
+        configs.append(("signoff/slice.toml", "build/signoff/slice/spec/values.csv"))
+    lines = table(configs, spec_only)
     text = open(sheet).read()
     if BEGIN not in text or END not in text:
         raise SystemExit(f"{sheet}: no '{BEGIN}' ... '{END}' markers")
