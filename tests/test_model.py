@@ -191,6 +191,13 @@ def test_settled_current():
     near(model.settled_current(w, names, 50 * NS, 100 * NS, 150 * NS), 4.6e-6, 1e-9, "I_PD")
     w = wave(150, 0.5, {"i(vi_vdd)": [(0, 4e-6), (100, 4e-6), (100.5, 8e-6), (150, 8e-6)]})
     fails(model.settled_current, w, ["i(vi_vdd)"], 50 * NS, 100 * NS, 150 * NS)
+    # sf_cold's case: the pins' few nA net moves by 10 % while the total holds within 1 %; the
+    # bench judges the total (I_PD_UA), the pins' part alone would fail
+    w = wave(150, 0.5, {"i(vi_vdd)": [(0, 1.2546e-6), (150, 1.2546e-6)],
+                        "i(vi_clk)": [(0, 47.6e-9), (100, 47.6e-9), (100.5, 43.1e-9), (150, 43.1e-9)]})
+    near(model.settled_current(w, ["i(vi_vdd)", "i(vi_clk)"], 50 * NS, 100 * NS, 150 * NS),
+         1.2977e-6, 1e-9, "I_PD, total")
+    fails(model.settled_current, w, ["i(vi_clk)"], 50 * NS, 100 * NS, 150 * NS)
 
 
 # the parameter file ---------------------------------------------------------------------------------

@@ -89,15 +89,19 @@ def wake_params():
     dat = deck.run_ngspice(path, "model_wake", "model_wake.dat")
     w = Wave(dat)
     pins = [f"i(vi_{p})" for p in PINS]
-    i_vdd = model.settled_current(w, ["i(vi_vdd)"], PD_A * NS, PD_B * NS, PD_C * NS)
-    i_pins = model.settled_current(w, pins, PD_A * NS, PD_B * NS, PD_C * NS)
+    # I_PD_UA is the total (VDD and pins) and its settling is judged on the total: the pins'
+    # part alone is CLK's charge in at each rise and out at each fall, a few nA net of two
+    # near-equal halves, which no relative bound can judge (sf_cold: 47.6 against 43.1 nA)
+    i_pd = model.settled_current(w, ["i(vi_vdd)"] + pins, PD_A * NS, PD_B * NS, PD_C * NS)
+    i_vdd = w.average("i(vi_vdd)", PD_B * NS, PD_C * NS)
+    i_pins = i_pd - i_vdd
     # VDDP must settle before READY rises (an access may follow it): read the ramp up to READY
     t_ready = model.first_crossing(w, "v(ready)", w.at("v(vdd)", PD_C * NS) / 2, PD_C * NS, w.t[-1], +1)
     t_on = model.vddp_on(w, PD_C * NS - 1 * NS, t_ready)
     print(f"wake: READY rose {(t_ready / NS) - PD_C:.3f} ns after PD's fall")
     print(f"wake: VDD {i_vdd * 1e6:.4f} uA and pins {i_pins * 1e6:.4f} uA in SLEEP "
           f"({PD_B:.0f}-{PD_C:.0f} ns)")
-    return {"I_PD_UA": (i_vdd + i_pins) * 1e6, "T_VDDP_ON": t_on / NS}
+    return {"I_PD_UA": i_pd * 1e6, "T_VDDP_ON": t_on / NS}
 
 
 def write_case_include(folder):

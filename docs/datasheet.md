@@ -44,8 +44,9 @@ DOUT drives 10 fF of wire and a sky130_fd_sc_hd__dfxtp_1 D pin in the benches.
 | PD's fall | any phase | the header turns on at once; READY rises at edge k + 1 + N_WAKE = k + 2, where edge k is the first to catch the release (two-flop synchroniser, N_WAKE = 1) |
 | wake-up, PD's fall to the first valid DOUT | see the table of rows (wake_up) | release just after an edge (the worst phase) |
 
-Setup and hold of A, RW and DIN to CLK are not characterised by any bench: the benches drive
-them 5 ns from the CLK rise.
+Setup and hold of A, RW and DIN to CLK are not characterised by any bench: the benches move
+them 1 ns after a CLK rise (9 ns of setup, 1 ns of hold), and the timed model does not check
+them.
 
 ### A read
 

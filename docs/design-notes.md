@@ -487,3 +487,15 @@ compared with the whole-macro access bench's deck run again in the same folder.
 - Fix: ready_change counts only moves from a known level. Rerun: failures 0, unknown_outputs
   0; the planted ctrl_unused_dont_care still gives 1,984 failures and 3,120 unknown outputs
   (patched copy, same command).
+
+### The model bench stopped at sf_cold on the pins' settling
+- What failed: in the CI run of 588554a the model bench stopped at sf_cold with "current not
+  settled: 0.0476 uA over 50-100 ns, 0.0431 uA over 100-150 ns" (the other four corners ran).
+- Cause: the wake deck judged the settling of the VDD current and of the pins' current apart,
+  each within 5 % or 1 nA. With CLK running, the pins' part is CLK's charge in at each rise and
+  out at each fall: a few nA net of two halves of about 0.5 uA each, which moves by a few nA
+  with the integration's steps, so no relative bound can judge it.
+- Fix: the settling is judged on I_PD_UA itself, the total of VDD and the pins (the figure the
+  model takes), within 5 % or 1 nA; tests/test_model.py holds sf_cold's case. On that run's
+  waveforms: I_PD_UA 1.506 (tt), 1.345 (ss_cold), 3.417 (ff_hot), 1.297 (sf_cold) and
+  2.120 uA (fs_hot).
