@@ -28,7 +28,7 @@ xctrl pd clk ready clamp pre_f hdr_en vdd_fsm 0 gb_ctrl_mapped
 + v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9) v(xcore.wl10)
 + v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15) i(vi_clk)
 + i(vi_pd) i(vi_a0) i(vi_a1) i(vi_a2) i(vi_a3) i(vi_a4) i(vi_rw) i(vi_din0) i(vi_din1)
-+ i(vi_din2) i(vi_din3) i(vi_din4) i(vi_din5) i(vi_din6) i(vi_din7) i(vi_fsm)
++ i(vi_din2) i(vi_din3) i(vi_din4) i(vi_din5) i(vi_din6) i(vi_din7) i(vi_fsm) v(hdr_en)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -42,5 +42,6 @@ wrdata sleep.dat v(clk) v(pd) v(vdd) v(vsup) i(vsup) v(ready) v(xcore.vddp) v(do
 + v(xcore.wl10) v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15)
 + i(vi_clk) i(vi_pd) i(vi_a0) i(vi_a1) i(vi_a2) i(vi_a3) i(vi_a4) i(vi_rw) i(vi_din0)
 + i(vi_din1) i(vi_din2) i(vi_din3) i(vi_din4) i(vi_din5) i(vi_din6) i(vi_din7) i(vi_fsm)
++ v(hdr_en)
 .endc
 .end
