@@ -57,9 +57,9 @@ module gb_model #(
     parameter real   DV_CUT_MV    = 494.5355, // ST - SB at the cut-off, mV
     parameter real   DV_FLOOR_MV  = 120.0,  // the specification's least differential at SAE
     // wake-up and power-down
-    parameter real   T_VDDP_ON    = 7.8335, // HDR_EN's rise (PD's fall) to VDDP within 5 % of VDD, ns
+    parameter real   T_VDDP_ON    = 7.7560, // HDR_EN's rise (PD's fall) to VDDP within 5 % of VDD, ns
     parameter real   T_PD_SETUP   = 1.5,    // PD's rise to the next CLK rise, least, ns
-    parameter real   I_PD_UA      = 0.0063  // VDD and pin current in SLEEP, uA
+    parameter real   I_PD_UA      = 1.5062  // VDD and pin current in SLEEP, uA
 ) (
     input  logic [4:0] A,
     input  logic       RW,

@@ -14,23 +14,23 @@ corner, netlist); "not built yet" rows stand in signoff/pending.
 | DR-3 unwritten cells metastable | every whole-macro deck sets every cell by `.ic` from tests/cases (tools/gen_cases.py) and starts with `uic`; each whole-macro post script prints idle_static_vdd_ua and idle_cycle_vdd_ua for the cycle before the first access | march part 0, five corners, CI run of 305ec80 (extracted slice): static 0.49 uA (tt), 1.10 (ss_cold), 0.53 (sf_cold), 6.2 (fs_hot) and 19.6 uA (ff_hot: the whole macro's leakage at 105 C), the cycle's average 64-113 uA (both CLK edges, and the access chain, which runs on every edge, EN or not); no cell sits metastable (the design review puts one metastable cell at 10-20 uA). The earlier static figure, 32-58 uA, was the CLK fall's transient (R-9) |
 | DR-4 writes without a pulse of their own | gb_timing: write window d1..d5 against the read window d1..d2; `wmargin` bench: one cell with its column, gb_wdrv and both columns' write passes, the chain's WLEN write window from a gb_timing instance in the same deck, both write directions bisected in one run; project row write_pulse_ratio (max 0.5, 30 samples at fs_hot, ss_cold, sf_cold) | wmargin, 30 samples each, CI run of 305ec80 (schematic cell, driver and passes): worst ratio 0.197 at fs_hot (shortest writing pulse 0.24-0.36 ns against a chain pulse of 1.79-1.88 ns), 0.113 at ss_cold, 0.078 at sf_cold; chain write window 1.48 ns at tt (nominal, `signoff sim`) |
 | DR-5 access read only the schematic column, dv read late | access bench reads both halves (h0 drawn slice column, h1 gb_column), dv when SAE crosses 10% of VDDP | access, five corners, CI run of 305ec80: half 0 reads the extracted slice's column, half 1 gb_column (schematic); h0 and h1 within 0.02 ns, ST - SB 9-63 mV apart (h0 the lower: its bitline carries the drawn wire); worst 3.353 ns and 396.2 mV at ss_cold (README) |
-| DR-6 wake-up edge starting a runt access or an idle-bus write | EN = READY sampled in gb_inreg; every access control gated by EN; sleep bench offers idle-bus and complement writes while READY is low and prints wl_max_mv; the fsm bench (Icarus, gb_model) offers writes, reads and the idle bus on each of 490 edges while READY is low and reads every word they addressed back (failures 0, `signoff sim` at commit 0ff622f) | sleep, five corners, CI run of 305ec80 (extracted slice): highest WL while READY is low 1.9-5.2 mV (worst ff_hot), 64 of 64 bits |
-| DR-7 unsynchronised PD release, hanging gated clock | gb_ctrl: asynchronous SLEEP, two-flop synchroniser; since R-5 every flop behind the kit clock gate enabled by PD low (a release near an edge gives at most one runt, which only the synchroniser's first flop can see: rtl/gb_ctrl.sv), unused codes give SLEEP; the fsm bench's reset test | fsm bench (Icarus, gb_ctrl inside gb_model with its tt parameters; `signoff sim` at commit 0ff622f): failures 0 and unknown_outputs 0 (rows logic_bench, logic_reset); READY on edge k + 1 + N_WAKE after each of 37 releases at random phases, SLEEP's outputs at once at each of 36 PD rises; reset test: PD's release swept over +-300 ps around an edge in 121 steps of 5 ps, each from a fresh power-up (READY on edge k + 2, never high with the header off), 96 forced codes of {s2, s1, state} asleep, waking and running (every unused code left for SLEEP, then RUN), power-up with PD = 1 from time zero and no edge, held and released; the planted fault ctrl_unused_dont_care (unused codes as don't-care): 2,328 unknown outputs (patched copy, same command); sleep_phase, five corners, CI run of 305ec80 (extracted slice): READY 21.1-21.2 ns after a release just before edge k, on edge k + 1 + N_WAKE, 64 of 64 bits |
-| DR-8 power-down destroying the last word | gb_outbuf always on, only its inputs isolated; sleep bench reads 0x00 last, PD 5.2 ns after it, checks DOUT and the consumer's flop (dout_hold); the fsm bench (Icarus, gb_model) checks that DOUT never moves from a read's word until the next read, through 36 sleeps and wakes (failures 0, `signoff sim` at commit 0ff622f) | sleep, five corners, CI run of 305ec80 (extracted slice): dout_hold 1 |
+| DR-6 wake-up edge starting a runt access or an idle-bus write | EN = READY sampled in gb_inreg; every access control gated by EN; sleep bench offers idle-bus and complement writes while READY is low and prints wl_max_mv; the fsm bench (Icarus, gb_model) offers writes, reads and the idle bus on each of 490 edges while READY is low and reads every word they addressed back (failures 0, CI run of 4f461e5) | sleep, five corners, CI run of 305ec80 (extracted slice): highest WL while READY is low 1.9-5.2 mV (worst ff_hot), 64 of 64 bits |
+| DR-7 unsynchronised PD release, hanging gated clock | gb_ctrl: asynchronous SLEEP, two-flop synchroniser; since R-5 every flop behind the kit clock gate enabled by PD low (a release near an edge gives at most one runt, which only the synchroniser's first flop can see: rtl/gb_ctrl.sv), unused codes give SLEEP; the fsm bench's reset test | fsm bench (Icarus, gb_ctrl inside gb_model with its tt parameters; CI run of 4f461e5): failures 0 and unknown_outputs 0 (rows logic_bench, logic_reset); READY on edge k + 1 + N_WAKE after each of 37 releases at random phases, SLEEP's outputs at once at each of 36 PD rises; reset test: PD's release swept over +-300 ps around an edge in 121 steps of 5 ps, each from a fresh power-up (READY on edge k + 2, never high with the header off), 96 forced codes of {s2, s1, state} asleep, waking and running (every unused code left for SLEEP, then RUN), power-up with PD = 1 from time zero and no edge, held and released; the planted fault ctrl_unused_dont_care (unused codes as don't-care): caught by signoff's faults check through logic_reset in the same run (3,120 unknown outputs on a patched copy, `signoff sim`); sleep_phase, five corners, CI run of 305ec80 (extracted slice): READY 21.1-21.2 ns after a release just before edge k, on edge k + 1 + N_WAKE, 64 of 64 bits |
+| DR-8 power-down destroying the last word | gb_outbuf always on, only its inputs isolated; sleep bench reads 0x00 last, PD 5.2 ns after it, checks DOUT and the consumer's flop (dout_hold); the fsm bench (Icarus, gb_model) checks that DOUT never moves from a read's word until the next read, through 36 sleeps and wakes (failures 0, CI run of 4f461e5) | sleep, five corners, CI run of 305ec80 (extracted slice): dout_hold 1 |
 | DR-9 pins back-powering VDDP | every pin meets only gates in VDDP (gb_inreg's tristate inputs, gb_timing's clock buffer); sleep holds the pins high and counts each pin's current | sleep, five corners, CI run of 305ec80 (extracted slice): pin current -0.04 to 0.00 uA |
 | DR-10 sleep state never reached | gb_header's NMOS discharges VDDP in SLEEP, break-before-make; sleep prints vddp_release_mv | sleep, five corners, CI run of 305ec80 (extracted slice): VDDP 1.0-1.4 mV at release |
 | DR-11 header IR drop and leakage | header L = 0.3 um, MOS decoupling on VDDP; access bench prints the worst 100 ps average of VDD - VDDP | access, five corners, CI run of 305ec80 (extracted slice): worst 100 ps VDD - VDDP 80.4 mV at ss_cold (budget 100 there), 106.1 mV at ff_hot; `header` bench, same run: on resistance at the 0.4 mA cycle-average load 65.7 ohm at ss_cold (row max 125), off current with VDDP discharged 0.150 uA at ff_hot (row max 3) |
 | DR-12 read SNM budgeted at the wrong corner | rsnm bench at all five corners, 30 samples | rsnm, 30 samples at each corner, CI run of 305ec80 (gb_half schematic): worst 307.2 mV at sf_cold; in this kit sf is the fast-NMOS corner (docs/design-notes.md) |
-| DR-13 march too long for one run and for CI | march in four parts; whole-macro decks use `uic` and 0.2 ns maximum steps; README records each bench's wall time and memory | README (CI run of 305ec80, seven simulations side by side on 8 cores): a whole-macro run peaks at 2.46 GiB; the whole `.ci/run` 58.7 min on 8 cores (budget 90), the longest run 766 s (a march part) |
+| DR-13 march too long for one run and for CI | march in four parts; whole-macro decks use `uic` and 0.2 ns maximum steps; README records each bench's wall time and memory | README (CI run of 4f461e5, seven simulations side by side on 8 cores): a whole-macro run peaks at 2.46 GiB (2.61 GiB with gb_ctrl on transistors); the whole `.ci/run` 70.3 min on 8 cores (budget 90), the longest run 820 s (an addr part) |
 | PD pin timing, wake settling: only at the latest release phase | N_WAKE = 1, the least that holds (sleep_phase: VDDP within 5% of VDD 7.3-11.8 ns after the release, worst fs_hot; N_WAKE = 0 would raise READY about 11.2 ns after it); sleep_phase bench: PD released 0.3 ns before the edge that catches it, READY checked on edge k + 1 + N_WAKE; own rows wake_phase_vddp, wake_phase_bitlines (at most 5%) and wake_phase_retention (64 bits) | fixed; sleep_phase, five corners, CI run of 305ec80 (extracted slice): READY 21.1-21.2 ns after the release, VDD - VDDP 0.83-1.32% and the worst bitline 0.96-1.54% below VDD at READY (worst fs_hot), 64 of 64 bits; the release just after an edge stays in the sleep bench for wake_ns |
-| PD pin timing, the FSM in power-down: leaves out the clocked FSM | the rule: gb_ctrl's mapped netlist on transistors in SLEEP at ff_hot with CLK running, its current added to pd_current_ua before the 10 uA limit, the budget shared out again | sleep bench with gb_ctrl's routed netlist on kit cells extracted with junctions (`signoff sim`, gb_slice extracted, not yet a CI run): pd_current_ua 4.91 uA at ff_hot (limit 10), of which gb_ctrl 1.70 uA (pd_fsm_ua); 1.265 uA at ss_cold, wake 43.14 ns |
+| PD pin timing, the FSM in power-down: leaves out the clocked FSM | the rule: gb_ctrl's mapped netlist on transistors in SLEEP at ff_hot with CLK running, its current added to pd_current_ua before the 10 uA limit, the budget shared out again | sleep bench with gb_ctrl's routed netlist on kit cells extracted with junctions, CI run of 4f461e5 (gb_slice extracted): pd_current_ua 4.911 uA at ff_hot (limit 10), of which gb_ctrl 1.696 uA (pd_fsm_ua); 1.265 uA at ss_cold, wake 43.15 ns at ss_cold |
 | PD pin timing, PD setup: PD just before a CLK edge starts an access that sleep cuts off | PD setup time of 1.5 ns before the CLK rise (README pin timing); sleep_phase bench raises PD at that limit with a write of 0x00 to word 0 (0xFF) offered at the edge, gb_ctrl with a slow flop's 0.7 ns output delay; own rows pd_setup_delay (at most 1.5 ns), pd_setup_no_access (highest WL at most 100 mV), pd_setup_dout_hold | fixed; sleep_phase, five corners, CI run of 305ec80 (extracted slice): PD to the last of READY, CLAMP and PRE_F 0.89-1.03 ns (worst ss_cold), highest WL 2.1-5.4 mV, DOUT and the consumer's flop held, word 0 read 0xFF; the routed gb_ctrl's own PD paths: fsm_flow's STA at the slow corner, PD at 8.5 ns to CLAMP with 0.7 ns output delay and 0.1 ns uncertainty, 5% derate: slack +0.132 ns |
 | R-1 measurements without tests; a garbled line passed | tests/test_post.py (`make unit`, run by `make test` in CI): each measure (crossings, averages, the idle window, access time, dv at SAE 10%, the worst by half, the 100 ps droop window, bits read right, the read-SNM square) on a synthetic waveform with a known answer, worst picks fed in both orders, missing, empty, short-row and garbled files (tests/cases/post/) | 25 passed, 0 failed in CI (20 of the measurements, 5 of the generated cases' checks); each measurement test was checked to fail on a planted slip in the measurement it covers (10% read as 50%, the idle window back at 5.5 ns, a 50 ps window, max for min, first bit for last, a swapped edge, the square's diagonal for its side, a butterfly curve unswapped) |
 | R-2 dv_sae_mv reads the SA's held nodes | access and slice_read print bl_dv_sae_mv (BL - BLB at the same instant) beside dv_sae_mv (ST - SB, which the bitline_dv row reads; README) | access, five corners, CI run of 305ec80: BL - BLB at SAE 1353-1836 mV (worst fs_hot) against ST - SB 396-667 mV; slice_read (signoff/slice.toml, same run) prints both as well |
-| R-3 CI near its hard limit | CI budget 90 min on 8 cores, recorded in the README with each bench's time; the predecoder aliasing aimed at the rowdec bench (seconds a run), the layout fault at LVS; addr in two parts within 15 min a run, its row ahead of the PD pin timing rows so that its runs do not form the run's tail | the whole `.ci/run` 58.7 min on 8 cores (budget 90), the longest run 766 s (a march part) (README); the rowdec fault reruns 5 runs of 15-24 s, the layout fault one LVS |
+| R-3 CI near its hard limit | CI budget 90 min on 8 cores, recorded in the README with each bench's time; the predecoder aliasing aimed at the rowdec bench (seconds a run), the header's narrow fingers at the header bench, the logic fault at the fsm bench, the layout fault at LVS; addr in two parts within 15 min a run, its row ahead of the PD pin timing rows so that its runs do not form the run's tail | the whole `.ci/run` 70.3 min on 8 cores (budget 90; CI run of 4f461e5), the longest run 820 s (README); the planted faults rerun five rowdec runs of 12-27 s, one header run of seconds and one fsm run of seconds (58 s in all), the layout fault one LVS |
 | R-4 nets inside the slice named by hierarchy | each cell's Q and QB are ports of gb_bitcell and nets of gb_slice (Q<r>, QB<r>); ST, SB, BL, BLB, SO_S, SO_R and every Q/QB labelled in the layout's top cell; gurnard.toml gives gb_slice its layout key, so every whole-macro bench runs the flat extraction with the same generated cases | CI run of 305ec80: every whole-macro bench ran gb_slice's flat extraction (build/signoff/gurnard/netlists/gb_slice.spice) with the same generated cases and probes; march 512 of 512 bits at every corner |
-| R-5 the FSM's clocked synchroniser in power-down | CLK straight into sky130_fd_sc_hd__dlclkp_1 enabled by PD low, every flop behind it; tools/check_clock_root.py on the routed netlist in bench fsm_flow (nothing ahead of the gate, every flop and latch from its GCLK), with its tests (tests/test_clock_root.py: a flop, a latch and a buffer on the raw clock fail); the sleep bench runs the routed netlist on extracted kit cells, the bench's CLK driver on the bench supply | fsm_flow: check passes on netlist/gb_ctrl_mapped.v; sleep at ff_hot (`signoff sim`, not yet a CI run): pd_current_ua 4.91 uA, gb_ctrl's share 1.70 uA, nearly all the clock gate's CLK pin |
-| R-6 a model that misses the chain | the model bench's block deck (bench/model/stages.sp) reads one bit through gb_inreg's clock path, gb_timing's chain, gb_rowdec, the slice, its column and gb_outbuf behind gb_header and the bench supply's impedance; the six stages telescope to the deck's CLK-to-DOUT | model bench, `signoff sim` of 4e2077e at five corners (extracted slice; not yet a CI run): access_error_pct 3.729 (tt), 3.591 (ss_cold), 1.768 (ff_hot), 3.479 (sf_cold), 3.687 (fs_hot), the model 1.8-3.7 % fast at every corner, so no part is held constant over the corners |
-| R-7 a fault at a tenth of a width | belongs to the model and logic work: the model-moving fault within the kit's bins, aimed at a short row | not built yet (pending fault_circuit_model) |
+| R-5 the FSM's clocked synchroniser in power-down | CLK straight into sky130_fd_sc_hd__dlclkp_1 enabled by PD low, every flop behind it; tools/check_clock_root.py on the routed netlist in bench fsm_flow (nothing ahead of the gate, every flop and latch from its GCLK), with its tests (tests/test_clock_root.py: a flop, a latch and a buffer on the raw clock fail); the sleep bench runs the routed netlist on kit cells extracted with junctions, the bench's CLK driver on the bench supply, counted once | CI run of 4f461e5: fsm_flow's clock-root check passes on netlist/gb_ctrl_mapped.v (rewritten unchanged by the flow, checked by .ci/run); sleep at ff_hot (gb_slice extracted): pd_current_ua 4.911 uA (limit 10), gb_ctrl's share 1.696 uA (budget 3), nearly all the clock gate's CLK pin |
+| R-6 a model that misses the chain | the model bench's block deck (bench/model/stages.sp) reads one bit through gb_inreg's clock path, gb_timing's chain, gb_rowdec, the slice, its column and gb_outbuf behind gb_header and the bench supply's impedance; the six stages telescope to the deck's CLK-to-DOUT and are printed at each corner | model bench, CI run of 4f461e5 (gb_slice extracted): access_error_pct 3.729 (tt), 3.591 (ss_cold), 1.767 (ff_hot), 3.479 (sf_cold), 3.687 (fs_hot), the model 1.8-3.7 % fast at every corner, so no part is held constant over the corners (README, the timed model) |
+| R-7 a fault at a tenth of a width | tests/faults/header_narrow_fingers.patch: gb_header's fingers at 1 um instead of 10 (within the kit's pfet bins), aimed at the header bench's on-resistance row at ss_cold (one run of seconds); the slip also moves the model's T_VDDP_ON and I_PD_UA, which the model bench measures on gb_header | CI run of 4f461e5: signoff's faults check caught it through header_ron; on a patched copy (`signoff sim`, ss_cold, schematic) ron_ohm reads 1095 ohm against 125 |
 | R-8 addr's data rule | tools/gen_cases.py builds each word's data as the XOR of five byte masks, one per set address bit, and checks that words one address bit apart differ in at least four lanes before writing tests/cases/addr.sp | check passes for the project's masks; tests/test_cases.py checks that it refuses a three-lane mask, dependent masks and four masks (`make unit`); addr 256 of 256 bits (CI run of 305ec80) |
 | R-9 idle static current inside the CLK fall | gbwave.idle_current takes the static window from 8.5 to 9.8 ns after the rise (tests/test_post.py checks it against a 220 uA fall spike with a 44 uA tail to 8 ns) | the window now starts at 8.5 ns: the fall's tail lasts to about 7 ns at tt and 8 ns at ss_cold (march part 0, CI run of c8231df, where a 7 ns start still read 13-14 uA at ss_cold); static 0.49 uA (tt), 1.10 (ss_cold), 0.53 (sf_cold), 6.2 (fs_hot) and 19.6 uA (ff_hot: the whole macro's leakage at 105 C) (march part 0, CI run of 305ec80); README and DR-3 row corrected |
