@@ -22,9 +22,9 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 META = {"Software": "tools/plot_corners.py (gurnard-bank), from a signoff run's bench folders"}
 
 
-def figure(folder, name):
-    """The value printed as `name = number` in folder/post.log; missing or garbled stops."""
-    path = os.path.join(folder, "post.log")
+def figure(folder, name, log="post.log"):
+    """The value printed as `name = number` in folder/log; missing or garbled stops."""
+    path = os.path.join(folder, log)
     try:
         text = open(path).read()
     except OSError as e:

@@ -8,9 +8,11 @@ script. The plot is the histogram of the samples with their mean and sigma.
 """
 import glob
 import os
-import re
 import statistics
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from plot_corners import figure  # noqa: E402  (a run folder's `name = number` line)
 
 import matplotlib
 matplotlib.use("Agg")
@@ -22,17 +24,7 @@ def offsets(folder):
                   key=lambda p: int(p.rsplit("_", 1)[1]))
     if not runs:
         raise SystemExit(f"{folder}: no tt_sample_N folders")
-    vals = []
-    for r in runs:
-        path = os.path.join(r, "run.log")
-        try:
-            m = re.findall(r"^offset_mv\s*=\s*(\S+)\s*$", open(path).read(), re.M)
-        except OSError as e:
-            raise SystemExit(f"{path}: {e.strerror}")
-        if not m:
-            raise SystemExit(f"{path}: no 'offset_mv = ...' line")
-        vals.append(float(m[-1]))
-    return vals
+    return [figure(r, "offset_mv", "run.log") for r in runs]
 
 
 def main():
