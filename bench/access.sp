@@ -3,12 +3,15 @@
 * a write of the opposite data to the same columns, with the other cells of the columns
 * holding the opposite data (tests/cases/access.sp). DOUT alternates, so every bit moves
 * on each read. bench/post/access.py measures, for each read, CLK 50% to the last DOUT
-* bit's 50% (access_ns, the worst read), ST - SB when SAE crosses 10% of VDDP (dv_sae_mv,
-* the worst bit and read: the SA's held nodes, which the bitline_dv row reads), BL - BLB at
-* the same instant (bl_dv_sae_mv, R-2: half 0's bitlines are gb_slice's xs<b>.bl/.blb, half
-* 1's gb_column's, gb_core's bl1_<b>/blb1_<b>), each half apart (DR-5), the SA output to
-* DOUT time (DR-2) and the worst 100 ps average of VDD - VDDP (DR-11).
-* gb_core on transistors, gb_ctrl co-simulated; every block is the schematic.
+* bit's last entry into its valid band (90% of VDD for a one, 10% for a zero, held to the
+* next edge; access_ns, the worst read; steps of 20 ps at most through each read window),
+* ST - SB when SAE crosses 10% of VDDP (dv_sae_mv, the worst bit and read: the SA's held
+* nodes, which the bitline_dv row reads), BL - BLB at the same instant (bl_dv_sae_mv: half
+* 0's bitlines are gb_slice's xs<b>.bl/.blb, half 1's gb_column's, gb_core's
+* bl1_<b>/blb1_<b>), each half apart, the SA output to DOUT time and the worst 100 ps
+* average of VDD - VDDP.
+* gb_core on transistors (gb_slice as signoff hands it over: its extraction), gb_ctrl
+* co-simulated.
 .include $ROOT/netlist/gb_core.sp
 .include $ROOT/bench/inc/gb_ctrl_cosim.sp
 * gb_ctrl's output delay: a fast flop's clock-to-Q, the hold race of READY at its worst
@@ -33,6 +36,8 @@ xctrl pd clk ready clamp pre_f hdr_en vdd 0 gb_ctrl_cosim tcq={ctrl_tcq}
 + v(xcore.xs6.bl) v(xcore.xs6.blb) v(xcore.bl1_6) v(xcore.blb1_6) v(xcore.xs7.st)
 + v(xcore.xs7.sb) v(xcore.so_s7) v(xcore.so_r7) v(xcore.xs7.bl) v(xcore.xs7.blb)
 + v(xcore.bl1_7) v(xcore.blb1_7)
+* KLU: the sparse solver for this large transient (not for .noise, which it breaks)
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

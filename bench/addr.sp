@@ -7,7 +7,8 @@
 * all 32 words are distinct throughout; after the wake, the 16 words are written (every cell
 * flips) and then read back in the same order. bench/post/addr.py compares each read with
 * its word's data: addr_bits_correct (128 a part).
-* gb_core on transistors, gb_ctrl co-simulated; every block is the schematic.
+* gb_core on transistors (gb_slice as signoff hands it over: its extraction), gb_ctrl
+* co-simulated.
 .param part=0
 * prt: the part, as the generated case's expressions use it
 .param prt={part}
@@ -22,6 +23,8 @@ xctrl pd clk ready clamp pre_f hdr_en vdd 0 gb_ctrl_cosim tcq={ctrl_tcq}
 .include $ROOT/tests/cases/addr.sp
 .save v(clk) v(vdd) i(vsup) v(ready) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
 + v(dout5) v(dout6) v(dout7)
+* KLU: the sparse solver for this large transient (not for .noise, which it breaks)
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -3,7 +3,8 @@
 * the checkerboard (.ic from tests/cases/march.sp, which follows prt); after the wake, the checkerboard is
 * written to the eight words and read back, then its inverse. bench/post/march.py
 * compares each read with the pattern: bits_correct (128 a part).
-* gb_core on transistors, gb_ctrl co-simulated; every block is the schematic.
+* gb_core on transistors (gb_slice as signoff hands it over: its extraction), gb_ctrl
+* co-simulated.
 .param part=0
 * prt: the part, as the generated case's expressions use it
 .param prt={part}
@@ -18,6 +19,8 @@ xctrl pd clk ready clamp pre_f hdr_en vdd 0 gb_ctrl_cosim tcq={ctrl_tcq}
 .include $ROOT/tests/cases/march.sp
 .save v(clk) v(vdd) i(vsup) v(ready) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
 + v(dout5) v(dout6) v(dout7)
+* KLU: the sparse solver for this large transient (not for .noise, which it breaks)
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

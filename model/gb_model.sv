@@ -18,7 +18,8 @@
 //                           set by the chain (tap d2)
 //            + T_CUT_SAE    cut-off to SAE at 50 % (tap d3)
 //            + T_SAE_SO     SAE to the SA output at 50 %: the latch resolves
-//            + T_SO_DOUT    SA output through gb_outbuf's set/reset latch to DOUT at 50 %
+//            + T_SO_DOUT    SA output through gb_outbuf's set/reset latch to DOUT valid (its
+//                           last entry into 90 % of VDD for a one, 10 % for a zero)
 //
 // Each delay is measured at its corner on the blocks that set it, fed through gb_header, by
 // the `model` bench (bench/model/), which writes one parameter set per corner. Two figures of

@@ -42,9 +42,11 @@ def fall(t50, v=VP, width=0.1):
 
 # one read of half 0, data 1: CLK 50 % at 1.0 ns; ACT 1.3; WLEN 1.8; WL15 2.0;
 # RSEL_B0 crosses 90 % at 2.6 (a 1 ns ramp from 2.1 to 3.1 crosses 0.9 * VP at 2.1 + 0.9 =
-# 3.0: so the ramp runs 1.7..2.7 for 2.6); SAE 2.75; SO_S 2.95; DOUT 3.2
+# 3.0: so the ramp runs 1.7..2.7 for 2.6); SAE 2.75; SO_S 2.95; DOUT half way at 3.2 on a
+# 0.4 ns edge, so in its valid band (90 % up, or 10 % down) at 3.36
+DOUT_50, DOUT_EDGE = 3.2, 0.4
 EV = {"clk": 1.0, "act": 1.3, "wlen": 1.8, "wl": 2.0, "cut": 2.6, "sae": 2.75, "so": 2.95,
-      "dout": 3.2}
+      "dout": 3.36}
 
 
 def read_wave(half=0, bit=1, dout_dir=None, rsel_other=None, p1_settle=1.5, dv=(1.6, 1.2),
@@ -63,7 +65,7 @@ def read_wave(half=0, bit=1, dout_dir=None, rsel_other=None, p1_settle=1.5, dv=(
         "v(sae)": rise(sae),
         "v(so_s)": so_rise if bit else [(0, 0.0), (20, 0.0)],
         "v(so_r)": [(0, 0.0), (20, 0.0)] if bit else so_rise,
-        "v(dout)": rise(EV["dout"]) if dd else fall(EV["dout"]),
+        "v(dout)": (rise(DOUT_50, width=DOUT_EDGE) if dd else fall(DOUT_50, width=DOUT_EDGE)),
         "v(xs.st)": [(0, VP), (1.5, VP), (2.6, dv[0]), (20, dv[0])],
         "v(xs.sb)": [(0, VP), (1.5, VP), (2.6, dv[1]), (20, dv[1])],
         "v(vddp)": [(0, VP), (20, VP)],
@@ -94,12 +96,12 @@ def test_read_events_known_answer():
 def test_stages_telescope_and_match():
     s = model.stages(model.read_events(read_wave(), 1.0 * NS, 5.5 * NS, 0, 1, VP))
     want = {"T_CLK_ACT": 0.3, "T_ACT_WL": 0.7, "T_WL_CUT": 0.6, "T_CUT_SAE": 0.15,
-            "T_SAE_SO": 0.2, "T_SO_DOUT": 0.25, "T_CLK_DEC": 0.5, "T_ACT_WLEN": 0.5,
+            "T_SAE_SO": 0.2, "T_SO_DOUT": 0.41, "T_CLK_DEC": 0.5, "T_ACT_WLEN": 0.5,
             "DV_CUT_MV": 400.0}
     for k, v in want.items():
         near(s[k], v, 1e-3, k)
     near(sum(s[k] for k in model.STAGES), s["total"], 1e-9, "stages sum to CLK-to-DOUT")
-    near(s["total"], 2.2, 1e-3, "CLK to DOUT")
+    near(s["total"], 2.36, 1e-3, "CLK to DOUT in its valid band")
 
 
 def test_half_one_takes_its_own_read_mux_gate():
@@ -113,7 +115,7 @@ def test_half_one_takes_its_own_read_mux_gate():
 def test_data_zero_takes_so_r_and_falling_dout():
     s = model.stages(model.read_events(read_wave(bit=0), 1.0 * NS, 5.5 * NS, 0, 0, VP))
     near(s["T_SAE_SO"], 0.2, 1e-3, "SO_R for a 0")
-    near(s["T_SO_DOUT"], 0.25, 1e-3, "DOUT falling for a 0")
+    near(s["T_SO_DOUT"], 0.41, 1e-3, "DOUT falling for a 0, to 10 %")
 
 
 def test_swapped_dout_edge_fails():

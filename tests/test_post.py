@@ -115,20 +115,58 @@ def _dout_wave(t_bits, falls=()):
     return wave(10 * NS, 0.005 * NS, **vec)
 
 
-def test_access_time_last_bit_either_order():
+def test_half_supply_time_last_bit_either_order():
     for order in ([2.0, 3.0], [3.0, 2.0]):
         w = _dout_wave(order, falls=(1,))
         t_clk = gbwave.first_crossing(w, "v(clk)", 0.9, 0, 2 * NS, +1)
         near(t_clk, 1.0 * NS, 1e-12, "CLK 50%")
-        near(gbwave.access_time(w, t_clk, 9 * NS, 1.8, 2), 2.0 * NS, 1e-12, f"access {order}")
+        near(gbwave.half_supply_time(w, t_clk, 9 * NS, 1.8, 2), 2.0 * NS, 1e-12,
+             f"access {order}")
 
 
-def test_access_time_refuses_a_bit_that_crosses_twice_or_never():
+def test_half_supply_time_refuses_a_bit_that_crosses_twice_or_never():
     w = wave(10 * NS, 0.01 * NS, clk=[(0, 0), (0.95, 0), (1.05, 1.8)],
              dout0=[(0, 0), (2, 0), (2.1, 1.8), (3, 1.8), (3.1, 0)])
-    fails(gbwave.access_time, w, 1 * NS, 9 * NS, 1.8, 1)
+    fails(gbwave.half_supply_time, w, 1 * NS, 9 * NS, 1.8, 1)
     w = wave(10 * NS, 0.01 * NS, clk=[(0, 0), (0.95, 0), (1.05, 1.8)], dout0=[(0, 0)])
-    fails(gbwave.access_time, w, 1 * NS, 9 * NS, 1.8, 1)
+    fails(gbwave.half_supply_time, w, 1 * NS, 9 * NS, 1.8, 1)
+
+
+def _slow_edges(rise, fall):
+    """DOUT0 rises and DOUT1 falls, each a 2 ns linear edge starting at the given time (ns):
+    the rise is 90 % up 1.8 ns after its start, the fall 10 % down 1.8 ns after its, each
+    half way 1 ns after it."""
+    return wave(10 * NS, 0.01 * NS, clk=[(0, 0), (0.95, 0), (1.05, 1.8)],
+                dout0=[(0, 0), (rise, 0), (rise + 2, 1.8)],
+                dout1=[(0, 1.8), (fall, 1.8), (fall + 2, 0)])
+
+
+def test_access_time_to_valid_data_slow_edges_both_directions():
+    # word 0b01: DOUT0 must reach 90 %, DOUT1 fall to 10 %; the later entry is the access,
+    # with either bit the later one; the 50 % crossing (1 ns after the start) is not
+    for rise, fall, want in ((2.0, 3.0, 3.8), (3.0, 2.0, 3.8), (2.5, 2.0, 3.3)):
+        w = _slow_edges(rise, fall)
+        near(gbwave.access_time(w, 1 * NS, 9 * NS, 1.8, 0b01, 2), want * NS, 1e-12,
+             f"valid access, rise at {rise}, fall at {fall}")
+        near(gbwave.half_supply_time(w, 1 * NS, 9 * NS, 1.8, 2), (max(rise, fall)) * NS,
+             1e-12, "half supply, for comparison")
+
+
+def test_access_time_takes_the_last_entry_and_refuses_a_wrong_or_unsettled_bit():
+    # a one that reaches the band at 2.5 ns, dips out of it at 4 ns and is back at 4.5 ns
+    w = wave(10 * NS, 0.01 * NS, dout0=[(0, 0), (2, 0), (2.5, 1.8), (4, 1.8), (4.2, 1.2),
+                                        (4.5, 1.8)])
+    t = gbwave.valid_entry(w, "v(dout0)", 1, 1 * NS, 9 * NS, 1.8)
+    near(t, (4.2 + 0.3 * (1.62 - 1.2) / 0.6) * NS, 1e-12, "last entry into the band")
+    # expected a zero where the bit rose: stops
+    w = _slow_edges(2.0, 2.0)
+    fails(gbwave.access_time, w, 1 * NS, 9 * NS, 1.8, 0b10, 2)
+    fails(gbwave.access_time, w, 1 * NS, 9 * NS, 1.8, 0b11, 2)
+    # the bit still on its edge at the next clock edge: stops
+    fails(gbwave.access_time, w, 1 * NS, 3.5 * NS, 1.8, 0b01, 2)
+    # a bit in its band throughout counts from the clock edge
+    w = wave(10 * NS, 0.01 * NS, dout0=[(0, 1.8)])
+    near(gbwave.access_time(w, 1 * NS, 9 * NS, 1.8, 1, 1), 0.0, 1e-15, "held bit")
 
 
 # dv at SAE 10% --------------------------------------------------------------------------------

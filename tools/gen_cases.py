@@ -17,6 +17,8 @@ T0 = 5.0        # ns, first CLK rise
 EDGE_NS = 0.1   # pin edges at the PWL source
 PIN_AFTER = 1.0  # ns after an edge that the pins move to the next access's values
 ROWS, COLS, BITS = 16, 16, 8
+FINE_PS = 20     # ps: the longest time step through a read window
+READ_WINDOW_NS = 5.0   # a read window: its CLK rise to the specification's 5 ns access limit
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -55,6 +57,7 @@ class Case:
         self.n_edges = n_edges
         self.ops = {}          # edge k -> (kind, addr, data); kind R, W, or 'hold' (pins high)
         self.notes = []
+        self.fine = []         # edges whose read window is stepped at FINE_PS at most
 
     def op(self, k, kind, addr, data=0):
         self.ops[k] = (kind, addr, data)
@@ -139,6 +142,7 @@ def access():
         case.op(e0 + i, kind, a, d)
     case.ready = e0
     case.measured = [e0 + 1, e0 + 3, e0 + 6, e0 + 9]   # h0 0x00, h1 0xFF, h1 0x00, h0 0xFF
+    case.fine = list(case.measured)
     return case
 
 
@@ -198,6 +202,7 @@ def sleep():
     r = ready_edge(release_edge)
     wake_and_read(case, release_edge + 1, r, e0)
     case.lowready = (release_edge + 1, r)
+    case.fine = [r]              # the first read after wake: wake_ns
     return case
 
 
@@ -395,6 +400,23 @@ def pwl(points):
     return "pwl(" + " ".join(out) + ")"
 
 
+def fine_lines(case):
+    """Time-step limit through each read window: a PWL source on a node of its own with a
+    corner every FINE_PS from the read's CLK rise to READ_WINDOW_NS after it. ngspice ends a
+    step at every corner of a PWL source, so no step there exceeds FINE_PS, and the DOUT edges
+    that access_ns and wake_ns time are resolved to that; elsewhere the deck's own limit holds.
+    The node drives nothing."""
+    if not case.fine:
+        return []
+    n = int(round(READ_WINDOW_NS * 1e3 / FINE_PS))
+    pts = ["0", "0"]
+    for k in sorted(case.fine):
+        t0 = edge(k) - EDGE_NS / 2
+        pts += [f"{t0 + i * FINE_PS * 1e-3:.3f}n {i % 2}m" for i in range(n + 1)]
+    return ["* read windows stepped at 20 ps at most: a breakpoint source that drives nothing",
+            "vs_fine s_fine 0 pwl(" + " ".join(pts) + ")"]
+
+
 def pin_waves(case):
     """Step lists for A[4:0], RW, DIN[7:0]: values for edge k hold from edge(k-1)+PIN_AFTER."""
     names = [f"a{i}" for i in range(5)] + ["rw"] + [f"din{i}" for i in range(8)]
@@ -496,6 +518,7 @@ def write(case, folder, steps=None, ic=None):
     lines.append("vs_pd s_pd 0 " + pwl(pd))
     for n, st in steps.items():
         lines.append(f"vs_{n} s_{n} 0 " + pwl(st))
+    lines += fine_lines(case)
     lines += ic or ic_lines(case)
     with open(os.path.join(folder, case.name + ".sp"), "w") as f:
         f.write("\n".join(lines) + "\n")
@@ -514,6 +537,7 @@ def slice_read():
         case.op(k - e0 + 1, *op)
     case.ready = 1
     case.measured = [k - e0 + 1 for k in ref.measured]
+    case.fine = list(case.measured)
     return case
 
 
@@ -525,6 +549,7 @@ def write_slice(case, folder):
     lines.append("vs_pre_f s_pre_f 0 " + pwl([(0.0, 1), (edge(0) + PIN_AFTER, 0)]))
     for n, st in pin_waves(case).items():
         lines.append(f"vs_{n} s_{n} 0 " + pwl(st))
+    lines += fine_lines(case)
     ic = [".ic v(vdd)={vdd} v(vddp)={vdd}"]
     for r in range(ROWS):
         for c, inst in ((0, "xs"), (1, "xk")):

@@ -5,7 +5,8 @@ amplifier's inputs, which the bitline_dv row reads. bl_dv_sae_mv is BL - BLB of 
 read at that instant (R-2): half 0 reads the drawn column (gb_slice's own BL/BLB), half 1
 gb_column's bitlines (gb_core's bl1_<b>/blb1_<b>)."""
 from gbwave import (idle_current, Wave, vdd, run_file, ns, read_word, gen_cases, first_crossing,
-                    access_time, dv_at_sae, worst_droop, worst_by_half, stop_on_misses)
+                    access_time, half_supply_time, dv_at_sae, worst_droop, worst_by_half,
+                    stop_on_misses)
 
 
 
@@ -30,7 +31,7 @@ def measure(path=None, say=print):
     ST_SB = [(f"v(xcore.xs{b}.st)", f"v(xcore.xs{b}.sb)") for b in range(BITS)]
     BL = {0: [(f"v(xcore.xs{b}.bl)", f"v(xcore.xs{b}.blb)") for b in range(BITS)],
           1: [(f"v(xcore.bl1_{b})", f"v(xcore.blb1_{b})") for b in range(BITS)]}
-    measured, failed, so_dout = [], [], 0.0
+    measured, failed, so_dout, half_worst = [], [], 0.0, 0.0
     for k in case.measured:
         addr, exp = reads[k]
         h = addr & 1
@@ -40,7 +41,8 @@ def measure(path=None, say=print):
             failed.append(f"edge {k} word {addr}: expected 0x{exp:02X}, read {got}")
             continue
         t_clk = first_crossing(w, "v(clk)", supply / 2, t0 - 1e-9, t0 + 1e-9, +1)
-        acc = access_time(w, t_clk, t1, supply, BITS)
+        acc = access_time(w, t_clk, t1, supply, exp, BITS)
+        half_worst = max(half_worst, half_supply_time(w, t_clk, t1, supply, BITS))
         vp = w.at("v(xcore.vddp)", t_clk)
         # DR-2: the SA output that rises (SO_S for a 1, SO_R for a 0) to that bit's DOUT
         for b in range(BITS):
@@ -63,6 +65,7 @@ def measure(path=None, say=print):
         put(f"dv_sae_h{h}_mv", worst[h]['dv'] * 1e3, 2)
         put(f"bl_dv_sae_h{h}_mv", worst[h]['bl_dv'] * 1e3, 2)
     put("so_to_dout_ns", so_dout * 1e9, 4)
+    put("access_half_supply_ns", half_worst * 1e9, 4)
     put("vddp_droop_mv", droop * 1e3, 2)
     put("bl_dv_sae_mv", worst['all']['bl_dv'] * 1e3, 2)
     put("access_ns", worst['all']['access'] * 1e9, 4)

@@ -199,9 +199,37 @@ def first_crossing(w, name, level, t0, t1, direction):
     return x[0]
 
 
-def access_time(w, t_clk, t1, supply, bits):
-    """Read access: CLK 50% (t_clk) to the last DOUT bit's 50% crossing before t1. Each bit
-    must cross exactly once (it alternates on every read)."""
+def valid_entry(w, name, one, t0, t1, supply):
+    """The last entry of a DOUT vector into its valid band in [t0, t1]: at least 90 % of the
+    supply for a one, at most 10 % for a zero, held from there to t1. t0 where it was in the
+    band throughout. A vector out of its band at t1 stops the measurement."""
+    level = (0.9 if one else 0.1) * supply
+    inside = (lambda v: v >= level) if one else (lambda v: v <= level)
+    if not inside(w.at(name, t1)):
+        raise SystemExit(f"{name} at {w.at(name, t1):.3f} V at {t1 * 1e9:.3f} ns: not a valid "
+                         f"{1 if one else 0}")
+    x = w.crossings(name, level, t0, t1)
+    if not x:
+        return t0
+    t, d = x[-1]
+    if d != (1 if one else -1):
+        raise SystemExit(f"{name} left its valid band at {t * 1e9:.3f} ns")
+    return t
+
+
+def access_time(w, t_clk, t1, supply, word, bits):
+    """Read access to valid data: CLK 50 % (t_clk) to the last entry of the last DOUT bit into
+    its valid band for the word read (valid_entry), every bit held there to t1, the next
+    edge."""
+    last = max(valid_entry(w, f"v(dout{b})", (word >> b) & 1, t_clk, t1, supply)
+               for b in range(bits))
+    return last - t_clk
+
+
+def half_supply_time(w, t_clk, t1, supply, bits):
+    """CLK 50 % to the last DOUT bit's 50 % crossing before t1 (the earlier definition of read
+    access, printed beside it). Each bit must cross exactly once (it alternates on every
+    read)."""
     last = None
     for b in range(bits):
         x = w.crossings(f"v(dout{b})", supply / 2, t_clk, t1)

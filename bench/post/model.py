@@ -8,7 +8,9 @@ to the deck's own CLK-to-DOUT:
   T_WL_CUT    WL15 50 %                    -> selected read-mux gate RSEL_B<h> rises through 90 % of VDDP
   T_CUT_SAE   RSEL_B<h> 90 %               -> SAE 50 % rise
   T_SAE_SO    SAE 50 %                     -> the SA output that rises (SO_S for a 1, SO_R for a 0) 50 %
-  T_SO_DOUT   SA output 50 %               -> DOUT 50 % of VDD (toward the bit read)
+  T_SO_DOUT   SA output 50 %               -> DOUT's last entry into its valid band (90 % of
+                                              VDD for a one, 10 % for a zero), held to the
+                                              next edge: the access bench's read access
 and the checks T_CLK_DEC (CLK 50 % to the last of the eight predecoded lines settled within
 10 % of VDDP of its final level), T_ACT_WLEN (ACT 50 % to WLEN 50 %) and DV_CUT_MV (|ST - SB|
 at the cut-off). VDDP-domain levels are fractions of VDDP at the CLK edge; DOUT's of VDD.
@@ -16,7 +18,7 @@ at the cut-off). VDDP-domain levels are fractions of VDDP at the CLK edge; DOUT'
 import math
 import re
 
-from gbwave import first_crossing
+from gbwave import first_crossing, valid_entry
 
 STAGES = ["T_CLK_ACT", "T_ACT_WL", "T_WL_CUT", "T_CUT_SAE", "T_SAE_SO", "T_SO_DOUT"]
 CHECKS = ["T_CLK_DEC", "T_ACT_WLEN", "DV_CUT_MV"]
@@ -58,7 +60,7 @@ def read_events(w, t0, t1, half, bit, supply):
     ev["sae"] = first_crossing(w, "v(sae)", vp / 2, ev["cut"], t1, +1)
     so = "v(so_s)" if bit else "v(so_r)"
     ev["so"] = first_crossing(w, so, vp / 2, ev["cut"], t1, +1)
-    ev["dout"] = first_crossing(w, "v(dout)", supply / 2, t_clk, t1, +1 if bit else -1)
+    ev["dout"] = valid_entry(w, "v(dout)", bit, t_clk, t1, supply)
     order = ["clk", "act", "wl", "cut", "sae", "so", "dout"]
     for a, b in zip(order, order[1:]):
         if not ev[b] > ev[a]:
