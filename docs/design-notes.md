@@ -317,6 +317,21 @@ grows by 0.11 ns. The whole CI run's figures are in the README.
   (fs_hot). The cycle average (64-113 uA) holds both CLK edges and the access chain, which
   runs on every edge, EN or not.
 
+### Read access was timed at DOUT's half-supply point, on 0.1 ns steps
+- What failed: access_ns took each DOUT bit's VDD/2 crossing, while the benches' own rule for
+  a valid bit is at least 90 % of VDD for a one and at most 10 % for a zero; the deck's
+  0.1 ns step left about three points on a DOUT edge.
+- Cause: the first measurement was written before the valid band was defined, and the step
+  was set for run time.
+- Fix: gbwave.access_time takes each bit's last entry into its valid band, held to the next
+  edge (a bit out of band at the next edge, or leaving it last, fails the read), and the
+  generated cases carry a breakpoint source (vs_fine) with a corner every 20 ps from each
+  measured read's CLK rise for 5 ns; the model bench's DOUT is timed the same way. Access at
+  tt (`signoff sim`, access, gb_slice extracted, KLU): 2.2065 ns to valid data, 2.173 ns to
+  the half-supply point in the same run; the 0.1 ns steps had read 2.267 ns to the
+  half-supply point (CI run of 4f461e5), so the coarse steps, not the band, made most of the
+  difference. The run took 351 s (2.5 GiB) with KLU and the fine windows.
+
 ## Logic benches (bench/fsm)
 
 ### The reset test's power-up hid a gated FSM's unknown flops
