@@ -10,17 +10,17 @@
 // CLAMP and PRE_F change together at edge k + 1 + N_WAKE, from flops. The reasons are in the
 // design review of the plan, DR-6 and DR-7.
 //
-// Clock: CLK goes first into the kit's clock gate (gb_clkgate: sky130_fd_sc_hd__dlclkp_1),
-// enabled by PD low, and every flop of gb_ctrl is behind it, so that no flop or latch is
-// clocked while PD = 1 (design review of the first cut, R-5: each clocked flop costs about
-// 2.5 uA at ff_hot and 100 MHz against the 10 uA power-down row).
+// Clock: CLK OR PD, then the kit's clock gate enabled by PD low (gb_clkgate:
+// sky130_fd_sc_hd__or2_2 and sky130_fd_sc_hd__dlclkp_1), and every flop of gb_ctrl behind
+// it, so that nothing of gb_ctrl toggles while PD = 1, the gate's own latch included (a
+// clocked flop costs about 2.5 uA at ff_hot and 100 MHz, the gate's latch 1.7 uA).
 //
 // The port order is the co-simulation order: d_cosim's input vector is [clk pd], its output
 // vector [ready clamp pre_f hdr_en].
 module gb_ctrl #(
     parameter int N_WAKE = 1  // edges after s2 before READY: 0 or 1 (wake-up budget: 2 misses 50 ns)
 ) (
-    input  logic clk,     // bench clock; its only load is the clock gate's CLK pin
+    input  logic clk,     // bench clock; its only load is the clock root's OR
     input  logic pd,      // 1 = power down; 1 through power-up, for at least one CLK edge
     output logic ready,   // 1 = accesses are taken (gb_inreg samples it as EN)
     output logic clamp,   // 1 = wordline clamps on, SA outputs isolated from gb_outbuf
@@ -37,21 +37,25 @@ module gb_ctrl #(
     // rise it turns the header off at once, like the SLEEP outputs below.
     assign hdr_en = ~pd;
 
-    // Root clock gate, enabled by PD low. Its latch is transparent only while CLK is low and
-    // holds GATE through CLK's high phase, so PD's legal rise (second half of the cycle, CLK
-    // low) stops the clock with no runt, and the flops are reset by PD anyway. The release is
-    // asynchronous: a PD fall near a CLK rise may catch the latch as it closes and give one
-    // runt or late GCLK edge (edge k). Every flop behind the gate then holds its reset value
-    // at its D input except s1: s2's D is s1 (still 0), the state and output flops' D is the
-    // decode of SLEEP (wake = 0). So the runt can only leave s1 unresolved, which is what a
-    // release near the edge already does to s1 through its reset's recovery time; the latch
-    // is open again from CLK's fall, so edge k+1 is whole and s2 has a cycle to settle (DR-7).
-    // At worst the release is seen one edge later, which the wake-up budget counts as the
-    // release just after an edge.
+    // Clock root: CLK OR PD into the clock gate, enabled by PD low. With PD = 1 the OR holds
+    // the gate's CLK pin high, so its latch is closed and GCLK stands still whatever CLK does.
+    // PD's legal rise (second half of the cycle, CLK low) raises that pin and drops GATE at
+    // once: the latch closes on either value, so at most one GCLK rise, at PD's rise, which
+    // only re-takes the values that PD is resetting. A release while CLK is high leaves the
+    // pin high until CLK falls; the latch then opens on GATE = 1 and the next CLK rise is
+    // the first GCLK edge (edge k). A release while CLK is low drops the pin and opens the
+    // latch at once: the next CLK rise is edge k, and a release close to it may catch the
+    // latch as it closes and give one runt or late GCLK edge. Every flop behind the gate then
+    // holds its reset value at its D input except s1: s2's D is s1 (still 0), the state and
+    // output flops' D is the decode of SLEEP (wake = 0). So the runt can only leave s1
+    // unresolved, which is what a release near the edge already does to s1 through its
+    // reset's recovery time; edge k+1 is whole and s2 has a cycle to settle (DR-7). At worst
+    // the release is seen one edge later, which the wake-up budget counts as the release
+    // just after an edge.
     logic gclk;
     gb_clkgate u_clkgate (
         .clk (clk),
-        .en  (~pd),
+        .pd  (pd),
         .gclk(gclk)
     );
 

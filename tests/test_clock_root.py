@@ -1,6 +1,8 @@
 """Tests of tools/check_clock_root.py (design review R-5): the checker that the flow bench
 fsm_flow runs on gb_ctrl's mapped netlist. Netlists with a flop, a latch or a buffer on the
-raw clock must fail; the committed mapped netlist must pass."""
+raw clock must fail; the one gate allowed ahead of the clock gate is CLK OR PD (the park
+gate), and an OR with another input, an AND, a buffer or two gates in series must fail; the
+committed mapped netlist must pass."""
 import os
 import sys
 
@@ -48,6 +50,56 @@ def test_netlist_without_a_gate_or_unreadable_fails():
     assert any("no kit clock gate" in x for x in f), f
     assert check_clock_root.check("module gb_ctrl (clk);\n input clk;\n garbage here\nendmodule\n")
     assert check_clock_root.check("")
+
+
+def test_park_or_passes_in_either_pin_order():
+    assert faults_of("park_or.v") == []
+    with open(os.path.join(CASES, "park_or.v")) as f:
+        text = f.read()
+    swapped = text.replace(".A(clk), .B(pd)", ".A(pd), .B(clk)")
+    assert swapped != text
+    assert check_clock_root.check(swapped) == []
+
+
+def test_park_or_with_another_input_fails():
+    f = faults_of("park_or_other_input.v")
+    assert any("u_park" in x and "net s1" in x for x in f), f
+    assert any("u_icg" in x for x in f), f
+
+
+def test_and_ahead_of_the_gate_fails():
+    f = faults_of("park_and.v")
+    assert any("and2b_2 u_clkgate.u_park" in x and "raw clock" in x for x in f), f
+
+
+def test_buffer_ahead_of_the_park_or_fails():
+    f = faults_of("park_buffer_ahead.v")
+    assert any("clkbuf_0_clk" in x and "raw clock" in x for x in f), f
+    assert any("u_icg" in x and "net park" in x for x in f), f
+
+
+def test_two_gates_in_series_fail():
+    f = faults_of("park_two_gates.v")
+    assert any("u_park" in x and "clkbuf_park" in x for x in f), f
+    assert any("u_icg" in x and "net parkb" in x for x in f), f
+
+
+def test_park_or_on_a_buffered_pd_fails():
+    f = faults_of("park_pd_buffered.v")
+    assert any("u_park" in x and "net pdb" in x for x in f), f
+
+
+def test_park_or_with_a_second_load_fails():
+    f = faults_of("park_or_shared.v")
+    assert any("u_park" in x and "f3 pin CLK" in x for x in f), f
+    assert any("f3" in x and "not from a clock gate" in x for x in f), f
+
+
+def test_park_or_without_a_pd_port_fails():
+    with open(os.path.join(CASES, "park_or.v")) as f:
+        text = f.read()
+    f = check_clock_root.check(text, pd="sleep")
+    assert any("no PD input port" in x for x in f), f
 
 
 def test_committed_mapped_netlist_passes():

@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 """Checks gb_ctrl's mapped netlist for its root clock gate (design review R-5).
 
-    python3 tools/check_clock_root.py NETLIST.v [--clock clk]
+    python3 tools/check_clock_root.py NETLIST.v [--clock clk] [--pd pd]
 
 Passes (exit 0) only when:
   - the clock port's net reaches nothing but the CLK pin of kit clock gates
-    (sky130_fd_sc_hd__dlclkp / sdlclkp): no buffer, inverter or other cell of the clock tree
-    sits between the CLK port and the gate, and there is at least one such gate;
+    (sky130_fd_sc_hd__dlclkp / sdlclkp), each either straight or through one park gate: a
+    kit or2 whose two inputs are the clock port and the PD port themselves and whose output
+    reaches that gate's CLK pin alone (CLK OR PD, which holds the gate's CLK pin high in
+    power-down). No other gate, buffer, inverter or cell of the clock tree sits between the
+    CLK port and the gate, and there is at least one such gate;
   - every flop's clock pin (CLK, CLK_N) and every latch's enable (GATE, GATE_N) traces back,
     through clock-tree buffers and inverters only, to a clock gate's GCLK.
 Anything else, a netlist it cannot read or a netlist without a flop included, fails
@@ -19,6 +22,7 @@ import sys
 
 KIT = "sky130_fd_sc_hd__"
 ICG = re.compile(r"^sky130_fd_sc_hd__s?dlclkp_\d+$")
+PARK = re.compile(r"^sky130_fd_sc_hd__or2_\d+$")
 # flops: dff-style cells with a clock pin; latches: dl* other than the gates and delay cells
 FLOP = re.compile(r"^sky130_fd_sc_hd__(s?df|sedf|edf)\w*$")
 LATCH = re.compile(r"^sky130_fd_sc_hd__(dlx|dlr)\w*$")
@@ -85,7 +89,31 @@ def parse(text):
     return ports, insts, aliases
 
 
-def check(text, clock="clk"):
+def park_faults(cell, inst, pins, clk_net, pd_net, loads, find):
+    """Faults of one gate on the raw clock taken as the park gate CLK OR PD (empty: it is)."""
+    if not PARK.match(cell):
+        return [f"{cell} {inst} is on the raw clock, ahead of the clock gate"]
+    faults = []
+    if set(pins) != {"A", "B", "X"}:
+        faults.append(f"park gate {cell} {inst}: pins {', '.join(sorted(pins))}, not A, B, X")
+        return faults
+    ins = sorted(find(pins[p]) for p in ("A", "B"))
+    if pd_net is None:
+        faults.append(f"park gate {cell} {inst}: the netlist has no PD input port")
+    elif ins != sorted([clk_net, pd_net]):
+        other = [n for n in (find(pins["A"]), find(pins["B"])) if n != clk_net]
+        faults.append(f"park gate {cell} {inst}: inputs are not the clock port and the PD "
+                      f"port themselves (other input: net {other[0] if other else clk_net})")
+    out = find(pins["X"])
+    sinks = loads.get(out, [])
+    if len(sinks) != 1 or not (ICG.match(sinks[0][0]) and sinks[0][2] == "CLK"):
+        names = ", ".join(f"{c} {i} pin {p}" for c, i, p in sinks) or "nothing"
+        faults.append(f"park gate {cell} {inst}: its output reaches {names}, "
+                      "not one clock gate's CLK pin alone")
+    return faults
+
+
+def check(text, clock="clk", pd="pd"):
     """Returns a list of faults (empty: the netlist passes)."""
     try:
         ports, insts, aliases = parse(text)
@@ -121,14 +149,24 @@ def check(text, clock="clk"):
     icgs = [(inst, pins) for cell, inst, pins in insts if ICG.match(cell)]
     if not icgs:
         faults.append("no kit clock gate (dlclkp) in the netlist")
-    for cell, inst, pin in loads.get(clk_net, []):
-        if not (ICG.match(cell) and pin == "CLK"):
-            faults.append(f"{cell} {inst} pin {pin} is on the raw clock, ahead of the clock gate")
-    for inst, pins in icgs:
-        if find(pins.get("CLK", "")) != clk_net:
-            faults.append(f"clock gate {inst}: CLK is not the clock port itself "
-                          f"(net {pins.get('CLK')})")
+    pd_net = find(pd) if ports.get(pd) == "input" else None
+    if pd_net is not None and pd_net in drivers:
+        pd_net = None
     by_inst = {inst: pins for cell, inst, pins in insts}
+    parked = set()   # outputs of park gates that passed
+    for cell, inst, pin in loads.get(clk_net, []):
+        if ICG.match(cell) and pin == "CLK":
+            continue
+        f = park_faults(cell, inst, by_inst[inst], clk_net, pd_net, loads, find)
+        if f:
+            faults += f
+        else:
+            parked.add(find(by_inst[inst]["X"]))
+    for inst, pins in icgs:
+        net = find(pins.get("CLK", ""))
+        if net != clk_net and net not in parked:
+            faults.append(f"clock gate {inst}: CLK is neither the clock port itself nor "
+                          f"CLK OR PD (net {pins.get('CLK')})")
     seq = 0
     for cell, inst, pins in insts:
         if FLOP.match(cell):
@@ -166,6 +204,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("netlist")
     ap.add_argument("--clock", default="clk")
+    ap.add_argument("--pd", default="pd")
     a = ap.parse_args()
     try:
         with open(a.netlist) as f:
@@ -173,13 +212,13 @@ def main():
     except OSError as e:
         print(f"check_clock_root: FAIL: {e}")
         return 1
-    faults = check(text, a.clock)
+    faults = check(text, a.clock, a.pd)
     for f in faults:
         print(f"check_clock_root: FAIL: {f}")
     if faults:
         return 1
     print(f"check_clock_root: PASS: {a.netlist}: the clock port reaches only the clock gate, "
-          "and every flop and latch is clocked from its GCLK")
+          "straight or through CLK OR PD, and every flop and latch is clocked from its GCLK")
     return 0
 
 
