@@ -22,6 +22,7 @@ module gb_ctrl (clamp,
  wire ready_q;
  wire s1;
  wire s2;
+ wire \u_clkgate.clk_park ;
  wire net;
  wire net8;
  wire clknet_1_0__leaf_gclk;
@@ -37,6 +38,10 @@ module gb_ctrl (clamp,
     .Y(net2));
  sky130_fd_sc_hd__inv_1 _5_ (.A(s2),
     .Y(_0_));
+ sky130_fd_sc_hd__dfstp_1 \clamp_q$_DFF_PP1_  (.D(_0_),
+    .Q(clamp_q),
+    .SET_B(net8),
+    .CLK(clknet_1_1__leaf_gclk));
  sky130_fd_sc_hd__clkbuf_8 clkbuf_0_gclk (.A(gclk),
     .X(clknet_0_gclk));
  sky130_fd_sc_hd__clkbuf_8 clkbuf_1_0__f_gclk (.A(clknet_0_gclk),
@@ -54,18 +59,14 @@ module gb_ctrl (clamp,
     .X(clamp));
  sky130_fd_sc_hd__buf_6 place8 (.A(net2),
     .X(hdr_en));
- sky130_fd_sc_hd__dfstp_1 \pre_f_q$_DFF_PP1_  (.D(_0_),
-    .Q(clamp_q),
-    .SET_B(net8),
-    .CLK(clknet_1_1__leaf_gclk));
  sky130_fd_sc_hd__dfrtp_1 \ready_q$_DFF_PP0_  (.D(s2),
     .Q(ready_q),
     .RESET_B(net8),
-    .CLK(clknet_1_0__leaf_gclk));
+    .CLK(clknet_1_1__leaf_gclk));
  sky130_fd_sc_hd__dfrtp_1 \s1$_DFF_PP0_  (.D(net),
     .Q(s1),
     .RESET_B(net8),
-    .CLK(clknet_1_1__leaf_gclk));
+    .CLK(clknet_1_0__leaf_gclk));
  sky130_fd_sc_hd__conb_1 \s1$_DFF_PP0__1  (.HI(net));
  sky130_fd_sc_hd__dfrtp_1 \s2$_DFF_PP0_  (.D(s1),
     .Q(s2),
@@ -73,5 +74,8 @@ module gb_ctrl (clamp,
     .CLK(clknet_1_0__leaf_gclk));
  sky130_fd_sc_hd__dlclkp_1 \u_clkgate.u_icg  (.GATE(net8),
     .GCLK(gclk),
-    .CLK(clk));
+    .CLK(\u_clkgate.clk_park ));
+ sky130_fd_sc_hd__or2_2 \u_clkgate.u_park  (.A(clk),
+    .B(pd),
+    .X(\u_clkgate.clk_park ));
 endmodule

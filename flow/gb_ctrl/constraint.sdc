@@ -33,6 +33,16 @@ set_input_delay -clock clk -min 5.0 [get_ports pd]
 # flops. Only PD's rise has the 1.5 ns setup to meet.
 set_false_path -fall_from [get_ports pd] -to [get_ports {ready clamp pre_f}]
 
+# PD in the clock network: CLK OR PD (u_clkgate.u_park, rtl/gb_clkgate.sv) ahead of the clock
+# gate parks the gate's CLK pin high while PD = 1. STA infers a clock-gating check on that OR
+# which asks PD to move only while CLK is high; PD rises in CLK's low phase by design, and
+# the OR's rise it makes there closes the gate's latch while GATE falls with PD, so at most
+# one GCLK edge reaches flops that PD is resetting (rtl/gb_ctrl.sv). That one inferred check
+# is disabled; the clock itself is propagated through the OR from CLK, and PD's paths stay
+# timed as data: its setup at the clock gate's GATE, its recovery and removal at the flops,
+# and its rise to READY, CLAMP, PRE_F and HDR_EN.
+set_disable_inferred_clock_gating [get_cells u_clkgate.u_park]
+
 # Outputs: 0.7 ns of periphery ahead of the next edge's capture (gb_inreg samples READY as
 # EN); no hold requirement beyond the capture flop's own, which the periphery's delay covers.
 # HDR_EN gets the same budget (the header turns off with the rest of SLEEP).
