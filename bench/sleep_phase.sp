@@ -1,15 +1,20 @@
-* sleep_phase: gurnard-bank whole macro, the two other ends of the PD pin timing.
+* sleep_phase: gurnard-bank whole macro, the other ends of the PD pin timing
 * PD setup: PD rises PD_SETUP (1.5 ns) before a CLK rise that offers a write of 0x00 to word 0
 * (0xFF); that edge, and every edge asleep (each offers a read of word 0), must be no access,
 * and DOUT must hold word 31 (0x00), read just before. Wake settling: PD falls 0.3 ns before the edge
 * that the synchroniser catches, the phase that leaves the least time before READY (20 ns
 * with N_WAKE = 1, against 30 ns after a release just after an edge): VDDP and every bitline
 * must be within 5% of VDD when READY rises, and the eight words of the sleep bench intact.
+* Then three short sleeps released 0.1, 2.5 and 4.9 ns after an edge E, while CLK is high:
+* READY must rise on edge E + 2 + N_WAKE, with no access before it.
 * bench/post/sleep_phase.py gives bits_correct (64), vddp_gap_ready_pct, bl_gap_ready_pct,
 * pd_to_sleep_ns (PD's rise to the last of READY, CLAMP and PRE_F at SLEEP's values),
-* wl_max_mv (highest WL from PD's rise to the first access after wake), dout_hold and
-* vddp_release_mv. The sequence is tools/gen_cases.py's sleep_phase().
-* gb_core on transistors, gb_ctrl co-simulated; every block is the schematic.
+* wl_max_mv (highest WL from PD's rise to the first access after wake), dout_hold,
+* vddp_release_mv, and for the releases while CLK is high ready_edge_rel_0p1, _2p5, _4p9
+* (edges from E to READY's rise), clk_high_wl_max_mv and clk_high_bits_correct (48). The
+* sequence is tools/gen_cases.py's sleep_phase().
+* gb_core on transistors (gb_slice as signoff hands it over: its extraction, the other blocks
+* their schematics), gb_ctrl co-simulated.
 .include $ROOT/netlist/gb_core.sp
 .include $ROOT/bench/inc/gb_ctrl_cosim.sp
 * gb_ctrl's output delay: a slow flop's (dfrtp_1 at ss, 1.62 V, -40 C: 0.6-0.7 ns), so PD's
@@ -31,6 +36,8 @@ xctrl pd clk ready clamp pre_f hdr_en vdd 0 gb_ctrl_cosim tcq={ctrl_tcq}
 + v(xcore.xs4.blb) v(xcore.bl1_4) v(xcore.blb1_4) v(xcore.xs5.bl) v(xcore.xs5.blb)
 + v(xcore.bl1_5) v(xcore.blb1_5) v(xcore.xs6.bl) v(xcore.xs6.blb) v(xcore.bl1_6)
 + v(xcore.blb1_6) v(xcore.xs7.bl) v(xcore.xs7.blb) v(xcore.bl1_7) v(xcore.blb1_7)
+* KLU: the sparse solver for this large transient (not for .noise, which it breaks)
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -9,6 +9,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "bench", "post"))
 import gbwave  # noqa: E402
 import rsnm  # noqa: E402
+import sleep_phase  # noqa: E402
 from gbwave import Wave, gen_cases  # noqa: E402
 
 CASES = os.path.join(HERE, "cases", "post")
@@ -263,6 +264,94 @@ def test_bits_correct_refuses_a_mid_level():
     assert gbwave.read_word(w, k, 1.8) is None
     good, miss = gbwave.bits_correct(w, [(k, 3, 0x01)], 1.8)
     assert good == 0 and len(miss) == 1, (good, miss)
+
+
+# sleep_phase: READY's edge after a release, the highest wordline over spans ---------------------
+
+def _release_wave(t_rel, t_ready, ready_at_release=0.0):
+    """PD falls at t_rel (ns), READY rises at t_ready (ns; None: never), 0.1 ns edges."""
+    ready = [(0, ready_at_release)]
+    if t_ready is not None:
+        ready += [(t_ready - 0.05, ready_at_release), (t_ready + 0.05, 1.8)]
+    return wave(420 * NS, 0.02 * NS, pd=[(0, 1.8), (t_rel - 0.05, 1.8), (t_rel + 0.05, 0.0)],
+                ready=ready)
+
+
+def test_ready_rise_edge_known_edge_and_one_early():
+    e = gen_cases.edge
+    w = _release_wave(e(35) + 0.1, e(38) + 0.6)
+    assert sleep_phase.ready_rise_edge(w, (e(35) + 0.1) * NS, 415 * NS, 1.8) == 38
+    w = _release_wave(e(35) + 0.1, e(37) + 0.6)
+    assert sleep_phase.ready_rise_edge(w, (e(35) + 0.1) * NS, 415 * NS, 1.8) == 37
+    w = _release_wave(e(35) + 4.9, e(38) + 2.9)
+    assert sleep_phase.ready_rise_edge(w, (e(35) + 4.9) * NS, 415 * NS, 1.8) == 38
+
+
+def test_ready_rise_edge_refuses_a_rise_between_edges_none_or_one_already_high():
+    e = gen_cases.edge
+    t_rel = (e(35) + 2.5) * NS
+    fails(sleep_phase.ready_rise_edge, _release_wave(e(35) + 2.5, e(38) + 5.0), t_rel,
+          415 * NS, 1.8)
+    fails(sleep_phase.ready_rise_edge, _release_wave(e(35) + 2.5, None), t_rel, 415 * NS, 1.8)
+    fails(sleep_phase.ready_rise_edge, _release_wave(e(35) + 2.5, e(38) + 0.6, 1.8), t_rel,
+          415 * NS, 1.8)
+    # a rise after the window's end is none
+    fails(sleep_phase.ready_rise_edge, _release_wave(e(35) + 2.5, e(38) + 0.6), t_rel,
+          e(38) * NS, 1.8)
+
+
+def test_ready_rise_edge_without_ready_fails():
+    w = wave(420 * NS, 0.02 * NS, pd=[(0, 1.8), (355.05, 1.8), (355.15, 0.0)])
+    fails(sleep_phase.ready_rise_edge, w, 355.1 * NS, 415 * NS, 1.8)
+
+
+def test_in_clk_high_known_margin_and_outside():
+    e = gen_cases.edge
+    clk = [(0, 0.0), (e(3) - 0.05, 0.0), (e(3) + 0.05, 1.8), (e(3) + 4.95, 1.8),
+           (e(3) + 5.05, 0.0)]
+    w = wave(60 * NS, 0.01 * NS, clk=clk)
+    near(sleep_phase.in_clk_high(w, (e(3) + 4.9) * NS, 3, 1.8), 0.1 * NS, 1e-12, "to the fall")
+    near(sleep_phase.in_clk_high(w, (e(3) + 0.1) * NS, 3, 1.8), 4.9 * NS, 1e-12, "early")
+    fails(sleep_phase.in_clk_high, w, (e(3) + 5.1) * NS, 3, 1.8)     # after the fall
+    fails(sleep_phase.in_clk_high, w, (e(3) - 0.1) * NS, 3, 1.8)     # before the rise
+    fails(sleep_phase.in_clk_high, w, (e(2) + 1.0) * NS, 2, 1.8)     # no edge 2 in the wave
+
+
+def _wordline_wave(peaks):
+    """16 wordlines over 60 ns at 0.1 ns, each peak (row, t_ns, volts) a 1 ns triangle."""
+    ts = [i * 0.1 * NS for i in range(601)]
+    cols = [ts]
+    for r in range(16):
+        pts = [(0, 0.0)]
+        for row, t, v in sorted(p for p in peaks if p[0] == r):
+            pts += [(t - 0.5, 0.0), (t, v), (t + 0.5, 0.0)]
+        cols.append(pwl([(t * NS, v) for t, v in pts], ts))
+    return Wave.from_columns(["time"] + [f"v(xcore.wl{r})" for r in range(16)], cols)
+
+
+def test_highest_wordline_over_spans_both_orders():
+    a, b = (5 * NS, 15 * NS), (25 * NS, 35 * NS)
+    outside = (12, 50, 1.8)   # a full wordline outside both spans counts for nothing
+    w = _wordline_wave([(3, 10, 0.30), (9, 30, 0.05), outside])
+    near(sleep_phase.highest_wordline(w, [a, b]), 0.30, 1e-6, "worst in the first span")
+    near(sleep_phase.highest_wordline(w, [b, a]), 0.30, 1e-6, "spans in the other order")
+    near(sleep_phase.highest_wordline(w, [b]), 0.05, 1e-6, "second span alone")
+    w = _wordline_wave([(3, 10, 0.05), (9, 30, 0.30), outside])
+    near(sleep_phase.highest_wordline(w, [a, b]), 0.30, 1e-6, "worst in the second span")
+    near(sleep_phase.highest_wordline(w, [b, a]), 0.30, 1e-6, "second span first")
+
+
+def test_highest_wordline_missing_vector_or_empty_span_fails():
+    w = _wordline_wave([(3, 10, 0.3)])
+    fails(sleep_phase.highest_wordline, w, [(70 * NS, 80 * NS)])
+    w15 = Wave.from_columns(["time"] + [f"v(xcore.wl{r})" for r in range(15)],
+                            [[0.0, 1 * NS]] + [[0.0, 0.0]] * 15)
+    fails(sleep_phase.highest_wordline, w15, [(0.0, 1 * NS)])
+
+
+def test_release_name():
+    assert [sleep_phase.release_name(x) for x in gen_cases.CLK_HIGH_RELEASES] == \
+        ["0p1", "2p5", "4p9"]
 
 
 # the read-SNM square -----------------------------------------------------------------------------

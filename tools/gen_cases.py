@@ -212,6 +212,9 @@ def sleep():
 PD_SETUP = 1.5              # ns before the CLK rise: PD's latest rise
 PD_RELEASE_BEFORE = 0.3     # ns before an edge: the release that edge captures (least wake)
 PHASE_SLEEP_EDGES = 10      # 100 ns asleep: VDDP discharged, so the wake ramps from 0 V
+# Releases while CLK is high, after the wake-settling case: the clock root's OR (CLK OR PD)
+# keeps the clock gate parked until CLK falls, so edge E + 1 catches a release after edge E
+CLK_HIGH_RELEASES = (0.1, 2.5, 4.9)   # ns after an edge
 
 
 def sleep_phase():
@@ -244,7 +247,55 @@ def sleep_phase():
     r = case.ready_rise_edge + 1  # EN is sampled high only on the edge after READY rises
     wake_and_read(case, capture, r, e0)
     case.lowready = (case.sleep_from, r)
+    case.asleep = [(case.sleep_from, r)]
+    case.clk_high = []
+    last = r + len(SLEEP_WORDS) - 1
+    for after in CLK_HIGH_RELEASES:
+        last = clk_high_wake(case, last, after)
+    case.n_edges = last + 2
     return case
+
+
+def clk_high_wake(case, last, after):
+    """A short sleep released while CLK is high, after the read at edge last: PD rises
+    PD_SETUP before edge E = last + 1 and falls `after` ns past E. Edge E + 1 catches it, READY
+    rises at E + 2 + N_WAKE; edges E .. E + 2 + N_WAKE offer the idle bus and complement
+    writes of words 31 and 0, which must be no access; then word 0 (0xFF) and word 31 (0x00)
+    are read, so that a write taken early or a read not taken shows. Returns the last edge."""
+    e = last + 1
+    case.pd_event(edge(e) - PD_SETUP, 1)
+    t_rel = edge(e) + after
+    case.pd_event(t_rel, 0)
+    ready = e + 2 + N_WAKE
+    for j, kk in enumerate(range(e, ready + 1)):
+        if j % 2 == 0:
+            case.op(kk, 'W', 0, 0x00)                               # idle bus
+        else:
+            w = 31 if j % 4 == 1 else 0
+            case.op(kk, 'W', w, SLEEP_DATA[w] ^ 0xFF)              # complement write
+    r = ready + 1
+    case.op(r, 'R', 0)
+    case.op(r + 1, 'R', 31)
+    case.asleep.append((e, r))
+    case.clk_high.append({"after_ns": after, "edge": e, "release_ns": t_rel,
+                          "ready_rise_edge": ready, "reads": (r, r + 1)})
+    return r + 1
+
+
+def phase_expected(case):
+    """(edge, addr, value) for every read that is an access in sleep_phase(): the edges of
+    each span of case.asleep, from a PD rise to its wake's first access, are no access."""
+    array = dict(case.array0)
+    out = []
+    for k in sorted(case.ops):
+        if k < case.ready[0] or any(a <= k < b for a, b in case.asleep):
+            continue
+        kind, addr, data = case.ops[k]
+        if kind == 'W':
+            set_word(array, addr, data)
+        elif kind == 'R':
+            out.append((k, addr, word_of(array, addr)))
+    return out
 
 
 def power():

@@ -27,7 +27,10 @@
 // Sleeps: PD rises in the second half of a cycle, 5.0 to 8.5 ns after the edge (8.5 ns is
 // its setup limit, 1.5 ns before the next edge: every third sleep and the first), with a
 // write of a word's complement offered at that next edge; the macro sleeps 1 to 20 cycles;
-// PD falls at a random phase at least 0.1 ns from an edge. On every edge while READY is low
+// PD falls at a random phase at least 0.1 ns from an edge; three more sleeps, before the last
+// read-back, release PD 0.1, 2.5 and 4.9 ns after an edge E (CLK high, the clock root's OR
+// parked until CLK falls): READY must rise at E + 2 + N_WAKE, the first edge after CLK's
+// fall being the one that catches it. On every edge while READY is low
 // one of these is offered: a write of a word's complement, a read, the idle bus (A = 0,
 // RW = 0, DIN = 0x00) or A = 0, RW = 0 with word 0's complement (DR-6). After each wake,
 // word 0 and every word that such an offered write addressed are read back.
@@ -117,7 +120,8 @@ module gb_fsm_tb;
     logic [7:0] cyc_word;
     // counts
     int n_access = 0, n_read = 0, n_write = 0, n_read_checked = 0, n_sleep = 0,
-        n_sleep_limit = 0, n_offered = 0, n_wake_checked = 0;
+        n_sleep_limit = 0, n_offered = 0, n_wake_checked = 0, n_rel_clk_high = 0,
+        n_rel_fixed = 0;
 
     initial for (int w = 0; w < 32; w++) begin ref_ok[w] = 1'b0; ref_mem[w] = 8'bx; end
 
@@ -265,12 +269,14 @@ module gb_fsm_tb;
         n_offered++;
     endtask
 
-    // PD falls at a random phase p, 0.1 to 9.9 ns after an edge, with traffic on every edge
-    // until READY is expected; then word 0 and every word offered a write are read back.
-    task automatic release_and_wake();
+    // PD falls at phase p, 0.1 to 9.9 ns after an edge (random where fixed_ps < 0), with
+    // traffic on every edge until READY is expected; then word 0 and every word offered a
+    // write are read back.
+    task automatic release_and_wake(input int fixed_ps = -1);
         int p_ps;
         offer_not_ready();
-        p_ps = 100 + urand(9801);           // 0.100 .. 9.900 ns after an edge
+        p_ps = fixed_ps >= 0 ? fixed_ps : 100 + urand(9801);   // 0.100 .. 9.900 ns after an edge
+        if (p_ps < 5000) n_rel_clk_high++;
         if (p_ps >= 5000) begin             // before the coming edge
             #((p_ps - 5000) / 1000.0);
             PD = 1'b0;
@@ -291,7 +297,7 @@ module gb_fsm_tb;
 
     // A sleep: a write of a word's complement offered at the coming edge; PD rises 0 to 3.5 ns
     // after the fall (3.5 ns: the setup limit); 1 to 20 cycles asleep; the wake.
-    task automatic sleep(input bit at_limit);
+    task automatic sleep(input bit at_limit, input int rel_ps = -1);
         logic [4:0] a;
         real d;
         a = urand(32);
@@ -310,7 +316,7 @@ module gb_fsm_tb;
             offer_not_ready();
             @(negedge CLK);
         end
-        release_and_wake();
+        release_and_wake(rel_ps);
     endtask
 
     task automatic report();
@@ -327,6 +333,8 @@ module gb_fsm_tb;
         $display("RESULT sleeps_at_pd_setup_limit %0d", n_sleep_limit);
         $display("RESULT wakes_checked %0d", n_wake_checked);
         $display("RESULT edges_offered_while_not_ready %0d", n_offered);
+        $display("RESULT releases_clk_high %0d", n_rel_clk_high);
+        $display("RESULT releases_0p1_2p5_4p9_ns %0d", n_rel_fixed);
         for (int i = 0; i < N_CHK; i++)
             if (chk_fail[i] > 0) $display("CHECK %s %0d", chk_name[i], chk_fail[i]);
         $finish;
@@ -356,6 +364,12 @@ module gb_fsm_tb;
             end
             if (urand(2) == 0) access(urand(32), 1'b1, 8'h00);
             else               access(urand(32), 1'b0, urand(256));
+        end
+        // releases 0.1, 2.5 and 4.9 ns after an edge (CLK high), each followed by a read-back
+        for (int i = 0; i < 3; i++) begin
+            sleep(1'b0, i == 0 ? 100 : i == 1 ? 2500 : 4900);
+            n_rel_fixed++;
+            for (int w = 0; w < 32; w++) access(w, 1'b1, 8'h00);
         end
         // every word read back, a sleep at the setup limit, every word again
         for (int w = 0; w < 32; w++) access(w, 1'b1, 8'h00);
