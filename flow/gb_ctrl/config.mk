@@ -20,7 +20,7 @@ export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # Output ports get the flow's buffers (the real drivers of READY, CLAMP, PRE_F and HDR_EN into
-# the periphery); the inputs none: CLK's only load is the clock gate (R-5), and a buffer on PD
+# the periphery); the inputs none: CLK's only load is the clock root's OR (R-5), and a buffer on PD
 # would spend 0.25 ns of PD's 0.8 ns to the outputs at the slow corner.
 export BUFFER_PORTS_ARGS = -outputs
 

@@ -50,7 +50,8 @@ done
   cat "$RES/6_final.v"
 } > "$ROOT/netlist/gb_ctrl_mapped.v"
 
-# Clock root: nothing ahead of the clock gate, every flop and latch behind its GCLK.
+# Clock root: nothing but CLK OR PD ahead of the clock gate, every flop and latch behind
+# its GCLK.
 python3 tools/check_clock_root.py "$ROOT/netlist/gb_ctrl_mapped.v" || fail "clock-root check"
 
 # Detailed route's DRC report: one "violation type:" entry a violation. An empty report is

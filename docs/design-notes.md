@@ -411,6 +411,49 @@ grows by 0.11 ns. The whole CI run's figures are in the README.
   through the bench's supply impedance (2 ohm, 0.5 nH, 20 pF), where 1 mV on the 20 pF over
   the 100 ns window is 0.2 uA; the two agree within that.
 
+### gb_ctrl's clock gate drew 1.7 uA asleep: CLK OR PD ahead of it (power-down attempt a)
+- What failed: asleep with CLK running, gb_ctrl's own VDD current pd_fsm_ua was 1.6959 uA at
+  ff_hot (sleep bench, `signoff sim signoff/gurnard.toml sleep --corner ff_hot -j 1` on
+  f40de26; gb_slice extracted, gb_ctrl's routed netlist on the kit cells' extracted
+  transistors), against gb_ctrl's 0.1 uA in the stretch budget.
+- Cause: dlclkp_1's latch and its clock inverter follow its CLK pin whatever the enable:
+  about 8.4 fF switched at 1.98 V and 100 MHz.
+- Fix: CLK OR PD ahead of the gate (sky130_fd_sc_hd__or2_2 in rtl/gb_clkgate.sv) holds the
+  gate's CLK pin high while PD = 1. CLK AND NOT PD was not taken: a release while CLK is high
+  would raise that pin with the latch still open and make an edge at the release, READY one
+  edge early and the idle bus written to word 0. The clock-root check allows exactly this
+  one gate (its inputs the CLK and PD ports, its output the gate's CLK pin alone). STA infers
+  a clock-gating check on the OR that asks PD to move only while CLK is high; PD rises while
+  CLK is low by design, and the one edge the OR can make there re-takes values that PD is
+  resetting, so that inferred check is disabled in the SDC and PD stays timed as data.
+- Figures (branch clk): fsm_flow (`signoff sim ... fsm_flow`, ORFS 59 s): setup slack
+  0.1162 ns at the slow Liberty, hold 0.1692 ns at the fast, 0 route violations, clock-root
+  check passed on the routed netlist, now 20 cells. Sleep bench at ff_hot, same command and
+  netlists: pd_fsm_ua 0.052 uA (from 1.6959). On the sleep bench's present definition
+  (VDD only, the pins' charge not yet counted) pd_current_ua reads 3.2404 uA (from 4.9109)
+  and pd_vdd_ua 3.3215 uA (from 4.9685); wake_ns 41.462 ns (41.473), 64 bits retained. The
+  stretch row (3 uA) is still missed on that definition.
+- The releases while CLK is high, 0.1, 2.5 and 4.9 ns after an edge E: in the fsm bench
+  (Icarus; failures 0, READY on E + 3 and every word read back after each) and as three short
+  sleeps appended to the sleep_phase deck (gb_slice extracted, gb_ctrl co-simulated): READY
+  rose on E + 3 after each at tt, ss_cold and ff_hot, the highest wordline from each PD rise
+  to its wake's first read 3.81 mV (tt), 2.63 mV (ss_cold) and 5.3 mV (ff_hot), 48 of 48
+  bits read after the wakes; every row of the deck held at the three corners (fs_hot and
+  sf_cold not run), and its older figures did not move (tt: vddp_gap_ready_pct 0.965,
+  pd_to_sleep_ns 0.922, bits_correct 64, as on f40de26).
+  The planted clkgate_and_not_pd (CLK AND NOT PD in the simulation model) fails logic_bench
+  with 217 failures (fsm bench on a patched copy; signoff's faults check itself was not run:
+  it begins with a clean run of every row).
+- The 4.9 ns release: the PD source's 0.1 ns ramp starts 0.05 ns before CLK's fall ramp, and
+  at the macro's pins PD crossed VDD/2 0.072 ns (tt) and 0.071 ns (ss_cold) before CLK did;
+  the post stops if a release falls outside CLK's high phase at the pins.
+- Run time of sleep_phase at tt (`signoff sim`, one thread, another whole-macro run beside
+  it): 486 s wall, 482 s user on f40de26 (36 edges, no KLU); 510 s wall, 507 s user with the
+  three sleeps (54 edges) and KLU; 775 s wall, 772 s user with the three sleeps and without
+  KLU (a copy with `.option klu` removed), every figure equal to the last digit. So the three
+  sleeps cost 60 % more transient and KLU takes it back but for 5 %. ss_cold 455 s, ff_hot
+  510 s wall with KLU.
+
 ## CI time
 
 ### addr's two runs formed the run's tail
