@@ -451,7 +451,7 @@ grows by 0.11 ns. The whole CI run's figures are in the README.
   it): 486 s wall, 482 s user on f40de26 (36 edges, no KLU); 510 s wall, 507 s user with the
   three sleeps (54 edges) and KLU; 775 s wall, 772 s user with the three sleeps and without
   KLU (a copy with `.option klu` removed), every figure equal to the last digit. So the three
-  sleeps cost 60 % more transient and KLU takes it back but for 5 %. ss_cold 455 s, ff_hot
+  sleeps cost 60 % more run time and KLU takes it back but for 5 %. ss_cold 455 s, ff_hot
   510 s wall with KLU.
 
 ## CI time
