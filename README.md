@@ -94,16 +94,19 @@ holds the last word read through writes and power-down.
 
 ![gb_ctrl](docs/gb_ctrl_layout.png)
 
-gb_ctrl (`rtl/gb_ctrl.sv`) takes CLK straight into the kit's clock gate,
-`sky130_fd_sc_hd__dlclkp_1` (`rtl/gb_clkgate.sv`; a behavioural latch and AND for Icarus),
-enabled by PD low; every flop (the two-flop synchroniser and the output flops) is behind
-it, so nothing of gb_ctrl is clocked in power-down (design review R-5). The stock ORFS flow
-takes it through sky130hd (`flow/gb_ctrl/`: config.mk, constraint.sdc; 60 x 60 um, 19
+gb_ctrl (`rtl/gb_ctrl.sv`) takes CLK OR PD (`sky130_fd_sc_hd__or2_2`) into the kit's clock
+gate, `sky130_fd_sc_hd__dlclkp_1` (`rtl/gb_clkgate.sv`; a behavioural OR, latch and AND for
+Icarus), enabled by PD low; every flop (the two-flop synchroniser and the output flops) is
+behind it. The OR parks the gate's clock pin high while PD = 1, so no node of gb_ctrl toggles
+in power-down with CLK running, and a release while CLK is high leaves the pin high until CLK
+falls, so the first gated edge is a real CLK rise (the fsm and sleep_phase benches release PD
+0.1, 2.5 and 4.9 ns after an edge and check the edge on which READY rises). The stock ORFS flow
+takes it through sky130hd (`flow/gb_ctrl/`: config.mk, constraint.sdc; 60 x 60 um, 20
 cells, the picture above from the routed GDS); the bench `fsm_flow` (`make fsm_flow`,
 `flow/gb_ctrl/run.sh`, about 55 s) runs the flow, the bench's own OpenSTA script on the
 routed netlist and SPEF at the kit's slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C)
 Liberty, one corner a session with a 5% derate, counts the detailed route's DRC
-violations, checks that nothing stands between the CLK port and the clock gate
+violations, checks that only that OR stands between the CLK port and the clock gate
 (`tools/check_clock_root.py`), and rewrites the committed generated netlist
 `netlist/gb_ctrl_mapped.v`. The sleep bench runs that netlist on the kit's cells extracted
 from their Magic layouts with junctions (`make fsm_spice`: `flow/gb_ctrl/extract_cells.tcl`,
@@ -114,7 +117,9 @@ in the second half of a cycle, 1.5 ns before the next edge), READY, CLAMP, PRE_F
 have 0.7 ns of output delay (the periphery, as in the sleep_phase bench), so PD's rise
 reaches them within 0.8 ns less 0.1 ns of clock uncertainty; PD's fall moves none of them
 through their output gates (false path, proved in the SDC); recovery and removal of PD at
-the flops and its setup at the clock gate are timed in the same window.
+the flops and its setup at the clock gate are timed in the same window. The timer's inferred
+clock-gating check on the OR is disabled, since PD rises while CLK is low by design; PD is
+still timed as data through it.
 
 | figure | run | value | limit |
 |---|---|---|---|
