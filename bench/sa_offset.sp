@@ -2,22 +2,27 @@
 *
 * One bit as in the slice: gb_sa on ST/SB, the selected column 0 and the unselected
 * column 1 (cut off from the start) on it. Each bitline is 16 off access nfet_01v8 drains
-* (w = 0.42, as the bitcell's; 8 on cells holding 0, 8 holding 1), 5 fF of estimated met2
-* wire (80 um) and a precharge PMOS. The controls come from PWL sources with 100 ps edges
-* through sky130_fd_sc_hd__buf_4 on a bench supply, in the order of the read cycle:
-* PRE_B and SAP_B rise, column 0 develops its differential through its read pass,
-* RSEL_B0 rises (cut-off), SAE rises about 0.35 ns after RSEL_B0 passes 90 % (the cycle
-* asks for at least 50 ps), the latch resolves with no bitline on its nodes; then SAE
-* falls, SAP_B and PRE_B fall, and RSEL_B0 falls last, once ST/SB are back at VDDP.
+* (w = 0.42, as the bitcell's; 8 on cells holding 0, 8 holding 1), its wire and a
+* precharge PMOS. The wire loads are those of the drawn slice (extracted gb_slice, Magic,
+* wiring capacitance of each net in all): column 0's BL 13.8 and BLB 13.1 fF, taken as
+* 13.5 fF each; column 1's bitlines gb_column's 13 fF and the slice foot's stubs (BL1 2.1,
+* BLB1 1.9 fF), 15 fF each; ST 10.1 and SB 9.6 fF (all their wiring in the slice), 10 fF
+* each.
+* The controls come from PWL sources with 100 ps edges through sky130_fd_sc_hd__buf_4 on
+* a bench supply, in the order of the read cycle: PRE_B and SAP_B rise, column 0 develops
+* its differential through its read pass, RSEL_B0 rises (cut-off), SAE rises as gb_timing
+* fires it, about 120 ps after RSEL_B0 passes 90 % (80-160 ps in the macro), the latch
+* resolves with no bitline on its nodes; then SAE falls, SAP_B and PRE_B fall, and RSEL_B0
+* falls last, once ST/SB are back at VDDP.
 * WSEL0/1 stay low; the write lines hold data 0 (D low, DB high) as gb_wdrv does.
 *
 * Input: each bitline of column 0 is fed by a bench source through 2 kOhm (its source
 * impedance), BL0 at vdd - vcm + vd/2 and BLB0 at vdd - vcm - vd/2, with vcm = 60 mV (the
 * mean level of a 120 mV read, one bitline at VDDP). The sources fight the precharge
 * PMOS while PRE_B is low; once PRE_B rises the bitlines and, through the read pass, ST
-* and SB settle to their levels (tau = 2 kOhm x 45 fF = 90 ps) over the 1.1 ns window.
-* The cut-off then injects charge into ST/SB (about +60 mV common mode at tt), so the
-* differential held is vd plus the injection's own difference (125 mV held for 120 mV).
+* and SB settle to their levels (tau = 2 kOhm x 55 fF = 110 ps) over the 1.1 ns window.
+* The cut-off then injects charge into ST/SB (a common-mode step), so the differential
+* held is vd plus the injection's own difference (dv_st_mv, for 120 mV in).
 *
 * Search: in one run (one mismatch sample), vd is set by alterparam, the read is run to
 * 3.2 ns, and the latch's decision (ST above SB at the end: it read a 1) halves the step:
@@ -35,6 +40,10 @@
 .include $ROOT/netlist/gb_colmux.sp
 .param vd = 0
 .param vcm = 0.06
+* wire loads from the extracted gb_slice (above)
+.param cw_bl0 = 13.5f
+.param cw_bl1 = 15f
+.param cw_node = 10f
 
 * supplies: VDDP of the block, VDDB of the bench drivers and the storage nodes of the cells
 vvddp vddp 0 {vdd}
@@ -45,7 +54,7 @@ vpre  pre_i  0 pwl(0 0 0.5n 0 0.6n {vdd} 3.3n {vdd} 3.4n 0)
 vsap  sap_i  0 pwl(0 0 0.5n 0 0.6n {vdd} 3.3n {vdd} 3.4n 0)
 vrs0  rs0_i  0 pwl(0 0 1.6n 0 1.7n {vdd} 4.3n {vdd} 4.4n 0)
 vrs1  rs1_i  0 pwl(0 {vdd} 1n {vdd})
-vsae  sae_i  0 pwl(0 0 2.0n 0 2.1n {vdd} 3.2n {vdd} 3.3n 0)
+vsae  sae_i  0 pwl(0 0 1.75n 0 1.85n {vdd} 3.2n {vdd} 3.3n 0)
 vws0  ws0_i  0 pwl(0 0 1n 0)
 vws1  ws1_i  0 pwl(0 0 1n 0)
 * write lines held by the write driver (data 0) during the read
@@ -71,6 +80,9 @@ rinn inn blb0 2k
 xsa  st sb sae sap_b so_s so_r vddp 0 gb_sa
 xmx0 bl0 blb0 st sb d db rselb0 wsel0 vddp 0 gb_colmux
 xmx1 bl1 blb1 st sb d db rselb1 wsel1 vddp 0 gb_colmux
+* ST and SB wire in the slice
+cwst st 0 {cw_node}
+cwsb sb 0 {cw_node}
 
 * each SA output drives the set/reset latch input (an inv_1 gate, 2.3 fF) and 30 um of
 * wire (3 fF estimated)
@@ -80,7 +92,7 @@ cws so_s 0 3f
 cwr so_r 0 3f
 
 * column loads: 16 off access drains and the met2 wire on each bitline, precharge PMOS
-.subckt sa_bitline bl vdd vss
+.subckt sa_bitline bl vdd vss cw=5f
 xa0  bl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xa1  bl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xa2  bl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -97,18 +109,18 @@ xa12 bl vss vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xa13 bl vss vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xa14 bl vss vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xa15 bl vss vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw   bl vss 5f
+cw   bl vss {cw}
 .ends sa_bitline
 
-.subckt sa_column bl blb pre_b vddp vdd vss
-xbl  bl  vdd vss sa_bitline
-xblb blb vdd vss sa_bitline
+.subckt sa_column bl blb pre_b vddp vdd vss cw=5f
+xbl  bl  vdd vss sa_bitline cw={cw}
+xblb blb vdd vss sa_bitline cw={cw}
 xpt bl  pre_b vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb blb pre_b vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sa_column
 
-xcol0 bl0 blb0 pre_b vddp vddb 0 sa_column
-xcol1 bl1 blb1 pre_b vddp vddb 0 sa_column
+xcol0 bl0 blb0 pre_b vddp vddb 0 sa_column cw={cw_bl0}
+xcol1 bl1 blb1 pre_b vddp vddb 0 sa_column cw={cw_bl1}
 
 .control
 save v(st) v(sb) v(so_s) v(so_r) v(sae) v(rselb0) v(sap_b) v(vddp)
@@ -152,7 +164,7 @@ meas tran t_sae10 when v(sae) = $&vl rise = 1
 meas tran rs_p trig v(sae) val = $&vh rise = 1 targ v(so_s) val = $&vh rise = 1
 meas tran st_p find v(st) at = $&t_sae10
 meas tran sb_p find v(sb) at = $&t_sae10
-meas tran glp max v(so_r) from = 2n to = 3.2n
+meas tran glp max v(so_r) from = 1.75n to = 3.2n
 meas tran pr_p trig v(sap_b) val = $&vh fall = 1 targ lowp val = $&v95 rise = last
 let dvp = st_p - sb_p
 let cut_sae = 1e12 * (t_sae10 - t_cut)
@@ -174,7 +186,7 @@ meas tran t_sae10n when v(sae) = $&vl rise = 1
 meas tran rs_n trig v(sae) val = $&vh rise = 1 targ v(so_r) val = $&vh rise = 1
 meas tran st_n find v(st) at = $&t_sae10n
 meas tran sb_n find v(sb) at = $&t_sae10n
-meas tran gln max v(so_s) from = 2n to = 3.2n
+meas tran gln max v(so_s) from = 1.75n to = 3.2n
 meas tran pr_n trig v(sap_b) val = $&vh fall = 1 targ lown val = $&v95 rise = last
 let dvn = sb_n - st_n
 let rsp = $rsp

@@ -20,8 +20,9 @@ xc13 BL BLB WL13 Q13 QB13 VDD VSS gb_bitcell
 xc14 BL BLB WL14 Q14 QB14 VDD VSS gb_bitcell
 xc15 BL BLB WL15 Q15 QB15 VDD VSS gb_bitcell
 xpre BL BLB PRE_B VDDP gb_precharge
-* estimated wire loads: 16 cells x 3 um plus 25 um across into the slice's mux, on met2
-* (75 um, 0.1 fF/um)
-cbl BL VSS 7.5f
-cblb BLB VSS 7.5f
+* estimated wire loads, from the drawn column of the same rows: the extracted gb_slice's
+* BL 13.8 and BLB 13.1 fF (met2 over 16 cells between VSS shields, with their wordline
+* and cell coupling), 13 fF each until gb_column is drawn
+cbl BL VSS 13f
+cblb BLB VSS 13f
 .ends gb_column
