@@ -41,15 +41,16 @@ cases:
 	python3 tools/gen_cases.py
 
 # the drawn slice: layout/gb_slice.tcl (Magic on the kit's device generators) writes
-# build/layout/gb_slice.mag with its generated subcells, and gb_slice.gds
+# build/layout/gb_slice.mag with its generated subcells, and gb_slice.gds; the sense
+# amplifier gb_sa (layout/gb_sa.tcl), a subcell of the slice, in gb_sa.mag and gb_sa.gds
 layout: build/layout/gb_slice.mag
 
 build/layout/gb_slice.mag: layout/gb_slice.tcl layout/gb_draw.tcl layout/gb_bitcell.tcl \
-                           layout/gb_array.tcl layout/gb_foot.tcl
+                           layout/gb_array.tcl layout/gb_foot.tcl layout/gb_sa.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	$(MAGIC) layout/gb_slice.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@test -s build/layout/gb_slice.mag && test -s build/layout/gb_slice.gds || \
-	  { echo "layout: gb_slice.mag or gb_slice.gds not written"; tail -20 build/layout/magic.log; exit 1; }
+	@for f in gb_slice.mag gb_slice.gds gb_sa.mag gb_sa.gds; do test -s build/layout/$$f || \
+	  { echo "layout: $$f not written"; tail -20 build/layout/magic.log; exit 1; }; done
 
 # the main job: the whole-macro march at typical, one part (PART=0..3) or all four
 march: build

@@ -1,13 +1,13 @@
 # gb_slice.tcl: the drawn bit slice of gurnard-bank (netlist/gb_slice.sp), assembled from its
-# two parts: the foot (layout/gb_foot.tcl: sense amplifier, the read and write passes of both
-# columns, write driver, precharge) at the bottom, and the 16-cell column
-# (layout/gb_array.tcl, cells from layout/gb_bitcell.tcl) above it. Magic Tcl on the kit's
-# device generators, no router.
+# parts: the sense amplifier gb_sa (layout/gb_sa.tcl, its own cell, instance xsa) at the
+# bottom, the rest of the foot above it (layout/gb_foot.tcl: the read and write passes of
+# both columns, write driver, precharge), and the 16-cell column (layout/gb_array.tcl, cells
+# from layout/gb_bitcell.tcl) on top. Magic Tcl on the kit's device generators, no router.
 #
 # Run from the project's root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gb_slice.tcl
-# It writes build/layout/gb_slice.mag, its generated device cells and gb_slice.gds; nothing
-# it writes is committed.
+# It writes build/layout/gb_slice.mag, gb_sa.mag, their generated device cells, gb_slice.gds
+# and gb_sa.gds; nothing it writes is committed.
 #
 # Between the foot and the column runs a channel of ch_h um: BL and BLB step on met2 from
 # the foot's stubs to the column's lines (the column is centred on the foot's bitline pair,
@@ -16,16 +16,22 @@
 # (met1) are carried from the column's left edge out to the slice's left edge x = 0, where
 # gb_rowdec sits. Every port and probed net is labelled in this top cell by the part that
 # draws it: WL<r>, Q<r>, QB<r>, BL, BLB, VDD, VSS (column); BL1, BLB1, PRE_B, RSEL_B0/1,
-# WSEL0/1, SAP_B, SAE, QD, SO_S, SO_R, VDDP, VSS, ST, SB, D, DB (foot).
+# WSEL0/1, QD, VDDP, VSS, ST, SB, D, DB (foot); SAP_B, SAE, SO_S, SO_R (here, over gb_sa's).
 
 set gb_root [pwd]
-foreach f {gb_draw gb_bitcell gb_array gb_foot} {
+foreach f {gb_draw gb_bitcell gb_array gb_foot gb_sa} {
   source [file join $gb_root layout $f.tcl]
 }
 file mkdir [file join $gb_root build layout]
 cd [file join $gb_root build layout]
 
 drc off
+set gbf_ox 0.0
+set gbf_oy 0.0
+# the sense amplifier first, as its own cell (gb_sa.mag, gb_sa.gds)
+gb_sa_draw
+gds write gb_sa.gds
+
 load gb_slice -silent
 select top cell
 # a fresh drawing every run: the cell starts empty
@@ -34,6 +40,22 @@ snap internal
 
 set ch_h 1.4       ;# channel height: two met2 steps (0.26 um) and the met1 VSS strap, spaced
 set gb_foot_x0 0.0
+# gb_sa at the foot's origin, instance xsa as in the schematic; the ports of the slice that
+# it carries are labelled again here on short pieces of the same metal (LVS takes the top
+# cell's labels): SAE and SAP_B at the left edge, SO_R and SO_S at the bottom edge
+box ${gb_foot_x0}um 0um ${gb_foot_x0}um 0um
+set inst [getcell gb_sa child 0 0]
+select cell $inst
+identify xsa
+select clear
+gb_rect metal3 $gb_foot_x0 [expr {5.1-1.44}] [expr {$gb_foot_x0+0.33}] [expr {5.1-1.11}]
+gb_label SAE metal3 [expr {$gb_foot_x0+0.15}] [expr {5.1-1.275}]
+gb_rect metal3 $gb_foot_x0 [expr {10.0+$gb_sa_dy-0.165}] [expr {$gb_foot_x0+0.33}] [expr {10.0+$gb_sa_dy+0.165}]
+gb_label SAP_B metal3 [expr {$gb_foot_x0+0.15}] [expr {10.0+$gb_sa_dy}]
+foreach x {2.62 9.38} nm {SO_R SO_S} {
+  gb_rect metal2 [expr {$gb_foot_x0+$x-0.13}] 0 [expr {$gb_foot_x0+$x+0.13}] 0.3
+  gb_label $nm metal2 [expr {$gb_foot_x0+$x}] 0.1
+}
 gb_foot_draw $gb_foot_x0 0.0
 
 # the column, centred on the foot's BL/BLB pair

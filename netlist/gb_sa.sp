@@ -21,6 +21,16 @@ xpeq ST SAP_B SB VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * gm/C still resolves 120 mV in about 0.25 ns at ss_cold.
 xnst ST SB FOOT VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnsb SB ST FOOT VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Dummies of the drawn cross-quad (layout/gb_sa.tcl): two a side of the pair in each of its
+* two rows, gate on VSS, both strips on the node beside them (four on ST, four on SB).
+xdst1 ST VSS ST VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
+xdst2 ST VSS ST VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.2175 as=0.435 pd=1.79 ps=3.58
+xdst3 ST VSS ST VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
+xdst4 ST VSS ST VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.2175 as=0.435 pd=1.79 ps=3.58
+xdsb1 SB VSS SB VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
+xdsb2 SB VSS SB VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.2175 as=0.435 pd=1.79 ps=3.58
+xdsb3 SB VSS SB VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
+xdsb4 SB VSS SB VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.2175 as=0.435 pd=1.79 ps=3.58
 * Foot: carries both sides' discharge current; wider than the pair so its drop stays small.
 xnft FOOT SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -9,6 +9,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "bench", "post"))
 import gbwave  # noqa: E402
 import rsnm  # noqa: E402
+import sa_foot_caps  # noqa: E402
 from gbwave import Wave, gen_cases  # noqa: E402
 
 CASES = os.path.join(HERE, "cases", "post")
@@ -319,3 +320,35 @@ def test_rsnm_missing_empty_short_and_garbled_fail():
     fails(lambda p: rsnm.snm(*rsnm.load(p)), os.path.join(CASES, "empty.dat"))
     fails(rsnm.load, os.path.join(CASES, "rsnm_garbled.dat"))
     fails(rsnm.load, os.path.join(CASES, "rsnm_short_row.dat"))
+
+
+# gb_sa's ST-FOOT and SB-FOOT capacitances (sa_foot_caps) ------------------------------------
+
+def _sa_netlist(st_foot, sb_foot, extra=""):
+    return (".subckt gb_other ST FOOT\nC9 ST FOOT 5e-15\n.ends\n"
+            ".subckt gb_sa ST SB SAE SAP_B SO_S SO_R VDDP VSS\n"
+            "X1 ST SB foot VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3\n"
+            f"Cw0 ST foot {st_foot}\nCw1 foot SB {sb_foot}\nCw2 ST SB 1e-15\n"
+            "Cw3 SAE foot 2.7e-16\n" + extra + ".ends\n")
+
+
+def test_foot_caps_known_answer_both_orders():
+    st, sb = sa_foot_caps.foot_caps(_sa_netlist("6.0e-16", "3.0e-16", "Cw4 FOOT st 0.1f\n"))
+    near(st, 0.7e-15, 1e-21, "ST-FOOT, two capacitors, any order and case")
+    near(sb, 0.3e-15, 1e-21, "SB-FOOT")
+    near(sa_foot_caps.mismatch_pct(st, sb), 133.333, 0.01, "mismatch over the smaller")
+    st, sb = sa_foot_caps.foot_caps(_sa_netlist("3.0e-16", "0.6f"))
+    near(st, 0.3e-15, 1e-21, "ST-FOOT, swapped")
+    near(sb, 0.6e-15, 1e-21, "SB-FOOT, swapped (suffix f)")
+    near(sa_foot_caps.mismatch_pct(st, sb), 100.0, 0.01, "mismatch, swapped")
+    near(sa_foot_caps.mismatch_pct(0.61e-15, 0.6154e-15), 0.885, 0.01, "near match")
+
+
+def test_foot_caps_missing_and_garbled_fail():
+    fails(sa_foot_caps.foot_caps, _sa_netlist("6e-16", "x3e-16"))
+    fails(sa_foot_caps.foot_caps, _sa_netlist("6e-16", "-3e-16"))
+    fails(sa_foot_caps.foot_caps, _sa_netlist("6e-16", "3e-16").replace("Cw1 foot SB 3e-16\n", ""))
+    fails(sa_foot_caps.foot_caps, _sa_netlist("6e-16", "3e-16").replace("gb_sa", "gb_sb"))
+    fails(sa_foot_caps.foot_caps, _sa_netlist("6e-16", "3e-16", "C5 ST\n"))
+    fails(sa_foot_caps.foot_caps, "")
+    fails(sa_foot_caps.main, ["sa_foot_caps", os.path.join(CASES, "no_such_file.spice")])
