@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) -j $(JOBS)
 
 .PHONY: all build cases rtl layout fsm_spice fsm_flow unit test march march-all addr addr-all access sleep \
-        sleep_phase power rsnm sa_offset fsm rowdec wmargin header slice_read model plot-deps plots plot-fsm \
+        sleep_phase power rsnm sa_offset sa_offset_drawn fsm rowdec wmargin header slice_read model plot-deps plots plot-fsm \
         datasheet clean
 
 all: build
@@ -112,6 +112,10 @@ model: build
 # the drawn slice alone, extracted (signoff/slice.toml)
 slice_read: build
 	signoff sim signoff/slice.toml slice_read --corner $(CORNER) -j $(JOBS)
+
+# the drawn sense amplifier alone, extracted, in the drawn slice's loads (signoff/sa.toml)
+sa_offset_drawn: build
+	signoff sim signoff/sa.toml sa_offset_drawn --corner $(CORNER) -j $(JOBS)
 
 # the measurements' unit tests (bench/post), ending in `N passed, M failed`
 unit:

@@ -17,15 +17,15 @@
 # NMOS cross pair: a 2 x 2 cross-quad, A B over B A (A = xnst: drain ST, gate SB; B = xnsb:
 # drain SB, gate ST), 1.5 um fingers at L = 0.3 um. Each row is one diffusion of six fingers
 # at the gate pitch (0.59 um): two dummies, the pair, two dummies. A dummy's gate is on VSS
-# and both its strips on the node beside it, so every active finger has two fingers of
-# diffusion on each side. The centre strip of each row is FOOT; the foot device xnft (two
-# 2 um fingers) sits between the rows with its drain strip on the axis, so FOOT is one met2
-# line down the axis from the upper row through the foot device to the lower row. ST and
-# SB reach each row's strips and gates as mirror images about the axis, but where one of
-# them crosses the axis the other must cross at another height: in the lower row the gates
-# cross under the row (ST in met2 at the pads, SB a met1 stub lower), in the upper row the
-# drain groups cross over the row in met2 (SB at 7.55, ST at 8.0); each crossing passes
-# FOOT's axis line on the same layer and width.
+# and both its strips on the node beside it, so every active finger has at least two
+# fingers of the same diffusion on each side. The centre strip of each row is FOOT; the
+# foot device xnft (two 2 um fingers) sits between the rows with its drain strip on the
+# axis, so FOOT is one met2 line down the axis from the upper row through the foot device
+# to the lower row. ST and SB reach each row's strips and gates as mirror images about the
+# axis, except where they cross it, which they cannot do at one height: under the lower
+# row its gates cross (ST in met2 at the pads, SB a met1 stub lower, then met2), clear of
+# FOOT; over the upper row its drain groups cross in met2 (SB at 7.55, ST at 8.0), both
+# passing over that row's FOOT strip alike.
 
 set gb_sa_dy 4.2   ;# how far the VDDP rail and all above it stand higher than in the one-row foot
 
