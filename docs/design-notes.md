@@ -291,6 +291,100 @@ read passes), which slows the SA nodes' follow of the bitline through the 2 um r
 within the chain's fixed window: the differential held drops by a quarter and the access
 grows by 0.11 ns. The whole CI run's figures are in the README.
 
+## The sense amplifier as drawn (layout/gb_sa.tcl)
+
+### The offset bench was not the amplifier as used
+- What failed: sa_offset loaded each bitline with 5 fF of wire, ST and SB with none, and
+  fired SAE 355-373 ps after the cut-off (cut_to_sae_ps, 30 samples at tt); in the macro the
+  drawn slice carries 11-14 fF on each bitline and about 10 fF on each SA node, and SAE
+  comes 80-160 ps after the cut-off. gb_column's bitlines carried 7.5 fF against the
+  drawn column's 13.1-13.8 fF.
+- Cause: the bench's and gb_column's loads were estimates from before the slice was drawn.
+- Fix: the bench takes its loads from the extracted gb_slice (`signoff extract
+  signoff/slice.toml gb_slice`, each net's wiring capacitance in all): column 0's bitlines
+  13.5 fF, column 1's 15 fF (gb_column's 13 fF and the foot's stubs), ST and SB 10 fF
+  (10.12 and 9.61 fF before gb_sa was redrawn, 13 fF after: see below); SAE's source 0.25 ns
+  earlier, 114 ps after the cut-off at tt (cut_to_sae_ps, nominal run). gb_column's wire
+  13 fF.
+- Figures (sa_offset, gb_sa's schematic, 30 samples; sigma and mean of offset_mv):
+  before, tt: 6.27 / -1.50 mV. With the slice's loads (ST/SB 10 fF), one-row gb_sa: tt
+  6.39 / -1.53, ss_cold 6.32 / -1.51, ff_hot 6.38 / -1.53 mV.
+- gb_column at 13 fF, access bench at tt (extracted gb_slice with the one-row gb_sa, other
+  blocks schematic): access_ns 2.206 ns, dv_sae_mv 527.9 (half 0) / 531.1 mV (half 1),
+  bl_dv_sae_mv 1737 mV; read_access and bitline_dv hold. Not run at the other corners.
+
+### The SA's dummies stood apart and ST and SB differed around FOOT
+- What failed: the one-row A B B A pair had its dummies on their own diffusions, so its
+  outer and inner fingers saw different lengths of diffusion (the kit's length-of-diffusion
+  terms, which Magic does not extract); ST's gate bar ran beside FOOT: ST-FOOT 1.042 fF
+  against SB-FOOT 0.693 fF (extracted slice).
+- Cause: a one-row common-centroid pair cannot also be a mirror image of itself with ST and
+  SB exchanged.
+- Fix: gb_sa is its own cell (layout/gb_sa.tcl), a subcell of gb_slice. The NMOS pair is a
+  2 x 2 cross-quad, A B over B A, 1.5 um fingers; each row is one diffusion of six fingers
+  at the gate pitch, two dummies a side abutted on the quad's own diffusion. The foot device
+  (two 2 um fingers) stands between the rows with its drain strip on the axis, so FOOT is
+  one met2 line down the axis through both rows' centre strips. ST and SB each cross the
+  axis twice: the lower row's gates under that row, clear of FOOT, and the upper row's
+  drain groups over that row in met2, where both pass over its FOOT strip alike. The VDDP
+  rail and all above it stand 4.2 um higher.
+- Figures (`signoff extract signoff/sa.toml gb_sa`, bench/post/sa_foot_caps.py): ST-FOOT
+  0.610 fF, SB-FOOT 0.615 fF, mismatch 0.84 %. ST 11.48 and SB 11.75 fF of wiring in gb_sa.
+
+### The quad's dummies failed LVS
+- What failed: LVS of gb_sa: "nfet_01v8: 7 in the layout, 5 in the schematic".
+- Cause: a dummy has both strips on the node beside it (ST or SB) and its gate on VSS; only
+  a device with every terminal on one net is dropped as a shorted dummy.
+- Fix: the eight dummies are in gb_sa's schematic (netlist/gb_sa.sp), as they load ST and
+  SB with their junctions and gate overlap; gb_sa then matches (22 devices, 8 ports).
+
+### SAE's via stacks too close to the foot's source strips
+- What failed: Magic and KLayout DRC of gb_sa, met1.2 (4 places): the met1 pads of the via
+  stacks that bring SAE to the foot's gate contacts, 0.8 um off the axis.
+- Cause: the via's met1 pad, drawn tall, came within 0.14 um of the corner of the foot's
+  source strips.
+- Fix: the stacks 1.0 um off the axis, their met1 pads drawn wide. The two 0.15 um gates of
+  the foot cannot both be contacted on one side (their poly heads would stand 0.11 um
+  apart): the kit's two-finger device contacts one below and one above, so SAE comes to
+  each through its own met3 line, the two joined at the left edge.
+
+### The slice with gb_sa drawn
+- gb_slice 12.0 x 70.23 um (843.12 um2, was 792.72), Magic and KLayout DRC clean, LVS
+  matched (133 devices, 31 ports), `signoff run signoff/slice.toml --only drc,lvs`; gb_sa
+  12.0 x 14.83 um (177.96 um2), DRC clean, LVS matched (signoff/sa.toml). The planted fault
+  (tests/faults/slice_st_via_open.patch) now leaves out the via from the quad's lower ST
+  drains in gb_sa.tcl and is still caught by the slice's LVS (`--only faults`).
+- ST and SB carry 13.10 and 13.31 fF of wiring in the extracted slice (10.12 and 9.61 fF
+  with the one-row amplifier): the second row, the longer tracks and the dummies. The
+  schematic sa_offset bench now takes 13 fF on each.
+- slice_read at tt (extracted slice, its fixtures schematic, gb_column at 13 fF):
+  dv_sae_mv 436.6 (half 0) / 422.8 mV (half 1), against 532.2 mV in the CI run of 4f461e5
+  (one-row amplifier, gb_column at 7.5 fF); slice_bitline_dv holds. The SA nodes' extra
+  load slows their follow of the bitline within the chain's fixed window. Not run at the
+  other corners; the whole-macro benches were not rerun on this slice.
+- Not done: the PMOS pair is still two 2 um devices on their own diffusions beside the
+  equaliser, mirror images (not A B B A with abutted dummies).
+
+### Offset of the drawn amplifier
+sa_offset (gb_sa's schematic with its dummies, ST/SB 13 fF) and sa_offset_drawn (gb_sa
+extracted, signoff/sa.toml, ST/SB 1.62/1.56 fF outside gb_sa from the slice's extraction),
+the same 30 seeds; sigma and mean of offset_mv:
+
+| corner | sa_offset (schematic) | sa_offset_drawn (extracted) |
+|---|---|---|
+| tt | 6.62 / -1.72 mV | 6.78 / +1.48 mV |
+| ss_cold | 6.50 / -1.69 mV | 6.76 / +1.00 mV |
+| ff_hot | 6.71 / -1.71 mV | 6.79 / +1.94 mV |
+
+Both rows hold at every corner run (at most 15 mV). The drawn amplifier's mean sits 2.7-3.7
+mV above the schematic's: a systematic offset of its wiring (nominal run at tt, no
+mismatch: 2.16 mV extracted against -0.03 mV schematic), smaller than the +4.3 mV that the
+search gave with the one-row drawing's ST and SB wiring. SAE came 80-124 ps after
+the cut-off (cut_to_sae_ps over the samples and corners). resolve_ns (worst sample) 0.237,
+0.319, 0.199 ns on the schematic and 0.286, 0.403, 0.232 ns extracted at tt, ss_cold,
+ff_hot (0.210, 0.283, 0.176 ns with the one-row amplifier's 10 fF): the quad's dummies and
+longer nodes.
+
 ## Measurements (bench/post)
 
 ### A garbled line passed (R-1)
