@@ -133,12 +133,13 @@ $(PLOTENV)/.done: tools/requirements-plot.txt
 	$(PLOTENV)/bin/pip install -q -r tools/requirements-plot.txt
 	touch $@
 
-# every PNG of the datasheet and the README: docs/gb_slice.png from the built layout; the rest
+# every PNG of the datasheet and the README: docs/gb_slice.png and docs/gb_sa.png from the built layout; the rest
 # from the benches' runs of the last `signoff run signoff/gurnard.toml` (make test), in SPEC
 SPEC = build/signoff/gurnard/spec
 
 plots: plot-deps layout
 	$(PLOTENV)/bin/python tools/plot_layout.py build/layout/gb_slice.gds gb_slice docs/gb_slice.png --px 280
+	$(PLOTENV)/bin/python tools/plot_layout.py build/layout/gb_sa.gds gb_sa docs/gb_sa.png --px 420
 	$(PLOTENV)/bin/python tools/plot_read.py $(SPEC)/access/tt,$(SPEC)/access/ss_cold docs/read_access.png
 	$(PLOTENV)/bin/python tools/plot_corners.py $(SPEC) docs
 	$(PLOTENV)/bin/python tools/plot_wake.py $(SPEC)/sleep/tt docs/wake.png

@@ -331,6 +331,12 @@ grows by 0.11 ns. The whole CI run's figures are in the README.
 - Figures (`signoff extract signoff/sa.toml gb_sa`, bench/post/sa_foot_caps.py): ST-FOOT
   0.610 fF, SB-FOOT 0.615 fF, mismatch 0.84 %. ST 11.48 and SB 11.75 fF of wiring in gb_sa.
 
+![gb_sa as drawn](gb_sa.png)
+
+gb_sa (build/layout/gb_sa.gds from `make layout`, tools/plot_layout.py): the quad's lower row
+at the bottom, the foot device above it, the upper row, the VDDP rail and the PMOS row; the
+hold caps' plates lie over the upper row and the rail.
+
 ### The quad's dummies failed LVS
 - What failed: LVS of gb_sa: "nfet_01v8: 7 in the layout, 5 in the schematic".
 - Cause: a dummy has both strips on the node beside it (ST or SB) and its gate on VSS; only
