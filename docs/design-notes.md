@@ -366,8 +366,14 @@ hold caps' plates lie over the upper row and the rail.
 - slice_read at tt (extracted slice, its fixtures schematic, gb_column at 13 fF):
   dv_sae_mv 436.6 (half 0) / 422.8 mV (half 1), against 532.2 mV in the CI run of 4f461e5
   (one-row amplifier, gb_column at 7.5 fF); slice_bitline_dv holds. The SA nodes' extra
-  load slows their follow of the bitline within the chain's fixed window. Not run at the
-  other corners; the whole-macro benches were not rerun on this slice.
+  load slows their follow of the bitline within the chain's fixed window. At ss_cold:
+  329.6 / 319.5 mV (396.1 mV in that CI run).
+- access bench on this slice (other blocks schematic, gb_column at 13 fF): tt access_ns
+  2.281 ns (2.206 with the one-row amplifier, same bench), dv_sae_mv 467.9 / 464.9 mV;
+  ss_cold access_ns 3.436 ns (half-supply figure 3.396 against 3.353 ns in the CI run of
+  4f461e5), dv_sae_mv 351.0 / 347.6 mV. read_access, bitline_dv and the 3.5 ns stretch hold
+  at both, the stretch by 64 ps at ss_cold. The other corners and the other whole-macro
+  benches were not rerun on this slice.
 - Not done: the PMOS pair is still two 2 um devices on their own diffusions beside the
   equaliser, mirror images (not A B B A with abutted dummies).
 
