@@ -374,6 +374,9 @@ hold caps' plates lie over the upper row and the rail.
   4f461e5), dv_sae_mv 351.0 / 347.6 mV. read_access, bitline_dv and the 3.5 ns stretch hold
   at both, the stretch by 64 ps at ss_cold. The other corners and the other whole-macro
   benches were not rerun on this slice.
+- `signoff run signoff/slice.toml -j 2` on this slice: SIGNOFF PASS, slice_bitline_dv from
+  319.5 mV (ss_cold) to 508.6 mV over the five corners, the planted fault caught by LVS.
+  `signoff run signoff/sa.toml -j 2`: SIGNOFF PASS (the figures in the table below).
 - Not done: the PMOS pair is still two 2 um devices on their own diffusions beside the
   equaliser, mirror images (not A B B A with abutted dummies).
 
