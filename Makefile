@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) -j $(JOBS)
 
 .PHONY: all build cases rtl layout fsm_spice fsm_flow unit test march march-all addr addr-all access sleep \
-        sleep_phase power rsnm sa_offset fsm rowdec wmargin header slice_read model plot-deps plots plot-fsm \
+        sleep_phase power rsnm sa_offset sa_offset_drawn fsm rowdec wmargin header slice_read model plot-deps plots plot-fsm \
         datasheet clean
 
 all: build
@@ -41,15 +41,16 @@ cases:
 	python3 tools/gen_cases.py
 
 # the drawn slice: layout/gb_slice.tcl (Magic on the kit's device generators) writes
-# build/layout/gb_slice.mag with its generated subcells, and gb_slice.gds
+# build/layout/gb_slice.mag with its generated subcells, and gb_slice.gds; the sense
+# amplifier gb_sa (layout/gb_sa.tcl), a subcell of the slice, in gb_sa.mag and gb_sa.gds
 layout: build/layout/gb_slice.mag
 
 build/layout/gb_slice.mag: layout/gb_slice.tcl layout/gb_draw.tcl layout/gb_bitcell.tcl \
-                           layout/gb_array.tcl layout/gb_foot.tcl
+                           layout/gb_array.tcl layout/gb_foot.tcl layout/gb_sa.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	$(MAGIC) layout/gb_slice.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@test -s build/layout/gb_slice.mag && test -s build/layout/gb_slice.gds || \
-	  { echo "layout: gb_slice.mag or gb_slice.gds not written"; tail -20 build/layout/magic.log; exit 1; }
+	@for f in gb_slice.mag gb_slice.gds gb_sa.mag gb_sa.gds; do test -s build/layout/$$f || \
+	  { echo "layout: $$f not written"; tail -20 build/layout/magic.log; exit 1; }; done
 
 # the main job: the whole-macro march at typical, one part (PART=0..3) or all four
 march: build
@@ -112,6 +113,10 @@ model: build
 slice_read: build
 	signoff sim signoff/slice.toml slice_read --corner $(CORNER) -j $(JOBS)
 
+# the drawn sense amplifier alone, extracted, in the drawn slice's loads (signoff/sa.toml)
+sa_offset_drawn: build
+	signoff sim signoff/sa.toml sa_offset_drawn --corner $(CORNER) -j $(JOBS)
+
 # the measurements' unit tests (bench/post), ending in `N passed, M failed`
 unit:
 	python3 tests/run.py
@@ -128,12 +133,13 @@ $(PLOTENV)/.done: tools/requirements-plot.txt
 	$(PLOTENV)/bin/pip install -q -r tools/requirements-plot.txt
 	touch $@
 
-# every PNG of the datasheet and the README: docs/gb_slice.png from the built layout; the rest
+# every PNG of the datasheet and the README: docs/gb_slice.png and docs/gb_sa.png from the built layout; the rest
 # from the benches' runs of the last `signoff run signoff/gurnard.toml` (make test), in SPEC
 SPEC = build/signoff/gurnard/spec
 
 plots: plot-deps layout
 	$(PLOTENV)/bin/python tools/plot_layout.py build/layout/gb_slice.gds gb_slice docs/gb_slice.png --px 280
+	$(PLOTENV)/bin/python tools/plot_layout.py build/layout/gb_sa.gds gb_sa docs/gb_sa.png --px 420
 	$(PLOTENV)/bin/python tools/plot_read.py $(SPEC)/access/tt,$(SPEC)/access/ss_cold docs/read_access.png
 	$(PLOTENV)/bin/python tools/plot_corners.py $(SPEC) docs
 	$(PLOTENV)/bin/python tools/plot_wake.py $(SPEC)/sleep/tt docs/wake.png
