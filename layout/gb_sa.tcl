@@ -11,8 +11,9 @@
 # ST and SB (met2 tracks). FOOT is labelled too.
 #
 # Axis of symmetry x = X. Bottom up: VSS rail; the quad's lower row with the gate crossing
-# under it; the foot device; the upper row; then, from the VDDP rail up, the PMOS row, SAP_B
-# and the cross-coupling of the PMOS gates (the part drawn dy higher than before the quad).
+# under it; the foot device; the upper row; the PMOS cross pair's row; then, from the VDDP
+# rail up, the PMOS row, SAP_B and the cross-coupling bars (the part drawn dy higher than
+# in the one-row foot).
 #
 # NMOS cross pair: a 2 x 2 cross-quad, A B over B A (A = xnst: drain ST, gate SB; B = xnsb:
 # drain SB, gate ST), 1.5 um fingers at L = 0.3 um. Each row is one diffusion of six fingers
@@ -27,7 +28,7 @@
 # FOOT; over the upper row its drain groups cross in met2 (SB at 7.55, ST at 8.0), both
 # passing over that row's FOOT strip alike.
 
-set gb_sa_dy 4.2   ;# how far the VDDP rail and all above it stand higher than in the one-row foot
+set gb_sa_dy 6.7   ;# how far the VDDP rail and all above it stand higher than in the one-row foot
 
 proc gb_sa_draw {} {
   global gbf_ox gbf_oy gbf_w gb_sa_dy
@@ -173,37 +174,100 @@ proc gb_sa_draw {} {
   gbf_lab SO_R metal2 [expr {$X-3.38}] 0.1
   gbf_lab SO_S metal2 [expr {$X+3.38}] 0.1
 
+  # ---- PMOS cross pair: A B B A in one row under the VDDP rail --------------------------
+  # A = xpst2 (drain ST, gate SB), B = xpsb2 (drain SB, gate ST), 1 um fingers at L = 0.15,
+  # ten fingers on one diffusion: D D A B D D B A D D. Strips from the left: VDDP VDDP ST
+  # VDDP SB VDDP SB VDDP ST VDDP VDDP, every dummy's gate on VDDP: each A finger's drain
+  # strip is shared with an outer dummy, each B finger's with a centre dummy, so ST and SB
+  # carry the same diffusion and dummy overlap. The pitch is 0.8 um, not the generator's
+  # 0.44, so that the gate contacts fit on one side: each gap between fingers holds both
+  # devices' contact strips, joined by painted diffusion and met1. Gate contacts below the
+  # row, the centre dummies' above it, on the rail. ST's and SB's wiring is each its own
+  # mirror image about the axis.
+  set yc 10.4
+  set yB [expr {$yc - 0.82}]
+  set yB2 [expr {$yc - 1.22}]
+  set P 0.8
+  set yd0 [expr {$yc - 0.5}]
+  set yd1 [expr {$yc + 0.5}]
+  set yv [expr {$dy + 4.9}]
+  set xt2 2.9   ;# node tracks beside the row
+  gbf_r nwell 0 8.9 $gbf_w [expr {$dy + 4.6}]
+  foreach {nm k} {xdpl1 -4.5 xdpl2 -3.5 xpst2_a1 -2.5 xpsb2_b1 -1.5
+                  xpsb2_b2 1.5 xpst2_a2 2.5 xdpr2 3.5 xdpr1 4.5} {
+    gbf_fet pfet $nm [expr {$X + $k*$P}] $yc 1 0.15 s
+  }
+  gbf_fet pfet xdpcl [expr {$X - 0.5*$P}] $yc 1 0.15 n
+  gbf_fet pfet xdpcr [expr {$X + 0.5*$P}] $yc 1 0.15 n
+  foreach k {-4 -3 -2 -1 0 1 2 3 4} {
+    set xs [expr {$X + $k*$P}]
+    gbf_r pdiff [expr {$xs-0.08}] $yd0 [expr {$xs+0.08}] $yd1
+    gbf_r metal1 [expr {$xs-0.295}] $yd0 [expr {$xs+0.295}] $yd1
+  }
+  # centre strip and the centre dummies' gates up to the rail
+  gbf_r metal1 [expr {$X-0.295}] $yd1 [expr {$X+0.295}] $yv
+  gbf_r metal1 [expr {$X-0.545}] [expr {$yc+0.705}] [expr {$X+0.545}] $yv
+  foreach s {-1 1} {
+    # VDDP strips up to the rail; the outer dummies' gates joined to them below the row
+    foreach k {2 4} {
+      set xs [expr {$X + $s*$k*$P}]
+      gbf_r metal1 [expr {$xs-0.295}] $yd1 [expr {$xs+0.295}] $yv
+    }
+    gbf_vb metal1 [expr {$X + $s*(4.5*$P+0.22)}] $yd1 $yv
+    gbf_r metal1 [expr {$X+$s*2.84}] [expr {$yB-0.115}] [expr {$X+$s*(4.5*$P+0.335)}] $yd0
+    gbf_hb metal1 $yB [expr {$X+$s*3.5*$P}] [expr {$X+$s*4.5*$P}]
+    # ST: drain strips up to its met2 bar, gate pads joined below the row and raised to it
+    gbf_v1 [expr {$X + $s*3*$P}] [expr {$yc+0.3}]
+    gbf_v1 [expr {$X + $s*1.25}] $yB h v
+    gbf_vb metal2 [expr {$X + $s*1.25}] $yB [expr {$yc+0.3}] 0.26
+    # SB: drain strips down in met2 to its met1 bar, gate pads down to it
+    gbf_v1 [expr {$X + $s*$P}] [expr {$yc-0.2}]
+    gbf_vb metal2 [expr {$X + $s*$P}] $yB2 [expr {$yc-0.2}] 0.26
+    gbf_v1 [expr {$X + $s*$P}] $yB2 h v
+    gbf_vb metal1 [expr {$X + $s*2.5*$P}] $yB2 $yB
+  }
+  gbf_hb metal1 $yB [expr {$X-1.41}] [expr {$X+1.41}]
+  gbf_hb metal2 [expr {$yc+0.3}] [expr {$X-$xt2-0.14}] [expr {$X+3*$P+0.13}] 0.26
+  gbf_hb metal1 $yB2 [expr {$X-2.5*$P-0.145}] [expr {$X+$xt2+0.13}]
+  gbf_v1 [expr {$X+$xt2}] $yB2 h v
+  # node tracks from the quad's upper gate lines past the pair's row, then at 1.65 up to the
+  # node bars
+  foreach s {-1 1} {
+    gbf_vb metal2 [expr {$X+$s*$xt2}] [expr {$p2-0.13}] 11.54 0.28
+    gbf_hb metal2 11.4 [expr {$X+$s*1.51}] [expr {$X+$s*($xt2+0.14)}] 0.28
+  }
+  # VSS columns (met2) up to the foot's
+  foreach s {-1 1} {
+    gbf_vb metal2 [expr {$X+$s*4.37}] 9.0 [expr {$dy+4.13}] 0.28
+  }
+
   # ---- from the VDDP rail up: drawn dy higher -------------------------------------------
   set gbf_oy $dy
-  # node tracks above the quad, from the upper row's gate lines to the cross-coupling
   foreach s {-1 1} {
-    gbf_vb metal2 [expr {$X+$s*1.65}] [expr {$p2-$dy-0.13}] 8.82 0.28
+    gbf_vb metal2 [expr {$X+$s*1.65}] [expr {11.26-$dy}] 8.82 0.28
   }
   gbf_lab ST metal2 [expr {$X-1.65}] 6.5
   gbf_lab SB metal2 [expr {$X+1.65}] 6.5
 
-  # VDDP rail with the n-well tap; the n-well over all PMOS of the amplifier
+  # VDDP rail with the n-well tap; the n-well over the PMOS row, joined to the pair's
   gbf_r nwell 0 4.6 $gbf_w 10.6
   gbf_r metal1 0 4.9 $gbf_w 5.5
   gbf_tap nsub 0.2 [expr {$gbf_w - 0.2}] 5.2 0.6
 
   # PMOS row, diffusions' tops aligned at 7.9 so that the gate contacts line up at 8.22.
-  # xpeq on the axis (ST | SB), the cross-coupled pair xpst2/xpsb2 beside it as mirror images
-  # (drains outward on ST/SB, sources inward), then the precharge xpst/xpsb, then the output
-  # PMOS xpor/xpos over their NMOS, drains on the same output track.
+  # xpeq on the axis (ST | SB), then the precharge xpst/xpsb, then the output PMOS xpor/xpos
+  # over their NMOS, drains on the same output track.
   set yt 7.9
   set yg 8.22
   gbf_fet pfet xpeq $X [expr {$yt-0.5}] 1 0.15 n
-  foreach s {-1 1} p2 {xpst2 xpsb2} p1 {xpst xpsb} po {xpor xpos} {
-    gbf_fet pfet $p2 [expr {$X+$s*1.1}] [expr {$yt-1.0}] 2 0.15 n
+  foreach s {-1 1} p1 {xpst xpsb} po {xpor xpos} {
     gbf_fet pfet $p1 [expr {$X+$s*2.2}] [expr {$yt-1.0}] 2 0.15 n
     gbf_fet pfet $po [expr {$X+$s*3.6}] [expr {$yt-0.5}] 1 0.15 n
     # sources to the VDDP rail
-    gbf_vb metal1 [expr {$X+$s*0.88}] 5.5 [expr {$yt-2.0}]
     gbf_vb metal1 [expr {$X+$s*2.42}] 5.5 [expr {$yt-2.0}]
     gbf_vb metal1 [expr {$X+$s*3.82}] 5.5 [expr {$yt-1.0}]
-    # node bar (met2) through the equaliser's, the pair's and the precharge's drains
-    foreach xs {0.22 1.32 1.98} { gbf_v1 [expr {$X+$s*$xs}] 7.4 }
+    # node bar (met2) through the equaliser's and the precharge's drains
+    foreach xs {0.22 1.98} { gbf_v1 [expr {$X+$s*$xs}] 7.4 }
     gbf_hb metal2 7.4 [expr {$X+$s*0.22}] [expr {$X+$s*1.98}] 0.32
     # output drain onto the output track
     gbf_v1 [expr {$X+$s*3.38}] 7.4
@@ -220,16 +284,15 @@ proc gb_sa_draw {} {
   gbf_lab SAP_B metal3 0.15 $y3
   gbf_lab VDDP metal1 0.15 5.2
 
-  # Cross-coupling of the PMOS gates, mirror images about the axis with ST on the left: each
-  # node's outer met1 bar at 8.82 (its output PMOS gate, its track); its inner piece on the
-  # far side, the pair's gate up to a bar across the axis (ST at 9.3, SB at 9.9), a via and a
-  # met2 link back to its track. The read strips' drops onto these bars are the foot's.
+  # Node bars, mirror images about the axis with ST on the left: each node's outer met1 bar
+  # at 8.82 (its output PMOS gate, its track); its inner bar on the far side of the axis (ST
+  # at 9.3, SB at 9.9) with a via and a met2 link back to its track. The read strips' drops
+  # onto these bars are the foot's.
   set yo 8.82
   foreach s {-1 1} ya {9.3 9.9} {
     gbf_vb metal1 [expr {$X+$s*3.6}] $yg $yo 0.29
     gbf_hb metal1 $yo [expr {$X+$s*3.745}] [expr {$X+$s*1.49}]
     gbf_v1 [expr {$X+$s*1.65}] $yo h v
-    gbf_vb metal1 [expr {$X-$s*1.1}] $yg $ya 0.29
     gbf_hb metal1 $ya [expr {$X-$s*1.555}] [expr {$X+$s*0.6}]
     gbf_v1 [expr {$X+$s*0.6}] $ya h h
     gbf_hb metal2 $ya [expr {$X+$s*0.6}] [expr {$X+$s*1.65}] 0.26

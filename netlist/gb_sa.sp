@@ -40,6 +40,13 @@ xnft FOOT SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * switching point at every corner and returns the winning node to VDDP within the read.
 xpst2 ST SB VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpsb2 SB ST VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Dummies of the drawn row D D A B D D B A D D (layout/gb_sa.tcl), gate on VDDP: the one
+* beside each A finger has one strip on ST, the one beside each B finger one on SB, the other
+* on VDDP; the outer ones, every terminal on VDDP, are left out.
+xdpst1 ST VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.325 as=0.325 pd=1.65 ps=1.65
+xdpst2 ST VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.325 as=0.325 pd=1.65 ps=1.65
+xdpsb1 SB VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.325 as=0.325 pd=1.65 ps=1.65
+xdpsb2 SB VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.325 as=0.325 pd=1.65 ps=1.65
 
 * Hold capacitors, top plate (c0) on the node: 2.6 um x 2.6 um, about 15 fF each, holds
 * the bitline level against the cut-off's charge injection while adding least to the
