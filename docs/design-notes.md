@@ -333,9 +333,10 @@ grows by 0.11 ns. The whole CI run's figures are in the README.
 
 ![gb_sa as drawn](gb_sa.png)
 
-gb_sa (build/layout/gb_sa.gds from `make layout`, tools/plot_layout.py): the quad's lower row
-at the bottom, the foot device above it, the upper row, the VDDP rail and the PMOS row; the
-hold caps' plates lie over the upper row and the rail.
+gb_sa (build/layout/gb_sa.gds from `make layout`, tools/plot_layout.py, with the PMOS pair
+drawn A B B A): the quad's lower row at the bottom, the foot device above it, the upper row,
+the PMOS pair's row, the VDDP rail and the PMOS row (precharge, equaliser, output PMOS); the
+hold caps' plates lie over the upper row and the pair's row.
 
 ### The quad's dummies failed LVS
 - What failed: LVS of gb_sa: "nfet_01v8: 7 in the layout, 5 in the schematic".
@@ -399,6 +400,58 @@ the cut-off (cut_to_sae_ps over the samples and corners). resolve_ns (worst samp
 0.319, 0.199 ns on the schematic and 0.286, 0.403, 0.232 ns extracted at tt, ss_cold,
 ff_hot (0.210, 0.283, 0.176 ns with the one-row amplifier's 10 fF): the quad's dummies and
 longer nodes.
+
+### The PMOS pair as A B B A
+- What failed: the PMOS cross pair was two 2 um devices on their own diffusions beside the
+  equaliser, mirror images, neither common-centroid nor with dummies. At the generator's
+  0.44 um pitch (L = 0.15) two neighbouring gates cannot both be contacted on one side
+  (their 0.33 um poly heads would stand 0.11 um apart), so the contacts alternate sides,
+  every inner strip has a gate contact above it and one below, and the VDDP strips cannot
+  leave the row in met1.
+- Fix: the pair has its own row under the VDDP rail, each device in two 1 um fingers, D D A
+  B D D B A D D on one diffusion, every dummy's gate on VDDP. The pitch is 0.8 um, so every
+  gate contact fits below the row (the two centre dummies' above it, on the rail), and each
+  gap between fingers holds both neighbours' contact strips, joined by painted diffusion and
+  met1; the VDDP strips go straight up to the rail in met1. ST's and SB's wiring in the row
+  is each its own mirror image about the axis; the node tracks pass the row 2.9 um off the
+  axis. gb_sa is 12.0 x 17.33 um (was 14.83 um high); the VDDP rail and all above it stand
+  6.7 um higher than in the one-row foot (was 4.2), so gb_slice is 12.0 x 72.76 um (873.12
+  um2, was 843.12). The four dummies with a strip on ST or SB are in netlist/gb_sa.sp; the
+  four with every terminal on VDDP are dropped by LVS and left out.
+- First try, 0.78 um pitch: KLayout DRC ct.2 (mcon spacing 0.19 um) at 14 places, the two
+  contact strips of each gap 0.34 um apart. Fix: 0.8 um.
+- Second, D D A B B A D D: DRC and LVS clean, ST-FOOT 0.6105 and SB-FOOT 0.6344 fF (3.9 %),
+  sa_offset_drawn at tt sigma 6.24 mV but mean -9.35 mV (+1.48 mV before). Cause: on one
+  diffusion the A fingers' drain strips (ST) sit at the ends, shared with dummies, while the
+  B fingers share one strip (SB): ST carried twice SB's drain diffusion of the pair, two
+  dummies' overlap and 0.43 fF more wiring.
+- Third, D D A B D B A D D: ST and SB have the same drawn diffusion, but the extraction gave
+  the centre dummy, whose strips were both on SB, as = 2.17 um2 (SB's whole PMOS diffusion)
+  besides the fingers' own areas: 4.02 um2 on SB against 2.17 um2 on ST. (The NMOS quad has
+  such dummies on both nodes alike.) Not simulated. Fix: two centre
+  dummies, each with one strip on SB and one on the VDDP centre strip, as each outer dummy
+  next to an A finger has one on ST.
+- Figures (this drawing; `signoff extract signoff/sa.toml gb_sa`): PMOS diffusion 2.17 um2
+  on each of ST and SB; ST 14.76 and SB 14.80 fF of wiring in gb_sa (11.48 and 11.75 fF
+  before); ST-FOOT 0.6108 fF, SB-FOOT 0.6282 fF, mismatch 2.86 % (0.84 % before; the
+  cause of the change is not traced). `signoff run signoff/sa.toml --only drc,lvs` and
+  `signoff run signoff/slice.toml --only drc,lvs` clean; tests/faults/slice_st_via_open.patch
+  applied to a copy still fails LVS of gb_sa and of the slice.
+- sa_offset_drawn (`signoff sim signoff/sa.toml sa_offset_drawn`, extracted gb_sa, the same
+  30 seeds; run with -j 1 at tt, -j 2 at the others), sigma / mean: tt 7.61 / -0.95 mV,
+  ss_cold 7.54 / -0.96 mV, ff_hot 7.67 / -0.88 mV (6.78 / +1.48, 6.76 / +1.00, 6.79 / +1.94 mV
+  before). The nominal run's offset is +0.41 mV at tt (+2.16 mV before). The sigma rose by
+  about 0.8 mV; the row adds devices (the pair's fingers, four dummies), each with its own
+  mismatch draw, and the second try gave 6.24 mV at tt: the cause was not separated. resolve_ns
+  (worst sample) 0.306, 0.432, 0.248 ns at tt, ss_cold, ff_hot (0.286, 0.403, 0.232 ns
+  before).
+- slice_read (extracted slice, `signoff sim signoff/slice.toml slice_read`): dv_sae_mv
+  410.5 / 398.6 mV (half 0 / half 1) at tt, 312.2 / 302.8 mV at ss_cold (436.6 / 422.8 and
+  329.6 / 319.5 mV before); slice_bitline_dv holds.
+- access at ss_cold (`signoff sim signoff/gurnard.toml access --corner ss_cold`, this slice
+  extracted, the other blocks schematic): access_ns 3.4636 ns (3.436 ns before),
+  read_access_stretch holds by 36 ps; dv_sae_mv 331.2 mV. Not run: access at the other
+  corners, the other whole-macro benches, the whole configurations.
 
 ## Measurements (bench/post)
 
