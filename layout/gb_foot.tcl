@@ -21,11 +21,10 @@
 # SAP_B, SO_S, SO_R) are labelled again by gb_slice.tcl.
 #
 # Where they are (relative to x0, y0; the centres of lines), the parts drawn here standing
-# gb_sa_dy (4.2) higher than the y they are written with:
-#   VSS rails (met1) y 0-0.6 (gb_sa) and 17.5-18.1; VDDP rails (met1) y 9.1-9.7 (gb_sa) and
-#   20.7-21.3; SAE y 3.825 and 6.375, SAP_B y 14.2 (gb_sa); RSEL_B1 y 16.1, RSEL_B0 y 16.82,
-#   WSEL1 y 18.55, WSEL0 y 19.975, PRE_B y 22.76 (met3, 0.33 wide); QD y 19.975 (met1)
-#   SO_R x 2.62, SO_S x 9.38 (met2, 0.26 wide, gb_sa)
+# gb_sa_dy higher than the y they are written with (gb_sa's own rails, SAE, SAP_B, SO_R and
+# SO_S: layout/gb_sa.tcl):
+#   VSS rail (met1) y 17.5-18.1; VDDP rail (met1) y 20.7-21.3; RSEL_B1 y 16.1, RSEL_B0
+#   y 16.82, WSEL1 y 18.55, WSEL0 y 19.975, PRE_B y 22.76 (met3, 0.33 wide); QD y 19.975 (met1)
 # Layers: met1 for device wiring, short bars and the rails; met2 for vertical tracks
 # (bitlines, ST/SB, outputs, supply drops); met3 for the horizontal control lines from the
 # left edge and the MIM caps' bottom plates; met4 for the caps' top plates.
