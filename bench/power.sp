@@ -1,8 +1,9 @@
 * power: gurnard-bank whole macro, active power at 100 MHz.
 * Twenty cycles alternating writes and reads across the array (tests/cases/power.sp);
 * bench/post/power.py averages the power drawn from VDD and through every pin over the
-* last ten (active_power_mw) and checks the reads (power_reads_ok).
-* gb_core on transistors, gb_ctrl co-simulated; every block is the schematic.
+* last ten (active_power_mw); a wrong read stops it.
+* gb_core on transistors (gb_slice as signoff hands it over: its extraction), gb_ctrl
+* co-simulated.
 .include $ROOT/netlist/gb_core.sp
 .include $ROOT/bench/inc/gb_ctrl_cosim.sp
 * gb_ctrl's output delay: a fast flop's clock-to-Q, the hold race of READY at its worst
@@ -17,6 +18,8 @@ xctrl pd clk ready clamp pre_f hdr_en vdd 0 gb_ctrl_cosim tcq={ctrl_tcq}
 + v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) i(vi_clk) i(vi_pd) i(vi_a0)
 + i(vi_a1) i(vi_a2) i(vi_a3) i(vi_a4) i(vi_rw) i(vi_din0) i(vi_din1) i(vi_din2)
 + i(vi_din3) i(vi_din4) i(vi_din5) i(vi_din6) i(vi_din7)
+* KLU: the sparse solver for this large transient (not for .noise, which it breaks)
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -319,3 +319,202 @@ def test_rsnm_missing_empty_short_and_garbled_fail():
     fails(lambda p: rsnm.snm(*rsnm.load(p)), os.path.join(CASES, "empty.dat"))
     fails(rsnm.load, os.path.join(CASES, "rsnm_garbled.dat"))
     fails(rsnm.load, os.path.join(CASES, "rsnm_short_row.dat"))
+
+
+# the power-down current (bench/post/sleep.py) ------------------------------------------------
+
+import power  # noqa: E402
+import sleep  # noqa: E402
+
+
+def _clk_charge_wave(t_end, q_rise, q_fall, **more):
+    """CLK at 100 MHz (50 % rises at gen_cases.edge(k), 100 ps edges) and its pin current:
+    q_rise (C) in a 0.2 ns triangle from each rise, q_fall (C, signed) from each fall."""
+    clk, icl = [(0, 0.0)], [(0, 0.0)]
+    k = 0
+    while gen_cases.edge(k) + 6 < t_end:
+        e = gen_cases.edge(k)
+        clk += [(e - 0.05, 0.0), (e + 0.05, 1.8), (e + 4.95, 1.8), (e + 5.05, 0.0)]
+        icl += [(e, 0.0), (e + 0.1, q_rise / 0.1e-9), (e + 0.2, 0.0),
+                (e + 5, 0.0), (e + 5.1, q_fall / 0.1e-9), (e + 5.2, 0.0)]
+        k += 1
+    return wave(t_end * NS, 0.01 * NS, clk=clk, i_vi_clk=icl, **more)
+
+
+def test_rise_charge_current_counts_the_rising_edges_charge():
+    # 13.6 fC in on each rise, 10 fC out on each fall: 1.36 uA at 100 MHz (the net average,
+    # 0.36 uA, the fall's charge and a sign dropped each read otherwise)
+    w = _clk_charge_wave(130, 13.6e-15, -10e-15)
+    i = gbwave.rise_charge_current(w, "clk", 12.5 * NS, 112.5 * NS, 1.8, 1e8)
+    near(i, 1.36e-6, 0.005e-6, "CLK's rising-edge charge at 100 MHz")
+    near(w.average("i(vi_clk)", 12.5 * NS, 112.5 * NS), 0.36e-6, 0.005e-6, "net, for contrast")
+    i = gbwave.rise_charge_current(w, "clk", 12.5 * NS, 112.5 * NS, 1.8, 0.5e8)
+    near(i, 0.68e-6, 0.005e-6, "at half the rate")
+    # the rise's charge and the fall's swapped in size: the rise is still the one counted
+    w = _clk_charge_wave(130, 10e-15, -13.6e-15)
+    near(gbwave.rise_charge_current(w, "clk", 12.5 * NS, 112.5 * NS, 1.8, 1e8), 1.0e-6,
+         0.005e-6, "10 fC a rise")
+
+
+def test_rise_charge_current_held_pin_and_refusals():
+    # a pin held high: its average current (leakage), 2 nA
+    w = wave(100 * NS, 0.05 * NS, pd=[(0, 1.8)], i_vi_pd=[(0, 2e-9)])
+    near(gbwave.rise_charge_current(w, "pd", 10 * NS, 90 * NS, 1.8, 1e8), 2e-9, 1e-12,
+         "held pin")
+    # one rise, without both neighbours in the window: refused
+    w = wave(100 * NS, 0.05 * NS, pd=[(0, 0), (50, 0), (50.1, 1.8)], i_vi_pd=[(0, 0)])
+    fails(gbwave.rise_charge_current, w, "pd", 10 * NS, 90 * NS, 1.8, 1e8)
+    w = _clk_charge_wave(130, 13.6e-15, -10e-15)
+    fails(gbwave.rise_charge_current, w, "clk", 12.5 * NS, 112.5 * NS, 1.8, 0.0)
+
+
+def _pd_wave(t_end, vsup_ua, branch_ua, pd_na, held=()):
+    """VDD's supply and branches, CLK's charge (13.6 fC a rise, -10 fC a fall), PD held high
+    drawing pd_na, the pins in held high drawing nothing."""
+    more = {"i_vsup": [(0, -vsup_ua * 1e-6)], "pd": [(0, 1.8)], "i_vi_pd": [(0, pd_na * 1e-9)]}
+    for p in held:
+        more[p], more[f"i_vi_{p}"] = [(0, 1.8)], [(0, 0.0)]
+    for n, v in branch_ua.items():
+        more[f"i_vi_{n}"] = [(0, v * 1e-6)]
+    return _clk_charge_wave(t_end, 13.6e-15, -10e-15, **more)
+
+
+def test_pd_current_sums_vdd_and_each_pin_once():
+    # VDD 3 uA delivered (i(vsup) = -3 uA), array 1.8 and fsm 1.0 uA of it, CLK 1.36 uA, PD
+    # held with 2 nA: 4.362 uA (a dropped sign reads -1.638, a doubled pin sum 5.724)
+    for br in ({"vdda": 1.8, "fsm": 1.0}, {"vdda": 1.0, "fsm": 1.8}):
+        w = _pd_wave(130, 3.0, br, 2.0)
+        names = {n: f"i(vi_{n})" for n in br}
+        pd = gbwave.pd_current(w, 12.5 * NS, 112.5 * NS, 1.8, ["clk", "pd"], 1e8, "i(vsup)",
+                               -1.0, names)
+        near(pd["vdd"], 3.0e-6, 1e-12, "VDD")
+        near(pd["pin"]["clk"], 1.36e-6, 0.005e-6, "CLK")
+        near(pd["pin"]["pd"], 2e-9, 1e-12, "PD")
+        near(pd["pins"], 1.362e-6, 0.005e-6, "pins")
+        near(pd["total"], 4.362e-6, 0.005e-6, "total")
+        for n, v in br.items():
+            near(pd["branch"][n], v * 1e-6, 1e-12, n)
+        near(pd["rest"], 0.2e-6, 1e-12, "VDD less its branches")
+
+
+def test_sleep_window_and_split():
+    case = gen_cases.sleep()
+    t_rel = case.release_ns * NS
+    t0, t1 = sleep.pd_window(case, t_rel)
+    near(t1, gen_cases.edge(32) * NS - 2.5 * NS, 1e-15, "ends halfway through the low phase")
+    near(t1 - t0, 100 * NS, 1e-15, "ten cycles")
+    assert t_rel - t1 >= 1 * NS
+    fails(sleep.pd_window, case, t1 + 0.5 * NS)
+    w = _pd_wave(t_rel / NS + 10, 3.0, {n: 0.5 for n in sleep.BRANCHES}, 2.0,
+                 held=[p for p in sleep.PINS if p not in ("clk", "pd")])
+    pd = sleep.pd_split(w, t0, t1, 1.8)
+    near(pd["total"], 4.362e-6, 0.005e-6, "the sleep deck's VDD sense and sign")
+    near(pd["rest"], 0.5e-6, 1e-12, "five branches of 0.5 uA under 3 uA")
+
+
+# wake to valid data (bench/post/sleep.py) -----------------------------------------------------
+
+def _wake_wave(starts, stop_at=None):
+    """The sleep case's release (PD falls through half supply at case.release_ns) and its
+    first read after wake (CLK 50 % at that edge); DOUT bit b rises linearly over 2 ns from
+    starts[b] ns after that edge (90 % 1.8 ns after the start, half way 1 ns after)."""
+    case = gen_cases.sleep()
+    k = case.first_read_edge
+    e, r = gen_cases.edge(k), case.release_ns
+    vec = {"pd": [(0, 1.8), (r - 0.05, 1.8), (r + 0.05, 0.0)],
+           "clk": [(0, 0.0), (e - 0.05, 0.0), (e + 0.05, 1.8)]}
+    for b, s in enumerate(starts):
+        top = 1.8 if stop_at is None or b != 0 else stop_at
+        vec[f"dout{b}"] = [(0, 0.0), (e + s, 0.0), (e + s + 2, top)]
+    return case, wave((gen_cases.edge(k + 1) + 1) * NS, 0.01 * NS, **vec)
+
+
+def test_wake_time_to_valid_data_slow_edges_either_bit_last():
+    for last in (0, 7):
+        starts = [1.0 + 0.1 * b for b in range(8)]
+        starts[last] = 2.5
+        case, w = _wake_wave(starts)
+        edge = gen_cases.edge(case.first_read_edge)
+        valid, half = sleep.wake_time(w, case, 1.8)
+        near(valid, (edge + 2.5 + 1.8 - case.release_ns) * NS, 1e-12,
+             f"bit {last} last into its valid band")
+        near(half, (edge + 2.5 + 1.0 - case.release_ns) * NS, 1e-12, "half supply")
+
+
+def test_wake_time_refuses_a_bit_short_of_its_band():
+    case, w = _wake_wave([1.0] * 8, stop_at=1.5)
+    fails(sleep.wake_time, w, case, 1.8)
+
+
+# the measurements' files -----------------------------------------------------------------------
+
+def _power_wave(vsup_ua, clk_ua, wrong=None):
+    """The power case: VDD at 1.8 V with i(vsup) = -vsup_ua (delivering), CLK's pin drawing
+    clk_ua while high, the other pins nothing, DOUT the expected word from 2 ns after each
+    read's edge (read edge `wrong` gives the complement)."""
+    case = gen_cases.power()
+    t_end = gen_cases.edge(case.n_edges) + 1
+    clk, icl = [(0, 0.0)], [(0, 0.0)]
+    for k in range(case.n_edges + 1):
+        e = gen_cases.edge(k)
+        clk += [(e - 0.05, 0.0), (e + 0.05, 1.8), (e + 4.95, 1.8), (e + 5.05, 0.0)]
+        icl += [(e - 0.05, 0.0), (e + 0.05, clk_ua * 1e-6), (e + 4.95, clk_ua * 1e-6),
+                (e + 5.05, 0.0)]
+    vec = {"vdd": [(0, 1.8)], "i_vsup": [(0, -vsup_ua * 1e-6)], "clk": clk, "i_vi_clk": icl}
+    for p in power.PINS[1:]:
+        vec[p], vec[f"i_vi_{p}"] = [(0, 0.0)], [(0, 0.0)]
+    douts = {b: [(0, 0.0)] for b in range(8)}
+    for k, _, exp in gen_cases.expected(case):
+        if k == wrong:
+            exp ^= 0xFF
+        t = gen_cases.edge(k) + 2
+        for b in range(8):
+            v = 1.8 if (exp >> b) & 1 else 0.0
+            douts[b] += [(t, douts[b][-1][1]), (t + 0.1, v)]
+    for b in range(8):
+        vec[f"dout{b}"] = douts[b]
+    return case, wave(t_end * NS, 0.05 * NS, **vec)
+
+
+def _write_wave(w, path):
+    with open(path, "w") as f:
+        f.write(" ".join(["time"] + w.names[1:]) + "\n")
+        for i, t in enumerate(w.t):
+            f.write(" ".join([repr(t)] + [repr(w.v[n][i]) for n in w.names[1:]]) + "\n")
+
+
+def _with_vdd(f, *args, **kw):
+    old = os.environ.get("SIGNOFF_VDD")
+    os.environ["SIGNOFF_VDD"] = "1.8"
+    try:
+        return f(*args, **kw)
+    finally:
+        if old is None:
+            del os.environ["SIGNOFF_VDD"]
+        else:
+            os.environ["SIGNOFF_VDD"] = old
+
+
+def test_power_measure_known_power_and_a_wrong_read_stops():
+    import tempfile
+    case, w = _power_wave(200.0, 10.0)
+    with tempfile.TemporaryDirectory() as d:
+        path = os.path.join(d, "power.dat")
+        _write_wave(w, path)
+        fig = _with_vdd(power.measure, path, say=lambda s: None)
+        # 1.8 V x 200 uA = 0.360 mW from the supply; CLK 1.8 V x 10 uA half the time, 0.009 mW
+        near(fig["power_pins_mw"], 0.009, 0.0002, "pins")
+        near(fig["active_power_mw"], 0.369, 0.0002, "supply and pins")
+        near(fig["idle_static_vdd_ua"], 200.0, 0.01, "idle static")
+        reads = [k for k, _, _ in gen_cases.expected(case)]
+        _, w = _power_wave(200.0, 10.0, wrong=reads[-1])
+        _write_wave(w, path)
+        fails(_with_vdd, power.measure, path, say=lambda s: None)
+
+
+def test_power_and_sleep_measure_missing_or_garbled_input_fails():
+    for m in (power.measure, sleep.measure):
+        for f in ("no_such_file.dat", "empty.dat", "garbled.dat", "short_row.dat"):
+            fails(_with_vdd, m, os.path.join(CASES, f), say=lambda s: None)
+        # a table without the vectors the measurement reads
+        fails(_with_vdd, m, os.path.join(CASES, "good.dat"), say=lambda s: None)

@@ -50,9 +50,16 @@ vi_din6 d_din6 din6 0
 xb_din7 s_din7 0 0 vbench vbench d_din7 sky130_fd_sc_hd__buf_4
 vi_din7 d_din7 din7 0
 *
-* The macro
+* The macro. Its always-on branches are tied to VDD, each through a 0 V source that senses
+* that branch's current (i(vi_X) > 0 into the macro): the array, the wordline clamps and
+* their buffer, gb_header, gb_outbuf.
+vi_vdda vdd vdda 0
+vi_vddc vdd vddc 0
+vi_vddh vdd vddh 0
+vi_vddo vdd vddo 0
 xcore a0 a1 a2 a3 a4 rw din0 din1 din2 din3 din4 din5 din6 din7 clk
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 ready clamp pre_f hdr_en vdd 0 gb_core
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 ready clamp pre_f hdr_en
++ vdda vddc vddh vddo 0 gb_core
 *
 * DOUT loads: 10 fF of wire and the D pin of a sky130_fd_sc_hd__dfxtp_1 (the consumer's
 * flop, clocked by the bench clock) on each bit

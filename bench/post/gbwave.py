@@ -281,3 +281,44 @@ def stop_on_misses(misses, what):
         print("miss:", m)
     if misses:
         raise SystemExit(f"{len(misses)} of {what} returned wrong data")
+
+
+def rise_charge_current(w, pin, t0, t1, supply, rate):
+    """The current (A) a pin draws from its driver over [t0, t1]: for a pin that toggles, the
+    mean charge delivered into the macro on its rising edges times rate (Hz); for a pin held
+    at one level, its average current. A rising edge's charge is the current's integral from
+    halfway through the low phase before it to halfway through the high phase after it (the
+    midpoints between its 50 % crossing and its neighbours'); an edge without both neighbours
+    in the window is not counted, and a toggling pin with no edge counted stops."""
+    x = w.crossings(f"v({pin})", supply / 2, t0, t1)
+    if not x:
+        return w.average(f"i(vi_{pin})", t0, t1)
+    if not rate > 0:
+        raise SystemExit(f"rate {rate!r} is not positive")
+    charges = []
+    for j, (t, d) in enumerate(x):
+        if d < 0 or j == 0 or j == len(x) - 1:
+            continue
+        (ta, da), (tb, db) = x[j - 1], x[j + 1]
+        if da > 0 or db > 0:
+            raise SystemExit(f"{pin}: two rising crossings in a row near {t * 1e9:.3f} ns")
+        a, b = 0.5 * (ta + t), 0.5 * (t + tb)
+        charges.append(w.average(f"i(vi_{pin})", a, b) * (b - a))
+    if not charges:
+        raise SystemExit(f"{pin}: toggles in {t0 * 1e9:.3f}..{t1 * 1e9:.3f} ns, "
+                         "but no rising edge with both neighbours in the window")
+    return sum(charges) / len(charges) * rate
+
+
+def pd_current(w, t0, t1, supply, pins, rate, vdd_sense, vdd_sign, branches):
+    """Power-down current over [t0, t1] (A): VDD's average current (vdd_sense times vdd_sign,
+    so that it is positive into the macro) plus each pin's rise_charge_current. branches:
+    {name: vector} of 0 V sources inside VDD (positive into the macro), each averaged; 'rest'
+    is VDD's current less their sum (what no branch senses: the grid decoupling's C dV/dt).
+    Returns {'vdd', 'pins', 'total', 'rest', 'branch': {name: A}, 'pin': {pin: A}}."""
+    i_vdd = vdd_sign * w.average(vdd_sense, t0, t1)
+    br = {n: w.average(v, t0, t1) for n, v in branches.items()}
+    pin = {p: rise_charge_current(w, p, t0, t1, supply, rate) for p in pins}
+    i_pins = sum(pin.values())
+    return {"vdd": i_vdd, "pins": i_pins, "total": i_vdd + i_pins,
+            "rest": i_vdd - sum(br.values()), "branch": br, "pin": pin}
