@@ -8,8 +8,11 @@ extracted, the rest schematic) included by every deck:
   1. bench/model/stages.sp: one bit read through gb_inreg's clock path, gb_timing, gb_rowdec,
      gb_slice, gb_column and gb_outbuf behind gb_header; the six stage delays of the worst
      read (by CLK to DOUT) and the checks (bench/post/model.py).
-  2. bench/model/wake.sp: gb_core's blocks in SLEEP, then the header's turn-on: I_PD_UA and
-     T_VDDP_ON.
+  2. bench/model/wake.sp: gb_core's blocks in SLEEP, then the header's turn-on: T_VDDP_ON,
+     and its power-down current counted as the sleep bench counts it, for comparison only.
+     bench/sleep.sp assembled here, measured by bench/post/sleep.py: I_PD_UA is its
+     pd_current_ua (the sleep bench's deck and definition, run again), printed beside the
+     wake deck's figure.
   3. gb_model_params.txt in the run folder: NAME = value, the corner's parameter set.
   4. Icarus: model/gb_model.sv, every rtl/*.sv and bench/model/gb_model_access_tb.sv, the
      parameters passed by -P; the access bench's sequence; model_access_ns, the worst read's
@@ -32,12 +35,13 @@ sys.path.insert(0, os.path.join(ROOT, "bench", "post"))
 import deck  # noqa: E402
 import model  # noqa: E402
 import access  # noqa: E402  (the access bench's measurement)
-from gbwave import Wave, ns, gen_cases, stop_on_misses  # noqa: E402
+import sleep  # noqa: E402  (the sleep bench's measurement)
+from gbwave import Wave, ns, gen_cases, stop_on_misses, pd_current  # noqa: E402
 
 NS = 1e-9
-# I_PD_UA's windows in the wake deck (ns): settled over B-C, checked against A-B
-PD_A, PD_B, PD_C = 50.0, 100.0, gen_cases.MODEL_SLEEP_NS
-PINS = ["pd", "clk"] + [f"a{i}" for i in range(5)] + ["rw"] + [f"din{i}" for i in range(8)]
+# the wake deck's power-down windows (ns), five whole cycles each from halfway through a low
+# phase (CLK rises at 5 + 10 k ns), the second ending 7.5 ns before PD's fall at 150 ns
+PD_A, PD_B, PD_C = 42.5, 92.5, 142.5
 
 
 def netlist_kinds(path):
@@ -83,25 +87,45 @@ def stage_params(supply):
     return worst
 
 
-def wake_params():
-    """Step 2: the wake and leakage deck."""
+def wake_params(supply):
+    """Step 2: the wake deck: T_VDDP_ON, and its power-down current (A) counted as the sleep
+    bench counts it, with VDD taken inside the grid decoupling (comparison only)."""
     path = deck.assemble("bench/model/wake.sp", "model_wake")
     dat = deck.run_ngspice(path, "model_wake", "model_wake.dat")
     w = Wave(dat)
-    pins = [f"i(vi_{p})" for p in PINS]
-    # I_PD_UA is the total (VDD and pins) and its settling is judged on the total: the pins'
-    # part alone is CLK's charge in at each rise and out at each fall, a few nA net of two
-    # near-equal halves, which no relative bound can judge (sf_cold: 47.6 against 43.1 nA)
-    i_pd = model.settled_current(w, ["i(vi_vdd)"] + pins, PD_A * NS, PD_B * NS, PD_C * NS)
-    i_vdd = w.average("i(vi_vdd)", PD_B * NS, PD_C * NS)
-    i_pins = i_pd - i_vdd
+    rate = 1e9 / gen_cases.PERIOD
+    # VDD's current: the sum of its branches' senses (the deck has no sense of its own)
+    w.v["i(vdd_branches)"] = [sum(c) for c in zip(*(w.sig(v) for v in sleep.BRANCHES.values()))]
+
+    def count(t0, t1):
+        return pd_current(w, t0 * NS, t1 * NS, supply, sleep.PINS, rate, "i(vdd_branches)",
+                          1.0, sleep.BRANCHES)
+    first, pd = count(PD_A, PD_B), count(PD_B, PD_C)
     # VDDP must settle before READY rises (an access may follow it): read the ramp up to READY
-    t_ready = model.first_crossing(w, "v(ready)", w.at("v(vdd)", PD_C * NS) / 2, PD_C * NS, w.t[-1], +1)
-    t_on = model.vddp_on(w, PD_C * NS - 1 * NS, t_ready)
-    print(f"wake: READY rose {(t_ready / NS) - PD_C:.3f} ns after PD's fall")
-    print(f"wake: VDD {i_vdd * 1e6:.4f} uA and pins {i_pins * 1e6:.4f} uA in SLEEP "
-          f"({PD_B:.0f}-{PD_C:.0f} ns)")
-    return {"I_PD_UA": i_pd * 1e6, "T_VDDP_ON": t_on / NS}
+    t_ready = model.first_crossing(w, "v(ready)", w.at("v(vdd)", PD_C * NS) / 2,
+                                   gen_cases.MODEL_SLEEP_NS * NS, w.t[-1], +1)
+    t_on = model.vddp_on(w, gen_cases.MODEL_SLEEP_NS * NS - 1 * NS, t_ready)
+    print(f"wake: READY rose {(t_ready / NS) - gen_cases.MODEL_SLEEP_NS:.3f} ns after PD's fall")
+    print(f"wake deck in SLEEP ({PD_B:.1f}-{PD_C:.1f} ns): VDD {pd['vdd'] * 1e6:.4f} uA ("
+          + ", ".join(f"{n} {v * 1e6:.4f}" for n, v in pd["branch"].items())
+          + f", rest {pd['rest'] * 1e6:.4f}), pins {pd['pins'] * 1e6:.4f} uA (clk "
+          f"{pd['pin']['clk'] * 1e6:.4f}); total {pd['total'] * 1e6:.4f} uA, "
+          f"{first['total'] * 1e6:.4f} uA over {PD_A:.1f}-{PD_B:.1f} ns")
+    return {"T_VDDP_ON": t_on / NS}, pd["total"]
+
+
+def sleep_pd():
+    """Step 2, I_PD_UA: the sleep bench's deck, assembled here, and its measurement (uA)."""
+    path = deck.assemble("bench/sleep.sp", "sleep")
+    deck.run_ngspice(path, "sleep", "sleep.dat")
+    lines = []
+    fig = sleep.measure(say=lines.append)
+    for ln in lines:
+        # the sleep bench's own figures, shown as notes (its rows judge them in bench sleep)
+        print("sleep: " + ln.replace(" = ", " "))
+    if "pd_current_ua" not in fig:
+        raise SystemExit("the sleep measurement gave no pd_current_ua")
+    return fig["pd_current_ua"]
 
 
 def write_case_include(folder):
@@ -192,7 +216,9 @@ def main():
     t_start = time.time()
     params = stage_params(supply)
     t_stages = time.time()
-    params.update(wake_params())
+    wake, i_wake = wake_params(supply)
+    params.update(wake)
+    params["I_PD_UA"] = sleep_pd()
     t_wake = time.time()
     text = model.format_params(corner, params, source)
     with open(os.path.join(folder, "gb_model_params.txt"), "w") as f:
@@ -205,12 +231,13 @@ def main():
     transistor_ns = transistor_access()
     t_access = time.time()
     err, signed = model.error_pct(model_ns, transistor_ns)
-    print(f"run time: stages {t_stages - t_start:.0f} s, wake {t_wake - t_stages:.0f} s, "
+    print(f"run time: stages {t_stages - t_start:.0f} s, wake and sleep {t_wake - t_stages:.0f} s, "
           f"model {t_model - t_wake:.0f} s, access {t_access - t_model:.0f} s")
     for n in model.STAGES + ["T_CLK_DEC", "T_ACT_WLEN", "T_VDDP_ON"]:
         print(f"{n.lower()}_ns = {params[n]:.4f}")
     print(f"stages_sum_ns = {sum(params[n] for n in model.STAGES):.4f}")
     print(f"i_pd_ua = {params['I_PD_UA']:.4f}")
+    print(f"i_pd_wake_deck_ua = {i_wake * 1e6:.4f}")
     print(f"dv_cut_mv = {params['DV_CUT_MV']:.2f}")
     print(f"model_access_ns = {model_ns:.4f}")
     print(f"access_ns = {transistor_ns:.4f}")

@@ -1,4 +1,4 @@
-model wake: gb_model's wake-up time and power-down current, from the blocks at the corner
+model wake: gb_model's wake-up time, from the blocks at the corner
 * gb_core's blocks (gb_header, gb_inreg, gb_timing, gb_rowdec and its clamps, 8 x gb_slice,
 * 8 x gb_column, 8 x gb_outbuf; gb_slice as signoff hands it over: extracted) and gb_ctrl on
 * transistors (its routed netlist on the kit's cells extracted with their junctions,
@@ -10,30 +10,31 @@ model wake: gb_model's wake-up time and power-down current, from the blocks at t
 * Sequence (tests/cases/model_wake.sp): SLEEP (PD = 1) from 0 with VDDP discharged, PD falls
 * at t_pd_fall (150 ns); gb_ctrl turns the header on at once and raises READY two edges after
 * the edge that catches the release. bench/post/model.py takes:
-*   I_PD_UA    the macro's VDD current (gb_ctrl's included) plus the pins' currents over
-*              100-150 ns, which must agree with that over 50-100 ns within 5 % (or 1 nA): a
-*              settled transient, never an operating point, with CLK running as in the sleep
-*              bench. Gear integration: the trapezoidal rule's ringing on the pins' gate
-*              capacitance at 1 ns steps read +-0.2 uA in alternate windows (tt)
 *   T_VDDP_ON  HDR_EN's 50 % rise to VDDP within 5 % of VDD for good before READY rises:
 *              gb_header's turn-on ramp into its decoupling and the whole periphery's
 *              capacitance on VDDP (bitlines precharged under PRE_F, SA nodes, every VDDP
 *              block); an access may follow READY, so the deck is read only up to READY
+* and, for comparison only, the power-down current counted as the sleep bench counts it
+* (VDD, the sum of its branches inside the grid decoupling here, and each pin's rising edges' charge at the clock
+* rate) and its split; gb_model's I_PD_UA comes from the sleep deck, run in the model bench.
+* Gear integration: the trapezoidal rule's ringing on the pins' gate capacitance at 1 ns
+* steps read +-0.2 uA in alternate windows (tt).
 .include $ROOT/netlist/gb_core.sp
 .include $ROOT/build/fsm/gb_ctrl_mapped.sp
 .include $ROOT/tests/cases/model_wake.sp
 
 vsup vsup 0 {vdd}
 rsup vsup vsup1 2
-lsup vsup1 vgrid 0.5n
-cgrid vgrid 0 20p
-* the macro's VDD (gb_core and gb_ctrl) behind a 0 V source that senses its current
-* (i(vi_vdd) > 0 into the macro), apart from the grid decoupling's
-vi_vdd vgrid vdd 0
+lsup vsup1 vdd 0.5n
+cgrid vdd 0 20p
+* the macro's VDD current is the sum of its branches' 0 V sources (gb_ctrl's and gb_core's
+* four, i(vi_X) > 0 into the macro), apart from the grid decoupling's. KLU needs a device
+* on the node that .ic sets, so no 0 V source stands alone between VDD and the grid.
 vbench vbench 0 {vdd}
 
-* gb_ctrl on VDD, its outputs into gb_core as in the sleep bench
-xctrl pd clk ready clamp pre_f hdr_en vdd 0 gb_ctrl_mapped
+* gb_ctrl on VDD, its outputs into gb_core as in the sleep bench; its own share sensed
+vi_fsm vdd vdd_fsm 0
+xctrl pd clk ready clamp pre_f hdr_en vdd_fsm 0 gb_ctrl_mapped
 
 * pin drivers, each with its current sense (i(vi_X) > 0 into the macro)
 xb_pd s_pd 0 0 vbench vbench d_pd sky130_fd_sc_hd__buf_4
@@ -69,8 +70,14 @@ vi_din6 d_din6 din6 0
 xb_din7 s_din7 0 0 vbench vbench d_din7 sky130_fd_sc_hd__buf_4
 vi_din7 d_din7 din7 0
 
+* gb_core's always-on branches, each behind a 0 V source (i(vi_X) > 0 into the macro)
+vi_vdda vdd vdda 0
+vi_vddc vdd vddc 0
+vi_vddh vdd vddh 0
+vi_vddo vdd vddo 0
 xcore a0 a1 a2 a3 a4 rw din0 din1 din2 din3 din4 din5 din6 din7 clk
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 ready clamp pre_f hdr_en vdd 0 gb_core
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 ready clamp pre_f hdr_en
++ vdda vddc vddh vddo 0 gb_core
 
 * DOUT's loads, as in the whole-macro decks: 10 fF of wire and a flop's D pin each
 cw0 dout0 0 10f
@@ -91,17 +98,24 @@ xq6 d_clk dout6 0 0 vbench vbench q6 sky130_fd_sc_hd__dfxtp_1
 xq7 d_clk dout7 0 0 vbench vbench q7 sky130_fd_sc_hd__dfxtp_1
 
 .option method=gear
-.save v(vdd) v(xcore.vddp) v(hdr_en) v(ready) i(vi_vdd) i(vi_pd) i(vi_clk) i(vi_a0) i(vi_a1) i(vi_a2) i(vi_a3)
-+ i(vi_a4) i(vi_rw) i(vi_din0) i(vi_din1) i(vi_din2) i(vi_din3) i(vi_din4) i(vi_din5)
-+ i(vi_din6) i(vi_din7)
+.save v(vdd) v(xcore.vddp) v(hdr_en) v(ready) i(vi_pd) i(vi_clk) i(vi_a0) i(vi_a1)
++ i(vi_a2) i(vi_a3) i(vi_a4) i(vi_rw) i(vi_din0) i(vi_din1) i(vi_din2) i(vi_din3) i(vi_din4)
++ i(vi_din5) i(vi_din6) i(vi_din7) v(pd) v(clk) v(a0) v(a1) v(a2) v(a3) v(a4) v(rw) v(din0)
++ v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) i(vi_fsm) i(vi_vdda) i(vi_vddc)
++ i(vi_vddh) i(vi_vddo) v(xcore.xs0.bl) v(xcore.xs0.blb) v(xcore.bl1_0) v(xcore.blb1_0)
+* KLU: the sparse solver for this large transient (not for .noise, which it breaks)
+.option klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * uic: every cell from the case's .ic, VDDP discharged as in SLEEP
 tran 0.1n $&t_stop 0 0.2n uic
-wrdata model_wake.dat v(vdd) v(xcore.vddp) v(hdr_en) v(ready) i(vi_vdd) i(vi_pd) i(vi_clk) i(vi_a0) i(vi_a1)
-+ i(vi_a2) i(vi_a3) i(vi_a4) i(vi_rw) i(vi_din0) i(vi_din1) i(vi_din2) i(vi_din3) i(vi_din4)
-+ i(vi_din5) i(vi_din6) i(vi_din7)
+wrdata model_wake.dat v(vdd) v(xcore.vddp) v(hdr_en) v(ready) i(vi_pd) i(vi_clk)
++ i(vi_a0) i(vi_a1) i(vi_a2) i(vi_a3) i(vi_a4) i(vi_rw) i(vi_din0) i(vi_din1) i(vi_din2)
++ i(vi_din3) i(vi_din4) i(vi_din5) i(vi_din6) i(vi_din7) v(pd) v(clk) v(a0) v(a1) v(a2)
++ v(a3) v(a4) v(rw) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7)
++ i(vi_fsm) i(vi_vdda) i(vi_vddc) i(vi_vddh) i(vi_vddo) v(xcore.xs0.bl) v(xcore.xs0.blb)
++ v(xcore.bl1_0) v(xcore.blb1_0)
 .endc
 .end
