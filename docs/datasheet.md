@@ -92,13 +92,15 @@ READY on the third edge, the first word read (0xFF after a last read of 0x00) on
 
 | figure | value | bench, corner, netlist |
 |---|---|---|
-| power-down current (VDD and pin currents, FSM included) | see the table of rows (pd_current) | sleep, ff_hot, whole macro |
+| power-down current (VDD's current and each pin's charge on its rising edges at the clock rate, FSM included) | see the table of rows (pd_current) | sleep, ff_hot, whole macro |
 | active power, alternating reads and writes at 100 MHz | see the table of rows (active_power) | power, tt, whole macro |
 
 ![power-down current over the corners](pd_current.png)
 
-Sleep bench at each corner (VDD and pin currents over the last 100 ns of 200 ns asleep, CLK
-running, pins held high), extracted gb_slice, gb_ctrl on transistors, CI run of 4f461e5. The
+Sleep bench at each corner, extracted gb_slice, gb_ctrl on transistors, CI run of 4f461e5,
+on the earlier definition (VDD's current and the pins' net currents over the last 100 ns
+before PD's fall, CLK running, pins held high), which left out CLK's charge: 4.911 uA at
+ff_hot, against 6.225 uA counted in full on the same deck (`signoff sim` of a0effec). The
 row judges ff_hot.
 
 ## Read access and bitline differential over the corners

@@ -499,3 +499,68 @@ compared with the whole-macro access bench's deck run again in the same folder.
   model takes), within 5 % or 1 nA; tests/test_model.py holds sf_cold's case. On that run's
   waveforms: I_PD_UA 1.506 (tt), 1.345 (ss_cold), 3.417 (ff_hot), 1.297 (sf_cold) and
   2.120 uA (fs_hot).
+
+## The power-down current counted in full
+
+The sleep bench's pd_current_ua is VDD's current plus each pin's charge delivered on its
+rising edges times the clock rate, over ten whole cycles of sleep that end halfway through
+the low phase before the release edge (2.6 ns before PD's fall at the pin), gb_ctrl's routed
+netlist on transistors included. A 0 V source in each of VDD's branches (the array VDDA, the
+wordline clamps and their buffer VDDC, gb_header VDDH, gb_outbuf VDDO, gb_ctrl) and in each
+pin prints the split (bench/post/sleep.py, gbwave.pd_current).
+
+### The power-down current could not see the CLK pin (R-16)
+- What failed: pd_current_ua averaged each pin's net current, which is zero for a gate load
+  (its charge goes in at the rise and out at the fall), and its window ended at PD's fall,
+  so it held the release edge.
+- Cause: the figure was written for resistive leakage only.
+- Fix: each pin's charge on its rising edges (the current's integral from halfway through
+  the low phase before a rise to halfway through the high phase after it) times the rate;
+  a pin held at one level counts its average current. The window ends 2.6 ns before the
+  release. Sleep bench, extracted gb_slice, `signoff sim` of a0effec: ff_hot 6.2246 uA
+  (the earlier definition on the same waveforms: 4.9109 uA), of which VDD 4.9691 uA and
+  CLK's pin 1.2557 uA (12.7 fC a rise); tt 2.6310 uA (earlier 1.3845), VDD 1.4681 and CLK
+  1.1628 uA. The two halves of the window agree within 0.001 uA at ff_hot (6.2250, 6.2242)
+  and 0.004 uA at tt. The bitlines sit at 0.5-0.7 mV through the window (VDDP at 0 V).
+- The split at ff_hot (uA): gb_outbuf 2.8796, gb_ctrl 1.6738, the array 0.1989, gb_header
+  0.1505, the clamps and their buffer 0.0752, VDD not in a branch -0.0089 (the grid
+  decoupling's C dV/dt), CLK 1.2557, every other pin 0.0000. At tt: gb_ctrl 1.4568, the
+  array 0.0107, gb_outbuf 0.0059, the rest under 0.001; CLK 1.1628.
+
+### The sleep bench and the model's wake deck disagreed by 1.5 uA (R-17)
+- What failed: at ff_hot the sleep bench read 4.911 uA and the model's wake deck 3.417 uA,
+  both settled; at tt 1.384 against 1.506 uA.
+- Cause, from the split of both decks at ff_hot (the wake deck counted as the sleep bench
+  counts, over 92.5-142.5 ns; model bench, extracted gb_slice, `signoff sim`): VDD 4.9691
+  against 3.4797 uA, of which gb_outbuf 2.8796 against 1.3268 uA. The sleep bench holds
+  0x00 on DOUT through the sleep (its last read, word 31), the wake deck 0xFF (the latch's
+  .ic): with DOUT low each bit's driver p-channel (2 um at L = 0.15 um) and one NOR
+  p-channel of the latch are off across the full supply, with DOUT high only one NOR
+  p-channel, and a pfet_01v8 at L = 0.15 um leaks about 116 nA/um at ff_hot. The other
+  branches agree within 0.06 uA (gb_ctrl 1.6738 against 1.7250, the array 0.1989 against
+  0.2017, gb_header 0.1505 against 0.1509, the clamps 0.0752 both). The held word moves
+  the power-down current by 1.55 uA at ff_hot: the sleep bench's 0x00 is the worst word.
+  CLK's charge differs by 0.10 uA (1.2557 against 1.3585 uA; the decks differ in the
+  periphery's node voltages under VDDP at 0 V, in their history and in the integrator),
+  not traced further. At tt, where gb_outbuf draws 6 nA, the earlier difference was the
+  pins' net current: -0.084 uA in the sleep bench, whose window held PD's falling edge.
+- Fix: gb_model's I_PD_UA is the sleep deck's pd_current_ua, the sleep bench's deck and
+  measurement run again in the model bench (bench/model/run.py), printed beside the wake
+  deck's figure counted the same way (i_pd_wake_deck_ua), which is for comparison only.
+
+### KLU refused the wake deck's supply
+- What failed: with `.option klu` the model's wake deck stopped at once ("doAnalyses: out of
+  memory", after "KLU mode cannot create a new element ... for .ic").
+- Cause: VDD's node there touched only 0 V sources (the sense behind the grid decoupling
+  and the branches' senses), so it had no diagonal in the matrix for the case's .ic on it.
+- Fix: the grid decoupling sits on VDD, and VDD's current is the sum of the five branches'
+  senses (bench/model/run.py), which is the macro's VDD current exactly.
+
+### wake_ns was timed to DOUT at half supply (R-10)
+- What failed: wake_ns ran from PD's fall to the first read's last DOUT bit at 50 %, while
+  a bit is valid only at 90 % (a one) or 10 % (a zero) of VDD.
+- Fix: wake_ns runs to the CLK rise (50 %) of the first read after wake plus that read's
+  access to valid data (gbwave.access_time: the last bit's last entry into its valid band,
+  held to the next edge), the read window stepped at 20 ps at most; the earlier figure is
+  printed beside it (wake_half_supply_ns). Sleep bench, extracted gb_slice, `signoff sim` of
+  a0effec: 41.5189 against 41.4729 ns at ff_hot, 41.9839 against 41.9296 ns at tt.
