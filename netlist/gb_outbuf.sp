@@ -1,16 +1,28 @@
 * gb_outbuf: output stage of one bit, always on (VDD). The SA's two outputs, both low until
 * the latch resolves, set (SO_S) or reset (SO_R) a NOR latch: there is no timed enable, so
-* DOUT waits for the SA however slow the corner (DR-2). CLAMP forces both inputs low while
+* DOUT waits for the SA however slow the corner. CLAMP forces both inputs low while
 * the periphery is off or ramping (the SA outputs are on VDDP), so the latch, and DOUT,
-* hold the last word read through sleep (DR-8).
-.include gb_gates.sp
+* hold the last word read through sleep.
+* Hazard: a pfet_01v8 at L = 0.15 um leaks about 116 nA/um at ff_hot, 32 times more than at
+* L = 0.18 um (92 % of the on current at ff, 76 % at ss_cold; kit models, one device). Every
+* p-channel that is off while the latch holds (the driver's, and the one in each NOR gated
+* by the other side of the latch) is at L = 0.18 um, widened 1.3 times to keep its drive at
+* ss_cold; the p-channels gated by SO_S and SO_R are on while it holds and stay minimum.
 .subckt gb_outbuf SO_S SO_R CLAMP DOUT VDD VSS
 * input isolation: minimum NMOS, they only hold an undriven node at VSS
 xis SO_S CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xir SO_R CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* set/reset latch: q = NOR(SO_R, qb), qb = NOR(SO_S, q); minimum NOR2 (input 3 fF to the SA)
-xnq SO_R qb q VDD VSS gb_nor2
-xnqb SO_S q qb VDD VSS gb_nor2
+* set/reset latch: q = NOR(SO_R, qb), qb = NOR(SO_S, q); minimum n-channels and SO-gated
+* p-channels (input 3 fF to the SA)
+xnq_pa nq SO_R VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnq_pb q qb nq VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.18 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xnq_na q SO_R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnq_nb q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnqb_pa nqb SO_S VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnqb_pb qb q nqb VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.18 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xnqb_na qb SO_S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnqb_nb qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * DOUT = q through one inverter from qb: drives 10 fF of wire and a flop's D pin in 0.1 ns
-xdrv qb DOUT VDD VSS gb_inv wn=1.0 wp=2.0
+xdrv_p DOUT qb VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.18 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xdrv_n DOUT qb VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gb_outbuf

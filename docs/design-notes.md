@@ -564,3 +564,19 @@ pin prints the split (bench/post/sleep.py, gbwave.pd_current).
   held to the next edge), the read window stepped at 20 ps at most; the earlier figure is
   printed beside it (wake_half_supply_ns). Sleep bench, extracted gb_slice, `signoff sim` of
   a0effec: 41.5189 against 41.4729 ns at ff_hot, 41.9839 against 41.9296 ns at tt.
+
+### Stretch attempt 1: gb_outbuf drew 2.88 uA of the power-down current
+- What failed: the stretch row (3 uA at ff_hot) missed at 6.2246 uA, and the split put
+  gb_outbuf at 2.8796 uA against the 0.4 uA that the budget gives the clamps, their buffer
+  and gb_outbuf together (sleep bench, ff_hot, extracted gb_slice, `signoff sim` of a0effec).
+- Cause: while the latch holds 0x00, each bit's DOUT driver p-channel (2 um) and the NOR
+  p-channel gated by qb (1.68 um), both at L = 0.15 um, are off across 1.98 V. One
+  pfet_01v8 of 1 um at ff, 1.98 V, 105 C leaks 116 nA at L = 0.15 um, 3.6 nA at 0.18 um
+  and 0.42 nA at 0.2 um; its on current at ss_cold, 1.62 V, -40 C is 103, 78 and 65 uA
+  (scratch deck, one device each, the kit's corner models).
+- Fix: the p-channels that are off while the latch holds (the driver's and the feedback
+  one in each NOR) at L = 0.18 um, 1.3 times wider (2.6 and 2.2 um); the SO-gated ones stay
+  minimum, so the SA's load is unchanged. Sleep bench at ff_hot, same netlists otherwise:
+  gb_outbuf 0.0617 uA, pd_current_ua 3.4042 uA (VDD 2.1510, CLK 1.2535), wake_ns 41.5358 ns
+  (41.5189 before), 64 bits. Access bench at ss_cold: access_ns 3.3843 ns against 3.3126 ns
+  before (so_to_dout_ns 0.391 against 0.3219): the wider gates load q and qb.
