@@ -542,11 +542,15 @@ pin prints the split (bench/post/sleep.py, gbwave.pd_current).
   the power-down current by 1.55 uA at ff_hot: the sleep bench's 0x00 is the worst word.
   CLK's charge differs by 0.10 uA (1.2557 against 1.3585 uA; the decks differ in the
   periphery's node voltages under VDDP at 0 V, in their history and in the integrator),
-  not traced further. At tt, where gb_outbuf draws 6 nA, the earlier difference was the
-  pins' net current: -0.084 uA in the sleep bench, whose window held PD's falling edge.
+  not traced further; at tt it is 0.14 uA (1.1628 against 1.2990 uA). At tt, where
+  gb_outbuf draws 6 nA, the earlier difference was in the pins' net current: -0.084 uA in
+  the sleep bench, whose window held PD's falling edge, and about +0.05 uA in the wake deck
+  (its earlier 1.506 uA less VDD's 1.4564 uA now).
 - Fix: gb_model's I_PD_UA is the sleep deck's pd_current_ua, the sleep bench's deck and
   measurement run again in the model bench (bench/model/run.py), printed beside the wake
   deck's figure counted the same way (i_pd_wake_deck_ua), which is for comparison only.
+  Model bench, extracted gb_slice, `signoff sim` of 3da9207: ff_hot i_pd_ua
+  6.2246 against 4.8382 uA (T_VDDP_ON 6.7462 ns, model_agreement 1.151 %).
 
 ### KLU refused the wake deck's supply
 - What failed: with `.option klu` the model's wake deck stopped at once ("doAnalyses: out of
@@ -580,3 +584,14 @@ pin prints the split (bench/post/sleep.py, gbwave.pd_current).
   gb_outbuf 0.0617 uA, pd_current_ua 3.4042 uA (VDD 2.1510, CLK 1.2535), wake_ns 41.5358 ns
   (41.5189 before), 64 bits. Access bench at ss_cold: access_ns 3.3843 ns against 3.3126 ns
   before (so_to_dout_ns 0.391 against 0.3219): the wider gates load q and qb.
+- Second step: the SO-gated n-channels that pull q and qb down at 0.84 um (0.42 before; the
+  SA's output load grows by about 0.5 fF). Access bench at ss_cold: access_ns 3.3393 ns
+  (so_to_dout_ns 0.3415), 27 ps over the design before the attempt; sleep bench at ff_hot:
+  gb_outbuf 0.0621 uA, pd_current_ua 3.4046 uA (VDD 2.1514, CLK 1.2535; gb_ctrl 1.6737,
+  the array 0.1989, gb_header 0.1505, the clamps 0.0752), wake_ns 41.4929 ns, 64 bits,
+  dout_hold 1. Kept. The stretch still misses by 0.40 uA: what is left over its budget is
+  gb_ctrl's 1.67 uA (its clock gate's CLK pin, being moved behind CLK OR PD) and CLK's
+  charge into the macro, 1.25 uA (gb_timing's input inverter and gb_ctrl's input).
+- Not attempted: the retention switch gb_retain. The array draws 0.1989 uA at ff_hot (the
+  cells' pull-ups are at L = 0.2 um), a ninth of its 1.8 uA budget, so VDDA held lower in
+  SLEEP would save under 0.2 uA.
