@@ -389,9 +389,11 @@ docs/datasheet.md and the README from the same run. Generated test cases
 ## Open items
 
 `signoff/pending` lists every row not met and every part not built yet; CI prints it. It
-holds one row: the power-down current's stretch (4.911 uA at ff_hot against 3 uA; the
-10 uA limit is met), which gates nothing and has had no design attempt: the header's and
-the array's leakage and gb_ctrl's clock-gate pin would each have to come down. Not drawn:
+holds one row: the power-down current's stretch, which gates nothing. Counted in full (VDD
+and each pin's charge on its rising edges) it read 6.225 uA at ff_hot against 3 uA, of which
+gb_outbuf 2.88 uA; with gb_outbuf's held-off p-channels at L = 0.18 um it reads 3.405 uA
+(sleep bench, `signoff sim`; docs/design-notes.md), the rest over budget being gb_ctrl's
+clock-gate pin (1.67 uA) and CLK's charge into the macro (1.25 uA). Not drawn:
 gb_column and the periphery (their netlists keep estimated wire loads), so the macro's area
 is not reported. Known and not closed: ST and SB are mirror images except around the SA's
 NMOS quad (docs/design-notes.md); the sa_offset row runs gb_sa's schematic.
