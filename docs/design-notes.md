@@ -550,7 +550,10 @@ pin prints the split (bench/post/sleep.py, gbwave.pd_current).
   measurement run again in the model bench (bench/model/run.py), printed beside the wake
   deck's figure counted the same way (i_pd_wake_deck_ua), which is for comparison only.
   Model bench, extracted gb_slice, `signoff sim` of 3da9207: ff_hot i_pd_ua
-  6.2246 against 4.8382 uA (T_VDDP_ON 6.7462 ns, model_agreement 1.151 %).
+  6.2246 against 4.8382 uA (T_VDDP_ON 6.7462 ns, model_agreement 1.151 %); with gb_outbuf's
+  cut (9bf98d5) at tt 2.6073 against 2.7553 uA (model_agreement 1.213 %). The sleep deck
+  adds about 8 minutes to each model run (tt: 21 min in all, stages 174 s, wake and sleep
+  682 s, access 402 s).
 
 ### KLU refused the wake deck's supply
 - What failed: with `.option klu` the model's wake deck stopped at once ("doAnalyses: out of
@@ -580,18 +583,28 @@ pin prints the split (bench/post/sleep.py, gbwave.pd_current).
   (scratch deck, one device each, the kit's corner models).
 - Fix: the p-channels that are off while the latch holds (the driver's and the feedback
   one in each NOR) at L = 0.18 um, 1.3 times wider (2.6 and 2.2 um); the SO-gated ones stay
-  minimum, so the SA's load is unchanged. Sleep bench at ff_hot, same netlists otherwise:
+  minimum, so the SA's load is unchanged. `signoff sim` of 768c6be; sleep bench at ff_hot:
   gb_outbuf 0.0617 uA, pd_current_ua 3.4042 uA (VDD 2.1510, CLK 1.2535), wake_ns 41.5358 ns
   (41.5189 before), 64 bits. Access bench at ss_cold: access_ns 3.3843 ns against 3.3126 ns
   before (so_to_dout_ns 0.391 against 0.3219): the wider gates load q and qb.
 - Second step: the SO-gated n-channels that pull q and qb down at 0.84 um (0.42 before; the
-  SA's output load grows by about 0.5 fF). Access bench at ss_cold: access_ns 3.3393 ns
+  SA's output load grows by about 0.5 fF). `signoff sim` of 9bf98d5, extracted gb_slice;
+  access bench at ss_cold: access_ns 3.3393 ns
   (so_to_dout_ns 0.3415), 27 ps over the design before the attempt; sleep bench at ff_hot:
   gb_outbuf 0.0621 uA, pd_current_ua 3.4046 uA (VDD 2.1514, CLK 1.2535; gb_ctrl 1.6737,
   the array 0.1989, gb_header 0.1505, the clamps 0.0752), wake_ns 41.4929 ns, 64 bits,
-  dout_hold 1. Kept. The stretch still misses by 0.40 uA: what is left over its budget is
+  dout_hold 1; at tt pd_current_ua 2.6073 uA (gb_outbuf -0.0006, CLK 1.1455 uA), wake_ns
+  41.9514 ns; at ss_cold wake_ns 42.9902 ns, 64 bits, pd_current_ua 2.3563 uA. Kept. The stretch still misses by 0.40 uA: what is left over its budget is
   gb_ctrl's 1.67 uA (its clock gate's CLK pin, being moved behind CLK OR PD) and CLK's
   charge into the macro, 1.25 uA (gb_timing's input inverter and gb_ctrl's input).
 - Not attempted: the retention switch gb_retain. The array draws 0.1989 uA at ff_hot (the
   cells' pull-ups are at L = 0.2 um), a ninth of its 1.8 uA budget, so VDDA held lower in
   SLEEP would save under 0.2 uA.
+
+### KLU in the sleep, power and wake decks
+- Checked: the sleep bench at tt with and without `.option klu` (`signoff sim` of 9bf98d5,
+  extracted gb_slice) printed every figure alike to its last digit (pd_current_ua 2.6073,
+  wake_ns 41.9514, 64 bits, the whole split), in 7.9 against 12.1 min (two runs side by
+  side). The power bench at tt with KLU read active_power_mw 0.5684, as the CI run of
+  4f461e5 without it. The wake deck needed the change above; with it T_VDDP_ON at ff_hot
+  reads 6.7462 ns (6.747 ns before, model bench of 4e2077e).
