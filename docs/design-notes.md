@@ -552,8 +552,8 @@ pin prints the split (bench/post/sleep.py, gbwave.pd_current).
   Model bench, extracted gb_slice, `signoff sim` of 3da9207: ff_hot i_pd_ua
   6.2246 against 4.8382 uA (T_VDDP_ON 6.7462 ns, model_agreement 1.151 %); with gb_outbuf's
   cut (9bf98d5) at tt 2.6073 against 2.7553 uA (model_agreement 1.213 %). The sleep deck
-  adds about 8 minutes to each model run (tt: 21 min in all, stages 174 s, wake and sleep
-  682 s, access 402 s).
+  adds about 8 minutes to each model run (tt: 21 min in all, stages 166 s, wake and sleep
+  708 s, access 392 s).
 
 ### KLU refused the wake deck's supply
 - What failed: with `.option klu` the model's wake deck stopped at once ("doAnalyses: out of
