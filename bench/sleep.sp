@@ -1,18 +1,18 @@
 * sleep: gurnard-bank whole macro, retention, wake-up and power-down current.
 * Eight words across every address bit and both halves (0, 1, 2, 4, 8, 16, 31, 15), each
-* with distinct asymmetric data (DR-1), are written; word 31 (0x00) is read; PD rises
-* 5.2 ns after that read's edge (DR-8: DOUT must hold); the pins are held high through
-* 200 ns of sleep (DR-9); PD falls just after an edge; while READY is low every edge offers
-* the idle bus or a complement write (DR-6); then the eight words are read, the first
+* with distinct asymmetric data, are written; word 31 (0x00) is read; PD rises
+* 5.2 ns after that read's edge (DOUT must hold); the pins are held high through
+* 200 ns of sleep; PD falls just after an edge; while READY is low every edge offers
+* the idle bus or a complement write; then the eight words are read, the first
 * being word 0 (0xFF). bench/post/sleep.py gives bits_correct (64), wake_ns (PD's fall to
 * the first read's last DOUT bit in its valid band, held to the next edge; that read's
 * window stepped at 20 ps at most), pd_current_ua (VDD's current plus each pin's
 * charge on its rising edges times the clock rate, over ten whole cycles of settled sleep
 * ending 2.6 ns before the release, gb_ctrl included) and its split (the array, the clamps,
-* gb_header, gb_outbuf, gb_ctrl, each pin), vddp_release_mv (DR-10), wl_max_mv while READY
-* is low (DR-6) and dout_hold (DR-8).
+* gb_header, gb_outbuf, gb_ctrl, each pin), vddp_release_mv, wl_max_mv while READY
+* is low and dout_hold.
 * gb_core on transistors (gb_slice as signoff hands it over: its extraction); gb_ctrl on
-* transistors too (R-5): its routed netlist from the flow
+* transistors too: its routed netlist from the flow
 * (netlist/gb_ctrl_mapped.v) with the kit's cells extracted from their layouts, junctions
 * included (build/fsm/gb_ctrl_mapped.sp, built by make fsm_spice), on VDD, so its current in
 * SLEEP with CLK running counts in pd_current_ua. Its own output buffers drive the periphery;

@@ -33,7 +33,7 @@ def measure(path=None, say=print):
         fig[name] = value
         say(f"{name} = {value:.{digits}f}")
 
-    static, cycle = idle_current(w, case.ready)   # DR-3
+    static, cycle = idle_current(w, case.ready)
     put("idle_static_vdd_ua", static * 1e6, 3)
     put("idle_cycle_vdd_ua", cycle * 1e6, 3)
     supply = vdd()

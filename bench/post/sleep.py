@@ -70,7 +70,7 @@ def measure(path=None, say=print):
         fig[name] = value
         say(f"{name} = {value:.{digits}f}")
 
-    static, cycle = idle_current(w, case.ready[0])   # DR-3
+    static, cycle = idle_current(w, case.ready[0])
     put("idle_static_vdd_ua", static * 1e6, 3)
     put("idle_cycle_vdd_ua", cycle * 1e6, 3)
     supply = vdd()
@@ -82,7 +82,7 @@ def measure(path=None, say=print):
     t_rel = release_time(w, case, supply)
     wake, wake_half = wake_time(w, case, supply)
 
-    # power-down current and its split
+    # power-down current and its split
     t0, t1 = pd_window(case, t_rel)
     pd = pd_split(w, t0, t1, supply)
     tm = 0.5 * (t0 + t1)
@@ -100,7 +100,7 @@ def measure(path=None, say=print):
     put("pd_first_half_ua", first["total"] * 1e6, 4)
     put("pd_last_half_ua", last["total"] * 1e6, 4)
 
-    # DR-10: VDDP at the release; DR-6: highest wordline while READY is low, from the release
+    # VDDP at the release; the highest wordline while READY is low, from the release
     lo, hi = case.lowready
     vddp_rel = w.at("v(xcore.vddp)", t_rel)
     wl_max = max(w.maximum(f"v(xcore.wl{r})", t_rel, ns(hi) - 0.05e-9) for r in range(16))
@@ -110,7 +110,7 @@ def measure(path=None, say=print):
         raise SystemExit("READY did not rise after the release")
     vddp_gap = w.at("v(vdd)", rdy[0]) - w.at("v(xcore.vddp)", rdy[0])
 
-    # DR-8: DOUT holds word 31 (0x00) from its read through sleep and wake until the first
+    # DOUT holds word 31 (0x00) from its read through sleep and wake until the first
     # read after wake, and the consumer's flop takes 0x00 at the edge after PD rose
     t_a = ns(case.last_read_edge + 1) - 0.1e-9
     t_b = ns(case.first_read_edge) + 0.05e-9
