@@ -594,7 +594,9 @@ pin prints the split (bench/post/sleep.py, gbwave.pd_current).
   gb_outbuf 0.0621 uA, pd_current_ua 3.4046 uA (VDD 2.1514, CLK 1.2535; gb_ctrl 1.6737,
   the array 0.1989, gb_header 0.1505, the clamps 0.0752), wake_ns 41.4929 ns, 64 bits,
   dout_hold 1; at tt pd_current_ua 2.6073 uA (gb_outbuf -0.0006, CLK 1.1455 uA), wake_ns
-  41.9514 ns; at ss_cold wake_ns 42.9902 ns, 64 bits, pd_current_ua 2.3563 uA. Kept. The stretch still misses by 0.40 uA: what is left over its budget is
+  41.9514 ns; at ss_cold wake_ns 42.9902 ns, 64 bits, pd_current_ua 2.3563 uA; power at tt
+  0.5729 mW (0.5684 before); sleep_phase at ss_cold every row met (dout_hold 1, 64 bits).
+  Kept. The stretch still misses by 0.40 uA: what is left over its budget is
   gb_ctrl's 1.67 uA (its clock gate's CLK pin, being moved behind CLK OR PD) and CLK's
   charge into the macro, 1.25 uA (gb_timing's input inverter and gb_ctrl's input).
 - Not attempted: the retention switch gb_retain. The array draws 0.1989 uA at ff_hot (the
