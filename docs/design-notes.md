@@ -378,8 +378,8 @@ hold caps' plates lie over the upper row and the pair's row.
 - `signoff run signoff/slice.toml -j 2` on this slice: SIGNOFF PASS, slice_bitline_dv from
   319.5 mV (ss_cold) to 508.6 mV over the five corners, the planted fault caught by LVS.
   `signoff run signoff/sa.toml -j 2`: SIGNOFF PASS (the figures in the table below).
-- Not done: the PMOS pair is still two 2 um devices on their own diffusions beside the
-  equaliser, mirror images (not A B B A with abutted dummies).
+- The PMOS pair was at this step still two 2 um devices on their own diffusions beside the
+  equaliser; it is redrawn as A B B A below.
 
 ### Offset of the drawn amplifier
 sa_offset (gb_sa's schematic with its dummies, ST/SB 13 fF) and sa_offset_drawn (gb_sa
@@ -452,6 +452,23 @@ longer nodes.
   extracted, the other blocks schematic): access_ns 3.4636 ns (3.436 ns before),
   read_access_stretch holds by 36 ps; dv_sae_mv 331.2 mV. Not run: access at the other
   corners, the other whole-macro benches, the whole configurations.
+
+### The read-access stretch's margin at ss_cold fell to 12 ps
+- What failed: nothing fails, but the margin of read_access_stretch (3.5 ns) at ss_cold,
+  147 ps in the CI run of 4f461e5 (half-supply timing, 0.1 ns steps), is 12 ps once all of
+  this issue's changes stand together: access_ns 3.4878 ns (access bench, ss_cold, gb_slice
+  extracted with gb_sa drawn, other blocks schematic, `signoff sim` on the circuits of 32f2d7f;
+  the half-supply point 3.4455 ns in the same run).
+- Cause, step by step at ss_cold (access bench, `signoff sim`, each on its branch): valid
+  data on 20 ps steps with the earlier circuits 3.3126 ns; gb_sa drawn with its NMOS quad
+  and dummies, the drawn slice's 13 fF on ST and SB and gb_column at 13 fF 3.436 ns (the SA
+  nodes' larger load slows the latch); the PMOS pair as A B B A 3.4636 ns; gb_outbuf's
+  held-off p-channels at L = 0.18 um, with its SO-gated n-channels widened to win some
+  back, about +25 ps (3.3126 -> 3.3393 ns on the earlier slice).
+- Not fixed in this issue: the stretch holds. Ways back, each to be weighed against the
+  power-down current (1.381 uA at ff_hot against the 1.5 uA goal) and the offset: gb_outbuf's
+  DOUT driver wider at L = 0.18 um, or SAE earlier by one inverter where bitline_dv (331 mV
+  at ss_cold against 120) leaves room.
 
 ## Measurements (bench/post)
 
@@ -822,6 +839,18 @@ pin prints the split (bench/post/sleep.py, gbwave.pd_current).
 - Not attempted: the retention switch gb_retain. The array draws 0.1989 uA at ff_hot (the
   cells' pull-ups are at L = 0.2 um), a ninth of its 1.8 uA budget, so VDDA held lower in
   SLEEP would save under 0.2 uA.
+
+### The stretch met with both attempts
+- With gb_outbuf's cut (attempt 1, above) and CLK OR PD ahead of gb_ctrl's clock gate
+  (attempt a, under gb_ctrl) together, the sleep bench at ff_hot reads pd_current_ua
+  1.3807 uA against the 3 uA stretch and the 1.5 uA goal (`signoff sim` on the circuits of
+  32f2d7f, extracted gb_slice with gb_sa drawn, gb_ctrl's routed netlist on extracted kit
+  cells): VDD 0.5032 uA (the array 0.1991, gb_header 0.1506, the clamps and their buffer
+  0.0752, gb_outbuf 0.0631, gb_ctrl 0.0208) and the pins 0.8776 uA, nearly all CLK's
+  charge (0.8774 uA, 8.8 fC a rise into the gates on the CLK pin). wake_ns 41.5511
+  ns, 64 bits. CLK's charge is now the largest share, 0.58 uA over the 0.3 uA that the
+  budget gives it; the stretch needs no third attempt. The retention switch (gb_retain) was
+  not built: the array's share is a ninth of its budget.
 
 ### KLU in the sleep, power and wake decks
 - Checked: the sleep bench at tt with and without `.option klu` (`signoff sim` of 9bf98d5,
