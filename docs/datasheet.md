@@ -38,11 +38,11 @@ DOUT drives 10 fF of wire and a sky130_fd_sc_hd__dfxtp_1 D pin in the benches.
 | parameter | value | notes |
 |---|---|---|
 | CLK period | 10 ns | 100 MHz; the read is self-timed by the chain in gb_timing, independent of CLK's duty cycle |
-| read access, CLK 50 % to the last DOUT bit's 50 % | see the table of rows (read_access) | worst ss_cold |
+| read access, CLK 50 % to valid DOUT (the last bit's last entry into at least 90 % of VDD for a one, at most 10 % for a zero, held to the next edge) | see the table of rows (read_access) | worst ss_cold |
 | PD setup, PD's rise to the next CLK rise | at least 1.5 ns | READY, CLAMP and PRE_F reach SLEEP's values before gb_inreg samples EN: that edge is no access |
 | PD's rise, after a read's edge | after DOUT is valid | PD may rise only in the second half of a cycle, after the access |
 | PD's fall | any phase | the header turns on at once; READY rises at edge k + 1 + N_WAKE = k + 2, where edge k is the first to catch the release (two-flop synchroniser, N_WAKE = 1) |
-| wake-up, PD's fall to the first valid DOUT | see the table of rows (wake_up) | release just after an edge (the worst phase) |
+| wake-up, PD's fall to the first valid DOUT (valid as for read access) | see the table of rows (wake_up) | release just after an edge (the worst phase) |
 
 Setup and hold of A, RW and DIN to CLK are not characterised by any bench: the benches move
 them 1 ns after a CLK rise (9 ns of setup, 1 ns of hold), and the timed model does not check
@@ -97,33 +97,34 @@ READY on the third edge, the first word read (0xFF after a last read of 0x00) on
 
 ![power-down current over the corners](pd_current.png)
 
-Sleep bench at each corner, extracted gb_slice, gb_ctrl on transistors, CI run of 4f461e5,
-on the earlier definition (VDD's current and the pins' net currents over the last 100 ns
-before PD's fall, CLK running, pins held high), which left out CLK's charge: 4.911 uA at
-ff_hot, against 6.225 uA counted in full on the same deck (`signoff sim` of a0effec). The
-row judges ff_hot.
+Sleep bench at each corner, extracted gb_slice, gb_ctrl on transistors, «RUN». «PD_SPLIT»
 
 ## Read access and bitline differential over the corners
 
 ![access and differential](access_corners.png)
 
 Access bench at each corner (the worse of both halves and both data), extracted gb_slice,
-CI run of 4f461e5.
+«RUN».
 
 ## Sense amplifier offset
 
 ![SA offset samples](sa_offset.png)
 
 sa_offset bench, 30 fixed-seed mismatch samples at tt, gb_sa's schematic with its read-mux
-devices and column loads, CI run of 4f461e5.
+devices, the drawn slice's loads and SAE as gb_timing fires it, «RUN». The drawn gb_sa
+(signoff/sa.toml, row sa_offset_drawn: the same search on its extraction) «SA_DRAWN».
 
 ## Area and layout
 
 The bit slice gb_slice (column 2b with 16 cells and its precharge, the read and write passes
 of both columns, the shared write driver and the sense amplifier) is drawn:
-12.0 x 66.03 um, 792.72 um2 (gb_slice.area_um2, signoff run of signoff/slice.toml), DRC
-clean (Magic and KLayout) and LVS matched. The rest of the macro is not drawn yet: its area
-is not reported.
+«SLICE_DIM», «SLICE_AREA» um2 (gb_slice.area_um2, signoff run of signoff/slice.toml), DRC
+clean (Magic and KLayout) and LVS matched. Its sense amplifier gb_sa is a cell of its own
+(«SA_DIM», «SA_AREA» um2, signoff run of signoff/sa.toml): the NMOS pair a 2 x 2
+cross-quad with dummies on its own diffusion, the PMOS pair A B B A with dummies. The rest
+of the macro is not drawn yet: its area is not reported.
+
+![gb_sa](gb_sa.png)
 
 ![gb_slice](gb_slice.png)
 
