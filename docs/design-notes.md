@@ -457,8 +457,8 @@ longer nodes.
 - What failed: nothing fails, but the margin of read_access_stretch (3.5 ns) at ss_cold,
   147 ps in the CI run of 4f461e5 (half-supply timing, 0.1 ns steps), is 12 ps once all of
   this issue's changes stand together: access_ns 3.4878 ns (access bench, ss_cold, gb_slice
-  extracted with gb_sa drawn, other blocks schematic, `signoff sim` on the circuits of 32f2d7f;
-  the half-supply point 3.4455 ns in the same run).
+  extracted with gb_sa drawn, other blocks schematic, `signoff sim` on the circuits of 32f2d7f,
+  and the same in the CI run of 32f2d7f; the half-supply point 3.4455 ns in the same run).
 - Cause, step by step at ss_cold (access bench, `signoff sim`, each on its branch): valid
   data on 20 ps steps with the earlier circuits 3.3126 ns; gb_sa drawn with its NMOS quad
   and dummies, the drawn slice's 13 fF on ST and SB and gb_column at 13 fF 3.436 ns (the SA
@@ -847,9 +847,9 @@ pin prints the split (bench/post/sleep.py, gbwave.pd_current).
   32f2d7f, extracted gb_slice with gb_sa drawn, gb_ctrl's routed netlist on extracted kit
   cells): VDD 0.5032 uA (the array 0.1991, gb_header 0.1506, the clamps and their buffer
   0.0752, gb_outbuf 0.0631, gb_ctrl 0.0208) and the pins 0.8776 uA, nearly all CLK's
-  charge (0.8774 uA, 8.8 fC a rise into the gates on the CLK pin). wake_ns 41.5511
-  ns, 64 bits. CLK's charge is now the largest share, 0.58 uA over the 0.3 uA that the
-  budget gives it; the stretch needs no third attempt. The retention switch (gb_retain) was
+  charge (0.8774 uA, 8.8 fC a rise into the gates on the CLK pin). wake_ns 41.5511 ns,
+  64 bits; the CI run of 32f2d7f read the same. CLK's charge is now the largest share,
+  0.58 uA over the 0.3 uA that the budget gives it; the stretch needs no third attempt. The retention switch (gb_retain) was
   not built: the array's share is a ninth of its budget.
 
 ### KLU in the sleep, power and wake decks
