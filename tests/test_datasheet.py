@@ -64,6 +64,20 @@ def test_worst_by_the_limit_side_in_both_orders():
         assert dv[-2] == "180", dv           # margin 300 - 120
 
 
+def test_two_sided_row_takes_the_nearer_bound_in_both_orders():
+    specs = SPECS + '\n[[spec]]\nname = "mean"\nfigure = "sa.offset_mv"\nmin = -15\nmax = 15\nunit = "mV"\n'
+    for order in (0, 1):
+        vals = ["mean,tt,-2,mV,layout\n", "mean,tt,11,mV,layout\n",
+                "mean,ff_hot,-12,mV,layout\n", "mean,ff_hot,1,mV,layout\n"]
+        if order:
+            vals.reverse()
+        cfg, path = setup(vals, specs)
+        m = row(dt.table([(cfg, path)]), "mean")
+        assert m[3] == "11 (2)", m           # tt: 4 from the upper bound, against 13 from the lower
+        assert m[5] == "-12 (2)", m          # ff_hot: 3 from the lower bound
+        assert m[-2] == "3", m
+
+
 def test_missed_row_has_a_negative_margin():
     cfg, path = setup(["acc,ss_cold,6.5,ns,schematic\n"], SPECS)
     assert row(dt.table([(cfg, path)]), "acc")[-2] == "-1.5"

@@ -3,8 +3,8 @@
 corner it is judged at, with its limit and margin, from one signoff run.
 
 Usage: python3 tools/datasheet_tables.py RUN_NAME FILE.md [--spec-only]
-Reads build/signoff/gurnard/spec/values.csv and build/signoff/slice/spec/values.csv (what
-`signoff run` wrote; `make test` runs both) and the limits of signoff/*.toml, and rewrites the
+Reads build/signoff/gurnard/spec/values.csv, and build/signoff/sa and build/signoff/slice's
+(what `signoff run` wrote; `make test` runs all three) and the limits of signoff/*.toml, and rewrites the
 part of FILE.md between the markers '<!-- rows: begin -->' and '<!-- rows: end -->'.
 --spec-only keeps the specification's rows (signoff/gurnard.limits.toml, the locked limits)
 and leaves out the project's own: the README's table of results.
@@ -32,6 +32,7 @@ NETLIST = {
     "fsm": "RTL (gb_ctrl in gb_model, Icarus)",
     "fsm_flow": "routed gb_ctrl (OpenROAD, sky130_fd_sc_hd)",
     "slice_read": "extracted gb_slice, its fixtures schematic",
+    "sa_offset_drawn": "extracted gb_sa, the drawn slice's loads",
 }
 
 
@@ -106,9 +107,13 @@ def table(configs, spec_only=False):
                     cells.append("")
                     continue
                 v = got[c]
-                worst = min(v) if lo is not None else max(v)  # the side the limit binds
+                # the worst on the side the limit binds; a two-sided limit, the nearer bound
+                def margin(x):
+                    return min(x - lo if lo is not None else float("inf"),
+                               hi - x if hi is not None else float("inf"))
+                worst = min(v, key=margin)
                 cells.append(fmt(worst) + (f" ({len(v)})" if len(v) > 1 else ""))
-                margins.append(worst - lo if lo is not None else hi - worst)
+                margins.append(margin(worst))
             margin = fmt(min(margins)) if margins else "not measured"
             about = s.get("about", name).split(";")[0]
             lines.append(f"| {name}: {about} | {bench} | {limit} | " + " | ".join(cells)
@@ -124,6 +129,7 @@ def main():
     run, sheet = args
     configs = [("signoff/gurnard.toml", "build/signoff/gurnard/spec/values.csv")]
     if not spec_only:
+        configs.append(("signoff/sa.toml", "build/signoff/sa/spec/values.csv"))
         configs.append(("signoff/slice.toml", "build/signoff/slice/spec/values.csv"))
     lines = table(configs, spec_only)
     text = open(sheet).read()

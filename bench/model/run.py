@@ -114,18 +114,18 @@ def wake_params(supply):
     return {"T_VDDP_ON": t_on / NS}, pd["total"]
 
 
-def sleep_pd():
-    """Step 2, I_PD_UA: the sleep bench's deck, assembled here, and its measurement (uA)."""
-    path = deck.assemble("bench/sleep.sp", "sleep")
-    deck.run_ngspice(path, "sleep", "sleep.dat")
+def bench_figure(name, measure, figure):
+    """A whole-macro bench's deck (bench/NAME.sp), assembled and run here, and one figure of its
+    measurement; the bench's other figures are printed as notes (its rows judge them there)."""
+    path = deck.assemble(f"bench/{name}.sp", name)
+    deck.run_ngspice(path, name, f"{name}.dat")
     lines = []
-    fig = sleep.measure(say=lines.append)
+    fig = measure(say=lines.append)
     for ln in lines:
-        # the sleep bench's own figures, shown as notes (its rows judge them in bench sleep)
-        print("sleep: " + ln.replace(" = ", " "))
-    if "pd_current_ua" not in fig:
-        raise SystemExit("the sleep measurement gave no pd_current_ua")
-    return fig["pd_current_ua"]
+        print(f"{name}: " + ln.replace(" = ", " "))
+    if figure not in fig:
+        raise SystemExit(f"the {name} measurement gave no {figure}")
+    return fig[figure]
 
 
 def write_case_include(folder):
@@ -191,20 +191,6 @@ def model_access(folder, corner, params):
     return worst
 
 
-def transistor_access():
-    """Step 5: the access bench's deck, assembled here, and its measurement."""
-    path = deck.assemble("bench/access.sp", "access")
-    deck.run_ngspice(path, "access", "access.dat")
-    lines = []
-    fig = access.measure(say=lines.append)
-    for ln in lines:
-        # the access bench's own figures, shown as notes (its rows judge them in bench access)
-        print("access: " + ln.replace(" = ", " "))
-    if "access_ns" not in fig:
-        raise SystemExit("the access measurement gave no access_ns")
-    return fig["access_ns"]
-
-
 def main():
     corner = deck.env("SIGNOFF_CORNER")
     supply = float(deck.env("SIGNOFF_VDD"))
@@ -218,7 +204,7 @@ def main():
     t_stages = time.time()
     wake, i_wake = wake_params(supply)
     params.update(wake)
-    params["I_PD_UA"] = sleep_pd()
+    params["I_PD_UA"] = bench_figure("sleep", sleep.measure, "pd_current_ua")  # step 2
     t_wake = time.time()
     text = model.format_params(corner, params, source)
     with open(os.path.join(folder, "gb_model_params.txt"), "w") as f:
@@ -228,7 +214,7 @@ def main():
             print("param " + ln.replace(" = ", " "))
     model_ns = model_access(folder, corner, params)
     t_model = time.time()
-    transistor_ns = transistor_access()
+    transistor_ns = bench_figure("access", access.measure, "access_ns")  # step 5
     t_access = time.time()
     err, signed = model.error_pct(model_ns, transistor_ns)
     print(f"run time: stages {t_stages - t_start:.0f} s, wake and sleep {t_wake - t_stages:.0f} s, "
