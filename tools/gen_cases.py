@@ -57,6 +57,7 @@ class Case:
         self.n_edges = n_edges
         self.ops = {}          # edge k -> (kind, addr, data); kind R, W, or 'hold' (pins high)
         self.notes = []
+        self.asleep = []       # (PD's first edge, first access after the wake): no access
         self.fine = []         # edges whose read window is stepped at FINE_PS at most
 
     def op(self, k, kind, addr, data=0):
@@ -64,21 +65,6 @@ class Case:
 
     def pd_event(self, t, level):
         self.pd.append((t, level))
-
-    def expected_reads(self, ready_edge):
-        """List of (edge, addr, value) for each read at or after ready_edge, in order.
-        Edges before ready_edge are no access, whatever the pins offer (DR-6)."""
-        array = dict(self.array0)
-        out = []
-        for k in range(self.n_edges):
-            if k < ready_edge or k not in self.ops:
-                continue
-            kind, addr, data = self.ops[k]
-            if kind == 'W':
-                set_word(array, addr, data)
-            elif kind == 'R':
-                out.append((k, addr, word_of(array, addr)))
-        return out
 
 
 # ---------------------------------------------------------------------------- cases
@@ -177,6 +163,7 @@ def wake_and_read(case, first_low, r, e0):
     case.first_read_edge = r
     case.n_edges = k + 1
     case.ready = (e0, r)
+    case.asleep = [(case.sleep_from, r)]
 
 
 def sleep():
@@ -247,7 +234,6 @@ def sleep_phase():
     r = case.ready_rise_edge + 1  # EN is sampled high only on the edge after READY rises
     wake_and_read(case, capture, r, e0)
     case.lowready = (case.sleep_from, r)
-    case.asleep = [(case.sleep_from, r)]
     case.clk_high = []
     last = r + len(SLEEP_WORDS) - 1
     for after in CLK_HIGH_RELEASES:
@@ -280,22 +266,6 @@ def clk_high_wake(case, last, after):
     case.clk_high.append({"after_ns": after, "edge": e, "release_ns": t_rel,
                           "ready_rise_edge": ready, "reads": (r, r + 1)})
     return r + 1
-
-
-def phase_expected(case):
-    """(edge, addr, value) for every read that is an access in sleep_phase(): the edges of
-    each span of case.asleep, from a PD rise to its wake's first access, are no access."""
-    array = dict(case.array0)
-    out = []
-    for k in sorted(case.ops):
-        if k < case.ready[0] or any(a <= k < b for a, b in case.asleep):
-            continue
-        kind, addr, data = case.ops[k]
-        if kind == 'W':
-            set_word(array, addr, data)
-        elif kind == 'R':
-            out.append((k, addr, word_of(array, addr)))
-    return out
 
 
 def power():
@@ -412,23 +382,20 @@ def all_cases():
 
 
 def expected(case):
-    """(edge, addr, value) for every read that is an access."""
-    if isinstance(case.ready, tuple):
-        # sleep: accesses before PD, then after wake; edges between are no access
-        first, second = case.ready
-        array = dict(case.array0)
-        out = []
-        for k in sorted(case.ops):
-            kind, addr, data = case.ops[k]
-            live = first <= k < case.sleep_from or k >= second
-            if not live:
-                continue
-            if kind == 'W':
-                set_word(array, addr, data)
-            elif kind == 'R':
-                out.append((k, addr, word_of(array, addr)))
-        return out
-    return case.expected_reads(case.ready)
+    """(edge, addr, value) for every read that is an access, in order: none before READY first
+    rises (DR-6), none in a span of case.asleep (a PD rise to its wake's first access)."""
+    first = case.ready[0] if isinstance(case.ready, tuple) else case.ready
+    array = dict(case.array0)
+    out = []
+    for k in sorted(case.ops):
+        if k < first or any(a <= k < b for a, b in case.asleep):
+            continue
+        kind, addr, data = case.ops[k]
+        if kind == 'W':
+            set_word(array, addr, data)
+        elif kind == 'R':
+            out.append((k, addr, word_of(array, addr)))
+    return out
 
 
 # ---------------------------------------------------------------------------- writing

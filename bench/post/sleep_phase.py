@@ -58,7 +58,7 @@ def measure():
                 + [f"v(xcore.xs{b}.blb)" for b in range(gen_cases.BITS)]
                 + [f"v(xcore.bl1_{b})" for b in range(gen_cases.BITS)]
                 + [f"v(xcore.blb1_{b})" for b in range(gen_cases.BITS)])
-    reads = gen_cases.phase_expected(case)
+    reads = gen_cases.expected(case)
 
     # PD setup: PD's rise at the pin (50%) to the last of READY's fall, CLAMP's and PRE_F's
     # rises at gb_core's inputs, all before the edge that offers the write
