@@ -636,8 +636,8 @@ longer nodes.
   sf_cold not run), and its older figures did not move (tt: vddp_gap_ready_pct 0.965,
   pd_to_sleep_ns 0.922, bits_correct 64, as on f40de26).
   The planted clkgate_and_not_pd (CLK AND NOT PD in the simulation model) fails logic_bench
-  with 217 failures (fsm bench on a patched copy; signoff's faults check itself was not run:
-  it begins with a clean run of every row).
+  with 217 failures (fsm bench on a patched copy); signoff's faults check caught it through
+  logic_bench in the CI runs of 32f2d7f and 27d8c11.
 - The 4.9 ns release: the PD source's 0.1 ns ramp starts 0.05 ns before CLK's fall ramp, and
   at the macro's pins PD crossed VDD/2 0.072 ns (tt) and 0.071 ns (ss_cold) before CLK did;
   the post stops if a release falls outside CLK's high phase at the pins.

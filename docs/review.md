@@ -31,26 +31,26 @@ those of the work beyond it name the issue that brings them.
 | R-2 dv_sae_mv reads the SA's held nodes | access and slice_read print bl_dv_sae_mv (BL - BLB at the same instant) beside dv_sae_mv (ST - SB, which the bitline_dv row reads; README) | access, five corners, CI run of 305ec80: BL - BLB at SAE 1353-1836 mV (worst fs_hot) against ST - SB 396-667 mV; slice_read (signoff/slice.toml, same run) prints both as well |
 | R-3 CI near its hard limit | CI budget 90 min on 8 cores, recorded in the README with each bench's time; the predecoder aliasing aimed at the rowdec bench (seconds a run), the header's narrow fingers at the header bench, the logic fault at the fsm bench, the layout fault at LVS; addr in two parts within 15 min a run, its row ahead of the PD pin timing rows so that its runs do not form the run's tail | the whole `.ci/run` 70.3 min on 8 cores (budget 90; CI run of 4f461e5), the longest run 820 s (README); the planted faults rerun five rowdec runs of 12-27 s, one header run of seconds and one fsm run of seconds (58 s in all), the layout fault one LVS |
 | R-4 nets inside the slice named by hierarchy | each cell's Q and QB are ports of gb_bitcell and nets of gb_slice (Q<r>, QB<r>); ST, SB, BL, BLB, SO_S, SO_R and every Q/QB labelled in the layout's top cell; gurnard.toml gives gb_slice its layout key, so every whole-macro bench runs the flat extraction with the same generated cases | CI run of 305ec80: every whole-macro bench ran gb_slice's flat extraction (build/signoff/gurnard/netlists/gb_slice.spice) with the same generated cases and probes; march 512 of 512 bits at every corner |
-| R-5 the FSM's clocked synchroniser in power-down | CLK OR PD (sky130_fd_sc_hd__or2_2) into sky130_fd_sc_hd__dlclkp_1 enabled by PD low, every flop behind it; tools/check_clock_root.py on the routed netlist in bench fsm_flow (exactly that OR ahead of the gate, with both its inputs straight from the pins; every flop and latch from its GCLK), with its tests (tests/test_clock_root.py: a flop, a latch and a buffer on the raw clock, an AND, a buffer ahead of the OR, an OR with another input, an OR shared with other loads, a buffered PD and two gates fail); the sleep bench runs the routed netlist on kit cells extracted with junctions, the bench's CLK driver on the bench supply, counted once | CI run of 32f2d7f: fsm_flow's clock-root check passes on netlist/gb_ctrl_mapped.v (20 cells; rewritten unchanged by the flow, checked by .ci/run); sleep at ff_hot (gb_slice extracted): pd_current_ua 1.381 uA (limit 10, stretch 3), gb_ctrl's share 0.021 uA (1.696 uA in the CI run of 4f461e5, CLK straight into the gate) |
+| R-5 the FSM's clocked synchroniser in power-down | CLK OR PD (sky130_fd_sc_hd__or2_2) into sky130_fd_sc_hd__dlclkp_1 enabled by PD low, every flop behind it; tools/check_clock_root.py on the routed netlist in bench fsm_flow (exactly that OR ahead of the gate, with both its inputs straight from the pins; every flop and latch from its GCLK), with its tests (tests/test_clock_root.py: a flop, a latch and a buffer on the raw clock, an AND, a buffer ahead of the OR, an OR with another input, an OR shared with other loads, a buffered PD and two gates fail); the sleep bench runs the routed netlist on kit cells extracted with junctions, the bench's CLK driver on the bench supply, counted once | CI run of 27d8c11: fsm_flow's clock-root check passes on netlist/gb_ctrl_mapped.v (20 cells; rewritten unchanged by the flow, checked by .ci/run); sleep at ff_hot (gb_slice extracted): pd_current_ua 1.381 uA (limit 10, stretch 3), gb_ctrl's share 0.021 uA (1.696 uA in the CI run of 4f461e5, CLK straight into the gate) |
 | R-6 a model that misses the chain | the model bench's block deck (bench/model/stages.sp) reads one bit through gb_inreg's clock path, gb_timing's chain, gb_rowdec, the slice, its column and gb_outbuf behind gb_header and the bench supply's impedance; the six stages telescope to the deck's CLK-to-DOUT and are printed at each corner | model bench, CI run of 4f461e5 (gb_slice extracted): access_error_pct 3.729 (tt), 3.591 (ss_cold), 1.767 (ff_hot), 3.479 (sf_cold), 3.687 (fs_hot), the model 1.8-3.7 % fast at every corner, so no part is held constant over the corners (README, the timed model) |
 | R-7 a fault at a tenth of a width | tests/faults/header_narrow_fingers.patch: gb_header's fingers at 1 um instead of 10 (within the kit's pfet bins), aimed at the header bench's on-resistance row at ss_cold (one run of seconds); the slip also moves the model's T_VDDP_ON and I_PD_UA, which the model bench measures on gb_header | CI run of 4f461e5: signoff's faults check caught it through header_ron; on a patched copy (`signoff sim`, ss_cold, schematic) ron_ohm reads 1095 ohm against 125 |
 | R-8 addr's data rule | tools/gen_cases.py builds each word's data as the XOR of five byte masks, one per set address bit, and checks that words one address bit apart differ in at least four lanes before writing tests/cases/addr.sp | check passes for the project's masks; tests/test_cases.py checks that it refuses a three-lane mask, dependent masks and four masks (`make unit`); addr 256 of 256 bits (CI run of 305ec80) |
 | R-9 idle static current inside the CLK fall | gbwave.idle_current takes the static window from 8.5 to 9.8 ns after the rise (tests/test_post.py checks it against a 220 uA fall spike with a 44 uA tail to 8 ns) | the window now starts at 8.5 ns: the fall's tail lasts to about 7 ns at tt and 8 ns at ss_cold (march part 0, CI run of c8231df, where a 7 ns start still read 13-14 uA at ss_cold); static 0.49 uA (tt), 1.10 (ss_cold), 0.53 (sf_cold), 6.2 (fs_hot) and 19.6 uA (ff_hot: the whole macro's leakage at 105 C) (march part 0, CI run of 305ec80); README and DR-3 row corrected |
-| R-10 read access timed at DOUT's 50 % | gbwave.access_time: the last DOUT bit's last entry into its valid band (at least 90 % of VDD for a one, at most 10 % for a zero), held to the next edge; the generated cases step each measured read window at 20 ps at most (a breakpoint source, vs_fine); wake_ns on the same definition; gb_model's DOUT timed the same way in the model bench; tests/test_post.py: slow edges of known crossing both ways, the last entry taken, a wrong or unsettled bit refused | CI run of 32f2d7f, access bench (gb_slice extracted, gb_sa drawn): to valid data 2.314 (tt), 3.488 (ss_cold), 1.795 (ff_hot), 3.183 (sf_cold), 2.884 ns (fs_hot); to the half-supply point in the same runs 2.278-3.446 ns; the 3.5 ns stretch holds by 12 ps at ss_cold (the drawn SA and gb_outbuf's leakage cut, not the band, took most of the margin: docs/design-notes.md); wake_ns 41.55-43.12 ns (worst ss_cold); model_agreement 2.31-3.52 % on the same definition; unit tests 98 passed, 0 failed |
-| R-11 the SA's dummies off the quad's diffusion | gb_sa drawn as its own cell (layout/gb_sa.tcl): the NMOS pair a 2 x 2 cross-quad with two dummies a side on each row's own diffusion at the gate pitch; the PMOS pair A B B A (two fingers each) with dummies on its own diffusion; row sa_offset_drawn (signoff/sa.toml: the 30-seed search on the extracted gb_sa in the drawn slice's loads, tt, ss_cold, ff_hot) with the mean printed (stretch row sa_offset_drawn_mean) | CI run of 32f2d7f, signoff/sa.toml SIGNOFF PASS: sa_offset_drawn sigma 7.606 (tt), 7.544 (ss_cold), 7.673 mV (ff_hot), mean -0.946, -0.962 and -0.881 mV (no systematic offset of the review's size, -10.1 mV); gb_sa DRC and LVS clean |
-| R-12 ST and SB differ around the quad | FOOT's drain at the quad's centre on the axis, ST and SB drawn as mirror images about it; bench/post/sa_foot_caps.py prints ST-FOOT and SB-FOOT from gb_sa's extraction, row sa_foot_match (at most 5 %), with its tests | CI run of 32f2d7f: ST-FOOT 0.611 fF, SB-FOOT 0.628 fF, 2.855 % apart (1.042 against 0.693 fF before); in the single A B B A PMOS row ST's and SB's wiring are each symmetric about the axis, not exact mirror images of each other (README, open items) |
+| R-10 read access timed at DOUT's 50 % | gbwave.access_time: the last DOUT bit's last entry into its valid band (at least 90 % of VDD for a one, at most 10 % for a zero), held to the next edge; the generated cases step each measured read window at 20 ps at most (a breakpoint source, vs_fine); wake_ns on the same definition; gb_model's DOUT timed the same way in the model bench; tests/test_post.py: slow edges of known crossing both ways, the last entry taken, a wrong or unsettled bit refused | CI run of 27d8c11, access bench (gb_slice extracted, gb_sa drawn): to valid data 2.314 (tt), 3.488 (ss_cold), 1.795 (ff_hot), 3.183 (sf_cold), 2.884 ns (fs_hot); to the half-supply point in the same runs 2.278-3.446 ns; the 3.5 ns stretch holds by 12 ps at ss_cold (the drawn SA and gb_outbuf's leakage cut, not the band, took most of the margin: docs/design-notes.md); wake_ns 41.55-43.12 ns (worst ss_cold); model_agreement 2.31-3.52 % on the same definition; unit tests 98 passed, 0 failed |
+| R-11 the SA's dummies off the quad's diffusion | gb_sa drawn as its own cell (layout/gb_sa.tcl): the NMOS pair a 2 x 2 cross-quad with two dummies a side on each row's own diffusion at the gate pitch; the PMOS pair A B B A (two fingers each) with dummies on its own diffusion; row sa_offset_drawn (signoff/sa.toml: the 30-seed search on the extracted gb_sa in the drawn slice's loads, tt, ss_cold, ff_hot) with the mean printed (stretch row sa_offset_drawn_mean) | CI run of 27d8c11, signoff/sa.toml SIGNOFF PASS: sa_offset_drawn sigma 7.606 (tt), 7.544 (ss_cold), 7.673 mV (ff_hot), mean -0.946, -0.962 and -0.881 mV (no systematic offset of the review's size, -10.1 mV); gb_sa DRC and LVS clean |
+| R-12 ST and SB differ around the quad | FOOT's drain at the quad's centre on the axis, ST and SB drawn as mirror images about it; bench/post/sa_foot_caps.py prints ST-FOOT and SB-FOOT from gb_sa's extraction, row sa_foot_match (at most 5 %), with its tests | CI run of 27d8c11: ST-FOOT 0.611 fF, SB-FOOT 0.628 fF, 2.855 % apart (1.042 against 0.693 fF before); in the single A B B A PMOS row ST's and SB's wiring are each symmetric about the axis, not exact mirror images of each other (README, open items) |
 | R-13 the slice does not tile | the array drawn to tile: wordlines and controls edge to edge, gb_column drawn beside the slice (issue 13) | not built yet: the work of issue 13 |
-| R-14 the offset bench is not the SA as used; gb_column's load low | sa_offset (schematic) with the loads from the drawn slice's extraction: 13.5 fF on each of column 0's bitlines, 15 fF on column 1's, 13 fF of wire on ST and SB, SAE 114 ps after the cut-off as gb_timing fires it; gb_column's bitline wire 13 fF (7.5 before); sa_offset_drawn at three corners | CI run of 32f2d7f: sa_offset (schematic, drawn loads) sigma 6.665 mV at tt (6.268 with the earlier loads, CI run of 4f461e5); access's half 1 (gb_column at 13 fF) within 3 ps of half 0 at every corner, ST - SB 331-535 mV over both halves and corners; sa_offset_drawn as in R-11 |
+| R-14 the offset bench is not the SA as used; gb_column's load low | sa_offset (schematic) with the loads from the drawn slice's extraction: 13.5 fF on each of column 0's bitlines, 15 fF on column 1's, 13 fF of wire on ST and SB, SAE 114 ps after the cut-off as gb_timing fires it; gb_column's bitline wire 13 fF (7.5 before); sa_offset_drawn at three corners | CI run of 27d8c11: sa_offset (schematic, drawn loads) sigma 6.665 mV at tt (6.268 with the earlier loads, CI run of 4f461e5); access's half 1 (gb_column at 13 fF) within 3 ps of half 0 at every corner, ST - SB 331-535 mV over both halves and corners; sa_offset_drawn as in R-11 |
 | R-15 the bitcell is 13.56 um2 | shared taps and the access device abutted on the pull-down's drain, with the array redrawn (issue 13) | not built yet: the work of issue 13 |
-| R-16 the power-down current cannot see the CLK pin | pd_current_ua: VDD's current plus each pin's charge on its rising edges times the rate, over ten cycles ending 2.6 ns before the release; a 0 V source in each VDD branch (array VDDA, clamps VDDC, gb_header VDDH, gb_outbuf VDDO, gb_ctrl) and each pin, the split printed; tests/test_post.py: a square wave of known charge a rise, a dropped sign and a doubled pin sum caught | CI run of 32f2d7f, sleep bench: pd_current_ua 1.381 uA at ff_hot (VDD 0.503, CLK's charge 0.877, every other pin within 0.0003 uA), 0.61-1.12 uA at the other corners; the window's two halves agree within 0.004 uA; unit tests in the same run |
-| R-17 two benches read the power-down current and disagree | cause found (docs/design-notes.md): the word gb_outbuf holds (the sleep bench 0x00, the wake deck 0xFF), 1.55 of the 1.49 uA at ff_hot through gb_outbuf's off p-channels at L = 0.15 um; gb_model's I_PD_UA is the sleep deck's pd_current_ua, run again in the model bench, printed beside the wake deck's figure counted the same way | CI run of 32f2d7f, model bench: I_PD_UA equal to the sleep bench's pd_current_ua at every corner (0.993, 0.612, 1.381, 0.681, 1.117 uA); the wake deck's figure beside it 0.718, 0.658, 1.247, 0.674, 1.040 uA |
-| R-18 power and sleep measurements without tests | bench/post/sleep.py and power.py as measure() functions with known-answer tests (tests/test_post.py: known charge, both orders, missing and garbled input); the power bench stops on a wrong read | CI run of 32f2d7f: unit tests 98 passed, 0 failed; the power bench at tt 0.6136 mW with every read right |
+| R-16 the power-down current cannot see the CLK pin | pd_current_ua: VDD's current plus each pin's charge on its rising edges times the rate, over ten cycles ending 2.6 ns before the release; a 0 V source in each VDD branch (array VDDA, clamps VDDC, gb_header VDDH, gb_outbuf VDDO, gb_ctrl) and each pin, the split printed; tests/test_post.py: a square wave of known charge a rise, a dropped sign and a doubled pin sum caught | CI run of 27d8c11, sleep bench: pd_current_ua 1.381 uA at ff_hot (VDD 0.503, CLK's charge 0.877, every other pin within 0.0003 uA), 0.61-1.12 uA at the other corners; the window's two halves agree within 0.004 uA; unit tests in the same run |
+| R-17 two benches read the power-down current and disagree | cause found (docs/design-notes.md): the word gb_outbuf holds (the sleep bench 0x00, the wake deck 0xFF), 1.55 of the 1.49 uA at ff_hot through gb_outbuf's off p-channels at L = 0.15 um; gb_model's I_PD_UA is the sleep deck's pd_current_ua, run again in the model bench, printed beside the wake deck's figure counted the same way | CI run of 27d8c11, model bench: I_PD_UA equal to the sleep bench's pd_current_ua at every corner (0.993, 0.612, 1.381, 0.681, 1.117 uA); the wake deck's figure beside it 0.718, 0.658, 1.247, 0.674, 1.040 uA |
+| R-18 power and sleep measurements without tests | bench/post/sleep.py and power.py as measure() functions with known-answer tests (tests/test_post.py: known charge, both orders, missing and garbled input); the power bench stops on a wrong read | CI run of 27d8c11: unit tests 98 passed, 0 failed; the power bench at tt 0.6136 mW with every read right |
 | R-19 DOUT unknown at the edge; no input timing | pin_timing bench, DOUT held to its hold time and setup/hold checks in gb_model (issue 12) | not built yet: the work of issue 12 |
 | R-20 gb_ctrl's state register does not exist | gb_ctrl's RTL written as built, the fsm bench and reset test on the routed netlist too (issue 12) | not built yet: the work of issue 12 |
 | R-21 the datasheet is not a user's datasheet | the datasheet rewritten as a user guide (issue 12) | not built yet: the work of issue 12 |
-| R-22 gb_ctrl draws 1.7 uA asleep through its clock gate | CLK OR PD ahead of the clock gate (R-23's fix): the gate's clock pin parked high in SLEEP; pd_fsm_ua printed by the sleep bench | CI run of 32f2d7f, sleep bench at ff_hot: pd_fsm_ua 0.021 uA (1.696 uA in the CI run of 4f461e5) |
-| R-23 a static AND ahead of the clock gate makes an extra edge | CLK OR PD, never CLK AND NOT PD; releases 0.1, 2.5 and 4.9 ns after an edge (CLK high) in the fsm bench (row logic_clk_high_releases) and as three short sleeps in the sleep_phase deck (rows ready_edge_rel_*: READY on edge E + 3; the highest WL before READY with writes offered; 48 bits read after the wakes); the planted fault clkgate_and_not_pd (CLK AND NOT PD in gb_clkgate's simulation model) aimed at the fsm bench | CI run of 32f2d7f: READY on edge E + 3 for all three releases at all five corners, highest WL before READY 2.1-4.7 mV, 48 of 48 bits; fsm bench 0 failures with the three releases run; the planted fault caught by signoff's faults check through logic_bench (217 failures on a patched copy, `signoff sim`) |
+| R-22 gb_ctrl draws 1.7 uA asleep through its clock gate | CLK OR PD ahead of the clock gate (R-23's fix): the gate's clock pin parked high in SLEEP; pd_fsm_ua printed by the sleep bench | CI run of 27d8c11, sleep bench at ff_hot: pd_fsm_ua 0.021 uA (1.696 uA in the CI run of 4f461e5) |
+| R-23 a static AND ahead of the clock gate makes an extra edge | CLK OR PD, never CLK AND NOT PD; releases 0.1, 2.5 and 4.9 ns after an edge (CLK high) in the fsm bench (row logic_clk_high_releases) and as three short sleeps in the sleep_phase deck (rows ready_edge_rel_*: READY on edge E + 3; the highest WL before READY with writes offered; 48 bits read after the wakes); the planted fault clkgate_and_not_pd (CLK AND NOT PD in gb_clkgate's simulation model) aimed at the fsm bench | CI run of 27d8c11: READY on edge E + 3 for all three releases at all five corners, highest WL before READY 2.1-4.7 mV, 48 of 48 bits; fsm bench 0 failures with the three releases run; the planted fault caught by signoff's faults check through logic_bench (217 failures on a patched copy, `signoff sim`) |
 | R-24 tap rows cannot tie the bitcell's n-wells | one n-tap per row pair or n-well strips tapped in a tap column, with gb_column and gb_array LVS (issue 13) | not built yet: the work of issue 13 |
-| R-25 the circuit faults stop once their blocks are drawn | rowdec_alias and header_narrow_fingers move into their blocks' layout scripts when gb_rowdec and gb_header are drawn (issue 13); the slice's layout fault moved into layout/gb_sa.tcl with the via it removes and still fails LVS of gb_sa (signoff/sa.toml) and of gb_slice (signoff/slice.toml) | CI run of 32f2d7f: the layout fault caught by LVS in signoff/sa.toml and signoff/slice.toml; rowdec_alias and header_narrow_fingers still patch schematics, as gb_rowdec and gb_header are not drawn yet (issue 13) |
-| R-26 the retention level never settles in a whole-macro bench | no retention rail: the split puts the array at 0.199 uA at ff_hot, a ninth of its 1.8 uA budget, so the architecture's condition for gb_retain (the array's share above its budget) does not hold and the stretch was met without it; the power-down row is read over ten cycles whose two halves agree (pd_first_half_ua, pd_last_half_ua) | not built: no retention rail is needed for the stretch (CI run of 32f2d7f, sleep bench at ff_hot: the array 0.199 uA, pd_current_ua 1.381 uA, its halves 1.3810 and 1.3804 uA) |
+| R-25 the circuit faults stop once their blocks are drawn | rowdec_alias and header_narrow_fingers move into their blocks' layout scripts when gb_rowdec and gb_header are drawn (issue 13); the slice's layout fault moved into layout/gb_sa.tcl with the via it removes and still fails LVS of gb_sa (signoff/sa.toml) and of gb_slice (signoff/slice.toml) | CI run of 27d8c11: the layout fault caught by LVS in signoff/sa.toml and signoff/slice.toml; rowdec_alias and header_narrow_fingers still patch schematics, as gb_rowdec and gb_header are not drawn yet (issue 13) |
+| R-26 the retention level never settles in a whole-macro bench | no retention rail: the split puts the array at 0.199 uA at ff_hot, a ninth of its 1.8 uA budget, so the architecture's condition for gb_retain (the array's share above its budget) does not hold and the stretch was met without it; the power-down row is read over ten cycles whose two halves agree (pd_first_half_ua, pd_last_half_ua) | not built: no retention rail is needed for the stretch (CI run of 27d8c11, sleep bench at ff_hot: the array 0.199 uA, pd_current_ua 1.381 uA, its halves 1.3810 and 1.3804 uA) |
 | R-27 pin hold is worst cold | setup and hold of each pin class at all five corners in pin_timing (issue 12) | not built yet: the work of issue 12 |
