@@ -1,66 +1,41 @@
 `timescale 1ns/1ps
-// gb_model: timed model of the gurnard-bank macro (32 words x 8 bits), for chip simulations.
-// Not for synthesis.
-//
-// Pins as on the macro: A[4:0], RW (1 read, 0 write), DIN[7:0] sampled at CLK's rise;
-// DOUT[7:0] the last word read; PD (1 = power down) and READY. The wake-up FSM is the RTL
-// itself (rtl/gb_ctrl.sv), so READY takes the FSM's edges: PD's rise enters SLEEP at once,
-// PD's fall turns the header on and READY rises at edge k + 1 + N_WAKE after the release is
-// caught at edge k.
-//
-// An edge is an access when READY was high before it (READY is sampled as EN with the
-// address, as gb_inreg does). A write stores DIN at the edge; DOUT holds. A read makes DOUT
-// unknown from the edge until the read access has passed, then DOUT takes the word:
-//
-//   t_access = T_CLK_ACT    CLK pin to ACT: clock buffer, one-shot, ACT latch (gb_timing)
-//            + T_ACT_WL     chain tap d1, WLEN, NAND3, wordline driver to the far column
-//            + T_WL_CUT     wordline to the selected read-mux gate at 90 %: the bitline window,
-//                           set by the chain (tap d2)
-//            + T_CUT_SAE    cut-off to SAE at 50 % (tap d3)
-//            + T_SAE_SO     SAE to the SA output at 50 %: the latch resolves
-//            + T_SO_DOUT    SA output through gb_outbuf's set/reset latch to DOUT valid (its
-//                           last entry into 90 % of VDD for a one, 10 % for a zero)
-//
-// Each delay is measured at its corner on the blocks that set it, fed through gb_header, by
-// the `model` bench (bench/model/), which writes one parameter set per corner. Two figures of
-// the same runs are checks, not delays: the row decoder must settle (T_CLK_DEC) before the
-// wordline tap opens (T_CLK_ACT + T_ACT_WLEN), and the differential held on the SA's inputs
-// at the cut-off (DV_CUT_MV) must reach DV_FLOOR_MV; where either fails, reads return
-// unknown data.
-//
-// Wake-up and power-down: VDDP is within 5 % of VDD T_VDDP_ON after the header turns on (PD's
-// fall); an access taken before that returns unknown data (a read) or leaves the word
-// unknown (a write). I_PD_UA is the macro's VDD current plus its pins' in SLEEP at the corner
-// (pins held high, CLK held; gb_ctrl not included: its transistors are not in the bench),
-// for the chip's power estimate (real variable i_vdd_ua).
-//
-// Pin timing checked here: PD may rise only after the read in flight has put out its word and
-// at least T_PD_SETUP before the next CLK rise (the architecture's PD setup). A PD rise that
-// breaks it makes that edge's outcome unknown: the word addressed by an offered write, and
-// DOUT for a read. Not modelled: setup and hold of A, RW and DIN to CLK (no bench
-// characterises them), and READY's delay behind the FSM's flops (READY changes with the
-// RTL's edges).
+// gurnard-bank timed model
+`include "gb_model_corners.svh"
+
 module gb_model #(
-    parameter string CORNER       = "tt",   // the corner of the parameter set, for messages
-    parameter int    N_WAKE       = 1,      // gb_ctrl's wake edges after the synchroniser
-    // Defaults: the tt set (1.8 V, 27 C) of model/gb_model_corners.svh, which holds every
-    // corner's set as the `model` bench measured it (GB_MODEL_<CORNER> macros).
-    // read access, ns
-    parameter real   T_CLK_ACT    = 0.3264,
-    parameter real   T_ACT_WL     = 0.7749,
-    parameter real   T_WL_CUT     = 0.5966,
-    parameter real   T_CUT_SAE    = 0.1068,
-    parameter real   T_SAE_SO     = 0.1661,
-    parameter real   T_SO_DOUT    = 0.2109,
-    // checks of the read, from the same runs
-    parameter real   T_CLK_DEC    = 0.6501, // CLK to the row decoder's last input settled, ns
-    parameter real   T_ACT_WLEN   = 0.5765, // ACT to WLEN at 50 %, ns
-    parameter real   DV_CUT_MV    = 494.5355, // ST - SB at the cut-off, mV
-    parameter real   DV_FLOOR_MV  = 120.0,  // the specification's least differential at SAE
-    // wake-up and power-down
-    parameter real   T_VDDP_ON    = 7.7560, // HDR_EN's rise (PD's fall) to VDDP within 5 % of VDD, ns
-    parameter real   T_PD_SETUP   = 1.5,    // PD's rise to the next CLK rise, least, ns
-    parameter real   I_PD_UA      = 1.5062  // VDD and pin current in SLEEP, uA
+    parameter string CORNER       = "tt",
+    parameter int    N_WAKE       = 1,
+
+    // read stages, ns
+    parameter real   T_CLK_ACT    = `GB_MODEL_DEFAULT_T_CLK_ACT,
+    parameter real   T_ACT_WL     = `GB_MODEL_DEFAULT_T_ACT_WL,
+    parameter real   T_WL_CUT     = `GB_MODEL_DEFAULT_T_WL_CUT,
+    parameter real   T_CUT_SAE    = `GB_MODEL_DEFAULT_T_CUT_SAE,
+    parameter real   T_SAE_SO     = `GB_MODEL_DEFAULT_T_SAE_SO,
+    parameter real   T_SO_DOUT    = `GB_MODEL_DEFAULT_T_SO_DOUT,
+
+    // read checks
+    parameter real   T_CLK_DEC    = `GB_MODEL_DEFAULT_T_CLK_DEC,
+    parameter real   T_ACT_WLEN   = `GB_MODEL_DEFAULT_T_ACT_WLEN,
+    parameter real   DV_CUT_MV    = `GB_MODEL_DEFAULT_DV_CUT_MV,
+    parameter real   DV_FLOOR_MV  = 120.0,
+
+    // wake and power-down
+    parameter real   T_VDDP_ON    = `GB_MODEL_DEFAULT_T_VDDP_ON,
+    parameter real   T_PD_SETUP   = 1.5,
+    parameter real   I_PD_UA      = `GB_MODEL_DEFAULT_I_PD_UA,
+
+    // pin timing, ns
+    parameter real   T_DOUT_HOLD  = `GB_MODEL_DEFAULT_T_DOUT_HOLD,
+    parameter real   T_CLK_READY  = `GB_MODEL_DEFAULT_T_CLK_READY,
+    parameter real   T_PD_READY   = `GB_MODEL_DEFAULT_T_PD_READY,
+    parameter real   T_SETUP_A    = `GB_MODEL_DEFAULT_T_SETUP_A,
+    parameter real   T_HOLD_A     = `GB_MODEL_DEFAULT_T_HOLD_A,
+    parameter real   T_SETUP_RW   = `GB_MODEL_DEFAULT_T_SETUP_RW,
+    parameter real   T_HOLD_RW    = `GB_MODEL_DEFAULT_T_HOLD_RW,
+    parameter real   T_SETUP_DIN  = `GB_MODEL_DEFAULT_T_SETUP_DIN,
+    parameter real   T_HOLD_DIN   = `GB_MODEL_DEFAULT_T_HOLD_DIN,
+    parameter real   T_HOLD_EN    = `GB_MODEL_DEFAULT_T_HOLD_EN
 ) (
     input  logic [4:0] A,
     input  logic       RW,
@@ -72,46 +47,85 @@ module gb_model #(
 );
 
     localparam real T_ACCESS = T_CLK_ACT + T_ACT_WL + T_WL_CUT + T_CUT_SAE + T_SAE_SO + T_SO_DOUT;
-    // the decoder must settle before the wordline tap lets a row rise
     localparam bit  DEC_OK   = T_CLK_DEC <= T_CLK_ACT + T_ACT_WLEN;
     localparam bit  DV_OK    = DV_CUT_MV >= DV_FLOOR_MV;
+    // READY must change after gb_inreg's EN flop has closed on it
+    localparam bit  EN_OK    = T_CLK_READY > T_HOLD_EN;
 
-    // The wake-up FSM, as synthesised into the macro.
-    logic clamp, pre_f, hdr_en;
+    // wake-up FSM, as built
+    logic ready_ctrl, clamp, pre_f, hdr_en;
     gb_ctrl #(.N_WAKE(N_WAKE)) u_ctrl (
-        .clk(CLK), .pd(PD), .ready(READY), .clamp(clamp), .pre_f(pre_f), .hdr_en(hdr_en)
+        .clk(CLK), .pd(PD), .ready(ready_ctrl), .clamp(clamp), .pre_f(pre_f), .hdr_en(hdr_en)
     );
 
-    // The array: on VDD, kept through SLEEP. Unwritten words are unknown, as a 6T cell is.
+    // array on VDD, kept in SLEEP; unwritten words unknown
     logic [7:0] mem [0:31];
 
-    // VDDP settled: T_VDDP_ON after the header turns on; off at once with it.
-    logic vddp_ok = 1'b0;
-    always @(hdr_en) begin
-        if (!hdr_en) vddp_ok = 1'b0;
-        else begin
-            #(T_VDDP_ON);
-            if (hdr_en) vddp_ok = 1'b1;
-        end
+    // READY after its delay: a rise from the edge, a fall from PD
+    assign #(T_CLK_READY, T_PD_READY) READY = ready_ctrl;
+
+    // header delay, restarted by every PD fall
+    realtime t_hdr_on = 0.0;
+    always @(posedge hdr_en) t_hdr_on = $realtime;
+
+    function automatic bit vddp_ok();
+        return hdr_en === 1'b1 && ($realtime - t_hdr_on) >= T_VDDP_ON;
+    endfunction
+
+    // VDD current for the chip's power estimate; active current not modelled (0)
+    real i_vdd_ua;
+    always @(PD) i_vdd_ua = PD ? I_PD_UA : 0.0;
+
+    // last change of each input pin
+    realtime t_a [0:4];
+    realtime t_rw = -1.0e9;
+    realtime t_din [0:7];
+    initial begin
+        for (int i = 0; i < 5; i++) t_a[i] = -1.0e9;
+        for (int i = 0; i < 8; i++) t_din[i] = -1.0e9;
     end
 
-    // VDD current, for the chip's power estimate: SLEEP's figure while PD is high.
-    real i_vdd_ua;
-    always @(PD) i_vdd_ua = PD ? I_PD_UA : 0.0;  // active current is not modelled (0 = unknown)
+    logic [4:0] a_prev = 'x;
+    logic [7:0] din_prev = 'x;
+    always @(A) begin
+        for (int i = 0; i < 5; i++) if (A[i] !== a_prev[i]) t_a[i] = $realtime;
+        a_prev = A;
+        hold_check();
+    end
+    always @(RW) begin
+        t_rw = $realtime;
+        hold_check();
+    end
+    always @(DIN) begin
+        for (int i = 0; i < 8; i++) if (DIN[i] !== din_prev[i]) t_din[i] = $realtime;
+        din_prev = DIN;
+        hold_check();
+    end
 
-    // DOUT: held through writes and power-down; unknown from a read's edge until its access.
+    // the access in flight: its edge, kind and sampled pins
+    realtime    t_edge = -1.0e9;
+    bit         edge_access = 1'b0;
+    logic       edge_rw;
+    logic [4:0] edge_a;
+    logic [4:0] hold_a_bad;
+    logic [7:0] hold_din_bad;
+    bit         hold_rw_bad;
+
+    // DOUT: the last word until T_DOUT_HOLD after a read's edge, unknown until the access, then the word
     int unsigned read_seq = 0;
+    int unsigned read_bad = 0;
     initial DOUT = 8'bx;
 
-    // PD pin timing: time of PD's last rise, and the read in flight.
+    // PD timing: its last rise and the read in flight
     realtime t_pd_rise = -1.0e9;
     realtime t_read_end = -1.0e9;
+
     always @(posedge PD) begin
         t_pd_rise = $realtime;
         if ($realtime < t_read_end) begin
             $error("gb_model(%s): PD rose %0.3f ns before the read's DOUT was valid", CORNER,
                    t_read_end - $realtime);
-            read_seq = read_seq + 1;  // cancel the pending word
+            read_bad = read_seq;
             DOUT = 8'bx;
         end
     end
@@ -123,21 +137,85 @@ module gb_model #(
         if (!DV_OK)
             $error("gb_model(%s): %0.1f mV at the cut-off, under the %0.1f mV floor: reads unknown",
                    CORNER, DV_CUT_MV, DV_FLOOR_MV);
+        if (!EN_OK)
+            $error("gb_model(%s): READY moves %0.3f ns after CLK, inside EN's %0.3f ns hold: accesses unknown",
+                   CORNER, T_CLK_READY, T_HOLD_EN);
     end
+
+    // Words that a write with unsure address bits may have reached: every word that agrees
+    // with the sampled address on the sure bits.
+    task automatic spoil_words(input logic [4:0] a, input logic [4:0] unsure, input logic [7:0] bits);
+        for (int w = 0; w < 32; w++)
+            if (((w[4:0] ^ a) & ~unsure) == 5'b0 || $isunknown(a))
+                for (int b = 0; b < 8; b++) if (bits[b]) mem[w][b] = 1'bx;
+    endtask
+
+    function automatic string pin_names(input bit a, input bit rw, input bit din);
+        string s;
+        s = "";
+        if (a) s = "A";
+        if (rw) s = {s, (s.len() == 0) ? "RW" : ", RW"};
+        if (din) s = {s, (s.len() == 0) ? "DIN" : ", DIN"};
+        return s;
+    endfunction
+
+    // a pin that moves inside its hold after an access edge makes that access unknown
+    task automatic hold_check();
+        realtime dt;
+        logic [4:0] a_bad;
+        logic [7:0] din_bad;
+        bit rw_bad;
+        if (!edge_access) return;
+        dt = $realtime - t_edge;
+        a_bad = '0;
+        din_bad = '0;
+        for (int i = 0; i < 5; i++) a_bad[i] = (t_a[i] == $realtime) && dt < T_HOLD_A;
+        for (int i = 0; i < 8; i++)
+            din_bad[i] = edge_rw === 1'b0 && (t_din[i] == $realtime) && dt < T_HOLD_DIN;
+        rw_bad = (t_rw == $realtime) && dt < T_HOLD_RW;
+        a_bad   = a_bad & ~hold_a_bad;
+        din_bad = din_bad & ~hold_din_bad;
+        rw_bad  = rw_bad && !hold_rw_bad;
+        if (a_bad == '0 && din_bad == '0 && !rw_bad) return;
+        hold_a_bad   = hold_a_bad | a_bad;
+        hold_din_bad = hold_din_bad | din_bad;
+        hold_rw_bad  = hold_rw_bad | rw_bad;
+        $error("gb_model(%s): %s changed %0.3f ns after CLK, inside its hold", CORNER,
+               pin_names(a_bad != '0, rw_bad, din_bad != '0), dt);
+        spoil(edge_rw, edge_a, a_bad, din_bad, rw_bad);
+    endtask
+
+    // the outcome of a late pin: a read's DOUT, a write's word
+    task automatic spoil(input logic rw, input logic [4:0] a, input logic [4:0] a_bad,
+                         input logic [7:0] din_bad, input bit rw_bad);
+        if (rw === 1'b1 || rw_bad) begin
+            read_bad = read_seq;
+            if ($realtime >= t_read_end - T_ACCESS + T_DOUT_HOLD) DOUT = 8'bx;
+        end
+        if (rw === 1'b0 || rw_bad)
+            spoil_words(a, a_bad, (rw_bad || a_bad != '0) ? 8'hFF : din_bad);
+    endtask
 
     always @(posedge CLK) begin : access
         logic       en, rw;
-        logic [4:0] a;
-        logic [7:0] d;
-        bit         pd_late;
-        en = READY;  // sampled before the FSM's flops move at this edge
+        logic [4:0] a, a_late;
+        logic [7:0] d, d_late;
+        bit         pd_late, rw_late;
+        realtime    now;
+        now = $realtime;
+        en = READY;
         rw = RW;
         a  = A;
         d  = DIN;
-        pd_late = ($realtime - t_pd_rise) < T_PD_SETUP;
+        pd_late = (now - t_pd_rise) < T_PD_SETUP;
+        for (int i = 0; i < 5; i++) a_late[i] = (now - t_a[i]) < T_SETUP_A;
+        for (int i = 0; i < 8; i++) d_late[i] = (now - t_din[i]) < T_SETUP_DIN;
+        rw_late = (now - t_rw) < T_SETUP_RW;
+        edge_access = 1'b0;
+
         if (pd_late) begin
             $error("gb_model(%s): PD rose %0.3f ns before CLK, inside its %0.3f ns setup",
-                   CORNER, $realtime - t_pd_rise, T_PD_SETUP);
+                   CORNER, now - t_pd_rise, T_PD_SETUP);
             // READY fell too late to be sure: this edge may have started an access
             if (rw === 1'b0) begin
                 if (!$isunknown(a)) mem[a] = 8'bx;
@@ -146,35 +224,48 @@ module gb_model #(
             $error("gb_model(%s): READY unknown at CLK", CORNER);
             DOUT = 8'bx;
         end else if (en) begin
-            if (!vddp_ok) $error("gb_model(%s): access before VDDP settled", CORNER);
+            if (!vddp_ok()) $error("gb_model(%s): access before VDDP settled", CORNER);
+            t_edge       = now;
+            edge_access  = 1'b1;
+            edge_rw      = rw;
+            edge_a       = a;
+            hold_a_bad   = '0;
+            hold_din_bad = '0;
+            hold_rw_bad  = 1'b0;
             if (rw === 1'b0) begin
                 if ($isunknown(a)) begin
                     $error("gb_model(%s): write with an unknown address", CORNER);
                     for (int w = 0; w < 32; w++) mem[w] = 8'bx;
-                end else mem[a] = vddp_ok ? d : 8'bx;
+                end else mem[a] = vddp_ok() ? d : 8'bx;
             end else if (rw === 1'b1) begin
-                read(a, vddp_ok && DEC_OK && DV_OK);
+                read(a, vddp_ok() && DEC_OK && DV_OK && EN_OK);
             end else begin
                 $error("gb_model(%s): RW unknown at CLK", CORNER);
                 DOUT = 8'bx;
                 if (!$isunknown(a)) mem[a] = 8'bx;
             end
+            if (a_late != '0 || rw_late || (rw === 1'b0 && d_late != '0)) begin
+                $error("gb_model(%s): %s changed inside its setup before CLK", CORNER,
+                       pin_names(a_late != '0, rw_late, rw === 1'b0 && d_late != '0));
+                spoil(rw, a, a_late, (rw === 1'b0) ? d_late : 8'h00, rw_late);
+            end
         end
     end
 
-    // One read: DOUT unknown now, the word at the edge plus the access time.
+    // one read: the old word held, then unknown, then the word at the access time
     task automatic read(input logic [4:0] a, input bit ok);
         int unsigned my_seq;
         logic [7:0]  word;
         read_seq = read_seq + 1;
         my_seq = read_seq;
         word = (ok && !$isunknown(a)) ? mem[a] : 8'bx;
-        DOUT = 8'bx;
         t_read_end = $realtime + T_ACCESS;
         fork
             begin
-                #(T_ACCESS);
-                if (read_seq == my_seq) DOUT = word;
+                #(T_DOUT_HOLD);
+                if (read_seq == my_seq) DOUT = 8'bx;
+                #(T_ACCESS - T_DOUT_HOLD);
+                if (read_seq == my_seq) DOUT = (read_bad == my_seq) ? 8'bx : word;
             end
         join_none
     endtask

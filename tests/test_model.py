@@ -206,7 +206,10 @@ def test_settled_current():
 
 PARAMS = {"T_CLK_ACT": 0.31, "T_ACT_WL": 0.77, "T_WL_CUT": 0.6, "T_CUT_SAE": 0.1,
           "T_SAE_SO": 0.17, "T_SO_DOUT": 0.21, "T_CLK_DEC": 0.64, "T_ACT_WLEN": 0.57,
-          "DV_CUT_MV": 502.0, "T_VDDP_ON": 8.5, "I_PD_UA": 4.2}
+          "DV_CUT_MV": 502.0, "T_VDDP_ON": 8.5, "I_PD_UA": 4.2,
+          "T_DOUT_HOLD": 1.6, "T_CLK_READY": 0.45, "T_PD_READY": 0.38, "T_SETUP_A": 0.12,
+          "T_HOLD_A": 0.21, "T_SETUP_RW": 0.13, "T_HOLD_RW": 0.22, "T_SETUP_DIN": 0.14,
+          "T_HOLD_DIN": 0.23, "T_HOLD_EN": 0.3}
 
 
 def test_params_round_trip():
@@ -344,3 +347,54 @@ def test_committed_corner_sets_elaborate():
             raise AssertionError(res.stdout + res.stderr)
     finally:
         shutil.rmtree(folder, ignore_errors=True)
+
+
+def test_committed_defaults_are_the_tt_set():
+    import re
+    text = open(os.path.join(ROOT, "model", "gb_model_corners.svh")).read()
+    tt = text[text.index("`define GB_MODEL_TT "):]
+    tt = tt[:tt.index("\n//")]
+    sets = dict(re.findall(r"\.([A-Z_]+)\(([-0-9.]+)\)", tt))
+    defaults = dict(re.findall(r"^`define GB_MODEL_DEFAULT_([A-Z_]+) (\S+)$", text, re.M))
+    assert sorted(defaults) == sorted(model.PARAMS), sorted(defaults)
+    for name in model.PARAMS:
+        assert defaults[name] == sets[name], (name, defaults[name], sets[name])
+    assert "GB_MODEL_DEFAULT_" in open(os.path.join(ROOT, "model", "gb_model.sv")).read()
+
+
+def test_model_corners_defaults_follow_tt():
+    import model_corners
+    sets = {c: (dict(PARAMS, T_HOLD_A=0.1 * (i + 1)), c) for i, c in enumerate(model_corners.CORNERS)}
+    text = model_corners.render(sets, "test run")
+    assert "`define GB_MODEL_DEFAULT_T_HOLD_A 0.1000" in text, text[-400:]
+    sets["tt"] = (dict(PARAMS, T_HOLD_A=0.7), "tt")
+    assert "`define GB_MODEL_DEFAULT_T_HOLD_A 0.7000" in model_corners.render(sets, "test run")
+
+
+def _pins_tb():
+    import glob
+    import subprocess
+    if not shutil.which("iverilog"):
+        raise AssertionError("iverilog is not installed")
+    folder = tempfile.mkdtemp(prefix="gb_model_pins_")
+    try:
+        vvp = os.path.join(folder, "t.vvp")
+        cmd = ["iverilog", "-g2012", "-s", "gb_model_pins_tb", "-o", vvp,
+               "-I", os.path.join(ROOT, "model"), os.path.join(ROOT, "model", "gb_model.sv"),
+               os.path.join(ROOT, "tests", "cases", "model", "gb_model_pins_tb.sv")]
+        cmd += sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+        res = subprocess.run(cmd, capture_output=True, text=True)
+        if res.returncode != 0:
+            raise AssertionError(res.stdout + res.stderr)
+        res = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, cwd=folder)
+        return res.returncode, res.stdout
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def test_model_pin_timing():
+    # DOUT hold, READY's delays, setup and hold violations, the header's restart
+    rc, out = _pins_tb()
+    fails_ = [ln for ln in out.splitlines() if ln.startswith("FAIL")]
+    assert rc == 0 and not fails_, "\n".join(fails_) or out[-400:]
+    assert "done: 24 checks, 0 failed" in out, out[-400:]

@@ -1,21 +1,7 @@
 `timescale 1ns/1ps
-// gb_model_access_tb: the access bench's sequence on gb_model, for the model bench.
-//
-// The sequence is the access bench's (tools/gen_cases.py access(), written by
-// bench/model/run.py into gb_model_access_case.svh): PD high from time zero and released
-// PD_FALL_NS in, CLK at 100 MHz rising at T0_NS + k * PERIOD_NS, the pins set PIN_AFTER_NS
-// after the edge before each access, the array preloaded with the bench's .ic background
-// (the model's `mem`, as the transistor decks set every cell), and from edge FIRST_EDGE the
-// writes and the far-row reads of both halves, 0x00 and 0xFF, each right after a write of
-// the opposite data.
-//
-// For each read it takes, in the model's own simulation, CLK's rise to the last change of
-// DOUT before the next edge (the time DOUT takes its final word), and checks that word just
-// before the next edge. It prints one line per read and a closing line:
-//   read edge K word A: expected 0xEE, DOUT 0xDD at T ns, access X ns
-//   done: N reads, M wrong
-// and stops with $fatal on a wrong word. The model's parameters come in by -P, the corner's
-// name by -DGB_CORNER (Icarus 13 cannot pass a string parameter on to an instance).
+// gb_model access testbench
+
+// Icarus 13 cannot pass a string parameter on to an instance: the corner comes by -DGB_CORNER.
 `ifndef GB_CORNER
 `define GB_CORNER "tt"
 `endif
@@ -31,7 +17,17 @@ module gb_model_access_tb #(
     parameter real   T_ACT_WLEN  = 0.40,
     parameter real   DV_CUT_MV   = 400.0,
     parameter real   T_VDDP_ON   = 8.0,
-    parameter real   I_PD_UA     = 4.0
+    parameter real   I_PD_UA     = 4.0,
+    parameter real   T_DOUT_HOLD = 1.5,
+    parameter real   T_CLK_READY = 0.5,
+    parameter real   T_PD_READY  = 0.5,
+    parameter real   T_SETUP_A   = 0.2,
+    parameter real   T_HOLD_A    = 0.2,
+    parameter real   T_SETUP_RW  = 0.2,
+    parameter real   T_HOLD_RW   = 0.2,
+    parameter real   T_SETUP_DIN = 0.2,
+    parameter real   T_HOLD_DIN  = 0.2,
+    parameter real   T_HOLD_EN   = 0.2
 );
 
     // the case's arrays, filled by the generated load_case
@@ -60,7 +56,11 @@ module gb_model_access_tb #(
         .T_CLK_ACT(T_CLK_ACT), .T_ACT_WL(T_ACT_WL), .T_WL_CUT(T_WL_CUT),
         .T_CUT_SAE(T_CUT_SAE), .T_SAE_SO(T_SAE_SO), .T_SO_DOUT(T_SO_DOUT),
         .T_CLK_DEC(T_CLK_DEC), .T_ACT_WLEN(T_ACT_WLEN), .DV_CUT_MV(DV_CUT_MV),
-        .T_VDDP_ON(T_VDDP_ON), .I_PD_UA(I_PD_UA)
+        .T_VDDP_ON(T_VDDP_ON), .I_PD_UA(I_PD_UA),
+        .T_DOUT_HOLD(T_DOUT_HOLD), .T_CLK_READY(T_CLK_READY), .T_PD_READY(T_PD_READY),
+        .T_SETUP_A(T_SETUP_A), .T_HOLD_A(T_HOLD_A), .T_SETUP_RW(T_SETUP_RW),
+        .T_HOLD_RW(T_HOLD_RW), .T_SETUP_DIN(T_SETUP_DIN), .T_HOLD_DIN(T_HOLD_DIN),
+        .T_HOLD_EN(T_HOLD_EN)
     ) dut (
         .A(a), .RW(rw), .DIN(din), .DOUT(dout), .CLK(clk), .PD(pd), .READY(ready)
     );

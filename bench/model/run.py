@@ -1,27 +1,5 @@
 #!/usr/bin/env python3
-"""model bench: gb_model's parameters from block runs at the corner, its read access in Icarus,
-and the transistors' read access at the same corner (row model_agreement).
-
-Run by signoff as a command bench, once a corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER (the
-kit at the corner) and $SIGNOFF_NETLIST (the blocks listed in the bench's `cell`: gb_slice
-extracted, the rest schematic) included by every deck:
-  1. bench/model/stages.sp: one bit read through gb_inreg's clock path, gb_timing, gb_rowdec,
-     gb_slice, gb_column and gb_outbuf behind gb_header; the six stage delays of the worst
-     read (by CLK to DOUT) and the checks (bench/post/model.py).
-  2. bench/model/wake.sp: gb_core's blocks in SLEEP, then the header's turn-on: T_VDDP_ON,
-     and its power-down current counted as the sleep bench counts it, for comparison only.
-     bench/sleep.sp assembled here, measured by bench/post/sleep.py: I_PD_UA is its
-     pd_current_ua (the sleep bench's deck and definition, run again), printed beside the
-     wake deck's figure.
-  3. gb_model_params.txt in the run folder: NAME = value, the corner's parameter set.
-  4. Icarus: model/gb_model.sv, every rtl/*.sv and bench/model/gb_model_access_tb.sv, the
-     parameters passed by -P; the access bench's sequence; model_access_ns, the worst read's
-     CLK rise to DOUT's final word.
-  5. bench/access.sp assembled here (the transistors' whole-macro read, gb_ctrl co-simulated),
-     measured by bench/post/access.py: access_ns.
-  6. access_error_pct = 100 |model - transistors| / transistors; model_minus_access_pct signed.
-Exits non-zero on a failed simulation, a missing measure, an unparsed line or a wrong word.
-"""
+"""Model bench: gb_model's parameters at a corner and its read access against the transistors."""
 import glob
 import os
 import subprocess
@@ -36,6 +14,7 @@ import deck  # noqa: E402
 import model  # noqa: E402
 import access  # noqa: E402  (the access bench's measurement)
 import sleep  # noqa: E402  (the sleep bench's measurement)
+import pin_timing  # noqa: E402  (the pin_timing bench's measurement)
 from gbwave import Wave, ns, gen_cases, stop_on_misses, pd_current  # noqa: E402
 
 NS = 1e-9
@@ -84,7 +63,24 @@ def stage_params(supply):
     stop_on_misses(misses, "the stages deck's reads")
     label, worst = model.worst_read(measured)
     print(f"stages: worst read (CLK to DOUT) {label}")
+    edges = [(k, reads[k][1] & 1) for k in case.measured]
+    worst["T_DOUT_HOLD"] = pin_timing.dout_hold(w, supply, edges)
+    print(f"stages: DOUT hold {worst['T_DOUT_HOLD']:.4f} ns")
     return worst
+
+
+def pin_params(supply):
+    """The pin timing deck: setup and hold of A, RW and DIN, EN's hold, READY's delays."""
+    fig = pin_timing.inputs(supply, say=lambda s: print(f"pin_timing: {s}"))
+    names = {"T_CLK_READY": "ready_delay_ns", "T_PD_READY": "ready_fall_pd_ns",
+             "T_SETUP_A": "setup_a_ns", "T_HOLD_A": "hold_a_ns",
+             "T_SETUP_RW": "setup_rw_ns", "T_HOLD_RW": "hold_rw_ns",
+             "T_SETUP_DIN": "setup_din_ns", "T_HOLD_DIN": "hold_din_ns",
+             "T_HOLD_EN": "hold_en_ns"}
+    missing = [f for f in names.values() if f not in fig]
+    if missing:
+        raise SystemExit(f"the pin timing measurement gave no {', '.join(missing)}")
+    return {p: fig[f] for p, f in names.items()}
 
 
 def wake_params(supply):
@@ -168,6 +164,7 @@ def model_access(folder, corner, params):
     top = "gb_model_access_tb"
     vvp = os.path.join(folder, top + ".vvp")
     cmd = ["iverilog", "-g2012", "-o", vvp, "-s", top, "-I", folder,
+           "-I", os.path.join(ROOT, "model"),
            f'-DGB_CORNER="{corner}"']
     cmd += [f"-P{top}.{n}={params[n]:.6f}" for n in model.PARAMS]
     cmd += [os.path.join(ROOT, "model", "gb_model.sv")] + rtl
@@ -200,26 +197,35 @@ def main():
     source = (f"bench model, corner {corner}, gb_slice "
               f"{'extracted' if 'gb_slice' in ext else 'schematic'}")
     t_start = time.time()
+
+    # measure the read stages, DOUT hold and pin timing
     params = stage_params(supply)
+    params.update(pin_params(supply))
     t_stages = time.time()
+
+    # measure the wake and the power-down current
     wake, i_wake = wake_params(supply)
     params.update(wake)
-    params["I_PD_UA"] = bench_figure("sleep", sleep.measure, "pd_current_ua")  # step 2
+    params["I_PD_UA"] = bench_figure("sleep", sleep.measure, "pd_current_ua")
     t_wake = time.time()
+
+    # write the corner's parameter set
     text = model.format_params(corner, params, source)
     with open(os.path.join(folder, "gb_model_params.txt"), "w") as f:
         f.write(text)
     for ln in text.splitlines():
         if not ln.startswith("#"):
             print("param " + ln.replace(" = ", " "))
+
+    # run the model, then the transistors' whole-macro read
     model_ns = model_access(folder, corner, params)
     t_model = time.time()
-    transistor_ns = bench_figure("access", access.measure, "access_ns")  # step 5
+    transistor_ns = bench_figure("access", access.measure, "access_ns")
     t_access = time.time()
     err, signed = model.error_pct(model_ns, transistor_ns)
-    print(f"run time: stages {t_stages - t_start:.0f} s, wake and sleep {t_wake - t_stages:.0f} s, "
+    print(f"run time: stages and pins {t_stages - t_start:.0f} s, wake and sleep {t_wake - t_stages:.0f} s, "
           f"model {t_model - t_wake:.0f} s, access {t_access - t_model:.0f} s")
-    for n in model.STAGES + ["T_CLK_DEC", "T_ACT_WLEN", "T_VDDP_ON"]:
+    for n in model.STAGES + ["T_CLK_DEC", "T_ACT_WLEN", "T_VDDP_ON"] + model.PINS:
         print(f"{n.lower()}_ns = {params[n]:.4f}")
     print(f"stages_sum_ns = {sum(params[n] for n in model.STAGES):.4f}")
     print(f"i_pd_ua = {params['I_PD_UA']:.4f}")

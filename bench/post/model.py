@@ -23,7 +23,9 @@ from gbwave import first_crossing, valid_entry
 STAGES = ["T_CLK_ACT", "T_ACT_WL", "T_WL_CUT", "T_CUT_SAE", "T_SAE_SO", "T_SO_DOUT"]
 CHECKS = ["T_CLK_DEC", "T_ACT_WLEN", "DV_CUT_MV"]
 WAKE = ["T_VDDP_ON", "I_PD_UA"]
-PARAMS = STAGES + CHECKS + WAKE
+PINS = ["T_DOUT_HOLD", "T_CLK_READY", "T_PD_READY", "T_SETUP_A", "T_HOLD_A", "T_SETUP_RW",
+        "T_HOLD_RW", "T_SETUP_DIN", "T_HOLD_DIN", "T_HOLD_EN"]
+PARAMS = STAGES + CHECKS + WAKE + PINS
 PREDEC = [f"v(xrow.p1_{i})" for i in range(4)] + [f"v(xrow.p2_{i})" for i in range(4)]
 NS = 1e-9
 
