@@ -1,13 +1,4 @@
-"""Assembling and running the model bench's ngspice decks in signoff's run folder.
-
-A deck of bench/model/ is a plain ngspice deck whose blocks come from signoff: it is written
-into $SIGNOFF_DIR behind `.include $SIGNOFF_HEADER` (the kit's models at the corner, the
-temperature and {vdd}) and `.include $SIGNOFF_NETLIST` (the listed blocks as signoff hands
-them over: gb_slice extracted, the others schematic, and the kit's standard cells). Its own
-`.include $ROOT/...` lines are written in place, with $ROOT replaced by the project's root;
-they may bring bench harnesses, generated cases and gb_core (instances only), never a block
-or the kit: a deck that includes netlist/ other than gb_core.sp, or the kit, is refused.
-"""
+"""Model bench deck assembly."""
 import os
 import re
 import subprocess
@@ -15,6 +6,8 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+# Blocks come from $SIGNOFF_NETLIST only: a deck may include gb_core (instances only), never a
+# block or the kit.
 ALLOWED_NETLIST = {"netlist/gb_core.sp"}
 
 

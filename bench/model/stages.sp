@@ -1,28 +1,4 @@
-model stages: the read's stage delays of gb_model, from the blocks that make them
-* One bit of gurnard-bank read through every block on its path, at the corner, so that each
-* delay of model/gb_model.sv is taken into its real load (R-6):
-*   gb_inreg's clock path (CLKI from gb_timing's clock buffer into the 15 flops) and the
-*   address, RW and EN flops; gb_timing's one-shot, ACT latch and chain; gb_rowdec's
-*   predecoders, NAND3 and the far row's (row 15) wordline driver; gb_slice (bit 0: the
-*   drawn column, both read and write passes, the write driver and the SA) with its second
-*   column gb_column on the same wordlines; gb_outbuf driving DOUT's load.
-* The periphery rail VDDP comes from gb_header (its PMOS, gate driver and MOS decoupling)
-* fed from VDD through the bench supply's stated impedance (2 ohm, 0.5 nH, 20 pF of grid
-* decoupling at the macro's VDD, as bench/inc/macro.sp states it), so VDDP sags through the
-* read as the header lets it.
-* Each control that reaches all eight bits carries the other seven bits' gate load (about
-* 1 fF per um of gate width), and the far wordline the other seven bits' 28 access gates and
-* their met1, as bench/slice_read.sp loads them.
-* DOUT carries 10 fF of wire and a sky130_fd_sc_hd__dfxtp_1 D pin, and CLK the eight consumer
-* flops' clock pins and gb_ctrl's input buffer, as in the whole-macro decks.
-* Pins (A, RW, DIN, CLK) are driven by sky130_fd_sc_hd__buf_4 on a bench supply from the PWL
-* sources of tests/cases/slice_read.sp (the access bench's reads: far row, both halves, 0 and
-* 1, each right after a write of the opposite data); READY, PRE_F, CLAMP and HDR_EN come
-* through sky130_fd_sc_hd__buf_2 on VDD, gb_ctrl's output drivers in the macro (CLAMP moves
-* with PRE_F, as gb_ctrl's flops move them; HDR_EN is high: the header is on).
-* Assembled by bench/model/run.py behind $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the blocks as
-* signoff hands them over: gb_slice extracted); bench/post/model.py measures the stages from
-* the table this deck writes (model_stages.dat).
+model stages deck
 .include $ROOT/tests/cases/slice_read.sp
 
 * the supply: {vdd} through the bench's stated impedance
@@ -114,7 +90,7 @@ cwl15 wl15 0 28f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* uic: the cells and the output latch start from the case's .ic (DR-3)
+* start the cells and the output latch from the case's .ic
 tran 0.02n $&t_stop 0 0.05n uic
 wrdata model_stages.dat v(clk) v(xtim.act) v(wlen) v(wl15) v(rsel_b0) v(rsel_b1) v(sae)
 + v(so_s) v(so_r) v(dout) v(xs.st) v(xs.sb) v(vddp) v(vdd) v(xrow.p1_0) v(xrow.p1_1)

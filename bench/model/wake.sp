@@ -1,25 +1,7 @@
-model wake: gb_model's wake-up time, from the blocks at the corner
-* gb_core's blocks (gb_header, gb_inreg, gb_timing, gb_rowdec and its clamps, 8 x gb_slice,
-* 8 x gb_column, 8 x gb_outbuf; gb_slice as signoff hands it over: extracted) and gb_ctrl on
-* transistors (its routed netlist on the kit's cells extracted with their junctions,
-* build/fsm/gb_ctrl_mapped.sp from `make fsm_spice`, as in the sleep bench), on VDD
-* through the bench supply's stated impedance (2 ohm, 0.5 nH, 20 pF of grid decoupling, as
-* bench/inc/macro.sp states it). Every cell holds the access bench's array by .ic;
-* pins held high through sky130_fd_sc_hd__buf_4 on the bench supply, each with a 0 V source
-* that senses the current the macro draws through it; CLK runs at 100 MHz throughout.
-* Sequence (tests/cases/model_wake.sp): SLEEP (PD = 1) from 0 with VDDP discharged, PD falls
-* at t_pd_fall (150 ns); gb_ctrl turns the header on at once and raises READY two edges after
-* the edge that catches the release. bench/post/model.py takes:
-*   T_VDDP_ON  HDR_EN's 50 % rise to VDDP within 5 % of VDD for good before READY rises:
-*              gb_header's turn-on ramp into its decoupling and the whole periphery's
-*              capacitance on VDDP (bitlines precharged under PRE_F, SA nodes, every VDDP
-*              block); an access may follow READY, so the deck is read only up to READY
-* and, for comparison only, the power-down current counted as the sleep bench counts it
-* (VDD, the sum of its branches inside the grid decoupling here, and each pin's rising edges' charge at the clock
-* rate) and its split; gb_model's I_PD_UA comes from the sleep deck, run in the model bench.
-* gb_outbuf's latches start here holding 0xFF (the case's .ic), the sleep bench's 0x00.
-* Gear integration: the trapezoidal rule's ringing on the pins' gate capacitance at 1 ns
-* steps read +-0.2 uA in alternate windows (tt).
+model wake deck
+* gb_outbuf's latches start holding 0xFF (the case's .ic), the sleep bench's 0x00.
+* Gear integration: the trapezoidal rule rang on the pins' gate capacitance at 1 ns steps,
+* +-0.2 uA in alternate windows at tt.
 .include $ROOT/netlist/gb_core.sp
 .include $ROOT/build/fsm/gb_ctrl_mapped.sp
 .include $ROOT/tests/cases/model_wake.sp

@@ -1,25 +1,12 @@
-"""The model bench's measurements: gb_model's stage delays, wake-up and power-down current from
-the block decks' waveforms, its parameter file, and the Icarus run's report.
-
-Stages of one read (model/gb_model.sv), each from the event before it, so that they telescope
-to the deck's own CLK-to-DOUT:
-  T_CLK_ACT   CLK pin 50 % rise            -> ACT (gb_timing's latch output) 50 % rise
-  T_ACT_WL    ACT 50 %                     -> far wordline (WL15) 50 % rise
-  T_WL_CUT    WL15 50 %                    -> selected read-mux gate RSEL_B<h> rises through 90 % of VDDP
-  T_CUT_SAE   RSEL_B<h> 90 %               -> SAE 50 % rise
-  T_SAE_SO    SAE 50 %                     -> the SA output that rises (SO_S for a 1, SO_R for a 0) 50 %
-  T_SO_DOUT   SA output 50 %               -> DOUT's last entry into its valid band (90 % of
-                                              VDD for a one, 10 % for a zero), held to the
-                                              next edge: the access bench's read access
-and the checks T_CLK_DEC (CLK 50 % to the last of the eight predecoded lines settled within
-10 % of VDDP of its final level), T_ACT_WLEN (ACT 50 % to WLEN 50 %) and DV_CUT_MV (|ST - SB|
-at the cut-off). VDDP-domain levels are fractions of VDDP at the CLK edge; DOUT's of VDD.
-"""
+"""Model bench measurements."""
 import math
 import re
 
 from gbwave import first_crossing, valid_entry
 
+# One read's stages, each from the event before it, telescoping to CLK-to-DOUT: CLK pin 50 %,
+# ACT 50 %, far wordline 50 %, RSEL_B<h> at 90 % of VDDP (the cut-off), SAE 50 %, the rising SA
+# output 50 %, DOUT's last entry into its valid band held to the next edge.
 STAGES = ["T_CLK_ACT", "T_ACT_WL", "T_WL_CUT", "T_CUT_SAE", "T_SAE_SO", "T_SO_DOUT"]
 CHECKS = ["T_CLK_DEC", "T_ACT_WLEN", "DV_CUT_MV"]
 WAKE = ["T_VDDP_ON", "I_PD_UA"]
