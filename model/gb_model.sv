@@ -78,7 +78,15 @@ module gb_model #(
 
     // The wake-up FSM, as synthesised into the macro.
     logic clamp, pre_f, hdr_en;
+`ifdef GB_CTRL_NETLIST
+    // routed netlist, built with N_WAKE = 1
+    if (N_WAKE != 1) begin : g_netlist_n_wake
+        $error("gb_model: the routed gb_ctrl is built with N_WAKE = 1");
+    end
+    gb_ctrl u_ctrl (
+`else
     gb_ctrl #(.N_WAKE(N_WAKE)) u_ctrl (
+`endif
         .clk(CLK), .pd(PD), .ready(READY), .clamp(clamp), .pre_f(pre_f), .hdr_en(hdr_en)
     );
 

@@ -1,48 +1,18 @@
+// gb_fsm_tb: self-checking testbench of gb_model with gb_ctrl
 `timescale 1ns/1ps
-// gb_fsm_tb: self-checking bench of the timed model gb_model (model/gb_model.sv) with the
-// wake-up FSM gb_ctrl (rtl/gb_ctrl.sv) inside it, CLK at 100 MHz (rising at 5 + 10 n ns).
-//
-// From power-up with PD = 1 (undefined while the supply comes up, 1 from 1 ns; no other
-// reset: a flop's reset acts on PD's level in silicon, on its edge in Verilog) it wakes the
-// macro, writes all 32 words, makes N_ACCESS random accesses (reads and writes, fixed seed)
-// with sleeps at random points, and reads all 32 words back. A reference array holds what each word must be; it
-// takes an access only on an edge where the bench itself expects READY high, so an access
-// that the macro takes while READY should be low shows as a wrong word. Each failing
-// instance of a check counts one failure:
-//   read_data      DOUT equals the reference word the model's access time (T_ACCESS) plus
-//                  1 ps after a read's edge; unknown before that is no failure
-//   read_in_cycle  DOUT still equals it 1 ps before the next edge (a read within one cycle)
-//   dout_hold      DOUT does not move from a read's word until the next read: through
-//                  writes, PD's rise, the sleep and the wake (DR-8)
-//   ready_edge     READY, 1 ps before and after every edge, is the bench's expectation: low
-//                  from PD's rise, high from edge k + 1 + N_WAKE after a release caught at
-//                  edge k (the first edge after PD's fall)
-//   ready_change   READY moves only at a CLK rise or at PD's rise
-//   sleep_entry    1 ps after PD's rise: READY 0 and gb_ctrl's clamp 1, pre_f 1, hdr_en 0
-//   outputs        1 ps before and after every edge, gb_ctrl's clamp, pre_f and hdr_en are
-//                  the mode's: SLEEP's (1, 1, 0) while PD = 1, (1, 1, 1) while waking,
-//                  RUN's (0, 0, 1) while READY is expected high
-//   header_on      1 ps after PD's fall: hdr_en 1
-//   watchdog       the run ends within its count of edges
-// Sleeps: PD rises in the second half of a cycle, 5.0 to 8.5 ns after the edge (8.5 ns is
-// its setup limit, 1.5 ns before the next edge: every third sleep and the first), with a
-// write of a word's complement offered at that next edge; the macro sleeps 1 to 20 cycles;
-// PD falls at a random phase at least 0.1 ns from an edge; three more sleeps, before the last
-// read-back, release PD 0.1, 2.5 and 4.9 ns after an edge E (CLK high, the clock root's OR
-// parked until CLK falls): READY must rise at E + 2 + N_WAKE, the first edge after CLK's
-// fall being the one that catches it. On every edge while READY is low
-// one of these is offered: a write of a word's complement, a read, the idle bus (A = 0,
-// RW = 0, DIN = 0x00) or A = 0, RW = 0 with word 0's complement (DR-6). After each wake,
-// word 0 and every word that such an offered write addressed are read back.
-//
-// Prints `RESULT name number` lines (failures, unknown_outputs: every sampled FSM output
-// that is X or Z, and the counts of what ran), `CHECK name count` for each check that
-// failed, and at most ten `FAIL` lines a check. bench/fsm/run.py reads them.
 module gb_fsm_tb;
     parameter int N_WAKE      = 1;     // gb_ctrl's wake edges after the synchroniser
     parameter int SEED        = 20231; // fixed seed of the random traffic
     parameter int N_ACCESS    = 4000;  // random accesses after the fill
     parameter int SLEEP_EVERY = 100;   // a sleep starts before an access with a chance of 1 in this
+
+    // CLK rise to gb_ctrl's flop outputs: zero in the RTL, the kit models' unit delay in the
+    // routed netlist
+`ifdef GB_CTRL_NETLIST
+    localparam real T_Q = `GB_CTRL_T_Q;
+`else
+    localparam real T_Q = 0.0;
+`endif
 
     localparam real T_CLK      = 10.0;  // ns, 100 MHz
     localparam real T_PD_SETUP = 1.5;   // PD's setup before the CLK rise, ns (architecture: Pins)
@@ -71,7 +41,18 @@ module gb_fsm_tb;
 
     always #(T_CLK / 2.0) CLK = ~CLK;
 
-    // ---- bookkeeping of checks
+`ifdef GB_CTRL_NETLIST
+    // The kit's clock-gate latch powers up unknown and, parked while PD = 1, stays so until
+    // the first release, where its unknown output races the flops' reset release in the
+    // zero-delay cells and loads X into s1. A silicon latch holds 0 or 1: it is opened once
+    // at 2 ns, PD high, so it holds 0.
+    initial begin
+        #2.0 force dut.u_ctrl.\u_clkgate.u_icg .clkn = 1'b1;
+        #0.001 release dut.u_ctrl.\u_clkgate.u_icg .clkn;
+    end
+`endif
+
+    // check bookkeeping
     localparam int C_READ = 0, C_CYCLE = 1, C_HOLD = 2, C_READY = 3, C_RCHG = 4, C_SLEEP = 5,
                    C_OUTS = 6, C_HDR = 7, C_WDOG = 8, N_CHK = 9;
     string chk_name [N_CHK];
@@ -96,7 +77,7 @@ module gb_fsm_tb;
         if (chk_fail[c] <= 10) $display("FAIL %s: at %0.3f ns: %s", chk_name[c], $realtime, msg);
     endtask
 
-    // Every sample of gb_ctrl's four outputs counts its X and Z values.
+    // X and Z in a sample of gb_ctrl's four outputs
     task automatic count_unknowns();
         logic [3:0] o;
         o = {READY, clamp, pre_f, hdr_en};
@@ -104,7 +85,7 @@ module gb_fsm_tb;
         for (int i = 0; i < 4; i++) if (o[i] === 1'bx || o[i] === 1'bz) unknown_outputs++;
     endtask
 
-    // ---- the bench's own expectation of the macro
+    // the bench's own expectation of the macro
     logic [7:0] ref_mem [0:31];
     bit         ref_ok  [0:31];
     bit         exp_ready  = 1'b0;   // READY expected high (accesses taken)
@@ -125,7 +106,7 @@ module gb_fsm_tb;
 
     initial for (int w = 0; w < 32; w++) begin ref_ok[w] = 1'b0; ref_mem[w] = 8'bx; end
 
-    // The read's word, T_ACCESS + 1 ps after its edge; then DOUT must hold it.
+    // read's word T_ACCESS + 1 ps after its edge, then held
     task automatic check_read(input logic [7:0] word, input logic [4:0] a, input int seq);
         #(T_ACC + 0.001);
         if (seq != rd_seq) return;  // a later read took over: read_in_cycle has failed
@@ -136,7 +117,7 @@ module gb_fsm_tb;
         dout_hold = (DOUT === word);
     endtask
 
-    // At each CLK rise: the access that the bench expects, and READY's expected rise.
+    // each CLK rise: the expected access and READY's expected rise
     always @(posedge CLK) begin : at_edge
         edge_n++;
         t_edge = $realtime;
@@ -179,7 +160,7 @@ module gb_fsm_tb;
                                    where, clamp, pre_f, hdr_en, want, PD));
     endtask
 
-    // 1 ps before each edge (from the second): READY, the outputs, DOUT held or read in cycle
+    // 1 ps before each edge: READY, the outputs, DOUT held or read in cycle
     always @(negedge CLK) begin : pre_edge
         #(T_CLK / 2.0 - 0.001);
         count_unknowns();
@@ -196,9 +177,9 @@ module gb_fsm_tb;
         if (exp_ready && RW === 1'b1) dout_hold = 1'b0;  // the coming edge is a read
     end
 
-    // 1 ps after each edge
+    // just after each edge's flop outputs
     always @(posedge CLK) begin : post_edge
-        #0.001;
+        #(T_Q + 0.001);
         count_unknowns();
         if (READY !== exp_ready)
             fail(C_READY, $sformatf("after edge %0d: READY %b, expected %b", edge_n, READY, exp_ready));
@@ -210,11 +191,12 @@ module gb_fsm_tb;
         if (dout_hold) fail(C_HOLD, $sformatf("DOUT moved to %h, holding %h", DOUT, dout_exp));
     end
 
-    // READY moves only at a CLK rise or at PD's rise. Its power-up settling from unknown to a
-    // level is no move (unknown samples count in unknown_outputs).
+    // READY moves only after a CLK rise or at PD's rise. Its power-up settling from unknown to
+    // a level is no move (unknown samples count in unknown_outputs).
     logic ready_prev = 1'bx;
     always @(READY) begin
-        if ($realtime > 0.0 && !$isunknown(ready_prev) && $realtime != t_edge && $realtime != t_pd_rise)
+        if ($realtime > 0.0 && !$isunknown(ready_prev) && $realtime != t_pd_rise
+            && !($realtime >= t_edge && $realtime <= t_edge + T_Q + 1.0e-6))
             fail(C_RCHG, $sformatf("READY moved from %b to %b between edges", ready_prev, READY));
         ready_prev = READY;
     end
@@ -237,7 +219,7 @@ module gb_fsm_tb;
         if (hdr_en !== 1'b1) fail(C_HDR, $sformatf("hdr_en %b 1 ps after PD's fall", hdr_en));
     end
 
-    // ---- the driver: sits at a CLK fall, drives the pins for the coming edge
+    // the driver: sits at a CLK fall, drives the pins for the coming edge
     int seed = SEED;
     bit offered [0:31];   // words addressed by writes offered while READY was low
 
@@ -323,6 +305,11 @@ module gb_fsm_tb;
         int total;
         total = 0;
         for (int i = 0; i < N_CHK; i++) total += chk_fail[i];
+`ifdef GB_CTRL_NETLIST
+        $display("MODE netlist");
+`else
+        $display("MODE rtl");
+`endif
         $display("RESULT failures %0d", total);
         $display("RESULT unknown_outputs %0d", unknown_outputs);
         $display("RESULT output_samples %0d", n_samples);

@@ -1,8 +1,13 @@
+// fsm runner case: does not compile (undeclared signal)
 `timescale 1ns/1ps
-// fsm bench runner test: a testbench that does not compile (undeclared signal)
 module gb_fsm_tb;
     initial begin
         not_declared = 1'b1;
+`ifdef GB_CTRL_NETLIST
+        $display("MODE netlist");
+`else
+        $display("MODE rtl");
+`endif
         $display("RESULT failures 0");
         $display("RESULT unknown_outputs 0");
         $finish;

@@ -1,8 +1,13 @@
+// fsm runner case: its events run out before $finish
 `timescale 1ns/1ps
-// fsm bench runner test: a testbench whose events run out before $finish
 module gb_fsm_tb;
     initial begin
         #10;
+`ifdef GB_CTRL_NETLIST
+        $display("MODE netlist");
+`else
+        $display("MODE rtl");
+`endif
         $display("RESULT failures 0");
         $display("RESULT unknown_outputs 0");
     end
