@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) -j $(JOBS)
 
 .PHONY: all build cases rtl layout fsm_spice fsm_flow unit test march march-all addr addr-all access sleep \
-        sleep_phase power rsnm sa_offset sa_offset_drawn fsm rowdec wmargin header slice_read model plot-deps plots plot-fsm \
+        sleep_phase power rsnm sa_offset sa_offset_drawn fsm fsm_netlist rowdec wmargin header slice_read model plot-deps plots plot-fsm \
         datasheet clean
 
 all: build
@@ -85,9 +85,12 @@ sa_offset: build
 	$(call SIM,sa_offset)
 
 # gb_ctrl inside the timed model, in Icarus: the self-checking bench and the reset test
-# (a command bench with no corners; it compiles rtl/*.sv and model/gb_model.sv itself)
 fsm:
 	$(call SIM,fsm)
+
+# the same on gb_ctrl's routed netlist, with the kit's cell models
+fsm_netlist:
+	$(call SIM,fsm_netlist)
 
 # gb_ctrl through the ORFS flow on sky130hd, its timing at slow and fast Liberty and the
 # clock-root check; rewrites netlist/gb_ctrl_mapped.v (committed: CI checks it is unchanged)

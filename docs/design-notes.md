@@ -859,3 +859,40 @@ pin prints the split (bench/post/sleep.py, gbwave.pd_current).
   side). The power bench at tt with KLU read active_power_mw 0.5684, as the CI run of
   4f461e5 without it. The wake deck needed the change above; with it T_VDDP_ON at ff_hot
   reads 6.7462 ns (6.747 ns before, model bench of 4e2077e).
+
+## gb_ctrl as built
+
+### The forced codes and the logic fault acted only in the RTL (R-20)
+- Failed: the RTL held a two-bit state register that synthesis removed, so the routed
+  netlist had four flops (s1, s2, ready_q and one set flop for CLAMP and PRE_F). The reset
+  test forced state codes that silicon does not have, and the planted don't-care fault gave
+  the same netlist as the RTL.
+- Fix: rtl/gb_ctrl.sv holds exactly those four flops (ready_q <= wake, clamp_q <= ~wake).
+  The flow's routed netlist is unchanged, byte for byte (fsm_flow, `signoff sim` on the new
+  RTL: setup slack 0.1162 ns slow, hold slack 0.1692 ns fast, 0 route violations). The reset
+  test forces every code of {s1, s2, ready_q, clamp_q}, and the fault is now s2 left out of
+  PD's reset, which turns s2 into an enable flop in the netlist.
+
+### The routed netlist read X at its first release
+- Failed: the fsm bench on the routed netlist (the kit's functional cell models) read READY,
+  CLAMP and PRE_F unknown for a cycle after the first release: 1,370 failures and 1,557
+  unknown outputs (run.py --netlist with the latch's load taken out of both testbenches).
+- Cause: the kit's dlclkp_1 latch powers up unknown and is parked closed while PD = 1, so
+  GCLK stays unknown until the release. The zero-delay cells then release the flops' reset
+  while their clock is still X, and the kit's UDP loads X into s1. A silicon latch holds 0
+  or 1, and either value parks GCLK at a level.
+- Fix: the testbenches open the latch once at 2 ns with PD high (it holds 0), or hold its
+  output at 1 until it first opens; the reset test alternates the two from case to case.
+
+### A released force undid itself on the netlist
+- Failed: a force on a netlist flop's output net, released before the next edge, handed the
+  net back to the cell's own state, so no edge saw the forced code.
+- Fix: on the netlist the force is held until the next edge's new values arrive (one unit
+  delay after the edge). In the RTL a released variable keeps the code, so it is released
+  at once, and a code forced while PD = 1 is handed back as the reset values, because the
+  RTL's flops see only PD's rise while silicon's reset is a level.
+
+### READY and HDR_EN crossed at PD's rise on the netlist
+- Failed: the reset test's ready_header check saw READY 1 with HDR_EN 0 at PD's rise (218
+  failures), inside one time step of the zero-delay cells.
+- Fix: the check reads both once the time step has settled (#0).
