@@ -133,28 +133,28 @@ $(PLOTENV)/.done: tools/requirements-plot.txt
 	$(PLOTENV)/bin/pip install -q -r tools/requirements-plot.txt
 	touch $@
 
-# every PNG of the datasheet and the README: docs/gb_slice.png and docs/gb_sa.png from the built layout; the rest
+# every PNG of the datasheet and the README: doc/gb_slice.png and doc/gb_sa.png from the built layout; the rest
 # from the benches' runs of the last `signoff run signoff/gurnard.toml` (make test), in SPEC
 SPEC = build/signoff/gurnard/spec
 
 plots: plot-deps layout
-	$(PLOTENV)/bin/python tools/plot_layout.py build/layout/gb_slice.gds gb_slice docs/gb_slice.png --px 280
-	$(PLOTENV)/bin/python tools/plot_layout.py build/layout/gb_sa.gds gb_sa docs/gb_sa.png --px 420
-	$(PLOTENV)/bin/python tools/plot_read.py $(SPEC)/access/tt,$(SPEC)/access/ss_cold docs/read_access.png
-	$(PLOTENV)/bin/python tools/plot_corners.py $(SPEC) docs
-	$(PLOTENV)/bin/python tools/plot_wake.py $(SPEC)/sleep/tt docs/wake.png
-	$(PLOTENV)/bin/python tools/plot_offset.py $(SPEC)/sa_offset docs/sa_offset.png
-	$(PLOTENV)/bin/python tools/plot_layout.py build/flow/results/sky130hd/gb_ctrl/base/6_final.gds gb_ctrl docs/gb_ctrl_layout.png --px 320
+	$(PLOTENV)/bin/python tools/plot_layout.py build/layout/gb_slice.gds gb_slice doc/gb_slice.png --px 280
+	$(PLOTENV)/bin/python tools/plot_layout.py build/layout/gb_sa.gds gb_sa doc/gb_sa.png --px 420
+	$(PLOTENV)/bin/python tools/plot_read.py $(SPEC)/access/tt,$(SPEC)/access/ss_cold doc/read_access.png
+	$(PLOTENV)/bin/python tools/plot_corners.py $(SPEC) doc
+	$(PLOTENV)/bin/python tools/plot_wake.py $(SPEC)/sleep/tt doc/wake.png
+	$(PLOTENV)/bin/python tools/plot_offset.py $(SPEC)/sa_offset doc/sa_offset.png
+	$(PLOTENV)/bin/python tools/plot_layout.py build/flow/results/sky130hd/gb_ctrl/base/6_final.gds gb_ctrl doc/gb_ctrl_layout.png --px 320
 
 # the datasheet's table of rows from the last `make test` (RUN names the run, e.g. RUN="the CI run of 1a2b3c4")
 RUN ?= the last make test
 datasheet:
-	python3 tools/datasheet_tables.py "$(RUN)" docs/datasheet.md
+	python3 tools/datasheet_tables.py "$(RUN)" doc/datasheet.md
 	python3 tools/datasheet_tables.py "$(RUN)" README.md --spec-only
 
-# docs/gb_ctrl_layout.png from the last fsm_flow run's routed GDS (build/flow)
+# doc/gb_ctrl_layout.png from the last fsm_flow run's routed GDS (build/flow)
 plot-fsm: plot-deps
-	$(PLOTENV)/bin/python tools/plot_layout.py build/flow/results/sky130hd/gb_ctrl/base/6_final.gds gb_ctrl docs/gb_ctrl_layout.png --px 320
+	$(PLOTENV)/bin/python tools/plot_layout.py build/flow/results/sky130hd/gb_ctrl/base/6_final.gds gb_ctrl doc/gb_ctrl_layout.png --px 320
 
 
 clean:

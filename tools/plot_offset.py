@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The SA offset samples for the datasheet: docs/sa_offset.png.
+"""The SA offset samples for the datasheet: doc/sa_offset.png.
 
 Usage: python3 tools/plot_offset.py SA_OFFSET_FOLDER [OUT.png]
 SA_OFFSET_FOLDER is build/signoff/gurnard/spec/sa_offset, holding one folder a mismatch
@@ -30,7 +30,7 @@ def offsets(folder):
 def main():
     if len(sys.argv) < 2:
         raise SystemExit(__doc__)
-    out = sys.argv[2] if len(sys.argv) > 2 else "docs/sa_offset.png"
+    out = sys.argv[2] if len(sys.argv) > 2 else "doc/sa_offset.png"
     v = offsets(sys.argv[1])
     mu, sd = statistics.mean(v), statistics.stdev(v)
     fig, ax = plt.subplots(figsize=(4.6, 2.8))

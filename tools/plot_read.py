@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot one read of gurnard-bank from an access-bench run: docs/read_access.png.
+"""Plot one read of gurnard-bank from an access-bench run: doc/read_access.png.
 
 Usage: python3 tools/plot_read.py RUN_FOLDER[,RUN_FOLDER...] [OUT.png]
 Each RUN_FOLDER is an access-bench run (build/signoff/gurnard/spec/access/CORNER) holding
@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def main():
     folders = sys.argv[1].split(",")
-    out = sys.argv[2] if len(sys.argv) > 2 else "docs/read_access.png"
+    out = sys.argv[2] if len(sys.argv) > 2 else "doc/read_access.png"
     k = gen_cases.access().measured[1]          # word 31, 0xFF, half 1
     fig, axes = plt.subplots(len(folders), 1, figsize=(7, 2.6 * len(folders)), squeeze=False)
     for ax, folder in zip(axes[:, 0], folders):

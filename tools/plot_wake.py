@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The wake sequence for the datasheet: docs/wake.png.
+"""The wake sequence for the datasheet: doc/wake.png.
 
 Usage: python3 tools/plot_wake.py SLEEP_RUN_FOLDER [OUT.png]
 SLEEP_RUN_FOLDER is a sleep-bench run (build/signoff/gurnard/spec/sleep/CORNER) holding
@@ -23,7 +23,7 @@ def main():
     if len(sys.argv) < 2:
         raise SystemExit(__doc__)
     folder = sys.argv[1]
-    out = sys.argv[2] if len(sys.argv) > 2 else "docs/wake.png"
+    out = sys.argv[2] if len(sys.argv) > 2 else "doc/wake.png"
     w = Wave(os.path.join(folder, "sleep.dat"))
     t0 = gen_cases.sleep().release_ns * 1e-9
     idx = [i for i, t in enumerate(w.t) if t0 - 5e-9 <= t <= t0 + 45e-9]

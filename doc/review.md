@@ -22,7 +22,7 @@ those of the work beyond it name the issue that brings them.
 | DR-9 pins back-powering VDDP | every pin meets only gates in VDDP (gb_inreg's tristate inputs, gb_timing's clock buffer); sleep holds the pins high and counts each pin's current | sleep, five corners, CI run of 305ec80 (extracted slice): pin current -0.04 to 0.00 uA |
 | DR-10 sleep state never reached | gb_header's NMOS discharges VDDP in SLEEP, break-before-make; sleep prints vddp_release_mv | sleep, five corners, CI run of 305ec80 (extracted slice): VDDP 1.0-1.4 mV at release |
 | DR-11 header IR drop and leakage | header L = 0.3 um, MOS decoupling on VDDP; access bench prints the worst 100 ps average of VDD - VDDP | access, five corners, CI run of 305ec80 (extracted slice): worst 100 ps VDD - VDDP 80.4 mV at ss_cold (budget 100 there), 106.1 mV at ff_hot; `header` bench, same run: on resistance at the 0.4 mA cycle-average load 65.7 ohm at ss_cold (row max 125), off current with VDDP discharged 0.150 uA at ff_hot (row max 3) |
-| DR-12 read SNM budgeted at the wrong corner | rsnm bench at all five corners, 30 samples | rsnm, 30 samples at each corner, CI run of 305ec80 (gb_half schematic): worst 307.2 mV at sf_cold; in this kit sf is the fast-NMOS corner (docs/design-notes.md) |
+| DR-12 read SNM budgeted at the wrong corner | rsnm bench at all five corners, 30 samples | rsnm, 30 samples at each corner, CI run of 305ec80 (gb_half schematic): worst 307.2 mV at sf_cold; in this kit sf is the fast-NMOS corner (doc/design-notes.md) |
 | DR-13 march too long for one run and for CI | march in four parts; whole-macro decks use `uic` and 0.2 ns maximum steps; README records each bench's wall time and memory | README (CI run of 4f461e5, seven simulations side by side on 8 cores): a whole-macro run peaks at 2.46 GiB (2.61 GiB with gb_ctrl on transistors); the whole `.ci/run` 70.3 min on 8 cores (budget 90), the longest run 820 s (an addr part) |
 | PD pin timing, wake settling: only at the latest release phase | N_WAKE = 1, the least that holds (sleep_phase: VDDP within 5% of VDD 7.3-11.8 ns after the release, worst fs_hot; N_WAKE = 0 would raise READY about 11.2 ns after it); sleep_phase bench: PD released 0.3 ns before the edge that catches it, READY checked on edge k + 1 + N_WAKE; own rows wake_phase_vddp, wake_phase_bitlines (at most 5%) and wake_phase_retention (64 bits) | fixed; sleep_phase, five corners, CI run of 305ec80 (extracted slice): READY 21.1-21.2 ns after the release, VDD - VDDP 0.83-1.32% and the worst bitline 0.96-1.54% below VDD at READY (worst fs_hot), 64 of 64 bits; the release just after an edge stays in the sleep bench for wake_ns |
 | PD pin timing, the FSM in power-down: leaves out the clocked FSM | the rule: gb_ctrl's mapped netlist on transistors in SLEEP at ff_hot with CLK running, its current added to pd_current_ua before the 10 uA limit, the budget shared out again | sleep bench with gb_ctrl's routed netlist on kit cells extracted with junctions, CI run of 4f461e5 (gb_slice extracted): pd_current_ua 4.911 uA at ff_hot (limit 10), of which gb_ctrl 1.696 uA (pd_fsm_ua); 1.265 uA at ss_cold, wake 43.15 ns at ss_cold |
@@ -36,14 +36,14 @@ those of the work beyond it name the issue that brings them.
 | R-7 a fault at a tenth of a width | tests/faults/header_narrow_fingers.patch: gb_header's fingers at 1 um instead of 10 (within the kit's pfet bins), aimed at the header bench's on-resistance row at ss_cold (one run of seconds); the slip also moves the model's T_VDDP_ON and I_PD_UA, which the model bench measures on gb_header | CI run of 4f461e5: signoff's faults check caught it through header_ron; on a patched copy (`signoff sim`, ss_cold, schematic) ron_ohm reads 1095 ohm against 125 |
 | R-8 addr's data rule | tools/gen_cases.py builds each word's data as the XOR of five byte masks, one per set address bit, and checks that words one address bit apart differ in at least four lanes before writing tests/cases/addr.sp | check passes for the project's masks; tests/test_cases.py checks that it refuses a three-lane mask, dependent masks and four masks (`make unit`); addr 256 of 256 bits (CI run of 305ec80) |
 | R-9 idle static current inside the CLK fall | gbwave.idle_current takes the static window from 8.5 to 9.8 ns after the rise (tests/test_post.py checks it against a 220 uA fall spike with a 44 uA tail to 8 ns) | the window now starts at 8.5 ns: the fall's tail lasts to about 7 ns at tt and 8 ns at ss_cold (march part 0, CI run of c8231df, where a 7 ns start still read 13-14 uA at ss_cold); static 0.49 uA (tt), 1.10 (ss_cold), 0.53 (sf_cold), 6.2 (fs_hot) and 19.6 uA (ff_hot: the whole macro's leakage at 105 C) (march part 0, CI run of 305ec80); README and DR-3 row corrected |
-| R-10 read access timed at DOUT's 50 % | gbwave.access_time: the last DOUT bit's last entry into its valid band (at least 90 % of VDD for a one, at most 10 % for a zero), held to the next edge; the generated cases step each measured read window at 20 ps at most (a breakpoint source, vs_fine); wake_ns on the same definition; gb_model's DOUT timed the same way in the model bench; tests/test_post.py: slow edges of known crossing both ways, the last entry taken, a wrong or unsettled bit refused | CI run of 27d8c11, access bench (gb_slice extracted, gb_sa drawn): to valid data 2.314 (tt), 3.488 (ss_cold), 1.795 (ff_hot), 3.183 (sf_cold), 2.884 ns (fs_hot); to the half-supply point in the same runs 2.278-3.446 ns; the 3.5 ns stretch holds by 12 ps at ss_cold (the drawn SA and gb_outbuf's leakage cut, not the band, took most of the margin: docs/design-notes.md); wake_ns 41.55-43.12 ns (worst ss_cold); model_agreement 2.31-3.52 % on the same definition; unit tests 99 passed, 0 failed |
+| R-10 read access timed at DOUT's 50 % | gbwave.access_time: the last DOUT bit's last entry into its valid band (at least 90 % of VDD for a one, at most 10 % for a zero), held to the next edge; the generated cases step each measured read window at 20 ps at most (a breakpoint source, vs_fine); wake_ns on the same definition; gb_model's DOUT timed the same way in the model bench; tests/test_post.py: slow edges of known crossing both ways, the last entry taken, a wrong or unsettled bit refused | CI run of 27d8c11, access bench (gb_slice extracted, gb_sa drawn): to valid data 2.314 (tt), 3.488 (ss_cold), 1.795 (ff_hot), 3.183 (sf_cold), 2.884 ns (fs_hot); to the half-supply point in the same runs 2.278-3.446 ns; the 3.5 ns stretch holds by 12 ps at ss_cold (the drawn SA and gb_outbuf's leakage cut, not the band, took most of the margin: doc/design-notes.md); wake_ns 41.55-43.12 ns (worst ss_cold); model_agreement 2.31-3.52 % on the same definition; unit tests 99 passed, 0 failed |
 | R-11 the SA's dummies off the quad's diffusion | gb_sa drawn as its own cell (layout/gb_sa.tcl): the NMOS pair a 2 x 2 cross-quad with two dummies a side on each row's own diffusion at the gate pitch; the PMOS pair A B B A (two fingers each) with dummies on its own diffusion; row sa_offset_drawn (signoff/sa.toml: the 30-seed search on the extracted gb_sa in the drawn slice's loads, tt, ss_cold, ff_hot) with the mean printed (stretch row sa_offset_drawn_mean) | CI run of 27d8c11, signoff/sa.toml SIGNOFF PASS: sa_offset_drawn sigma 7.606 (tt), 7.544 (ss_cold), 7.673 mV (ff_hot), mean -0.946, -0.962 and -0.881 mV (no systematic offset of the review's size, -10.1 mV); gb_sa DRC and LVS clean |
 | R-12 ST and SB differ around the quad | FOOT's drain at the quad's centre on the axis, ST and SB drawn as mirror images about it; bench/post/sa_foot_caps.py prints ST-FOOT and SB-FOOT from gb_sa's extraction, row sa_foot_match (at most 5 %), with its tests | CI run of 27d8c11: ST-FOOT 0.611 fF, SB-FOOT 0.628 fF, 2.855 % apart (1.042 against 0.693 fF before); in the single A B B A PMOS row ST's and SB's wiring are each symmetric about the axis, not exact mirror images of each other (README, open items) |
 | R-13 the slice does not tile | the array drawn to tile: wordlines and controls edge to edge, gb_column drawn beside the slice (issue 13) | not built yet: the work of issue 13 |
 | R-14 the offset bench is not the SA as used; gb_column's load low | sa_offset (schematic) with the loads from the drawn slice's extraction: 13.5 fF on each of column 0's bitlines, 15 fF on column 1's, 13 fF of wire on ST and SB, SAE 114 ps after the cut-off as gb_timing fires it; gb_column's bitline wire 13 fF (7.5 before); sa_offset_drawn at three corners | CI run of 27d8c11: sa_offset (schematic, drawn loads) sigma 6.665 mV at tt (6.268 with the earlier loads, CI run of 4f461e5); access's half 1 (gb_column at 13 fF) within 3 ps of half 0 at every corner, ST - SB 331-535 mV over both halves and corners; sa_offset_drawn as in R-11 |
 | R-15 the bitcell is 13.56 um2 | shared taps and the access device abutted on the pull-down's drain, with the array redrawn (issue 13) | not built yet: the work of issue 13 |
 | R-16 the power-down current cannot see the CLK pin | pd_current_ua: VDD's current plus each pin's charge on its rising edges times the rate, over ten cycles ending 2.6 ns before the release; a 0 V source in each VDD branch (array VDDA, clamps VDDC, gb_header VDDH, gb_outbuf VDDO, gb_ctrl) and each pin, the split printed; tests/test_post.py: a square wave of known charge a rise, a dropped sign and a doubled pin sum caught | CI run of 27d8c11, sleep bench: pd_current_ua 1.381 uA at ff_hot (VDD 0.503, CLK's charge 0.877, every other pin within 0.0003 uA), 0.61-1.12 uA at the other corners; the window's two halves agree within 0.004 uA; unit tests in the same run |
-| R-17 two benches read the power-down current and disagree | cause found (docs/design-notes.md): the word gb_outbuf holds (the sleep bench 0x00, the wake deck 0xFF), 1.55 of the 1.49 uA at ff_hot through gb_outbuf's off p-channels at L = 0.15 um; gb_model's I_PD_UA is the sleep deck's pd_current_ua, run again in the model bench, printed beside the wake deck's figure counted the same way | CI run of 27d8c11, model bench: I_PD_UA equal to the sleep bench's pd_current_ua at every corner (0.993, 0.612, 1.381, 0.681, 1.117 uA); the wake deck's figure beside it 0.718, 0.658, 1.247, 0.674, 1.040 uA |
+| R-17 two benches read the power-down current and disagree | cause found (doc/design-notes.md): the word gb_outbuf holds (the sleep bench 0x00, the wake deck 0xFF), 1.55 of the 1.49 uA at ff_hot through gb_outbuf's off p-channels at L = 0.15 um; gb_model's I_PD_UA is the sleep deck's pd_current_ua, run again in the model bench, printed beside the wake deck's figure counted the same way | CI run of 27d8c11, model bench: I_PD_UA equal to the sleep bench's pd_current_ua at every corner (0.993, 0.612, 1.381, 0.681, 1.117 uA); the wake deck's figure beside it 0.718, 0.658, 1.247, 0.674, 1.040 uA |
 | R-18 power and sleep measurements without tests | bench/post/sleep.py and power.py as measure() functions with known-answer tests (tests/test_post.py: known charge, both orders, missing and garbled input); the power bench stops on a wrong read | CI run of 27d8c11: unit tests 99 passed, 0 failed; the power bench at tt 0.6136 mW with every read right |
 | R-19 DOUT unknown at the edge; no input timing | pin_timing bench, DOUT held to its hold time and setup/hold checks in gb_model (issue 12) | not built yet: the work of issue 12 |
 | R-20 gb_ctrl's state register does not exist | gb_ctrl's RTL written as built, the fsm bench and reset test on the routed netlist too (issue 12) | not built yet: the work of issue 12 |

@@ -159,7 +159,7 @@ same sixteen instances): `signoff run --only drc,lvs` gives Magic and KLayout DR
 extraction (`signoff extract`) BL carries 10.8 fF and BLB 10.2 fF of wire capacitance
 (7.6 fF of it to VSS: shields and centre line), a wordline 1.24 fF, a storage node 1.42 fF.
 Two such columns abutted side by side also give DRC 0 in both decks.
-`docs/gb_array_rows01.png` shows rows 0 and 1 (tools/plot_layout.py on that cell's GDS).
+`doc/gb_array_rows01.png` shows rows 0 and 1 (tools/plot_layout.py on that cell's GDS).
 
 ### Poly notch at the pull-up gate
 - What failed: Magic poly.2 (spacing 0.21 um) between the upper cross-coupling contact's
@@ -198,7 +198,7 @@ Two such columns abutted side by side also give DRC 0 in both decks.
 
 Checked on the foot test cell (gb_slice without its bitcells: xpre, xm0, xm1, xwd, xsa),
 `signoff run ... --only drc,lvs`: Magic (full rules) and KLayout DRC 0, LVS matches;
-the whole slice in `docs/gb_slice.png`.
+the whole slice in `doc/gb_slice.png`.
 
 ### Shared via and tap procedures broke the metal rules
 - What failed: Magic DRC on a first drawing: met1 overlap of mcon (met1.4) and local
