@@ -441,5 +441,5 @@ dummies and gb_outbuf's longer p-channels took most of its margin; doc/design-no
 in gb_sa's single A B B A PMOS row ST's and SB's wiring are each symmetric about the axis
 but not exact mirror images of each other; the specification's sa_offset row runs gb_sa's
 schematic (with the drawn slice's loads), sa_offset_drawn its extraction.
-`doc/review.md` maps each design-review finding to its test; `doc/design-notes.md`
+`doc/design_review.rst` maps each design-review finding to its test; `doc/design-notes.md`
 records each design failure met.
