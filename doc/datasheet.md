@@ -1,165 +1,332 @@
 # gurnard-bank datasheet
 
-32 words x 8 bits SRAM register file hard macro on SKY130 (sky130A), for the
-header-classification pipeline of a switch chip. One read or write per 100 MHz clock edge,
-read access within 5 ns at the worst corner, contents kept in power-down with the periphery
-switched off. Supply 1.62-1.98 V, -40 to 105 C.
+gurnard-bank is a 32-word by 8-bit SRAM register file hard macro for SKY130 (sky130A). It
+takes one read or one write on each rising edge of a 100 MHz clock, returns a read within the
+same cycle, and keeps its contents in power-down while its periphery is switched off. It runs
+from one supply of 1.62 to 1.98 V over -40 to 105 C.
 
-Built of hand-written ngspice netlists on `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`
-and `sky130_fd_pr__cap_mim_m3_1`: a 16 x 16 6T array with a 2:1 column mux, a static NAND row
-decoder with wordline clamps, PMOS precharge, write drivers, a self-timed inverter-chain
-timing block, a PMOS header that gates the periphery, and a latch sense amplifier whose
-inputs are held on MIM capacitors and cut off from the bitlines before it fires. A wake-up
-FSM (rtl/gb_ctrl.sv, sky130_fd_sc_hd in the flow) sequences power-down and wake. A timed
-SystemVerilog model (model/gb_model.sv) stands in for the macro in chip simulations.
+The array is 16 rows by 16 columns of 6T cells with a 2:1 column mux, so each row holds two
+words. A static NAND decoder drives the wordlines, and a self-timed inverter chain makes the
+wordline pulse, the cut-off and SAE from the clock edge. The sense amplifier is a
+cross-coupled latch whose inputs hold the bitline levels on MIM capacitors. Those inputs are
+cut off from the bitlines before SAE fires, so the latch never loads the bitlines. A PMOS
+header gates the periphery, while the array and the output latches stay on VDD. A small
+wake-up controller, gb_ctrl, sequences power-down and wake. A timed SystemVerilog model
+stands in for the macro in chip simulations.
 
-Every figure below names the bench, the corner and the netlist that made it. The tables come
-from one run: the CI run of 27d8c11 (see "The run" at the end).
+Every figure in this datasheet names the run, the bench and the netlist that made it. The
+generated tables are rewritten from one CI run by `make datasheet`.
+
+## Using the macro
+
+### Reads and writes
+
+Each CLK rise with READY high is one access. The macro samples A, RW and DIN at the rise, so
+they must be stable for the setup time before it and the hold time after it (Timing).
+
+- For a read, you set RW = 1 and the address. DOUT keeps the previous word for at least the
+  DOUT hold time and then carries the addressed word by the read access time. It holds that
+  word until the next read.
+- For a write, you set RW = 0, the address and DIN. The word is stored at that edge and DOUT
+  keeps the last word read.
+
+The macro has no chip enable. If you want an edge to change nothing, present a read
+(RW = 1). The read is self-timed from the edge, so CLK's duty cycle does not set the access.
+
+```
+                edge n: read w                          edge n+1: write v to u
+                        |                                       |
+CLK       ______________/~~~~~~~~~~~~~~~~~~~\___________________/~~~~~~~~~~~~~~~~~~~\_____
+A         ====X======= w =========X===================X======= u =========X===============
+RW        ====X======= 1 =========X===================X======= 0 =========X===============
+DIN       ============================================X======= v =========X===============
+              |<-setup->|<-hold-->|
+DOUT      = previous word ===|xxxxxxxxxxxxxx|===== w ===================== w =============
+                        |<-->| DOUT hold
+                        |<-- read access -->|
+```
+
+### Power-down and wake
+
+To power down, you raise PD after the last read's DOUT is valid, in the low half of the
+cycle and at least 1.5 ns before the next CLK rise (the PD setup time). READY falls, the edge
+after PD's rise is no access, and the header switches the periphery off. The array keeps its
+contents and DOUT keeps the last word read. CLK may keep running, and the inputs may stay at
+either level, because every input meets only transistor gates.
+
+To wake, you lower PD at any phase of CLK, which must be running. The header turns on at
+once, and a two-flop synchroniser counts the edges. READY rises on the second edge after the
+first edge that sees the release, 20 to 30 ns after the release with its phase. The first
+access is the edge after READY rises. Edges while READY is low are no access, whatever the
+inputs carry.
+
+```
+PD setup:
+CLK       ____/~~~~~~~~~~~~~~~~~\_________________/~~~~~~~~~~~~~~~~~\_________________
+PD        ________________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+                                  |<- >= 1.5 ns ->|
+READY     ~~~~~~~~~~~~~~~~~~~~~~~~~~\_________________________________________________
+DOUT      ==== last word read, held ==================================================
+
+Wake, released just after an edge (the worst phase):
+PD        ~~~~\_______________________________________________________________________
+CLK       __/~~~~\____/~~~~\____/~~~~\____/~~~~\____/~~~~\____/~~~~\____/~~~~\________
+                      k         k+1       k+2       k+3
+READY     _________________________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+DOUT      ======== held =============================|xxxxxx|==== first word read ====
+              |<------------------ wake ------------------->|
+```
+
+### Power-up
+
+Hold PD = 1 while the supply comes up. Every flop of gb_ctrl is reset by PD's level, so the
+macro starts in power-down with READY low, and you wake it as above. The array's contents are
+unknown until written.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply VDD | 1.62 to 1.98 V, one supply (the periphery rail VDDP is internal) |
+| temperature | -40 to 105 C |
+| clock | 100 MHz, 5 ns high and 5 ns low |
+| input edges | full swing, 100 ps, from a sky130_fd_sc_hd__buf_4 on VDD |
+| DOUT load | 10 fF of wire and a sky130_fd_sc_hd__dfxtp_1 D pin on each bit |
+
+The macro is characterised at five corners of process, supply and temperature. In this kit
+sf is the fast NMOS with the slow PMOS, and fs the reverse. The worst read SNM is at sf_cold,
+and the weakest cell current and hardest write are at fs_hot.
+
+| corner | process | VDD, V | temperature, C | wiring extracted at |
+|---|---|---|---|---|
+| tt | typical | 1.80 | 27 | typical |
+| ss_cold | slow-slow | 1.62 | -40 | high R and C |
+| ff_hot | fast-fast | 1.98 | 105 | low R and C |
+| sf_cold | slow PMOS, fast NMOS | 1.62 | -40 | typical |
+| fs_hot | fast PMOS, slow NMOS | 1.62 | 105 | typical |
 
 ## Pins
 
-| pin | dir | domain | function |
-|---|---|---|---|
-| A[4:0] | in | gate only (VDDP) | word address: A[4:1] row, A[0] column-mux half; sampled at CLK's rise |
-| RW | in | gate only (VDDP) | 1 read, 0 write; sampled at CLK's rise |
-| DIN[7:0] | in | gate only (VDDP) | write data; sampled at CLK's rise |
-| DOUT[7:0] | out | VDD | the last word read; held through writes, power-down and wake |
-| CLK | in | gate only | clock, 100 MHz; each rise with READY high is one access |
-| PD | in | VDD | 1 = power down (and 1 through power-up); see the PD timing below |
-| READY | out | VDD | 1 when accesses are taken |
-| VDD, VSS | supply | | one supply; the periphery rail VDDP is internal, behind the header |
+All inputs meet only transistor gates, so no pin can back-power the switched-off periphery.
+A, RW, DIN and CLK feed gates on VDDP, and PD and CLK feed gb_ctrl on VDD.
 
-Every input meets only transistor gates, so no pin can back-power the switched-off
-periphery. Inputs are characterised with 100 ps edges from a sky130_fd_sc_hd__buf_4; each
-DOUT drives 10 fF of wire and a sky130_fd_sc_hd__dfxtp_1 D pin in the benches.
+<!-- pins: begin -->
+Generated by tools/datasheet_tables.py from the CI run of 27d8c11, as its records give its figures (that run had no pin_timing bench): each input's capacitance from the charge it takes on a rising edge.
 
-## Pin timing
+| pin | direction | domain | levels | input capacitance, fF: typical (tt) | max | function |
+|---|---|---|---|---|---|---|
+| A[4:0] | input | VDDP, gates only | 0 / VDD | not measured | not measured | word address: A[4:1] the row, A[0] the column half |
+| RW | input | VDDP, gates only | 0 / VDD | not measured | not measured | 1 read, 0 write |
+| DIN[7:0] | input | VDDP, gates only | 0 / VDD | not measured | not measured | write data |
+| CLK | input | VDDP and VDD, gates only | 0 / VDD | not measured | not measured | clock, each rise with READY high is one access |
+| PD | input | VDD, gates only | 0 / VDD | not measured | not measured | 1 = power-down, and 1 through power-up |
+| DOUT[7:0] | output | VDD | valid at >= 90 % or <= 10 % of VDD |  |  | the last word read, held through writes and power-down |
+| READY | output | VDD | 0 / VDD |  |  | 1 while accesses are taken |
+| VDD, VSS | supply |  | 1.62 to 1.98 V |  |  | the macro's one supply |
 
-| parameter | value | notes |
-|---|---|---|
-| CLK period | 10 ns | 100 MHz; the read is self-timed by the chain in gb_timing, independent of CLK's duty cycle |
-| read access, CLK 50 % to valid DOUT (the last bit's last entry into at least 90 % of VDD for a one, at most 10 % for a zero, held to the next edge) | see the table of rows (read_access) | worst ss_cold |
-| PD setup, PD's rise to the next CLK rise | at least 1.5 ns | READY, CLAMP and PRE_F reach SLEEP's values before gb_inreg samples EN: that edge is no access |
-| PD's rise, after a read's edge | after DOUT is valid | PD may rise only in the second half of a cycle, after the access |
-| PD's fall | any phase | the header turns on at once; READY rises at edge k + 1 + N_WAKE = k + 2, where edge k is the first to catch the release (two-flop synchroniser, N_WAKE = 1) |
-| wake-up, PD's fall to the first valid DOUT (valid as for read access) | see the table of rows (wake_up) | release just after an edge (the worst phase) |
+<!-- pins: end -->
 
-Setup and hold of A, RW and DIN to CLK are not characterised by any bench: the benches move
-them 1 ns after a CLK rise (9 ns of setup, 1 ns of hold), and the timed model does not check
-them.
+## Timing
 
-### A read
+Every time starts at a pin's 50 % point. Setup, hold and READY's delays end at the other
+pin's 50 % point. Read access and wake end at valid data, which is the last entry of the last
+DOUT bit into its valid band (at least 90 % of VDD for a one, at most 10 % for a zero), held
+to the next edge. DOUT hold ends when the first DOUT bit leaves the band of the word it held.
+Setup and hold are the least times at which every flop of the pin class still takes the new
+value with its CLK-to-Q within 10 % of its settled value, and either may be negative.
 
-```
-           edge n (READY high before it)                     edge n+1
-CLK     ___/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\__________________/~~~~
-A, RW   ==X== word, RW = 1 =====================X=====================
-ACT     _____/~~~~~~~~~~~~~~~~~~~~~~~~~\______________________________   one-shot + latch
-WL      __________/~~~~~~~~~~\________________________________________   chain tap d1 .. d2
-RSEL_B  ~~\_____________________/~~~~~~~~~~~~~~~~~~~~~~~~~\____________   cut-off at d2
-SAE     ______________________________/~~~~~~\_______________________   d3 .. d4
-DOUT    ======X xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxX======= word ========   (model: unknown)
-              |<-------------- read access ------------->|
-```
+<!-- timing: begin -->
+Generated by tools/datasheet_tables.py from the CI run of 27d8c11, as its records give its figures (that run had no pin_timing bench): min and max over the five corners, each with its corner, and the typical corner.
 
-The transistors' DOUT holds the previous word until the sense amplifier resolves; the timed
-model makes it unknown from the edge until the access time has passed.
+| parameter | min | typical (tt) | max | unit | limit | netlist |
+|---|---|---|---|---|---|---|
+| Read access, CLK to valid DOUT | 1.795 (ff_hot) | 2.314 | 3.488 (ss_cold) | ns | <= 5, <= 3.5 (stretch) | extracted gb_slice, other blocks schematic |
+| Setup, worst input to CLK | not measured | not measured | not measured | ns |  | schematic (gb_inreg, gb_timing) |
+| Hold, worst input after CLK | not measured | not measured | not measured | ns |  | schematic (gb_inreg, gb_timing) |
+| Setup, A | not measured | not measured | not measured | ns |  | schematic (gb_inreg, gb_timing) |
+| Hold, A | not measured | not measured | not measured | ns |  | schematic (gb_inreg, gb_timing) |
+| Setup, RW | not measured | not measured | not measured | ns |  | schematic (gb_inreg, gb_timing) |
+| Hold, RW | not measured | not measured | not measured | ns |  | schematic (gb_inreg, gb_timing) |
+| Setup, DIN | not measured | not measured | not measured | ns |  | schematic (gb_inreg, gb_timing) |
+| Hold, DIN | not measured | not measured | not measured | ns |  | schematic (gb_inreg, gb_timing) |
+| Setup, READY into gb_inreg (internal) | not measured | not measured | not measured | ns |  | schematic (gb_inreg, gb_timing) |
+| Hold, READY into gb_inreg (internal) | not measured | not measured | not measured | ns |  | schematic (gb_inreg, gb_timing) |
+| DOUT hold after CLK | not measured | not measured | not measured | ns |  | extracted gb_slice, other blocks schematic (the model's stages deck) |
+| READY rise after the CLK edge that wakes | not measured | not measured | not measured | ns |  | gb_ctrl routed on extracted kit cells |
+| READY fall after PD rise | not measured | not measured | not measured | ns |  | gb_ctrl routed on extracted kit cells |
+| PD rise to SLEEP's outputs (PD setup 1.5 ns) | 0.88 (ff_hot) | 0.922 | 1.028 (ss_cold) | ns | <= 1.5 | extracted gb_slice, other blocks schematic |
+| Wake, PD fall to first valid DOUT | 41.55 (ff_hot) | 42.04 | 43.12 (ss_cold) | ns | <= 50 | extracted gb_slice, gb_ctrl routed on extracted kit cells, other blocks schematic |
+| CLK high, CLK low | not characterised | not characterised | not characterised | ns |  | every bench runs 5 ns high and 5 ns low |
+
+<!-- timing: end -->
+
+CLK high and low times other than 5 ns are not characterised. Every bench runs CLK at
+100 MHz with 5 ns high and 5 ns low, and no shorter pulse has been simulated. PD's setup time
+of 1.5 ns is a requirement on your design, and the PD row above shows the time that
+gb_ctrl's outputs take to reach SLEEP's values inside it.
 
 ![a read at tt and ss_cold](read_access.png)
 
-A read of word 31 (0xFF) right after a write of 0x00 to the same columns: access bench at tt
-and ss_cold, extracted gb_slice with gb_sa drawn, CI run of 27d8c11.
+A read of word 31 (0xFF) right after a write of 0x00 to the same columns. Access bench at
+tt and ss_cold, extracted gb_slice with gb_sa drawn, CI run of 27d8c11. SB falls with the
+bitline, the read mux cuts it off and it holds on its MIM capacitor. SAE then regenerates the
+latch, SO_S rises and DOUT follows.
 
-### The wake
+![read access and differential over the corners](access_corners.png)
 
-```
-PD      ~~~~~~~~~\____________________________________________________
-HDR_EN  _________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~   at once, from PD
-VDDP    __________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~   header ramp
-CLK     _/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__
-              k     k+1   k+2         edge k: release caught (s1)
-READY   _________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~   at edge k + 1 + N_WAKE
-DOUT    =========== held =================================X== word ===   first access: the edge after READY
-```
+Read access and the differential held on the sense amplifier's inputs when SAE crosses 10 %
+of VDDP, the worse of both halves and both data. Access bench at each corner, extracted
+gb_slice, CI run of 27d8c11.
 
 ![the wake at tt](wake.png)
 
-Sleep bench at tt, extracted gb_slice, gb_ctrl's routed netlist on transistors, CI run of
-27d8c11: PD released 0.1 ns after an edge, HDR_EN at once, VDDP within 5 % about 8 ns later,
-READY on the third edge, the first word read (0xFF after a last read of 0x00) on DOUT.
+The wake at tt. Sleep bench, extracted gb_slice, gb_ctrl's routed netlist on transistors,
+CI run of 27d8c11. PD is released 0.1 ns after an edge, HDR_EN rises at once, VDDP ramps,
+READY rises on the third edge and the first word read (0xFF after a last read of 0x00)
+appears on DOUT.
 
 ## Power
 
-| figure | value | bench, corner, netlist |
-|---|---|---|
-| power-down current (VDD's current and each pin's charge on its rising edges at the clock rate, FSM included) | see the table of rows (pd_current) | sleep, ff_hot, whole macro |
-| active power, alternating reads and writes at 100 MHz | see the table of rows (active_power) | power, tt, whole macro |
+Active power is taken with alternating reads and writes at 100 MHz. The power-down current
+is VDD's current plus each pin's charge on its rising edges times the clock rate, with CLK
+running at 100 MHz and the other pins held high. It is averaged over ten cycles of sleep that
+end 2.6 ns before the release, with gb_ctrl's routed netlist on transistors.
+
+<!-- power: begin -->
+Generated by tools/datasheet_tables.py from the CI run of 27d8c11, as its records give its figures (that run had no pin_timing bench): min and max over the corners each bench runs at, and the typical corner.
+
+| figure | min | typical (tt) | max | unit | limit | netlist |
+|---|---|---|---|---|---|---|
+| Active power, alternating reads and writes at 100 MHz | tt only | 0.6136 | tt only | mW | <= 1.5 at tt | extracted gb_slice, other blocks schematic |
+| Power-down current, VDD and the pins' charge | 0.6124 (ss_cold) | 0.9932 | 1.381 (ff_hot) | uA | <= 10 at ff_hot, <= 3 at ff_hot (stretch) | extracted gb_slice, gb_ctrl routed on extracted kit cells, other blocks schematic |
+
+<!-- power: end -->
+
+A 0 V source in each of VDD's branches and in each pin splits the power-down current at
+ff_hot, the power-down row's corner. Most of the pins' share is CLK's charge into the gates
+on the CLK pin.
+
+<!-- split: begin -->
+Generated by tools/datasheet_tables.py from the CI run of 27d8c11, as its records give its figures (that run had no pin_timing bench): the sleep bench's 0 V senses in each VDD branch and each pin.
+
+| power-down current at ff_hot | uA |
+|---|---|
+| Power-down current | 1.381 |
+| VDD | 0.5032 |
+| of which the array | 0.1991 |
+| of which gb_header | 0.1506 |
+| of which the wordline clamps and their buffer | 0.0752 |
+| of which gb_outbuf | 0.0631 |
+| of which gb_ctrl | 0.0208 |
+| The pins' charge at 100 MHz | 0.8776 |
+| of which CLK | 0.8774 |
+
+<!-- split: end -->
 
 ![power-down current over the corners](pd_current.png)
 
-Sleep bench at each corner, extracted gb_slice, gb_ctrl on transistors, CI run of 27d8c11,
-CLK running at 100 MHz, the other pins held high, over ten cycles of sleep that end 2.6 ns
-before the release. At ff_hot: 1.381 uA, of which VDD 0.503 uA (the array 0.199, gb_header
-0.151, the wordline clamps and their buffer 0.075, gb_outbuf 0.063, gb_ctrl 0.021) and the
-pins 0.878 uA, nearly all CLK's charge (8.8 fC a rise); tt 0.993, ss_cold 0.612, sf_cold
-0.681, fs_hot 1.117 uA. The row judges ff_hot.
-
-## Read access and bitline differential over the corners
-
-![access and differential](access_corners.png)
-
-Access bench at each corner (the worse of both halves and both data), extracted gb_slice,
+Power-down current at each corner. Sleep bench, extracted gb_slice, gb_ctrl on transistors,
 CI run of 27d8c11.
 
-## Sense amplifier offset
+## Area and views
 
-![SA offset samples](sa_offset.png)
+The bit slice gb_slice is drawn in Magic on the kit's device generators. It holds column 2b
+with its 16 cells and precharge, the read and write passes of both columns, the shared write
+driver and the sense amplifier gb_sa, a cell of its own. Both are DRC clean (Magic and
+KLayout) and match their schematics in LVS. The rest of the macro is not drawn yet, so the
+macro's area is not reported.
 
-sa_offset bench, 30 fixed-seed mismatch samples at tt, gb_sa's schematic with its read-mux
-devices, the drawn slice's loads and SAE as gb_timing fires it, CI run of 27d8c11. The drawn gb_sa
-(signoff/sa.toml, row sa_offset_drawn: the same search on its extraction, same run): sigma
-7.606 mV (tt), 7.544 (ss_cold), 7.673 (ff_hot), mean -0.946, -0.962 and -0.881 mV; its
-extracted ST-FOOT and SB-FOOT 0.611 and 0.628 fF, 2.855 % apart.
-
-## Area and layout
-
-The bit slice gb_slice (column 2b with 16 cells and its precharge, the read and write passes
-of both columns, the shared write driver and the sense amplifier) is drawn:
-12.0 x 72.76 um, 873.12 um2 (gb_slice.area_um2, signoff run of signoff/slice.toml), DRC
-clean (Magic and KLayout) and LVS matched. Its sense amplifier gb_sa is a cell of its own
-(12.0 x 17.33 um, 207.96 um2, signoff run of signoff/sa.toml): the NMOS pair a 2 x 2
-cross-quad with dummies on its own diffusion, the PMOS pair A B B A with dummies. The rest
-of the macro is not drawn yet: its area is not reported.
-
-![gb_sa](gb_sa.png)
+| cell | size, um | area, um2 | run |
+|---|---|---|---|
+| gb_slice | 12.0 x 72.76 | 873.12 | signoff run of signoff/slice.toml, CI run of 27d8c11 |
+| gb_sa | 12.0 x 17.33 | 207.96 | signoff run of signoff/sa.toml, CI run of 27d8c11 |
 
 ![gb_slice](gb_slice.png)
 
+![gb_sa](gb_sa.png)
+
+gb_sa's NMOS pair is a 2 x 2 cross-quad (A B over B A) with two dummies a side on each row's
+diffusion. Its PMOS pair is drawn A B B A with dummies, and the two MIM hold caps are mirror
+images with their top plates on ST and SB.
+
+| view | where | state |
+|---|---|---|
+| netlists, one block a file | netlist/*.sp, top gb_core.sp | hand-written, and blocks not drawn carry estimated wire loads |
+| timed model | model/gb_model.sv, corner sets in model/gb_model_corners.svh | the sets are generated from the model bench |
+| wake-up controller RTL | rtl/gb_ctrl.sv, rtl/gb_clkgate.sv | synthesisable SystemVerilog |
+| routed gb_ctrl | netlist/gb_ctrl_mapped.v | generated by the flow (flow/gb_ctrl), sky130_fd_sc_hd |
+| drawn slice | layout/*.tcl | Magic Tcl, and `make layout` writes its GDS into build/layout |
+| whole-macro layout, LEF, GDS | | not delivered yet |
+| Liberty | | none: the macro is judged by its transistor benches and its model |
+
 ## The timed model
 
-model/gb_model.sv takes the macro's pins and builds the read access from the stage delays of
-the blocks that set them (CLK to ACT, ACT to the far wordline, the bitline window to the
-cut-off, the cut-off to SAE, the latch's resolve, the output stage), each measured at its
-corner by the `model` bench; the wake takes the FSM's own edges (rtl/gb_ctrl.sv inside the
-model). One parameter set per corner is in model/gb_model_corners.svh (generated from the
-run named above). The model_agreement row holds its read access within 15 % of the
-transistors' at every corner. Its parameters at each corner (model bench, CI run of
-27d8c11, gb_slice extracted, other blocks schematic):
+model/gb_model.sv has the macro's pins and runs gb_ctrl's RTL inside it, so READY and the
+wake follow the controller's own edges. A read makes DOUT unknown from the edge until the
+read access has passed, and the access is the sum of six stage delays. The model bench
+measures them at each corner on the blocks that set them, and writes one parameter set per
+corner into model/gb_model_corners.svh. Include that file and pick a corner:
 
-| figure | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|---|
-| model error on read access, % (row model_agreement) | <= 15 | 2.592 | 3.177 | 2.391 | **3.515** | 2.312 |
-| model read access, ns (gb_model in Icarus) | | 2.254 | 3.377 | 1.752 | 3.071 | 2.817 |
-| transistors' read access, ns (access deck in the model bench) | | 2.314 | 3.488 | 1.795 | 3.183 | 2.884 |
-| CLK to ACT / ACT to far WL / WL to cut-off, ns | | 0.315 / 0.768 / 0.582 | 0.478 / 1.164 / 0.851 | 0.246 / 0.603 / 0.464 | 0.401 / 1.098 / 0.797 | 0.398 / 0.930 / 0.705 |
-| cut-off to SAE / SAE to SA output / SA output to valid DOUT, ns | | 0.110 / 0.220 / 0.259 | 0.144 / 0.354 / 0.386 | 0.077 / 0.162 / 0.202 | 0.150 / 0.293 / 0.333 | 0.165 / 0.282 / 0.338 |
-| decoder settled / WLEN, from CLK, ns (check: decoder first) | | 0.640 / 0.885 | 0.947 / 1.335 | 0.517 / 0.691 | 0.841 / 1.217 | 0.782 / 1.093 |
-| ST - SB at the cut-off, worst read, mV | | 386.0 | 291.2 | 465.4 | 333.1 | 315.9 |
-| header on to VDDP within 5 % of VDD, ns (T_VDDP_ON) | | 7.906 | 10.549 | 6.863 | 9.042 | 11.312 |
-| power-down current, uA (I_PD_UA: the sleep deck's pd_current_ua, run in the model bench) | | 0.993 | 0.612 | 1.381 | 0.681 | 1.117 |
-| the wake deck's power-down current, counted the same way, uA (for comparison) | | 0.718 | 0.658 | 1.247 | 0.674 | 1.040 |
+```
+`include "gb_model_corners.svh"
+gb_model #(`GB_MODEL_SS_COLD) u_rf (.A(a), .RW(rw), .DIN(din), .DOUT(dout),
+                                    .CLK(clk), .PD(pd), .READY(ready));
+```
 
-## Table of rows
+Note that gb_model's own default parameters are an older tt set, so always pass a corner
+set. The model checks PD's setup time and makes the affected word unknown when it is broken.
+Row model_agreement holds its read access within 15 % of the transistors' at every corner.
+
+<!-- model: begin -->
+Generated by tools/datasheet_tables.py from the CI run of 27d8c11, as its records give its figures (that run had no pin_timing bench): the model bench at each corner.
+
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| model error on read access, % (row model_agreement) | 2.592 | 3.177 | 2.391 | 3.515 | 2.312 |
+| model read access, ns | 2.254 | 3.377 | 1.752 | 3.071 | 2.817 |
+| transistors' read access in the model bench, ns | 2.314 | 3.488 | 1.795 | 3.183 | 2.884 |
+| CLK to ACT, ns (T_CLK_ACT) | 0.3153 | 0.4782 | 0.2455 | 0.4013 | 0.3978 |
+| ACT to the far wordline, ns (T_ACT_WL) | 0.7675 | 1.164 | 0.6026 | 1.097 | 0.9296 |
+| wordline to cut-off, ns (T_WL_CUT) | 0.5824 | 0.8509 | 0.4641 | 0.7969 | 0.7047 |
+| cut-off to SAE, ns (T_CUT_SAE) | 0.1103 | 0.1443 | 0.0769 | 0.1497 | 0.1647 |
+| SAE to SA output, ns (T_SAE_SO) | 0.2199 | 0.354 | 0.1615 | 0.2927 | 0.2821 |
+| SA output to valid DOUT, ns (T_SO_DOUT) | 0.2587 | 0.3856 | 0.2018 | 0.3329 | 0.3379 |
+| ST - SB at the cut-off, mV (DV_CUT_MV) | 386 | 291.2 | 465.4 | 333.1 | 315.9 |
+| header on to VDDP within 5 % of VDD, ns (T_VDDP_ON) | 7.906 | 10.55 | 6.863 | 9.042 | 11.31 |
+| power-down current, uA (I_PD_UA, the sleep deck) | 0.9932 | 0.6124 | 1.381 | 0.6805 | 1.117 |
+| the wake deck's power-down current, uA (for comparison) | 0.718 | 0.658 | 1.247 | 0.674 | 1.04 |
+
+<!-- model: end -->
+
+## Known limitations
+
+- Only gb_slice and gb_sa are drawn. The whole macro has no layout, LEF or GDS yet, and
+  gb_column and the periphery are simulated as schematics with estimated wire loads.
+- CLK pulses other than 5 ns high and 5 ns low are not characterised.
+- The read access at ss_cold is close to the 3.5 ns stretch goal (row read_access_stretch
+  below). The 5 ns limit itself has a wide margin.
+- No bench yet reads a half-selected word after a write to the other word of its row.
+- Active power is characterised at tt only.
+- The timed model reads slightly fast at every corner (model table above).
+
+## Verification
+
+### The run
+
+The generated tables come from one CI run: `.ci/run` on a clean clone on 8 cores, which
+builds everything from source, runs the unit tests and then `signoff run` on
+signoff/gurnard.toml, signoff/sa.toml and signoff/slice.toml. In every whole-macro bench
+gb_slice is its extracted layout (Magic, wire capacitance, gb_sa drawn inside it) and every
+other block is its schematic. gb_ctrl is co-simulated from its RTL in Icarus, except in the
+sleep bench and the model bench's wake and sleep decks, which run its routed netlist on the
+kit's extracted cells. `make datasheet RUN="the CI run of <commit>"` rewrites every generated
+table of this datasheet and the README from that run's folders, and `make plots` draws the
+plots. A figure that a run does not hold is printed as not measured.
+
+The CI run of 27d8c11 ended SIGNOFF PASS on all three configurations, with no row on the
+pending list. The pin_timing bench was not part of it, so its figures read not measured.
+
+### Table of rows
 
 <!-- rows: begin -->
 Generated by tools/datasheet_tables.py from the CI run of 27d8c11: the worst figure at each corner (in brackets the number of parts or samples it is the worst of), and the worst margin to the limit over the corners.
@@ -208,16 +375,24 @@ Generated by tools/datasheet_tables.py from the CI run of 27d8c11: the worst fig
 
 <!-- rows: end -->
 
-## The run
+### Planted faults
 
-The CI run of 27d8c11: `.ci/run` on a clean clone with an empty HOME on 8 cores (59.5 min),
-which builds everything from source (the FSM for co-simulation, the generated cases, the
-drawn gb_sa and slice, the FSM's routed netlist on extracted kit cells), runs the unit tests,
-then `signoff run -j 7` on signoff/gurnard.toml, signoff/sa.toml and signoff/slice.toml, and
-prints signoff/pending. In every whole-macro bench gb_slice is its extracted layout (Magic,
-wire capacitance, gb_sa drawn inside it) and every other block its schematic with estimated
-wire loads; gb_ctrl is co-simulated (Icarus through d_cosim) except in the sleep bench and
-the model bench's wake and sleep decks, which run its routed netlist on transistors. The
-table above and every plot come from that run's folders (build/signoff/gurnard, sa and
-slice): `make datasheet RUN="the CI run of 27d8c11"` and `make plots`.
-Verdicts: SIGNOFF PASS on all three configurations; signoff/pending holds no row.
+signoff's faults check plants each of these slips in a copy of the project and requires the
+named check to fail. Each patch in tests/faults/ says in its first lines that it is a
+deliberate test bug.
+
+| fault | slip | caught by |
+|---|---|---|
+| rowdec_alias | a predecoder NAND's input on the wrong address flop | rowdec_decode (rowdec bench) |
+| header_narrow_fingers | gb_header's fingers at 1 um instead of 10 um | header_ron (header bench) |
+| ctrl_unused_dont_care | gb_ctrl's unused state codes left to synthesis as don't-care | logic_reset (fsm bench) |
+| clkgate_and_not_pd | CLK AND NOT PD in place of CLK OR PD ahead of the clock gate | logic_bench (fsm bench) |
+| slice_st_via_open | the via from the SA quad's lower ST drains left out of the layout | LVS of gb_sa and of gb_slice |
+
+### Sense amplifier offset
+
+![SA offset samples](sa_offset.png)
+
+sa_offset bench, 30 fixed-seed mismatch samples at tt, gb_sa's schematic with its read-mux
+devices, the drawn slice's loads and SAE as gb_timing fires it, CI run of 27d8c11. The drawn
+gb_sa's own rows (sa_offset_drawn, its mean and sa_foot_match) are in the table of rows.
