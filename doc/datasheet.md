@@ -176,7 +176,9 @@ latch, SO_S rises and DOUT follows.
 
 Read access and the differential held on the sense amplifier's inputs when SAE crosses 10 %
 of VDDP, the worse of both halves and both data. Access bench at each corner, extracted
-gb_slice, CI run of 27d8c11.
+gb_slice, CI run of 27d8c11. Row bitline_dv reads this ST - SB, which is what the latch
+resolves once the read mux has cut its inputs off. BL - BLB at the same instant is larger,
+because the bitlines go on discharging through the whole window.
 
 ![the wake at tt](wake.png)
 
@@ -248,6 +250,11 @@ macro's area is not reported.
 gb_sa's NMOS pair is a 2 x 2 cross-quad (A B over B A) with two dummies a side on each row's
 diffusion. Its PMOS pair is drawn A B B A with dummies, and the two MIM hold caps are mirror
 images with their top plates on ST and SB.
+
+![gb_ctrl as routed](gb_ctrl_layout.png)
+
+gb_ctrl as the flow routes it in a 60 x 60 um die, drawn from the routed GDS (fsm_flow bench,
+CI run of 27d8c11).
 
 | view | where | state |
 |---|---|---|
