@@ -1,33 +1,10 @@
-# gb_array.tcl: the 16-cell column of gb_slice (instances xc0..xc15 of netlist/gb_slice.sp),
-# sixteen gb_bitcell drawn by gb_bitcell.tcl. Needs gb_draw.tcl and gb_bitcell.tcl.
-#
-# gb_array_draw x0 y0 paints the column into the cell being edited, lower-left at (x0, y0): row 0
-# at the bottom (nearest the slice foot, which abuts y0 from below), row 15 at the top. Odd rows
-# are mirrored in y, so rows 2k and 2k+1 share one n-well across their pull-up edge and rows 2k+1
-# and 2k+2 share substrate across their pull-down edge; the column's bottom and top edges are
-# pull-down edges (keep-outs from the bottom edge: poly 0.105, diffusion 0.235, met1 0.235 um).
-#
-# Globals it sets (um; x relative to x0, y relative to y0):
-#   gb_array_w, gb_array_h   width and height of the column (16 cells and the VSS tie strip)
-#   gb_array_cell_h          height of one cell (the row pitch)
-#   gb_array_bl_x            centre x of the BL met2 line
-#   gb_array_blb_x           centre x of the BLB met2 line
-#   gb_array_m2_w            width of the BL, BLB, VDD and VSS met2 lines
-#   gb_array_vdd_x           centre x of the VDD met2 line (array supply: the cells keep their
-#                            data in sleep, so VDD, not the gated VDDP)
-#   gb_array_vss_x           centre x of the VSS met2 line
-#   gb_array_sh_w            width of the VSS shields: met2 at x 0..sh_w and w-sh_w..w
-#   gb_array_wl_y            list of 16 centre y of the wordline straps WL0..WL15 (met1, each
-#                            from x 0, where it is labelled, to x w - 0.485)
-# All five met2 lines (BL, BLB, VDD, VSS, both shields) run the whole column and are flush with
-# the bottom edge y0, where the assembly joins them to the foot. Labels: BL, BLB, VDD, VSS on met2
-# near y0; WL<r>, Q<r>, QB<r> (the storage nodes) on met1 in every row.
-# Every cell has its own p-tap and n-tap between its inverters (taps within 2.2 um of every
-# device). The shields are tied to VSS by a met1 strip across the top of the column, which also
-# takes VSS met2; VSS reaches every cell's p-tap and pull-down sources by one via1 per cell.
+# gb_array.tcl: the 16-cell column
 
 set gb_array_rows 16
 
+# Paint the column at (x0, y0), row 0 at the bottom, odd rows mirrored in y so that row pairs
+# share their n-well and their substrate. Sets the gb_array_* globals (size, met2 line
+# centres, wordline y).
 proc gb_array_draw {x0 y0} {
   global gb_array_rows gb_array_w gb_array_h gb_array_cell_h gb_array_bl_x gb_array_blb_x \
          gb_array_m2_w gb_array_vdd_x gb_array_vss_x gb_array_sh_w gb_array_wl_y \

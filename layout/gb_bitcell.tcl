@@ -1,34 +1,4 @@
-# gb_bitcell.tcl: the gurnard-bank 6T bitcell (netlist/gb_bitcell.sp, two gb_half), drawn in
-# Magic Tcl on the kit's device generators under ordinary logic rules. Needs gb_draw.tcl.
-#
-# gb_bitcell_draw x0 y0 r ?flip? paints one cell of row r into the cell being edited, lower-left
-# at (x0, y0); flip = 1 mirrors it in y, so that rows pair up: two rows share the n-well across
-# their pull-up edge, and two rows share substrate across their pull-down edge.
-#
-# Plan, unflipped (x to the right, y up; all in um from the lower-left corner):
-#
-#  y 2.785 +-------------------------------------------------------+  pull-up edge
-#          | sh  BL          PU-L    n-tap    PU-R         BLB  sh |  y 2.13..2.55, n-well
-#          |                Q|      VDD bar     |QB                |  x 1.06..3.81
-#          |                 |=== QB row (li) ==|                  |  y 1.725..1.895 (li)
-#          | === WL strap (met1) ===========================       |  y 1.335..1.565 (met1)
-#          |                 |=== Q row (li) ===|                  |  y 1.385..1.555 (li)
-#          |     AX-L       PD-L    p-tap    PD-R       AX-R       |  y 0.235..1.195
-#          |     BL|Q       VSS bar across the sources  QB|BLB     |
-#   y 0    +-------------------------------------------------------+  pull-down edge
-#          x 0                        2.435                        4.87
-#
-# - Two inverters side by side, each a pull-down (bottom) and pull-up (top) on one vertical gate
-#   poly, drains outward, sources toward the centre where a p-tap and an n-tap sit between them.
-# - Access devices at the outer sides, next to the pull-down drains; their gate contacts face up
-#   into the gap between the nfets and the pfets, where the wordline strap (met1) runs.
-# - Cross-coupling in the gap on two li rows: the left drain column (Q) runs on the lower row to
-#   a contact on the right gate; the right drain column (QB) on the upper row to the left gate.
-# - Vertical met2 across the cell: VSS shields at both edges (0.14 wide, flush with the edges),
-#   BL and BLB over the access devices' outer terminals, VSS and VDD in the centre (0.26 wide,
-#   one via1 each per cell: 0.26 is the least met2 that encloses a via1).
-# - Bottom-edge keep-outs (for whatever abuts an unflipped cell from below): poly 0.105 um,
-#   diffusion 0.235 um, li 0.215 um, met1 0.235 um from the edge.
+# gb_bitcell.tcl: the 6T bitcell
 
 set gb_bitcell_w 4.87   ;# 2 x (edge to access 0.63 + access to inverter 1.0 + to centre 0.805)
 set gb_bitcell_h 2.785  ;# pull-down 0.96 + gap 0.935 + pull-up 0.42 + 2 x edge 0.235
@@ -127,6 +97,7 @@ proc gb_bc_tap {kind y} {
   gb_bc_rect mcon     2.35 [expr {$y - 0.085}] 2.52 [expr {$y + 0.085}]
 }
 
+# Paint one cell of row r at (x0, y0); flip = 1 mirrors it in y
 proc gb_bitcell_draw {x0 y0 r {flip 0}} {
   global gb_bc gb_bitcell_w gb_bitcell_h gb_bitcell_ax_x gb_bitcell_bl_x gb_bitcell_vss_x \
          gb_bitcell_vdd_x gb_bitcell_m2_w gb_bitcell_sh_w gb_bitcell_pd_y gb_bitcell_pu_y \

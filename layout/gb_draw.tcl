@@ -1,7 +1,4 @@
-# gb_draw.tcl: the few drawing procedures that gurnard-bank's layout scripts share.
-# Magic Tcl (sky130A tech); all coordinates in um, in the cell being edited. Devices come
-# from the kit's generators (magic::gencell sky130::...); these procedures only place them
-# and paint the wiring between them.
+# gb_draw.tcl: shared drawing procedures
 
 snap internal
 

@@ -1,42 +1,10 @@
-# gb_foot.tcl: the foot of gb_slice, every device of the slice but its 16 bitcells. The sense
-# amplifier gb_sa (xsa) is its own cell (layout/gb_sa.tcl), placed by gb_slice.tcl at the
-# foot's origin; this file draws what stands above it: the read and write passes of both
-# columns (two gb_colmux, xm0 on BL/BLB and xm1 on BL1/BLB1), the write driver gb_wdrv (xwd)
-# and the precharge gb_precharge (xpre) at the top, next to the array, and the read strips'
-# drops onto gb_sa's ST and SB bars. Magic Tcl on the kit's device generators; needs
-# gb_draw.tcl. All coordinates in um. The procedures below also serve gb_sa.tcl.
-#
-# proc gb_foot_draw {x0 y0} paints the foot into the cell being edited, lower-left at (x0, y0).
-# It sets these globals (x positions relative to x0):
-#   gb_foot_w, gb_foot_h       the foot's width and height
-#   gb_foot_bl_x, gb_foot_blb_x, gb_foot_bl1_x, gb_foot_blb1_x
-#                              centres of the met2 bitline stubs (0.26 um wide) that reach the
-#                              foot's top edge y0 + gb_foot_h
-#   gb_foot_vss_x, gb_foot_vss_y
-#                              top end of the right-hand VSS drop (met2, 0.28 um wide) on the
-#                              upper VSS rail, clear of other met2 above it up to the top edge
-# Ports: control inputs on met3 (QD on met1) reaching the left edge x0 (the timing block and
-# the row decoder sit on the left), labelled there; VSS and VDDP on horizontal met1 rails
-# across the whole width. Internal nets ST, SB, D, DB are labelled too. gb_sa's ports (SAE,
-# SAP_B, SO_S, SO_R) are labelled again by gb_slice.tcl.
-#
-# Where they are (relative to x0, y0; the centres of lines), the parts drawn here standing
-# gb_sa_dy higher than the y they are written with (gb_sa's own rails, SAE, SAP_B, SO_R and
-# SO_S: layout/gb_sa.tcl):
-#   VSS rail (met1) y 17.5-18.1; VDDP rail (met1) y 20.7-21.3; RSEL_B1 y 16.1, RSEL_B0
-#   y 16.82, WSEL1 y 18.55, WSEL0 y 19.975, PRE_B y 22.76 (met3, 0.33 wide); QD y 19.975 (met1)
-# Layers: met1 for device wiring, short bars and the rails; met2 for vertical tracks
-# (bitlines, ST/SB, outputs, supply drops); met3 for the horizontal control lines from the
-# left edge and the MIM caps' bottom plates; met4 for the caps' top plates.
-#
-# Device geometry (read from the kit's generator with guard 0, one finger, gate contact on
-# one end): the two source/drain strips lie (l + 0.29)/2 either side of the gate, each a
-# 0.23 um met1 strip over the diffusion's full width; the gate contact's met1 pad (0.29 um
-# across the gate, 0.23 um along it) sits w/2 + 0.275 (nfet) or w/2 + 0.32 (pfet) beyond the
-# diffusion's centre; the generated cell's origin lies 0.155 (nfet) or 0.18 (pfet) from the
-# diffusion's centre, toward the gate contact.
+# gb_foot.tcl: the slice foot
 
 # ---- placement and painting relative to the foot's origin ---------------------------------
+
+# The kit's generator (guard 0, one finger, gate contact at one end) puts the two strips
+# (l + 0.29)/2 either side of the gate, the gate pad w/2 + 0.275 (nfet) or w/2 + 0.32 (pfet)
+# beyond the diffusion's centre, and the cell's origin 0.155 (nfet) or 0.18 (pfet) from it.
 
 # Place a one-finger fet with its diffusion centred at (cx, cy) (foot coordinates) and its gate
 # contact on side `side` (n, s, e, w). The instance is named `name`.
@@ -254,6 +222,7 @@ proc gbf_nodes {X xbl xblb xbl1 xblb1} {
 # gb_sa (its own cell, layout/gb_sa.tcl) is placed by gb_slice.tcl at the foot's origin; the
 # parts drawn here stand gb_sa_dy higher than in the one-row foot they were drawn for, so
 # their coordinates above are those of that foot and gbf_oy carries the shift.
+# Sets gb_foot_w, gb_foot_h, the bitline stubs' x and the VSS drop's top end.
 proc gb_foot_draw {x0 y0} {
   global gbf_ox gbf_oy gbf_w gb_foot_w gb_foot_h gb_sa_dy
   global gb_foot_bl_x gb_foot_blb_x gb_foot_bl1_x gb_foot_blb1_x gb_foot_vss_x gb_foot_vss_y

@@ -1,35 +1,10 @@
-# gb_sa.tcl: the sense amplifier gb_sa, drawn as its own cell
-#
-# Magic Tcl on the kit's device generators; needs gb_draw.tcl and the placement procedures
-# of gb_foot.tcl (gbf_fet, gbf_place, gbf_r, gbf_vb, gbf_hb, gbf_v1..3, gbf_lab, gbf_tap).
-# proc gb_sa_draw writes cell gb_sa, the width of the slice's foot (12 um), lower-left at its
-# origin; gb_slice.tcl places it as instance xsa at the foot's origin. All y below are in
-# the cell's own um.
-#
-# Ports (labelled in the cell): SAE (met3, two lines joined at the left edge), SAP_B (met3,
-# left edge), SO_R and SO_S (met2, bottom edge), VSS (met1 rail, bottom), VDDP (met1 rail),
-# ST and SB (met2 tracks). FOOT is labelled too.
-#
-# Axis of symmetry x = X. Bottom up: VSS rail; the quad's lower row with the gate crossing
-# under it; the foot device; the upper row; the PMOS cross pair's row; then, from the VDDP
-# rail up, the PMOS row, SAP_B and the cross-coupling bars (the part drawn dy higher than
-# in the one-row foot).
-#
-# NMOS cross pair: a 2 x 2 cross-quad, A B over B A (A = xnst: drain ST, gate SB; B = xnsb:
-# drain SB, gate ST), 1.5 um fingers at L = 0.3 um. Each row is one diffusion of six fingers
-# at the gate pitch (0.59 um): two dummies, the pair, two dummies. A dummy's gate is on VSS
-# and both its strips on the node beside it, so every active finger has at least two
-# fingers of the same diffusion on each side. The centre strip of each row is FOOT; the
-# foot device xnft (two 2 um fingers) sits between the rows with its drain strip on the
-# axis, so FOOT is one met2 line down the axis from the upper row through the foot device
-# to the lower row. ST and SB reach each row's strips and gates as mirror images about the
-# axis, except where they cross it, which they cannot do at one height: under the lower
-# row its gates cross (ST in met2 at the pads, SB a met1 stub lower, then met2), clear of
-# FOOT; over the upper row its drain groups cross in met2 (SB at 7.55, ST at 8.0), both
-# passing over that row's FOOT strip alike.
+# gb_sa.tcl: the sense amplifier
 
 set gb_sa_dy 6.7   ;# how far the VDDP rail and all above it stand higher than in the one-row foot
 
+# Draw cell gb_sa about its axis x = X. The NMOS pair is a 2 x 2 cross-quad with two dummies a
+# side on each row. ST and SB are mirror images except where they cross the axis, which
+# they cannot do at one height.
 proc gb_sa_draw {} {
   global gbf_ox gbf_oy gbf_w gb_sa_dy
   set save_ox $gbf_ox

@@ -1,22 +1,4 @@
-# gb_slice.tcl: the drawn bit slice of gurnard-bank (netlist/gb_slice.sp), assembled from its
-# parts: the sense amplifier gb_sa (layout/gb_sa.tcl, its own cell, instance xsa) at the
-# bottom, the rest of the foot above it (layout/gb_foot.tcl: the read and write passes of
-# both columns, write driver, precharge), and the 16-cell column (layout/gb_array.tcl, cells
-# from layout/gb_bitcell.tcl) on top. Magic Tcl on the kit's device generators, no router.
-#
-# Run from the project's root (make layout):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gb_slice.tcl
-# It writes build/layout/gb_slice.mag, gb_sa.mag, their generated device cells, gb_slice.gds
-# and gb_sa.gds; nothing it writes is committed.
-#
-# Between the foot and the column runs a channel of ch_h um: BL and BLB step on met2 from
-# the foot's stubs to the column's lines (the column is centred on the foot's bitline pair,
-# so BL steps left and BLB right by the same amount, and the two steps never cross); a met1
-# strap there ties the column's VSS line to the foot's VSS drop at gb_foot_vss_x. Wordlines
-# (met1) are carried from the column's left edge out to the slice's left edge x = 0, where
-# gb_rowdec sits. Every port and probed net is labelled in this top cell by the part that
-# draws it: WL<r>, Q<r>, QB<r>, BL, BLB, VDD, VSS (column); BL1, BLB1, PRE_B, RSEL_B0/1,
-# WSEL0/1, QD, VDDP, VSS, ST, SB, D, DB (foot); SAP_B, SAE, SO_S, SO_R (here, over gb_sa's).
+# gb_slice.tcl: the bit slice, assembled
 
 set gb_root [pwd]
 foreach f {gb_draw gb_bitcell gb_array gb_foot gb_sa} {
@@ -38,6 +20,7 @@ select top cell
 erase *
 snap internal
 
+# channel between foot and column: BL and BLB step on met2 to the column's lines
 set ch_h 1.4       ;# channel height: two met2 steps (0.26 um) and the met1 VSS strap, spaced
 set gb_foot_x0 0.0
 # gb_sa at the foot's origin, instance xsa as in the schematic; the ports of the slice that

@@ -1,11 +1,8 @@
-* gb_colmux: one column's read and write pass (gurnard-bank).
-* Read: PMOS pass BL-ST and BLB-SB, gate RSEL_B (low = connected). Rising RSEL_B is the
-* sense amplifier's cut-off: ST/SB then hold the bitline level on their MIM caps.
-* Write: NMOS pass D-BL and DB-BLB, gate WSEL (high = write).
-* Diffusions: 0.29 um per side, ad = as = 0.29*w, pd = ps = 2*(w+0.29).
+* gb_colmux: read and write passes of one column
 .subckt gb_colmux BL BLB ST SB D DB RSEL_B WSEL VDDP VSS
 
-* Read pass: ST/SB (about 32 fF) follow the bitline through it, so its current sets the
+* Read pass: RSEL_B rising is the SA's cut-off
+* ST/SB (about 32 fF of devices) follow the bitline through it, so its current sets the
 * differential held at cut-off: 2 um holds 0.21 V at ss_cold and 0.30 V at sf_cold 0.17 ns
 * after WL rises (1 um: 0.16 V and 0.22 V; 3 um adds under 10 % more for 50 % more drain
 * load and injected charge). Minimum length keeps its channel charge, injected into ST/SB

@@ -1,5 +1,4 @@
-* gb_column: column 2b+1 of bit b: 16 gb_bitcell and gb_precharge. Its bitlines BL/BLB run
-* into gb_slice's mux of the same bit. Cell r is instance xc<r>, its storage nodes the column-level nets Q<r> and QB<r>.
+* gb_column: the second column of a bit
 .include gb_bitcell.sp
 .include gb_precharge.sp
 .subckt gb_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL BLB PRE_B VDD VDDP VSS

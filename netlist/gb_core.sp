@@ -1,13 +1,9 @@
-* gb_core: the whole gurnard-bank macro, instances only. Benches .include it; the leaf
-* blocks come from signoff's cell list. Ports are the macro's pins, plus the outputs of
-* gb_ctrl (READY, CLAMP, PRE_F, HDR_EN), which the benches co-simulate and drive in
-* through the FSM's own output buffers.
-* Always-on supply branches, each its own port (the chip ties them all to VDD): VDDA the
-* array (the cells of gb_slice and gb_column), VDDC the wordline clamps and their buffer
-* (gb_rowdec), VDDH gb_header, VDDO gb_outbuf.
-* Bit b: gb_slice xs<b> holds column 2b (A0 = 0), gb_column xk<b> column 2b+1 (A0 = 1).
+* gb_core: the whole macro
 .subckt gb_core A0 A1 A2 A3 A4 RW DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 CLK
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 READY CLAMP PRE_F HDR_EN VDDA VDDC VDDH VDDO VSS
+* READY, CLAMP, PRE_F and HDR_EN are ports: the benches bring gb_ctrl in beside the core.
+* VDDA, VDDC, VDDH and VDDO are the always-on branches (the array, the wordline clamps,
+* gb_header, gb_outbuf), each its own port so a bench can sense it. The chip ties them to VDD.
 xhdr HDR_EN VDDP VDDH VSS gb_header
 xin CLKI A0 A1 A2 A3 A4 RW DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 READY
 + qa0 qa0n qa1 qa1n qa2 qa2n qa3 qa3n qa4 qa4n qrw qrwn qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7
@@ -16,6 +12,7 @@ xtim CLK en qrw qrwn qa0 qa0n PRE_F CLKI pre_b sap_b wlen rsel_b0 rsel_b1
 + wsel0 wsel1 sae VDDP VSS gb_timing
 xrow qa1 qa1n qa2 qa2n qa3 qa3n qa4 qa4n wlen CLAMP
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 VDDP VDDC VSS gb_rowdec
+* bit b: gb_slice xs<b> holds column 2b (A0 = 0), gb_column xk<b> column 2b+1
 xs0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl1_0 blb1_0 pre_b rsel_b0 rsel_b1 wsel0 wsel1 sap_b sae qd0 so_s0 so_r0
 + VDDA VDDP VSS gb_slice

@@ -1,7 +1,4 @@
-* gb_gates: the static CMOS gates that gurnard-bank's periphery blocks are built from.
-* Each gate takes wn, wp (um, per device) and l (um). Junctions: 0.29 um of diffusion each side
-* of a gate (ad = as = 0.29 w, pd = ps = 2 w + 0.58), for a single-finger device.
-* Ports: inputs first, then output, then supplies (VDD is the gate's rail, VSS ground).
+* gb_gates: static CMOS gates
 
 * inverter
 .subckt gb_inv A Y VDD VSS wn=0.42 wp=0.84 l=0.15

@@ -1,7 +1,4 @@
-* gb_half: one half of the gurnard-bank 6T bitcell, so benches can open the loop.
-* An inverter IN -> OUT and the access device between OUT and the bitline.
-* Ordinary logic rules: W >= 0.42 um, L = 0.15 um (0.2 um on the pull-up).
-* Diffusions: 0.29 um a side, ad = as = 0.29*w, pd = ps = 2*(w + 0.29).
+* gb_half: half a 6T bitcell
 .subckt gb_half IN OUT BL WL VDD VSS
 * pull-up: minimum width, a p-channel weaker than the access nfet, so the write driver
 * pulling BL to 0 overrides it (static write trip 0.43 V at fs_hot); L = 0.2 um cuts its

@@ -1,10 +1,7 @@
-* gb_header: PMOS header from VDD to the periphery rail VDDP, its always-on gate driver,
-* the NMOS that discharges VDDP in SLEEP, and MOS decoupling on VDDP.
-* HDR_EN = 1 turns the header on. Break-before-make: the header gate G falls only once the
-* discharge gate DIS is low, and DIS rises only once G is high (DR-10).
-* Supply VDD (always on).
+* gb_header: periphery header
 .include gb_gates.sp
 .subckt gb_header HDR_EN VDDP VDD VSS
+* break-before-make: G falls only once DIS is low, and DIS rises only once G is high
 * G = NAND(HDR_EN, !DIS): strong pull-up turns the header off at once; the pull-down NMOS
 * are long (L = 0.5 um) so G falls over a few ns and limits the inrush into VDDP's decap
 xg HDR_EN disb G VDD VSS gb_nand2 wn=0.42 wp=2.0 l=0.5
@@ -12,7 +9,7 @@ xgi G gb VDD VSS gb_inv
 * DIS = NOR(HDR_EN, !G)
 xd HDR_EN gb DIS VDD VSS gb_nor2
 xdi DIS disb VDD VSS gb_inv
-* header: 12 x 10 um at L = 0.3 um (DR-11): about 32 ohm at tt for the cycle-average
+* header: 12 x 10 um at L = 0.3 um, about 32 ohm at tt for the cycle-average
 * periphery current (6 x 10 um, 64 ohm, let VDDP sag 60 mV through a read at tt, access
 * bench, schematic); L above minimum cuts its off current at ff_hot
 xh1 VDDP G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.6 ps=20.6

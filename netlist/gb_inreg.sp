@@ -1,13 +1,8 @@
-* gb_inreg: 15 static master-slave flops that sample the pins at the CLK rise.
-* A[4:0], RW, DIN[7:0] and EN (READY from gb_ctrl) are each captured with the same edge,
-* so an edge with READY low is no access (DR-6). Every pin meets only the gates of a
-* tristate inverter here, never a diffusion, so no pin can back-power VDDP (DR-9).
-* Master transparent while CLK is low, slave while it is high; clocked feedback keeps both
-* latches static. Supply VDDP.
+* gb_inreg: input flops
 .include gb_gates.sp
 
-* one flop: T1 D->mb (CK low), I1 mb->m, T2 m->mb (CK high); T3 mb->s (CK high),
-* I2 s->QN, T4 QN->s (CK low), I3 QN->Q. Minimum devices: the flop drives little.
+* one static master-slave flop, minimum devices. D meets only a tristate inverter's gates,
+* so no pin can back-power VDDP.
 .subckt gb_inreg_dff D Q QN CK CKB VDDP VSS
 xt1 D CKB CK mb VDDP VSS gb_tinv
 xi1 mb m VDDP VSS gb_inv

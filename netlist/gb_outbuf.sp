@@ -1,17 +1,13 @@
-* gb_outbuf: output stage of one bit, always on (VDD). The SA's two outputs, both low until
-* the latch resolves, set (SO_S) or reset (SO_R) a NOR latch: there is no timed enable, so
-* DOUT waits for the SA however slow the corner. CLAMP forces both inputs low while
-* the periphery is off or ramping (the SA outputs are on VDDP), so the latch, and DOUT,
-* hold the last word read through sleep.
-* Hazard: a pfet_01v8 at L = 0.15 um leaks about 116 nA/um at ff_hot, 32 times more than at
-* L = 0.18 um (92 % of the on current at ff, 76 % at ss_cold; kit models, one device). Every
-* p-channel that is off while the latch holds (the driver's, and the one in each NOR gated
-* by the other side of the latch) is at L = 0.18 um, widened 1.3 times to keep its drive at
-* ss_cold; the p-channels gated by SO_S and SO_R are on while it holds and stay minimum.
+* gb_outbuf: output latch and driver
 .subckt gb_outbuf SO_S SO_R CLAMP DOUT VDD VSS
+* Always on (VDD): the latch holds DOUT through power-down. There is no timed enable, so DOUT
+* waits for the SA however slow the corner.
 * input isolation: minimum NMOS, they only hold an undriven node at VSS
 xis SO_S CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xir SO_R CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Hazard: a pfet_01v8 at L = 0.15 um leaks about 116 nA/um at ff_hot, 32 times more than at
+* L = 0.18 um. Every p-channel that is off while the latch holds is at L = 0.18 um, widened
+* 1.3 times to keep its drive at ss_cold. The SO-gated p-channels are on and stay minimum.
 * set/reset latch: q = NOR(SO_R, qb), qb = NOR(SO_S, q). The SO-gated n-channels at 0.84 um
 * pull q and qb down against the longer feedback p-channels' gates; the SO-gated p-channels
 * minimum (input about 3.5 fF to the SA)

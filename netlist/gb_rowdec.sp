@@ -1,8 +1,4 @@
-* gb_rowdec: static NAND row decoder with wordline drivers and power-down clamps.
-* Two 2:4 predecoders (A2:A1 -> P1, A4:A3 -> P2), one NAND3 (P1, P2, WLEN) and one
-* inverter driver a row. Row r = A[4:1]. The decoder and drivers sit on VDDP; the 16 NMOS
-* clamps and their buffer sit on VDD, so that in power-down (CLAMP = 1) every wordline is
-* held at VSS while VDDP is discharged and while it ramps at wake.
+* gb_rowdec: row decoder and wordline clamps
 .include gb_gates.sp
 .subckt gb_rowdec QA1 QA1N QA2 QA2N QA3 QA3N QA4 QA4N WLEN CLAMP
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VDD VSS
@@ -31,10 +27,10 @@ cp2_2 p2_2 VSS 6f
 xp2n3 QA3 QA4 p2b3 VDDP VSS gb_nand2
 xp2i3 p2b3 p2_3 VDDP VSS gb_inv wn=0.84 wp=1.68
 cp2_3 p2_3 VSS 6f
-* always-on clamp buffer: CLAMP from gb_ctrl's output driver, fanned out to 16 clamp gates
+* Clamp buffer on VDD, so the clamps hold every wordline while VDDP is off or ramping
 xcl1 CLAMP clampb VDD VSS gb_inv
 xcl2 clampb clampi VDD VSS gb_inv wn=0.84 wp=1.68
-* rows: NAND3 (WLEN at the input nearest the output, the last to arrive), then the driver.
+* rows: NAND3 (WLEN nearest the output, the last to arrive), then the driver.
 * WL load: 32 access gates (0.42/0.15) and 110 um of poly strapped in met1 (about 35 fF);
 * driver 2.5/1.0 raises it in about 0.1 ns at tt. Clamp 0.84 um: holds the WL at VSS
 * against a driver that powers up undefined while VDDP ramps under CLAMP.

@@ -1,12 +1,4 @@
-* gb_sa: sense amplifier of one bit (gurnard-bank).
-* A cross-coupled latch whose inputs ST/SB are the latch nodes themselves; each holds its
-* bitline level on a cap_mim_m3_1 once the read mux (gb_colmux) has cut it off, so the
-* latch regenerates with no bitline on its nodes. SAP_B low precharges and equalises
-* ST/SB to VDDP; SAE high fires the foot. SO_R = NOT(ST), SO_S = NOT(SB): both low while
-* ST and SB are high; SO_S rises when SB falls (the cell read a 1), SO_R when ST falls.
-* Each node carries about 30 fF at the precharge level (MIM 15 fF, then the far NMOS
-* gate, the output inverter, the PMOS gates and the drains), 32 fF with both read passes.
-* Diffusions: 0.29 um per side, ad = as = 0.29*w, pd = ps = 2*(w+0.29).
+* gb_sa: sense amplifier with MIM-held inputs
 .subckt gb_sa ST SB SAE SAP_B SO_S SO_R VDDP VSS
 
 * Precharge: 2 um brings a node from 0 to within 5 % of VDDP in 0.38 ns at ss_cold
@@ -16,13 +8,13 @@ xpst ST SAP_B VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xpsb SB SAP_B VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpeq ST SAP_B SB VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Cross-coupled NMOS pair, the offset's main term: 3 um x 0.3 um gives a Vth sigma of
-* about 4.7 mV each (6.7 mV for the pair); L = 0.3 is twice minimum for matching while
-* gm/C still resolves 120 mV in about 0.25 ns at ss_cold.
+* Cross-coupled NMOS pair, the offset's main term: one 3 um x 0.3 um device has a Vth
+* sigma of about 4.7 mV (6.7 mV for the pair; the layout draws each as two 1.5 um fingers).
+* L = 0.3 is twice minimum for matching while gm/C still resolves 120 mV in about 0.25 ns
+* at ss_cold.
 xnst ST SB FOOT VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnsb SB ST FOOT VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* Dummies of the drawn cross-quad (layout/gb_sa.tcl): two a side of the pair in each of its
-* two rows, gate on VSS, both strips on the node beside them (four on ST, four on SB).
+* Dummies of the drawn cross-quad, two a side in each row, both strips on the node beside them
 xdst1 ST VSS ST VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
 xdst2 ST VSS ST VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.2175 as=0.435 pd=1.79 ps=3.58
 xdst3 ST VSS ST VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
@@ -40,9 +32,8 @@ xnft FOOT SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * switching point at every corner and returns the winning node to VDDP within the read.
 xpst2 ST SB VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpsb2 SB ST VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Dummies of the drawn row D D A B D D B A D D (layout/gb_sa.tcl), gate on VDDP: the one
-* beside each A finger has one strip on ST, the one beside each B finger one on SB, the other
-* on VDDP; the outer ones, every terminal on VDDP, are left out.
+* Dummies of the drawn row D D A B D D B A D D with a strip on ST or SB. The outer ones,
+* every terminal on VDDP, are left out.
 xdpst1 ST VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.325 as=0.325 pd=1.65 ps=1.65
 xdpst2 ST VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.325 as=0.325 pd=1.65 ps=1.65
 xdpsb1 SB VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.325 as=0.325 pd=1.65 ps=1.65
@@ -54,12 +45,11 @@ xdpsb2 SB VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.325 as=0.325 pd
 xcst ST VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcsb SB VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
-* Output inverters, skewed low (NMOS 3 um against PMOS 1 um: switching point 0.76 V at tt,
-* 0.70 V at ss_cold), more skewed than the latch itself, so the winning node's common-mode
-* dip (to 1.3 V with 120 mV in) raises nothing, and a latch held at its metastable point
-* (0.71 V at ss_cold, 0.83 V at tt) leaves both outputs under 0.6 V (ss_cold) or 0.1 V (tt);
-* the 1 um PMOS raises the set/reset latch input and 30 um of wire 10-90 % in 0.12 ns at tt
-* (0.16 ns at ss_cold), paced by the falling node.
+* Output inverters, SO_R = !ST and SO_S = !SB, skewed low (NMOS 3 um against PMOS 1 um:
+* switching point 0.76 V at tt, 0.70 V at ss_cold). The winning node's common-mode dip (to
+* 1.3 V with 120 mV in) raises nothing, and a latch held at its metastable point (0.71 V at
+* ss_cold, 0.83 V at tt) leaves both outputs under 0.6 V (ss_cold) or 0.1 V (tt). The 1 um
+* PMOS raises gb_outbuf's input and 30 um of wire 10-90 % in 0.12 ns at tt.
 xpor SO_R ST VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnor SO_R ST VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpos SO_S SB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

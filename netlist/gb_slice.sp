@@ -1,10 +1,4 @@
-* gb_slice: one bit b of the macro, the block that is drawn. It holds column 2b (16 gb_bitcell
-* and gb_precharge), the mux devices of both columns of the bit (gb_colmux on its own
-* bitlines and on column 2b+1's, which gb_column brings in as BL1/BLB1), the shared write
-* driver gb_wdrv and the sense amplifier gb_sa. Cell r of the column is instance xc<r>;
-* its storage nodes are the slice-level nets Q<r> (on BL) and QB<r>.
-* The slice is drawn (layout/gb_slice.tcl): its wire loads come from the extracted layout,
-* so this schematic carries none (gb_column, not drawn, keeps its estimates).
+* gb_slice: one bit of the macro
 .include gb_bitcell.sp
 .include gb_precharge.sp
 .include gb_colmux.sp
@@ -12,6 +6,7 @@
 .include gb_sa.sp
 .subckt gb_slice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL1 BLB1 PRE_B RSEL_B0 RSEL_B1 WSEL0 WSEL1
 + SAP_B SAE QD SO_S SO_R VDD VDDP VSS
+* no wire loads here: the slice is drawn and the benches run its extraction
 xc0 BL BLB WL0 Q0 QB0 VDD VSS gb_bitcell
 xc1 BL BLB WL1 Q1 QB1 VDD VSS gb_bitcell
 xc2 BL BLB WL2 Q2 QB2 VDD VSS gb_bitcell

@@ -1,13 +1,4 @@
-* gb_timing: clock buffer and the self-timed inverter chain that sequences every access.
-* From the CLK rise a one-shot sets the ACT latch; a chain of delay pairs taps ACT, and
-* the end tap resets it, so each access lasts a fixed time whatever the clock's duty cycle.
-* Taps from ACT, at node c(2k): d1 = c4 WL on; d2 = c10 read cut-off (RSEL_B up, WL off);
-* d3 = c14 SAE on; d4 = d5 = c20 SAE off and write end; d6 = c22 ACT reset.
-* At tt the read wordline window is 0.69 ns and the write window about 1.5 ns: over twice
-* the read window at every corner (DR-4).
-* Every access control is gated by ENA = EN & !PRE_F (EN = READY sampled with the
-* address in gb_inreg, DR-6): an edge with EN low raises no WL, no WSEL and no SAE.
-* Supply VDDP (gated periphery). CLK is a pin and meets only gates here (DR-9).
+* gb_timing: self-timed access chain
 .include gb_gates.sp
 .subckt gb_timing CLK EN RW RWN A0 A0N PRE_F CLKI PRE_B SAP_B WLEN RSEL_B0 RSEL_B1
 + WSEL0 WSEL1 SAE VDDP VSS
@@ -35,7 +26,7 @@ xactb1 act_l act_n VDDP VSS gb_inv
 xactb2 act_n act VDDP VSS gb_inv wn=1.26 wp=2.52
 xrst c22 r_b VDDP VSS gb_inv
 
-* enables, static through the cycle (sampled at the edge)
+* enables: every control is gated by ENA = EN & !PRE_F, so an edge with EN low is no access
 xpf PRE_F pfb VDDP VSS gb_inv
 xena1 EN pfb enab VDDP VSS gb_nand2
 xena2 enab ena VDDP VSS gb_inv wn=0.84 wp=1.68
@@ -48,8 +39,10 @@ xew02 ew0b ew0 VDDP VSS gb_inv
 xew11 enw A0 ew1b VDDP VSS gb_nand2
 xew12 ew1b ew1 VDDP VSS gb_inv
 
-* delay chain: ACT (from act_n) into 22 delay inverters (L = 0.3 um for 72 ps each at tt,
-* so that the whole sequence needs few devices); tap d_k sits at node c(2k)
+* delay chain: 22 inverters at L = 0.3 um (72 ps each at tt, so few devices). Taps at c(2k):
+* d1 = c4 WL on, d2 = c10 read cut-off, d3 = c14 SAE on, d4 = d5 = c20 SAE off and write end,
+* d6 = c22 ACT reset.
+* The write window (d1 to d5, about 1.5 ns at tt) is over twice the read window (d1 to d2).
 xc0a act_n c0 VDDP VSS gb_inv wn=0.84 wp=1.68
 xc1 c0 c1 VDDP VSS gb_inv l=0.3 wp=1.2
 xc2 c1 c2 VDDP VSS gb_inv l=0.3 wp=1.2
@@ -99,10 +92,9 @@ xsa1 enr c14 c21 sae_b VDDP VSS gb_nand3
 xsa2 sae_b SAE VDDP VSS gb_inv wn=2 wp=4
 csae SAE VSS 15f
 
-* WSEL[h] = ENA & !RW & (A0 == h) & d1 & !d5: the write pass opens with the WL window, once
-* the sampled RW and A0 have settled (gated by ACT itself, the previous cycle's write select
-* pulsed WSEL at the start of the next access and pulled a bitline down before a read: access
-* bench, tt, schematic); its driver is one gate faster than the decoder's, so it leads the WL
+* WSEL[h] = ENA & !RW & (A0 == h) & d1 & !d5. It opens with the WL window, once the sampled
+* RW and A0 have settled: gated by ACT, the last cycle's write select pulsed at the start of
+* the next access and pulled a bitline down before a read. Its driver leads the WL by a gate.
 xws01 ew0 c4 c21 ws0_b VDDP VSS gb_nand3
 xws02 ws0_b WSEL0 VDDP VSS gb_inv wn=1.5 wp=3
 cwsel0 WSEL0 VSS 15f

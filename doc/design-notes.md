@@ -44,6 +44,73 @@ the extracted gb_sa inside the drawn slice's loads, with the mean printed beside
 and ST-FOOT against SB-FOOT from the extraction (row sa_foot_match, at most 5 %).
 **gb_sa.area_um2 = 207.96** (12.0 x 17.33 um).
 
+#### The drawn cell, column, foot and sense amplifier
+
+The bitcell (layout/gb_bitcell.tcl), unflipped, x to the right and y up, in um from its
+lower-left corner:
+
+```
+ y 2.785 +-------------------------------------------------------+  pull-up edge
+         | sh  BL          PU-L    n-tap    PU-R         BLB  sh |  y 2.13..2.55, n-well
+         |                Q|      VDD bar     |QB                |  x 1.06..3.81
+         |                 |=== QB row (li) ==|                  |  y 1.725..1.895 (li)
+         | === WL strap (met1) ===========================       |  y 1.335..1.565 (met1)
+         |                 |=== Q row (li) ===|                  |  y 1.385..1.555 (li)
+         |     AX-L       PD-L    p-tap    PD-R       AX-R       |  y 0.235..1.195
+         |     BL|Q       VSS bar across the sources  QB|BLB     |
+  y 0    +-------------------------------------------------------+  pull-down edge
+         x 0                        2.435                        4.87
+```
+
+- Two inverters stand side by side, each a pull-down (bottom) and a pull-up (top) on one
+  vertical gate poly, with the drains outward and the sources toward the centre, where a
+  p-tap and an n-tap sit between them.
+- The access devices stand at the outer sides, next to the pull-down drains. Their gate
+  contacts face up into the gap between the nfets and the pfets, where the wordline strap
+  (met1) runs.
+- The cross-coupling runs in that gap on two li rows. The left drain column (Q) runs on the
+  lower row to a contact on the right gate, and the right drain column (QB) on the upper row
+  to the left gate.
+- Vertical met2 crosses the cell: VSS shields at both edges (0.14 um wide, flush with the
+  edges), BL and BLB over the access devices' outer terminals, and VSS and VDD in the centre
+  (0.26 um wide, the least met2 that encloses a via1, one via1 each per cell).
+- The bottom edge keeps poly 0.105 um, diffusion 0.235 um, li 0.215 um and met1 0.235 um
+  from whatever abuts it.
+
+The column (layout/gb_array.tcl) has row 0 at the bottom, next to the foot. Odd rows are
+mirrored in y, so rows 2k and 2k+1 share one n-well across their pull-up edge and rows 2k+1
+and 2k+2 share substrate across their pull-down edge. All five met2 lines (BL, BLB, VDD,
+VSS and both shields) run the whole column and meet the foot at its bottom edge. The array
+supply is VDD, not the gated VDDP, because the cells keep their data in sleep. Every cell
+has its own p-tap and n-tap between its inverters, within 2.2 um of every device. A met1
+strip across the top of the column ties the shields and the VSS line together.
+
+The foot (layout/gb_foot.tcl) takes its control inputs on met3 (QD on met1) from the left
+edge, where the timing block and the row decoder sit, and carries VSS and VDDP on met1 rails
+across the whole width. Met1 carries the device wiring, short bars and the rails, met2 the
+vertical tracks (bitlines, ST and SB, outputs, supply drops), met3 the control lines and the
+MIM caps' bottom plates, and met4 the caps' top plates.
+
+gb_sa (layout/gb_sa.tcl) is drawn about an axis. Bottom up it holds the VSS rail, the quad's
+lower row with the gate crossing under it, the foot device, the upper row, the PMOS cross
+pair's row, and above the VDDP rail the PMOS row, SAP_B and the cross-coupling bars. The NMOS
+pair is a 2 x 2 cross-quad, A B over B A (A = xnst, drain ST and gate SB), with 1.5 um
+fingers at L = 0.3 um. Each row is one diffusion of six fingers at the 0.59 um gate pitch:
+two dummies, the pair, two dummies, so every active finger has at least two fingers of the
+same diffusion on each side. The centre strip of each row is FOOT, and the foot device
+stands between the rows with its drain strip on the axis, so FOOT is one met2 line down the
+axis. ST and SB are mirror images about the axis except where they cross it. Under the lower
+row its gates cross (ST in met2 at the pads, SB a met1 stub lower, then met2), clear of FOOT.
+Over the upper row its drain groups cross in met2 (SB at y 7.55, ST at y 8.0), both passing
+over that row's FOOT strip alike.
+
+The slice (layout/gb_slice.tcl) joins gb_sa, the foot and the column. In the channel
+between the foot and the column, BL and BLB step on met2 from the foot's stubs to the
+column's lines, by the same amount left and right, and a met1 strap ties the column's VSS
+line to the foot's VSS drop. The wordlines (met1) run out to the slice's left edge, where
+gb_rowdec sits. Every port and probed net is labelled in the top cell by the part that draws
+it.
+
 ### gb_ctrl's clock root, flow and constraints
 
 ![gb_ctrl](gb_ctrl_layout.png)
