@@ -1,24 +1,6 @@
-* header: gb_header alone, off current in SLEEP and on resistance under the periphery's load
-*
-* gb_header (schematic) on an ideal VDD at {vdd}; a 0 V source in its VDD pin senses all
-* the current the block draws (header PMOS, its gate driver, the discharge NMOS path).
-* HDR_EN comes from gb_ctrl's output driver, a sky130_fd_sc_hd__buf_2, here on a bench
-* supply so that its own leakage is not counted, from a PWL with 100 ps edges.
-*
-* Phase 1, SLEEP (0-200 ns): HDR_EN = 0, the header off and its NMOS holding VDDP at 0 V,
-* VDDP starting discharged (.ic, as after the discharge in sleep). The current is taken
-* from this transient once settled, never from an operating point (a failed one becomes a
-* transient one silently):
-*   ioff_ua       average VDD current of the block over 150-200 ns
-* and it must agree within 5 % (or 1 nA) with the average over 100-150 ns, else the bench
-* prints no figure.
-* Phase 2, on (200-400 ns): HDR_EN rises at 200 ns; the header's gate falls over its sized
-* turn-on ramp; at 250 ns a 0.4 mA load (the periphery's cycle-average current, the
-* architecture's header budget) is ramped on from VDDP to VSS over 1 ns.
-*   ron_ohm       (VDD - VDDP) / I, averaged over 380-400 ns, I the block's VDD current
-*   vddp_drop_mv  VDD - VDDP over the same window
-*   ion_ma        I over the same window
-* VDDP must agree within 1 mV between 360-380 ns and 380-400 ns, else no figure.
+* header: gb_header's off current and on resistance
+
+* the periphery's cycle-average current
 .param iload = 0.4m
 
 vvdd  vdd  0 {vdd}
@@ -41,6 +23,8 @@ xdut hdr_en vddp vdd_h 0 gb_header
 .csparam il={iload}
 .control
 save v(vddp) i(vsens) v(hdr_en)
+* Take both currents from the settled transient, never from an operating point: a failed
+* one turns into a transient silently.
 tran 0.5n 400n 0 1n uic
 * SLEEP: off current, settled
 let ia = 1

@@ -1,16 +1,10 @@
-* power: gurnard-bank whole macro, active power at 100 MHz.
-* Twenty cycles alternating writes and reads across the array (tests/cases/power.sp);
-* bench/post/power.py averages the power drawn from VDD and through every pin over the
-* last ten (active_power_mw); a wrong read stops it.
-* gb_core on transistors (gb_slice as signoff hands it over: its extraction), gb_ctrl
-* co-simulated.
+* power: active power, whole macro
 .include $ROOT/netlist/gb_core.sp
 .include $ROOT/bench/inc/gb_ctrl_cosim.sp
 * gb_ctrl's output delay: a fast flop's clock-to-Q, the hold race of READY at its worst
 .param ctrl_tcq=0.2n
 .include $ROOT/bench/inc/macro.sp
-* gb_ctrl, co-simulated (Icarus through d_cosim); its outputs reach gb_core through its own
-* output drivers (sky130_fd_sc_hd__buf_2 on VDD) inside the wrapper.
+* gb_ctrl co-simulated in Icarus, through its own output buffers on VDD
 xctrl pd clk ready clamp pre_f hdr_en vdd 0 gb_ctrl_cosim tcq={ctrl_tcq}
 .include $ROOT/tests/cases/power.sp
 .save v(clk) v(vdd) v(vsup) i(vsup) v(ready) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
@@ -25,8 +19,8 @@ set wr_singlescale
 set wr_vecnames
 * XSPICE devices make ngspice tighten trtol to 1 for the whole circuit; restore its default
 set xtrtol=7
-* uic: no operating point; every cell, the supply and the header start from the .ic of the
-* generated case (an operating point of the whole array is slow and may leave cells metastable)
+* uic: start from the case's .ic, because an operating point of the whole array is slow and
+* may leave cells metastable
 tran 0.1n $&t_stop 0 0.2n uic
 wrdata power.dat v(clk) v(vdd) v(vsup) i(vsup) v(ready) v(dout0) v(dout1) v(dout2)
 + v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(clk) v(pd) v(a0) v(a1) v(a2) v(a3) v(a4)

@@ -1,30 +1,11 @@
-* rowdec: gb_rowdec alone, every row address decoded in turn
-*
-* gb_rowdec (schematic) with each wordline loaded as in the macro: the 32 access devices of
-* its row (sky130_fd_pr__nfet_01v8 w = 0.42 l = 0.15, real devices: 16 columns, one on the
-* node holding 0 and one on the node holding 1, drains on bitlines held at VDDP as
-* precharged), plus the met1/poly wire that gb_rowdec's own netlist estimates on each
-* wordline (cwl, 15 fF, inside the block).
-* Inputs as the macro drives them: QA[4:1] and QA[4:1]N from the output stage of a
-* gb_inreg flop (slave node -> gb_inv 0.42/0.84 -> QN -> gb_inv 0.84/1.68 -> Q), the slave
-* node stepped by a PWL with 100 ps edges; WLEN from gb_timing's driver (gb_inv 1.5/3 and
-* its 6 fF of wire); CLAMP low from gb_ctrl's output buffer (sky130_fd_sc_hd__buf_2 on VDD).
-*
-* Sequence: row address r = 0..15 in turn, one every 4 ns: the address flops change at
-* 1 + 4r ns, WLEN rises 1 ns later (the predecoders have settled) and falls 1.5 ns after
-* that (the write window, the longer of the two).
-* Measures, for each address r, over its 4 ns window: WL r must rise above 90 % of VDDP and
-* every other wordline stay below 10 %.
-*   rowdec_decode   number of row addresses decoded correctly (16 when all are)
-*   wl_delay_ns     worst WLEN 50 % rise to the selected WL's 50 % rise (addresses decoded right)
-*   wl_other_mv     highest unselected wordline over all 16 windows
+* rowdec: gb_rowdec decoding every row address
 .include $ROOT/netlist/gb_gates.sp
 
 vvddp vddp 0 {vdd}
 vvdd  vdd  0 {vdd}
 
-* address: row r = A[4:1]; bit i of r is high in the windows [1 + 4r, 5 + 4r) ns. The PWL
-* steps the flop's slave node (Q = slave, QN = !slave)
+* address: row r every 4 ns, bit i of r high in [1 + 4r, 5 + 4r) ns. The PWL steps the
+* flop's slave node (Q = slave, QN = !slave)
 vs1 s1 0 pwl(0 0 4.95n 0 5.05n {vdd} 8.95n {vdd} 9.05n 0 12.95n 0 13.05n {vdd} 16.95n {vdd} 17.05n 0
 + 20.95n 0 21.05n {vdd} 24.95n {vdd} 25.05n 0 28.95n 0 29.05n {vdd} 32.95n {vdd} 33.05n 0
 + 36.95n 0 37.05n {vdd} 40.95n {vdd} 41.05n 0 44.95n 0 45.05n {vdd} 48.95n {vdd} 49.05n 0

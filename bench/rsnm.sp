@@ -1,8 +1,4 @@
-* rsnm: read static noise margin of the 6T bitcell (gb_half x 2, loop opened)
-* Read condition: WL = BL = BLB = VDD. Both halves take the same swept input x:
-* half a gives y = fa(x), half b gives x = fb(y); the two curves form the
-* butterfly. bench/post/rsnm.py finds the largest square in each lobe
-* (rotated axes, exact on the sampled curves) and prints the smaller as rsnm_mv.
+* rsnm: read static noise margin of the bitcell
 vdd vdd 0 {vdd}
 * wordline high through a real driver: a kit inverter with its input held low
 vwlb wlb 0 0

@@ -1,24 +1,7 @@
-* sleep: gurnard-bank whole macro, retention, wake-up and power-down current.
-* Eight words across every address bit and both halves (0, 1, 2, 4, 8, 16, 31, 15), each
-* with distinct asymmetric data, are written; word 31 (0x00) is read; PD rises
-* 5.2 ns after that read's edge (DOUT must hold); the pins are held high through
-* 200 ns of sleep; PD falls just after an edge; while READY is low every edge offers
-* the idle bus or a complement write; then the eight words are read, the first
-* being word 0 (0xFF). bench/post/sleep.py gives bits_correct (64), wake_ns (PD's fall to
-* the first read's last DOUT bit in its valid band, held to the next edge; that read's
-* window stepped at 20 ps at most), pd_current_ua (VDD's current plus each pin's
-* charge on its rising edges times the clock rate, over ten whole cycles of settled sleep
-* ending 2.6 ns before the release, gb_ctrl included) and its split (the array, the clamps,
-* gb_header, gb_outbuf, gb_ctrl, each pin), vddp_release_mv, wl_max_mv while READY
-* is low and dout_hold.
-* gb_core on transistors (gb_slice as signoff hands it over: its extraction); gb_ctrl on
-* transistors too: its routed netlist from the flow
-* (netlist/gb_ctrl_mapped.v) with the kit's cells extracted from their layouts, junctions
-* included (build/fsm/gb_ctrl_mapped.sp, built by make fsm_spice), on VDD, so its current in
-* SLEEP with CLK running counts in pd_current_ua. Its own output buffers drive the periphery;
-* the bench's CLK driver (a buf_4 on the bench supply) is outside VDD, and CLK's pin charge
-* is counted once, through vi_clk.
+* sleep: retention, wake-up and power-down current, whole macro
 .include $ROOT/netlist/gb_core.sp
+* gb_ctrl's routed netlist on the kit's extracted cells (make fsm_spice), on VDD, so its
+* current with CLK running counts in the power-down current
 .include $ROOT/build/fsm/gb_ctrl_mapped.sp
 .include $ROOT/bench/inc/macro.sp
 * gb_ctrl's VDD through a 0 V source: its own share of the power-down current, pd_fsm_ua
@@ -41,8 +24,8 @@ xctrl pd clk ready clamp pre_f hdr_en vdd_fsm 0 gb_ctrl_mapped
 .control
 set wr_singlescale
 set wr_vecnames
-* uic: no operating point; every cell, the supply and the header start from the .ic of the
-* generated case (an operating point of the whole array is slow and may leave cells metastable)
+* uic: start from the case's .ic, because an operating point of the whole array is slow and
+* may leave cells metastable
 tran 0.1n $&t_stop 0 0.2n uic
 wrdata sleep.dat v(clk) v(pd) v(vdd) v(vsup) i(vsup) v(ready) v(xcore.vddp) v(dout0)
 + v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(q0) v(q1) v(q2) v(q3)

@@ -1,20 +1,4 @@
-slice_read: the drawn gb_slice alone, extracted, reading the far row of both halves
-* bit 0 of gurnard-bank: gb_slice (xs: the drawn column 2b, the read and write passes of
-* both columns, the write driver and the sense amplifier), its column 2b+1 gb_column (xk)
-* on BL1/BLB1 and on the same wordlines, and gb_outbuf (xo) on SO_S/SO_R with DOUT's 10 fF.
-* The controls come from the blocks that drive them in the macro, as schematics: gb_inreg
-* samples the pins, gb_timing's chain makes PRE_B, SAP_B, WLEN, RSEL_B0/1, WSEL0/1 and SAE,
-* gb_rowdec raises the wordline; so the bitline window is the chain's at each corner (kit
-* cells from fixed-time sources would hold it constant over the corners, R-6). Each
-* control also carries the gate load of the macro's other seven bits (about 1 fF per um of
-* gate width), and each wordline the other seven bits' 28 access gates and their met1.
-* VDD and VDDP come from ideal sources at {vdd} (the header is not part of this bench).
-* Pins (A, RW, DIN, CLK, READY, PRE_F) are driven by sky130_fd_sc_hd__buf_4 from the PWL
-* sources of tests/cases/slice_read.sp: reads of 0 and 1 at the far row (row 15) from both
-* halves, each right after a write of the opposite data to the same column.
-* bench/post/slice_read.py prints, for each read, ST - SB when SAE rises through 10% of
-* VDDP (dv_sae_mv, the worst, and each half), BL - BLB at that instant (bl_dv_sae_mv), and
-* the SA's resolve time, SAE 50% to the rising SA output's 50% (resolve_ns, the worst).
+* slice_read: the drawn slice alone, reading the far row
 .include $ROOT/tests/cases/slice_read.sp
 * the fixtures around the slice, as schematics (signoff/slice.toml lists gb_slice alone)
 .include $ROOT/netlist/gb_inreg.sp
@@ -47,7 +31,8 @@ xb_d5 s_din5 0 0 vbench vbench din5 sky130_fd_sc_hd__buf_4
 xb_d6 s_din6 0 0 vbench vbench din6 sky130_fd_sc_hd__buf_4
 xb_d7 s_din7 0 0 vbench vbench din7 sky130_fd_sc_hd__buf_4
 
-* the blocks that drive the slice's controls (schematics)
+* The blocks that drive the slice's controls, so the bitline window is the chain's at each
+* corner. Cells driven from fixed-time sources would hold it constant over the corners.
 xin clki a0 a1 a2 a3 a4 rw din0 din1 din2 din3 din4 din5 din6 din7 ready
 + qa0 qa0n qa1 qa1n qa2 qa2n qa3 qa3n qa4 qa4n qrw qrwn qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7
 + en vddp 0 gb_inreg
@@ -84,7 +69,7 @@ cwl15 wl15 0 28f
 .control
 set wr_singlescale
 set wr_vecnames
-* uic: every cell and the output latch start from the case's .ic (DR-3)
+* uic: every cell and the output latch start from the case's .ic
 tran 0.05n $&t_stop 0 0.1n uic
 wrdata slice_read.dat v(clk) v(sae) v(vddp) v(dout) v(so_s) v(so_r) v(xs.st) v(xs.sb)
 + v(xs.bl) v(xs.blb) v(bl1) v(blb1) v(wl15) v(rsel_b0) v(rsel_b1)

@@ -1,30 +1,4 @@
-* wmargin: write margin of one cell, the shortest wordline pulse that writes it against the chain's
-*
-* One gb_bitcell (two gb_half: every device its own instance, so each draws its own
-* mismatch) on column 0 of a bit as in the slice: its bitlines carry 15 more off access
-* drains each (w = 0.42, 7 on nodes holding 0 and 8 holding 1), 5 fF of met2 wire and
-* gb_precharge; gb_colmux of column 0 (write pass gate WSEL0) and of column 1 (its write
-* pass off, its bitlines precharged) on the write lines D/DB of gb_wdrv; both read passes
-* off (RSEL_B high in a write) with the SA nodes at VDDP (SAP_B low in a write). gb_wdrv's
-* QD comes from a gb_inreg flop's output stage with the 15 fF of wire to the slices.
-*
-* The chain's pulse: a gb_timing instance in the same deck takes one write access (EN = 1,
-* RW = 0, A0 = 0, PRE_F = 0, CLK from a PWL through sky130_fd_sc_hd__buf_4); WLEN drives
-* the gates of the 16 NAND3 inputs it meets in gb_rowdec (real devices) and its own wire.
-*   chain_pulse_ns     WLEN's write window, 50 % rise to 50 % fall (the row's WL pulse: the
-*                      NAND3 and WL driver delay both of its edges alike)
-* The shortest pulse: an ideal pulse of width w (50 % to 50 %, 50 ps edges) on the cell's
-* WL and on WSEL0 together (the chain opens and closes both with the same taps), bitlines
-* precharged before it (PRE_B rises at 0.5 ns) and again 0.2 ns after it. The cell is
-* written if Q and QB have swapped by more than half the supply 1.2 ns after the pulse (a
-* cell still unresolved counts as not written). Both directions are searched (0 into a cell
-* holding 1, then 1 into a cell holding 0), each by bisection in this run (one mismatch
-* draw, kept across alterparam and reset): half the chain's pulse is tried first (doubled up
-* to three times while it does not write), then 6 halvings of the bracket (from 50 ps, or the
-* last pulse that did not write, to the first that does): below 0.5, within 1/128 of it.
-*   shortest_pulse_ns  the longer of the two directions' shortest writing pulses
-*   write_pulse_ratio  shortest_pulse_ns / chain_pulse_ns
-* No figure is printed if the cell is not written by four times the chain's pulse.
+* wmargin: write margin of one cell against the chain's write pulse
 
 * gb_bitcell, gb_precharge, gb_colmux and gb_wdrv are parts of gb_slice, not listed cells
 .include $ROOT/netlist/gb_bitcell.sp
@@ -157,7 +131,9 @@ while dir lt 2
   let tries = 0
   let written = 0
   let k = 0
-  * bracket (tries), then 6 halvings (k); each step one write of width wv
+  * bracket (tries), then 6 halvings (k); each step one write of width wv. The cell is
+  * written if Q - QB has swapped by over half the supply 1.2 ns after the pulse, so a cell
+  * still unresolved counts as not written.
   while k lt 6
     if written
       let wv = 0.5 * (lo + hi)

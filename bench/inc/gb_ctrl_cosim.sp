@@ -1,13 +1,7 @@
-* gb_ctrl_cosim: the wake-up FSM (rtl/gb_ctrl.sv, built as build/gb_ctrl.vvp) run by Icarus
-* inside ngspice through d_cosim, with real cells at its pins.
-* Needs .param vdd (signoff supplies it) and the kit's sky130_fd_sc_hd cells.
-*   PD, CLK          in   through buf_1 (the flow's port buffers: a real pin load and edge)
-*   READY CLAMP      out  each from a dac_bridge through a buf_2 (the flow's output buffers:
-*   PRE_F HDR_EN          a real driver, no ideal source on the port)
-* tcq: output delay of the Icarus model, standing for the flops' clock-to-Q. 0.2 ns is a
-* dfrtp_1's at ff, 1.95 V, 100 C (0.3 ns at tt, 0.6-0.7 ns at ss, -40 C): the least delay,
-* so the hold race of READY into gb_inreg's EN flop is seen at its worst.
+* gb_ctrl_cosim: gb_ctrl in Icarus through d_cosim
 .subckt gb_ctrl_cosim PD CLK READY CLAMP PRE_F HDR_EN VDD VSS tcq=0.2n
+* tcq stands for the flops' clock-to-Q. 0.2 ns is a dfrtp_1's at ff, 1.95 V, 100 C, the least,
+* so the hold race of READY into gb_inreg's EN flop is seen at its worst.
 
 * Input buffers; the bridges then see a cell's edge, not the pin's.
 xipd  PD  VSS VSS VDD VDD pd_b  sky130_fd_sc_hd__buf_1

@@ -1,22 +1,14 @@
-* macro.sp: the whole-macro harness shared by gurnard-bank's whole-macro benches.
-* gb_core, the supply, the pin drivers and the DOUT loads. The including deck adds gb_ctrl
-* as xctrl on pins pd, clk, ready, clamp, pre_f, hdr_en and VDD (co-simulated through
-* bench/inc/gb_ctrl_cosim.sp, or on transistors as gb_ctrl_mapped in the sleep bench), gives
-* the PWL sources s_clk, s_pd, s_a0..s_a4, s_rw, s_din0..7 (a generated case from
-* tests/cases/) and the .control part.
-*
-* Supply: {vdd} through 2 ohm and 0.5 nH (package and grid), with 20 pF of the chip's
-* grid decoupling at the macro's VDD: the bench's stated supply impedance.
+* macro: whole-macro harness
+
+* supply through 2 ohm and 0.5 nH, with 20 pF of the chip's grid decoupling
 vsup vsup 0 {vdd}
 rsup vsup vsup1 2
 lsup vsup1 vdd 0.5n
 cgrid vdd 0 20p
-* Bench supply for the pin drivers and the DOUT consumer, apart from the macro's VDD.
+* bench supply for the pin drivers and the DOUT consumer
 vbench vbench 0 {vdd}
-*
-* Pin drivers: each pin is driven by a sky130_fd_sc_hd__buf_4 from its PWL (100 ps edges)
-* on the bench supply; a 0 V source in each pin senses the current the macro draws
-* through it (i(vi_X) > 0 into the macro), which counts in the power-down current.
+
+* pin drivers: a sky130_fd_sc_hd__buf_4 from each PWL, and a 0 V sense in each pin
 xb_clk s_clk 0 0 vbench vbench d_clk sky130_fd_sc_hd__buf_4
 vi_clk d_clk clk 0
 xb_pd s_pd 0 0 vbench vbench d_pd sky130_fd_sc_hd__buf_4
@@ -49,10 +41,8 @@ xb_din6 s_din6 0 0 vbench vbench d_din6 sky130_fd_sc_hd__buf_4
 vi_din6 d_din6 din6 0
 xb_din7 s_din7 0 0 vbench vbench d_din7 sky130_fd_sc_hd__buf_4
 vi_din7 d_din7 din7 0
-*
-* The macro. Its always-on branches are tied to VDD, each through a 0 V source that senses
-* that branch's current (i(vi_X) > 0 into the macro): the array, the wordline clamps and
-* their buffer, gb_header, gb_outbuf.
+
+* the macro, each always-on branch tied to VDD through a 0 V sense
 vi_vdda vdd vdda 0
 vi_vddc vdd vddc 0
 vi_vddh vdd vddh 0
@@ -60,9 +50,8 @@ vi_vddo vdd vddo 0
 xcore a0 a1 a2 a3 a4 rw din0 din1 din2 din3 din4 din5 din6 din7 clk
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 ready clamp pre_f hdr_en
 + vdda vddc vddh vddo 0 gb_core
-*
-* DOUT loads: 10 fF of wire and the D pin of a sky130_fd_sc_hd__dfxtp_1 (the consumer's
-* flop, clocked by the bench clock) on each bit
+
+* DOUT loads: 10 fF of wire and the consumer's flop on each bit
 cw0 dout0 0 10f
 cw1 dout1 0 10f
 cw2 dout2 0 10f

@@ -1,38 +1,4 @@
-* sa_offset_core: the offset search of gb_sa, shared by bench/sa_offset.sp (gb_sa's schematic)
-* and bench/sa_offset_drawn.sp (its extraction); each deck gives the wire loads first:
-* cw_bl0 (each bitline of column 0), cw_bl1 (column 1), cw_st and cw_sb (ST and SB outside
-* gb_sa).
-*
-* One bit as in the slice: gb_sa on ST/SB, the selected column 0 and the unselected
-* column 1 (cut off from the start) on it. Each bitline is 16 off access nfet_01v8 drains
-* (w = 0.42, as the bitcell's; 8 on cells holding 0, 8 holding 1), its wire and a
-* precharge PMOS. The controls come from PWL sources with 100 ps edges through
-* sky130_fd_sc_hd__buf_4 on a bench supply, in the order of the read cycle: PRE_B and SAP_B
-* rise, column 0 develops its differential through its read pass, RSEL_B0 rises (cut-off),
-* SAE rises as gb_timing fires it, about 120 ps after RSEL_B0 passes 90 % (80-160 ps in the
-* macro), the latch resolves with no bitline on its nodes; then SAE falls, SAP_B and PRE_B
-* fall, and RSEL_B0 falls last, once ST/SB are back at VDDP.
-* WSEL0/1 stay low; the write lines hold data 0 (D low, DB high) as gb_wdrv does.
-*
-* Input: each bitline of column 0 is fed by a bench source through 2 kOhm (its source
-* impedance), BL0 at vdd - vcm + vd/2 and BLB0 at vdd - vcm - vd/2, with vcm = 60 mV (the
-* mean level of a 120 mV read, one bitline at VDDP). The sources fight the precharge
-* PMOS while PRE_B is low; once PRE_B rises the bitlines and, through the read pass, ST
-* and SB settle to their levels (tau = 2 kOhm x 55 fF = 110 ps) over the 1.1 ns window.
-* The cut-off then injects charge into ST/SB (a common-mode step), so the differential
-* held is vd plus the injection's own difference (dv_st_mv, for 120 mV in).
-*
-* Search: in one run (one mismatch sample), vd is set by alterparam, the read is run to
-* 3.2 ns, and the latch's decision (ST above SB at the end: it read a 1) halves the step:
-* 11 steps from 0 with a first step of 32 mV cover +-64 mV to 0.03 mV.
-* offset_mv is the signed vd = v(BL) - v(BLB) at which the decision flips (a positive
-* offset needs BL that much above BLB to read a 1).
-* Then two whole reads at vd = +-120 mV give, the worse of the two each:
-*   resolve_ns     SAE 50 % to the rising SO's 50 %
-*   dv_st_mv       ST/SB differential when SAE passes 10 %
-*   glitch_mv      the highest the other SO rises while SAE is high
-*   restore_ns     SAP_B 50 % fall to both ST and SB within 5 % of VDDP
-*   cut_to_sae_ps  RSEL_B0 at 90 % to SAE at 10 %
+* sa_offset_core: offset search of gb_sa
 
 * gb_colmux is a part of gb_slice, not a listed cell: the deck brings it in itself
 .include $ROOT/netlist/gb_colmux.sp
@@ -64,7 +30,9 @@ xbws1 ws1_i 0 0 vddb vddb wsel1  sky130_fd_sc_hd__buf_4
 xbd   d_i   0 0 vddb vddb d      sky130_fd_sc_hd__buf_4
 xbdb  db_i  0 0 vddb vddb db     sky130_fd_sc_hd__buf_4
 
-* input differential on column 0, through the sources' 2 kOhm
+* Input differential on column 0 through 2 kOhm, at vcm = 60 mV below VDD (the mean level of
+* a 120 mV read). The sources fight the precharge while PRE_B is low, then settle the
+* bitlines and ST/SB (tau about 110 ps) before the cut-off.
 vinp inp 0 dc {vdd - vcm + vd/2}
 vinn inn 0 dc {vdd - vcm - vd/2}
 rinp inp bl0  2k
@@ -74,7 +42,7 @@ rinn inn blb0 2k
 xsa  st sb sae sap_b so_s so_r vddp 0 gb_sa
 xmx0 bl0 blb0 st sb d db rselb0 wsel0 vddp 0 gb_colmux
 xmx1 bl1 blb1 st sb d db rselb1 wsel1 vddp 0 gb_colmux
-* ST and SB wire in the slice outside gb_sa
+* ST and SB wire in the slice outside gb_sa, from the including deck
 cwst st 0 {cw_st}
 cwsb sb 0 {cw_sb}
 
@@ -118,6 +86,8 @@ xcol1 bl1 blb1 pre_b vddp vddb 0 sa_column cw={cw_bl1}
 
 .control
 save v(st) v(sb) v(so_s) v(so_r) v(sae) v(rselb0) v(sap_b) v(vddp)
+* Search the flip of the latch's decision: 11 halvings from a first step of 32 mV cover
+* +-64 mV to 0.03 mV. offset_mv is the signed BL - BLB at the flip.
 * the search state lives in the const plot; each read's plot is destroyed after use
 let x = 0
 let stp = 0.032
