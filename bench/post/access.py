@@ -1,9 +1,4 @@
-"""access post: read access and the differential at SAE, per half and worst.
-
-dv_sae_mv is ST - SB when SAE rises through 10% of VDDP: the differential held on the sense
-amplifier's inputs, which the bitline_dv row reads. bl_dv_sae_mv is BL - BLB of the column
-read at that instant (R-2): half 0 reads the drawn column (gb_slice's own BL/BLB), half 1
-gb_column's bitlines (gb_core's bl1_<b>/blb1_<b>)."""
+"""access post: read access and the bitline differential."""
 from gbwave import (idle_current, Wave, vdd, run_file, ns, read_word, gen_cases, first_crossing,
                     access_time, half_supply_time, dv_at_sae, worst_droop, worst_by_half,
                     stop_on_misses)
@@ -22,12 +17,13 @@ def measure(path=None, say=print):
         fig[name] = value
         say(f"{name} = {value:.{digits}f}")
 
-    static, cycle = idle_current(w, case.ready)   # DR-3
+    static, cycle = idle_current(w, case.ready)
     put("idle_static_vdd_ua", static * 1e6, 3)
     put("idle_cycle_vdd_ua", cycle * 1e6, 3)
     supply = vdd()
     BITS = gen_cases.BITS
     reads = {k: (a, e) for k, a, e in gen_cases.expected(case)}
+    # ST - SB, which the bitline_dv row reads, and BL - BLB of each half's column
     ST_SB = [(f"v(xcore.xs{b}.st)", f"v(xcore.xs{b}.sb)") for b in range(BITS)]
     BL = {0: [(f"v(xcore.xs{b}.bl)", f"v(xcore.xs{b}.blb)") for b in range(BITS)],
           1: [(f"v(xcore.bl1_{b})", f"v(xcore.blb1_{b})") for b in range(BITS)]}
@@ -44,7 +40,7 @@ def measure(path=None, say=print):
         acc = access_time(w, t_clk, t1, supply, exp, BITS)
         half_worst = max(half_worst, half_supply_time(w, t_clk, t1, supply, BITS))
         vp = w.at("v(xcore.vddp)", t_clk)
-        # DR-2: the SA output that rises (SO_S for a 1, SO_R for a 0) to that bit's DOUT
+        # SA output that rises (SO_S for a 1, SO_R for a 0) to its DOUT
         for b in range(BITS):
             so = "so_s" if (exp >> b) & 1 else "so_r"
             t_so = first_crossing(w, f"v(xcore.{so}{b})", vp / 2, t_clk, t1, +1)
@@ -57,7 +53,7 @@ def measure(path=None, say=print):
               f"dv {min(dvs) * 1e3:.1f} mV, bitlines {min(bls) * 1e3:.1f} mV")
     stop_on_misses(failed, "the measured reads")
 
-    # DR-11: the worst 100 ps average of VDD - VDDP over the reads and writes after the wake
+    # worst 100 ps average of VDD - VDDP after the wake
     droop = worst_droop(w, ns(case.ready), ns(case.n_edges - 1))
     worst = worst_by_half(measured)
     for h in sorted(k for k in worst if k != "all"):

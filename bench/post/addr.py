@@ -1,9 +1,4 @@
-"""addr post: bits read right in one part of the addr bench (128 a part, 16 words of 8 bits).
-
-Reads the run's addr.dat (wrdata, one header line of vector names, then rows of numbers)
-through gbwave.Wave, which fails on a missing, empty or garbled file; a missing vector fails
-here.
-"""
+"""addr post: bits read right in one part of the addr bench."""
 import os
 import sys
 from gbwave import Wave, vdd, run_file, bits_correct, print_idle, gen_cases

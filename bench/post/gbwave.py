@@ -1,9 +1,4 @@
-"""Reading and measuring the waveforms that gurnard-bank's whole-macro decks write.
-
-A deck writes its saved vectors with wrdata (wr_singlescale, wr_vecnames) into the run
-folder; these helpers read that table and take levels, crossings and averages from it.
-Every figure a post script prints is measured here from the simulated waveform.
-"""
+"""Waveform reading and measurement for the whole-macro decks."""
 import os
 import sys
 
@@ -164,7 +159,7 @@ def bits_correct(w, reads, supply):
     return good, misses
 
 
-# R-9: the CLK fall (5 ns after the rise) draws about 220 uA at tt for its first half
+# The CLK fall (5 ns after the rise) draws about 220 uA at tt for its first half
 # nanosecond; its tail lasts to about 7 ns at tt and about 8 ns at ss_cold (44 uA from 7.0
 # to 7.5 ns, 4 uA from 8.0 to 8.5 ns: march part 0, the cycle before the first access, CI
 # run, extracted slice). The static window runs from 8.5 ns to 0.2 ns before the next rise.
@@ -173,7 +168,7 @@ STATIC_TO_NS = 9.8
 
 
 def idle_current(w, first_access_edge):
-    """DR-3: the VDD current (A) of the idle cycle before the first access, with every cell
+    """The VDD current (A) of the idle cycle before the first access, with every cell
     set by .ic: (static, in CLK's low phase from STATIC_FROM_NS after the rise, once the CLK
     fall at 5 ns has settled at every corner, to STATIC_TO_NS; the cycle's average, with its
     clock edges and the chain, which runs on every edge, EN or not)."""
@@ -248,7 +243,7 @@ def dv_at_sae(w, t_clk, t1, vddp, pairs, sae="v(xcore.sae)"):
 
 
 def worst_droop(w, t_a, t_b, high="v(vdd)", low="v(xcore.vddp)", span=100e-12, step=20e-12):
-    """DR-11: the largest average of high - low over any span-long window in [t_a, t_b],
+    """The largest average of high - low over any span-long window in [t_a, t_b],
     windows stepped by step."""
     droop, t = None, t_a
     while t + span <= t_b + 1e-18:

@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Read SNM from the butterfly that bench/rsnm.sp wrote (rsnm.dat in $SIGNOFF_DIR).
-
-Columns: x, ya = fa(x), x, yb = fb(x). Curve A is (x, fa(x)), curve B is
-(fb(y), y). In axes rotated by 45 degrees, u = (x - y)/sqrt2 runs along the
-curves and v = (x + y)/sqrt2 along the squares' diagonals. Both curves are
-monotonic in u, so v_a(u) and v_b(u) are single-valued. A square with sides
-on the axes and opposite corners on the two curves has its diagonal at fixed
-u, of length |v_b - v_a|: the largest square in each lobe has side
-max |v_b - v_a| / sqrt2 over that lobe. The read SNM is the smaller lobe's.
-"""
+"""rsnm post: read static noise margin from the butterfly."""
 import math
 import os
 import sys
@@ -74,6 +65,8 @@ def interp(curve, u):
 
 def snm(xs, ya, yb):
     """(lobe 1, lobe 2) in volts: the largest square of each lobe of the butterfly."""
+    # In axes turned 45 degrees both curves are single-valued in u, and a square's diagonal
+    # lies at fixed u, so each lobe's side is max |v_b - v_a| / sqrt2.
     if len(xs) < 100:
         raise SystemExit(f"rsnm.py: {len(xs)} points, too few for a butterfly")
     ca = rotate(zip(xs, ya))          # curve A: y = fa(x)

@@ -1,17 +1,4 @@
-"""sa_foot_caps: ST-FOOT and SB-FOOT capacitance of the extracted gb_sa, and their mismatch.
-
-Reads the subcircuit gb_sa of a flat SPICE netlist (the run folder's cells.spice, where
-signoff writes the extraction, or build/extracted/gb_sa.spice from `signoff extract`), sums
-every capacitor between ST and FOOT and between SB and FOOT (net names in any case), and
-prints
-  st_foot_ff              ST-FOOT in fF
-  sb_foot_ff              SB-FOOT in fF
-  foot_cap_mismatch_pct   100 * |ST-FOOT - SB-FOOT| / the smaller of the two
-A missing file or subcircuit, a garbled capacitor line, or no capacitor on either pair
-stops it with an error: that is no figure.
-
-    python3 bench/post/sa_foot_caps.py [NETLIST]     (default: $SIGNOFF_DIR/cells.spice)
-"""
+"""sa_foot_caps: ST-FOOT and SB-FOOT capacitance of the extracted gb_sa."""
 import os
 import sys
 

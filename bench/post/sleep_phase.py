@@ -1,6 +1,4 @@
-"""sleep_phase post: PD at its latest rise before an edge (the PD-setup case), released at the
-phase that leaves the least time before READY (the wake-settling case), then released 0.1, 2.5
-and 4.9 ns after an edge, while CLK is high (the clock root's parked phase)."""
+"""sleep_phase post: PD setup, wake settling and releases while CLK is high."""
 from gbwave import print_idle, Wave, vdd, run_file, ns, bits_correct, gen_cases
 
 ROWS = 16
@@ -52,7 +50,7 @@ def release_name(after_ns):
 def measure():
     case = gen_cases.sleep_phase()
     w = Wave(run_file("sleep_phase.dat"))
-    print_idle(w, case.ready[0])   # DR-3
+    print_idle(w, case.ready[0])
     supply = vdd()
     bitlines = ([f"v(xcore.xs{b}.bl)" for b in range(gen_cases.BITS)]
                 + [f"v(xcore.xs{b}.blb)" for b in range(gen_cases.BITS)]

@@ -1,10 +1,4 @@
-"""slice_read post: the differential at SAE and the SA's resolve time of the drawn slice.
-
-For each read of tests/cases/slice_read.sp (far row, both halves, 0 and 1): the value on
-DOUT before the next edge must be the one written; ST - SB when SAE rises through 10% of
-VDDP (dv_sae_mv, the differential held on the SA's inputs, the slice row's figure), BL - BLB
-of the column read at that instant (bl_dv_sae_mv), and SAE 50% to the SA output that rises
-(SO_S for a 1, SO_R for a 0) at 50% of VDDP (resolve_ns)."""
+"""slice_read post: the drawn slice's differential at SAE and resolve time."""
 from gbwave import (Wave, vdd, run_file, ns, gen_cases, first_crossing, dv_at_sae, worst_by_half,
                     stop_on_misses)
 
