@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Test-case generator for gurnard-bank's whole-macro benches.
-
-Writes tests/cases/<bench>.sp for each whole-macro bench: the pin stimulus as PWL sources
-(bench side, ahead of the sky130_fd_sc_hd__buf_4 pin drivers) and the .ic lines that set
-every bitcell (and the output latches) to a named background, so that no cell sits
-metastable at the operating point (DR-3). The same sequences are imported by the benches'
-post scripts (bench/post/) to know what each read must return.
-
-Run: python3 tools/gen_cases.py  (writes the files; `make cases` does it)
-"""
+"""Test cases of the whole-macro benches."""
 import os
 import sys
 
@@ -139,7 +130,7 @@ SLEEP_EDGES = 20            # 200 ns asleep
 
 def store_words(case, k):
     """From edge k: write the eight SLEEP_WORDS with their data, then read word 31 (0x00),
-    the word DOUT holds through sleep (DR-8). Returns the next edge."""
+    the word DOUT holds through sleep. Returns the next edge."""
     for w in SLEEP_WORDS:
         case.op(k, 'W', w, SLEEP_DATA[w]); k += 1
     case.op(k, 'R', 31)
@@ -149,7 +140,7 @@ def store_words(case, k):
 
 def wake_and_read(case, first_low, r, e0):
     """Edges first_low .. r-1, READY low, offer the idle bus (A = 0, RW = 0, DIN = 0) and
-    complement writes of stored words in turn (DR-6); from edge r, the first access after
+    complement writes of stored words in turn; from edge r, the first access after
     wake, the eight words are read, word 0 (0xFF) first."""
     for j, kk in enumerate(range(first_low, r)):
         if j % 2 == 0:
@@ -167,11 +158,11 @@ def wake_and_read(case, first_low, r, e0):
 
 
 def sleep():
-    """Eight words spanning every address bit, distinct asymmetric data (DR-1); the last
-    read before sleep is 0x00 (word 31) and the first after wake 0xFF (word 0), DR-8.
-    PD rises 5.2 ns after that read's edge; pins held high while asleep (DR-9); the release
-    falls just after an edge; while READY is low every edge offers the idle bus (A = 0,
-    RW = 0, DIN = 0) or a complement write of a stored word (DR-6)."""
+    """Eight words spanning every address bit, with distinct asymmetric data. The last read
+    before sleep is 0x00 (word 31) and the first after wake 0xFF (word 0). PD rises 5.2 ns
+    after that read's edge, the pins are held high while asleep, and the release falls just
+    after an edge. While READY is low every edge offers the idle bus (A = 0, RW = 0, DIN = 0)
+    or a complement write of a stored word."""
     array = {(r, c): checker(r, c) for r in range(ROWS) for c in range(COLS)}
     e0 = ready_edge(0)
     k = e0
@@ -285,7 +276,7 @@ def power():
     return case
 
 
-# The addr bench (DR-1, R-8): 32 distinct words, written and read back. Word w's data is the
+# The addr bench: 32 distinct words, written and read back. Word w's data is the
 # XOR of the masks of its set address bits, so words one address bit apart differ in that
 # bit's mask (at least four lanes), and the five masks are independent, so the 32 words are
 # distinct. The masks' span leaves out 0xFF, so the complement of any word's data is no
@@ -383,7 +374,7 @@ def all_cases():
 
 def expected(case):
     """(edge, addr, value) for every read that is an access, in order: none before READY first
-    rises (DR-6), none in a span of case.asleep (a PD rise to its wake's first access)."""
+    rises, none in a span of case.asleep (a PD rise to its wake's first access)."""
     first = case.ready[0] if isinstance(case.ready, tuple) else case.ready
     array = dict(case.array0)
     out = []
@@ -482,7 +473,7 @@ def outbuf_ic(dout0):
 
 
 def supply_ic():
-    """The decks start from these states with uic (no operating point, DR-3): the macro's
+    """The decks start from these states with uic (no operating point): the macro's
     VDD at the supply, the header's gate high and its discharge on (SLEEP, PD = 1)."""
     return [".ic v(vdd)={vdd} v(xcore.xhdr.g)={vdd} v(xcore.xhdr.dis)={vdd}"]
 

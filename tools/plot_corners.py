@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Corner plots for the datasheet, from one `signoff run signoff/gurnard.toml` folder.
-
-Usage: python3 tools/plot_corners.py SPEC_FOLDER OUT_DIR
-SPEC_FOLDER is build/signoff/gurnard/spec. Writes into OUT_DIR:
-  access_corners.png  read access (access bench: access_ns) and the differential on the SA's
-                      inputs at SAE (dv_sae_mv) at each corner, with their limits
-  pd_current.png      power-down current (sleep bench: pd_current_ua, VDD and pin currents)
-                      at each corner, with the 10 uA limit and the 3 uA stretch
-Each figure is read from the post.log that the bench's post script wrote in its run folder;
-a corner's folder or figure that is missing stops the script.
-"""
+"""Corner plots of read access and power-down current."""
 import os
 import re
 import sys
@@ -56,7 +46,7 @@ def bars(ax, values, limit, stretch, unit, title, below=True):
 
 def main():
     if len(sys.argv) != 3:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: plot_corners.py SPEC_FOLDER OUT_DIR (access_corners.png, pd_current.png)")
     spec, out = sys.argv[1], sys.argv[2]
     acc = [figure(os.path.join(spec, "access", c), "access_ns") for c in CORNERS]
     dv = [figure(os.path.join(spec, "access", c), "dv_sae_mv") for c in CORNERS]

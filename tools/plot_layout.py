@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Render a window of a drawn cell to a PNG with the kit's KLayout layer colours.
-
-usage: plot_layout.py LAYOUT.gds CELL OUT.png [X0 Y0 X1 Y1] [--px WIDTH]
-The window is in um (default: the cell's bounding box). Needs the klayout Python module
-($PYTHON_EXE); layer colours from $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp.
-"""
+"""Layout plot of a drawn cell."""
 import os
 import sys
 
@@ -17,6 +12,8 @@ if "--px" in args:
     i = args.index("--px")
     px = int(args[i + 1])
     del args[i:i + 2]
+if len(args) not in (3, 7):
+    raise SystemExit("usage: plot_layout.py LAYOUT.gds CELL OUT.png [X0 Y0 X1 Y1, um] [--px WIDTH]")
 gds, cell, out = args[:3]
 lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""The SA offset samples for the datasheet: doc/sa_offset.png.
-
-Usage: python3 tools/plot_offset.py SA_OFFSET_FOLDER [OUT.png]
-SA_OFFSET_FOLDER is build/signoff/gurnard/spec/sa_offset, holding one folder a mismatch
-sample (tt_sample_N) whose run.log prints `offset_mv = number`. A sample without it stops the
-script. The plot is the histogram of the samples with their mean and sigma.
-"""
+"""Histogram of the SA offset samples."""
 import glob
 import os
 import statistics
@@ -29,7 +23,7 @@ def offsets(folder):
 
 def main():
     if len(sys.argv) < 2:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: plot_offset.py SA_OFFSET_FOLDER [OUT.png]")
     out = sys.argv[2] if len(sys.argv) > 2 else "doc/sa_offset.png"
     v = offsets(sys.argv[1])
     mu, sd = statistics.mean(v), statistics.stdev(v)

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Plot one read of gurnard-bank from an access-bench run: doc/read_access.png.
-
-Usage: python3 tools/plot_read.py RUN_FOLDER[,RUN_FOLDER...] [OUT.png]
-Each RUN_FOLDER is an access-bench run (build/signoff/gurnard/spec/access/CORNER) holding
-access.dat; the plot shows the read of word 31 (0xFF, half 1) after a write of 0x00 to
-the same columns: CLK, SAE, the SA nodes ST/SB of bit 0, its SA output SO_S and DOUT[0].
-"""
+"""Plot of one read from access-bench runs."""
 import os
 import sys
 
@@ -18,6 +12,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 
 def main():
+    if len(sys.argv) < 2:
+        raise SystemExit("usage: plot_read.py ACCESS_RUN_FOLDER[,ACCESS_RUN_FOLDER...] [OUT.png]")
     folders = sys.argv[1].split(",")
     out = sys.argv[2] if len(sys.argv) > 2 else "doc/read_access.png"
     k = gen_cases.access().measured[1]          # word 31, 0xFF, half 1

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""The wake sequence for the datasheet: doc/wake.png.
-
-Usage: python3 tools/plot_wake.py SLEEP_RUN_FOLDER [OUT.png]
-SLEEP_RUN_FOLDER is a sleep-bench run (build/signoff/gurnard/spec/sleep/CORNER) holding
-sleep.dat. The plot runs from 5 ns before PD's release (just after an edge: the worst phase)
-to 45 ns after it: PD, HDR_EN (the header's enable from gb_ctrl), VDDP, READY and DOUT[0],
-whose rise is the first valid word after the wake (the bench's last read before sleep was
-0x00, its first after the wake 0xFF).
-"""
+"""Plot of the wake from a sleep-bench run."""
 import os
 import sys
 
@@ -21,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def main():
     if len(sys.argv) < 2:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: plot_wake.py SLEEP_RUN_FOLDER [OUT.png]")
     folder = sys.argv[1]
     out = sys.argv[2] if len(sys.argv) > 2 else "doc/wake.png"
     w = Wave(os.path.join(folder, "sleep.dat"))

@@ -1,18 +1,30 @@
 #!/usr/bin/env bash
-# The project's test command: signoff run, whole, on each configuration in signoff/, then
-# the pending list. Exits non-zero when a configuration fails (SIGNOFF FAIL or ERROR).
-# JOBS: parallel simulations; a whole-macro run takes about 2.6 GB, so the default keeps
-# seven side by side within the machine's 23 GB.
+# run_signoff.sh: signoff run on every configuration
 set -uo pipefail
 cd "$(dirname "$0")/.."
+
+# A whole-macro run takes about 2.6 GB, so seven side by side fit the machine's 23 GB.
 JOBS="${JOBS:-7}"
-passed=0; failed=0
+mkdir -p build
+signed=0; failed=0; verdicts=""
+
 for cfg in signoff/*.toml; do
   case "$cfg" in *.limits.toml) continue ;; esac
+  name="$(basename "$cfg" .toml)"
+  log="build/signoff-$name.log"
   echo "== signoff run $cfg -j $JOBS"
-  if signoff run "$cfg" -j "$JOBS"; then passed=$((passed + 1)); else failed=$((failed + 1)); fi
+  signoff run "$cfg" -j "$JOBS" 2>&1 | tee "$log"
+  status=${PIPESTATUS[0]}
+
+  # only a last line of SIGNOFF PASS is signed off; a non-zero exit fails the tests
+  verdict="$(tail -n 1 "$log")"
+  verdicts="$verdicts $name $verdict,"
+  [ "$verdict" = "SIGNOFF PASS" ] && signed=$((signed + 1))
+  [ "$status" -ne 0 ] && failed=$((failed + 1))
 done
+
 echo "== signoff/pending"
 if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no pending list)"; fi
-echo "signoff: $passed passed, $failed failed"
+echo "signoff:${verdicts%,}"
+echo "signoff: $signed signed off (SIGNOFF PASS), $failed failed"
 [ "$failed" -eq 0 ]
