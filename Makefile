@@ -1,5 +1,4 @@
-# gurnard-bank: build and bench targets. Every bench runs through signoff (the project's
-# sign-off command), one bench at one corner: `make march CORNER=ss_cold PART=2`.
+# gurnard-bank build and benches
 CONFIG  ?= signoff/gurnard.toml
 CORNER  ?= tt
 PART    ?= 0
@@ -133,8 +132,7 @@ $(PLOTENV)/.done: tools/requirements-plot.txt
 	$(PLOTENV)/bin/pip install -q -r tools/requirements-plot.txt
 	touch $@
 
-# every PNG of the datasheet and the README: doc/gb_slice.png and doc/gb_sa.png from the built layout; the rest
-# from the benches' runs of the last `signoff run signoff/gurnard.toml` (make test), in SPEC
+# the documents' PNGs: the layouts from the built GDS, the rest from the last make test's runs
 SPEC = build/signoff/gurnard/spec
 
 plots: plot-deps layout
@@ -146,7 +144,7 @@ plots: plot-deps layout
 	$(PLOTENV)/bin/python tools/plot_offset.py $(SPEC)/sa_offset doc/sa_offset.png
 	$(PLOTENV)/bin/python tools/plot_layout.py build/flow/results/sky130hd/gb_ctrl/base/6_final.gds gb_ctrl doc/gb_ctrl_layout.png --px 320
 
-# the datasheet's table of rows from the last `make test` (RUN names the run, e.g. RUN="the CI run of 1a2b3c4")
+# the generated tables of the datasheet and the README, from the last make test's runs
 RUN ?= the last make test
 datasheet:
 	python3 tools/datasheet_tables.py "$(RUN)" doc/datasheet.md

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""gurnard-bank's unit tests: every test_* function of tests/test_*.py, in file order.
-
-A test passes when it returns; any exception, SystemExit included, is a failure. A test named
-in tests/known_misses (one name a line, then its reason) that fails is printed as a listed
-miss and does not fail the run; every other failure does. The last line is
-`N passed, M failed`.
-"""
+"""Unit test runner."""
 import importlib.util
 import os
 import sys
@@ -27,6 +21,8 @@ def known_misses():
 
 
 def main():
+    # A listed miss is printed and does not fail the run; any exception, SystemExit included,
+    # is a failure.
     misses = known_misses()
     files = sorted(f for f in os.listdir(HERE) if f.startswith("test_") and f.endswith(".py"))
     if not files:

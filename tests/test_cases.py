@@ -1,5 +1,4 @@
-"""Tests of the generated cases' own checks (tools/gen_cases.py): the addr bench's data rule
-(R-8) must hold for the project's masks and must refuse masks that break it."""
+"""Test case generator tests."""
 import os
 import sys
 

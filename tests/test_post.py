@@ -1,6 +1,4 @@
-"""Tests of the measurements that bench/post/ makes: each measure on a synthetic waveform with
-a known answer, tight enough to catch a factor of 2, a swapped edge or a swapped sign; worst
-picks fed unequal values in both orders; missing, empty and garbled inputs, which must fail."""
+"""Measurement tests."""
 import os
 import sys
 
