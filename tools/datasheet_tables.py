@@ -323,11 +323,13 @@ def model_table(spec_dir):
 HEADS = {
     "rows": "the worst figure at each corner (in brackets the number of parts or samples it is "
             "the worst of), and the worst margin to the limit over the corners.",
-    "pins": "each input's capacitance from the charge it takes on a rising edge.",
+    "pins": "each input's capacitance from the charge it takes on a rising edge, pin_timing "
+            "bench on the schematic gb_inreg and gb_timing.",
     "timing": "min and max over the five corners, each with its corner, and the typical corner.",
     "power": "min and max over the corners each bench runs at, and the typical corner.",
-    "split": "the sleep bench's 0 V senses in each VDD branch and each pin.",
-    "model": "the model bench at each corner.",
+    "split": "the sleep bench's 0 V senses in each VDD branch and each pin (" + WHOLE_CTRL + ").",
+    "model": "the model bench at each corner (the timed model against the transistors, "
+             "extracted gb_slice, other blocks schematic).",
 }
 
 
