@@ -1,4 +1,4 @@
-"""march post: bits read right in one part of the march (128 a part)."""
+"""march post: bits read right in one part."""
 import os
 from gbwave import Wave, vdd, run_file, bits_correct, print_idle, gen_cases
 

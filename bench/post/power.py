@@ -1,4 +1,4 @@
-"""power post: active power over ten cycles of alternating writes and reads at 100 MHz."""
+"""power post: active power."""
 from gbwave import idle_current, Wave, vdd, run_file, bits_correct, gen_cases, stop_on_misses
 
 PINS = ["clk", "pd", "a0", "a1", "a2", "a3", "a4", "rw"] + [f"din{i}" for i in range(8)]

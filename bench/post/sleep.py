@@ -1,4 +1,4 @@
-"""sleep post: retention, wake-up time, power-down current and its split, mode-change checks."""
+"""sleep post: retention, wake-up and power-down current."""
 from gbwave import (idle_current, Wave, vdd, run_file, ns, bits_correct, gen_cases, pd_current,
                     first_crossing, access_time, half_supply_time)
 
