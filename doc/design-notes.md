@@ -328,6 +328,12 @@ tail to about 8 ns at ss_cold) has settled; at ff_hot it is the whole macro's le
 chain, which runs on every edge, EN or not. No cell sits metastable: the design review puts
 one such cell at 10-20 uA.
 
+The CI run of 4f461e5, before KLU and the finer read windows, took 70.3 min. An earlier
+clean-clone run of this work (32f2d7f, 64.9 min) read every figure alike but the sleep
+bench's, whose wake at sf_cold moved by 0.3 ps and idle cycle current at tt by 0.14 uA (a
+run-to-run difference, not traced further). The longest single ngspice run of the CI run of
+27d8c11 was sleep at sf_cold, 501 s, under the 15-minute aim.
+
 The read plotted in the datasheet (doc/read_access.png): a read of word 31 (0xFF, half 1) right after a write of 0x00 to the same columns, at tt
 and ss_cold (access bench, extracted slice; plotted by `make plots` from the CI run's
 bench output): SB falls with the bitline, the read mux cuts it off and it holds on its MIM
