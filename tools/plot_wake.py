@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""The wake sequence for the datasheet: docs/wake.png.
-
-Usage: python3 tools/plot_wake.py SLEEP_RUN_FOLDER [OUT.png]
-SLEEP_RUN_FOLDER is a sleep-bench run (build/signoff/gurnard/spec/sleep/CORNER) holding
-sleep.dat. The plot runs from 5 ns before PD's release (just after an edge: the worst phase)
-to 45 ns after it: PD, HDR_EN (the header's enable from gb_ctrl), VDDP, READY and DOUT[0],
-whose rise is the first valid word after the wake (the bench's last read before sleep was
-0x00, its first after the wake 0xFF).
-"""
+"""Plot of the wake from a sleep-bench run."""
 import os
 import sys
 
@@ -21,9 +13,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def main():
     if len(sys.argv) < 2:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: plot_wake.py SLEEP_RUN_FOLDER [OUT.png]")
     folder = sys.argv[1]
-    out = sys.argv[2] if len(sys.argv) > 2 else "docs/wake.png"
+    out = sys.argv[2] if len(sys.argv) > 2 else "doc/wake.png"
     w = Wave(os.path.join(folder, "sleep.dat"))
     t0 = gen_cases.sleep().release_ns * 1e-9
     idx = [i for i, t in enumerate(w.t) if t0 - 5e-9 <= t <= t0 + 45e-9]
