@@ -1,8 +1,4 @@
-"""Tests of tools/check_clock_root.py (design review R-5): the checker that the flow bench
-fsm_flow runs on gb_ctrl's mapped netlist. Netlists with a flop, a latch or a buffer on the
-raw clock must fail; the one gate allowed ahead of the clock gate is CLK OR PD (the park
-gate), and an OR with another input, an AND, a buffer or two gates in series must fail; the
-committed mapped netlist must pass."""
+"""Tests of the clock-root check."""
 import os
 import sys
 

@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""Checks gb_ctrl's mapped netlist for its root clock gate (design review R-5).
-
-    python3 tools/check_clock_root.py NETLIST.v [--clock clk] [--pd pd]
-
-Passes (exit 0) only when:
-  - the clock port's net reaches nothing but the CLK pin of kit clock gates
-    (sky130_fd_sc_hd__dlclkp / sdlclkp), each either straight or through one park gate: a
-    kit or2 whose two inputs are the clock port and the PD port themselves and whose output
-    reaches that gate's CLK pin alone (CLK OR PD, which holds the gate's CLK pin high in
-    power-down). No other gate, buffer, inverter or cell of the clock tree sits between the
-    CLK port and the gate, and there is at least one such gate;
-  - every flop's clock pin (CLK, CLK_N) and every latch's enable (GATE, GATE_N) traces back,
-    through clock-tree buffers and inverters only, to a clock gate's GCLK.
-Anything else, a netlist it cannot read or a netlist without a flop included, fails
-(exit 1) with one line for each fault. The netlist is structural Verilog as OpenROAD or Yosys
-write it: one module, cells by name with named pin connections, and plain `assign`s.
-"""
+"""Clock-root check of gb_ctrl's mapped netlist."""
 import argparse
 import re
 import sys

@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""gb_ctrl's mapped netlist on transistors: structural Verilog to one SPICE file.
-
-    python3 tools/v2spice.py cells NETLIST.v CELLS.txt
-        lists the kit cells that the netlist uses, one a line (the input of
-        flow/gb_ctrl/extract_cells.tcl, which extracts them from the kit's Magic layouts)
-    python3 tools/v2spice.py spice NETLIST.v EXTDIR OUT.sp
-        writes OUT.sp: each used cell as extracted (EXTDIR/<cell>.spice: devices with their
-        junction areas and perimeters, and the cell's wiring capacitance) under the name
-        gbx_<cell> (gbx_dfrtp_1 for sky130_fd_sc_hd__dfrtp_1: signoff replaces any subcircuit
-        named like a kit cell by the kit's own, which has no junctions), then
-        .subckt gb_ctrl_mapped PD CLK READY CLAMP PRE_F HDR_EN VDD VSS
-        (gb_ctrl_cosim's pin order) with one instance a cell. VPWR and VPB go to VDD, VGND and
-        VNB to VSS; an output left open gets a net of its own.
-Fails (exit 1) on a cell the extraction lacks, a pin a cell does not have, or a port missing.
-"""
+"""gb_ctrl's mapped netlist to SPICE on the extracted kit cells."""
 import os
 import re
 import sys

@@ -1,5 +1,4 @@
-# gb_ctrl through the stock ORFS flow on sky130hd (bench fsm_flow: flow/gb_ctrl/run.sh).
-# GB_ROOT is the project's root, two levels above this file.
+# gb_ctrl on sky130hd
 export GB_ROOT         := $(abspath $(dir $(DESIGN_CONFIG))/../..)
 
 export DESIGN_NAME      = gb_ctrl
@@ -20,7 +19,7 @@ export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # Output ports get the flow's buffers (the real drivers of READY, CLAMP, PRE_F and HDR_EN into
-# the periphery); the inputs none: CLK's only load is the clock root's OR (R-5), and a buffer on PD
+# the periphery); the inputs none: CLK's only load is the clock root's OR, and a buffer on PD
 # would spend 0.25 ns of PD's 0.8 ns to the outputs at the slow corner.
 export BUFFER_PORTS_ARGS = -outputs
 

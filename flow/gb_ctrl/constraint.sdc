@@ -1,5 +1,4 @@
-# gb_ctrl: timing constraints, 100 MHz. Read by the flow (flow/gb_ctrl/config.mk) and by the
-# bench's own timing run (flow/gb_ctrl/sta.tcl). Times in ns, loads in pF (sky130hd Liberty).
+# gb_ctrl timing constraints, 100 MHz
 current_design gb_ctrl
 
 set period 10.0

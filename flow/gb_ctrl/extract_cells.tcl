@@ -1,14 +1,7 @@
-# gb_ctrl's cells from the kit's Magic layouts, extracted with their junctions (ad, as, pd,
-# ps) and wiring capacitance, for gb_ctrl's mapped netlist on transistors (tools/v2spice.py).
-# The kit's own SPICE cells carry no junction areas, so they would leave out the junction
-# leakage and capacitance that the power-down current counts.
-#
-# Run from the project's root (make fsm_spice):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#     flow/gb_ctrl/extract_cells.tcl
-# Reads build/fsm/cells.txt (one kit cell name a line). Each cell's .mag is copied from the
-# kit into build/fsm/ext/ and extracted there, so nothing is written into the kit; ext2spice
-# writes build/fsm/ext/<cell>.spice. Nothing written here is committed.
+# gb_ctrl kit cells extracted with junctions
+
+# Extract from the kit's layouts because its SPICE cells carry no junction areas, which the
+# power-down current needs. Nothing is written into the kit.
 set root [pwd]
 set kitmag [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
 set out [file join $root build fsm ext]

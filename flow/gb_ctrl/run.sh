@@ -1,14 +1,5 @@
 #!/usr/bin/env bash
-# Bench fsm_flow: gb_ctrl (rtl/gb_ctrl.sv) through the stock ORFS flow on sky130hd, then the
-# bench's own OpenSTA run on the routed result at the kit's slow and fast Liberty, one corner
-# a session, with a 5% derate, and the clock-root check of the routed netlist (R-5).
-# Prints, for signoff:
-#   setup_slack_ns = <worst of both corners>
-#   hold_slack_ns = <worst of both corners>
-#   route_violations = <count in the detailed route's DRC report>
-# Any failed step, missing report or unparsed figure exits non-zero and prints no figure.
-# Run from the project's root: `make fsm_flow`, or through signoff (signoff/gurnard.toml).
-# Writes build/flow/ (ORFS's WORK_HOME); copies the routed netlist to netlist/gb_ctrl_mapped.v.
+# fsm_flow bench: gb_ctrl through ORFS, STA and the clock-root check
 set -uo pipefail
 cd "$(dirname "$0")/../.."
 ROOT=$PWD
@@ -50,7 +41,7 @@ done
   cat "$RES/6_final.v"
 } > "$ROOT/netlist/gb_ctrl_mapped.v"
 
-# Clock root (R-5): nothing but CLK OR PD ahead of the clock gate, every flop and latch behind
+# check the clock root: nothing but CLK OR PD ahead of the clock gate, every flop and latch behind
 # its GCLK.
 python3 tools/check_clock_root.py "$ROOT/netlist/gb_ctrl_mapped.v" || fail "clock-root check"
 

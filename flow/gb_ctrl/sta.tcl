@@ -1,11 +1,4 @@
-# gb_ctrl: sign-off timing of the routed flow result at one corner (OpenSTA).
-#   sta -no_init -no_splash -exit flow/gb_ctrl/sta.tcl
-# Environment: GB_CORNER (a name for the log), GB_LIB (that corner's Liberty), GB_NETLIST
-# (the routed netlist, 6_final.v), GB_SPEF (its extracted parasitics, 6_final.spef), GB_SDC
-# (flow/gb_ctrl/constraint.sdc). One corner a session, so nothing mixes two corners' delays.
-# Prints `gb_sta <corner> setup_ns <worst setup slack>` and `gb_sta <corner> hold_ns <...>`
-# for flow/gb_ctrl/run.sh; every check counts (setup, recovery, clock gating and the output
-# paths under -max; hold, removal and gating hold under -min).
+# gb_ctrl sign-off timing at one corner
 foreach v {GB_CORNER GB_LIB GB_NETLIST GB_SPEF GB_SDC} {
   if {![info exists ::env($v)] || $::env($v) eq ""} {
     puts "gb_sta: $v is not set"

@@ -1,5 +1,4 @@
-// Clock-root checker case: must fail. The synchroniser's first flop is on the raw CLK, as
-// gb_ctrl's first cut had it (design review R-5).
+// Clock-root case: the first synchroniser flop on the raw CLK (must fail)
 module gb_ctrl (clk, pd, ready);
  input clk;
  input pd;
