@@ -150,6 +150,7 @@ plots: plot-deps layout
 # the generated tables of the datasheet and the README, from the last make test's runs
 RUN ?= the last make test
 datasheet:
+	python3 tools/run_times.py build/signoff "$(RUN)" README.md
 	python3 tools/datasheet_tables.py "$(RUN)" doc/datasheet.md
 	python3 tools/datasheet_tables.py "$(RUN)" README.md --spec-only
 

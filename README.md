@@ -125,6 +125,7 @@ from each ngspice run's deck and log file times, and peak memory was sampled eve
 whole-macro run peaks at 2.55 GiB, or 2.70 GiB with gb_ctrl on transistors, and every
 whole-macro deck runs on KLU.
 
+<!-- times: begin -->
 | bench | runs in CI | wall time a run at tt | over all its runs | peak memory |
 |---|---|---|---|---|
 | march, one part | 20 | 392-402 s (parts 0-3) | 324-402 s | 2.54 GiB |
@@ -143,6 +144,8 @@ whole-macro deck runs on KLU.
 | header | 2 (ss_cold, ff_hot), and 1 more with the narrow fingers | | under 1 s | |
 | sa_offset_drawn (signoff/sa.toml), one sample | 93 (tt, ss_cold, ff_hot) | 7-10 s | 711 s in all | 0.16 GiB |
 | slice_read (signoff/slice.toml) | 5 | 111 s | 100-111 s | 1.04 GiB |
+
+<!-- times: end -->
 
 The whole `.ci/run` took 59.5 min (3,569 s) on 8 cores, under the 90-minute budget (CI's
 hard limit is 120 min). `signoff run signoff/gurnard.toml` took about 56 min (its spec check
