@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) -j $(JOBS)
 
 .PHONY: all build cases rtl layout fsm_spice fsm_flow unit test march march-all addr addr-all access sleep \
-        sleep_phase power rsnm sa_offset sa_offset_drawn fsm rowdec wmargin header slice_read model plot-deps plots plot-fsm \
+        sleep_phase power rsnm sa_offset sa_offset_drawn fsm rowdec wmargin header slice_read model pin_timing plot-deps plots plot-fsm \
         datasheet clean
 
 all: build
@@ -108,6 +108,11 @@ header:
 # parameters (gb_model_params.txt in the run folder), its Icarus run and the whole-macro read
 model: build
 	$(call SIM,model)
+
+# the input pins' setup and hold, READY's delays, DOUT's hold and the pins' capacitance at one
+# corner (CORNER=tt): gb_inreg's bisections, gb_ctrl's routed netlist and the model's stages deck
+pin_timing: build
+	$(call SIM,pin_timing)
 
 # the drawn slice alone, extracted (signoff/slice.toml)
 slice_read: build

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""pin_timing bench: setup and hold of the input pins, READY's delays, DOUT's hold, pin caps."""
+import os
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, os.path.join(ROOT, "bench", "post"))
+sys.path.insert(0, os.path.join(ROOT, "bench", "model"))
+import deck  # noqa: E402
+import pin_timing  # noqa: E402
+from gbwave import Wave, gen_cases  # noqa: E402
+
+ORDER = ["setup_a_ns", "hold_a_ns", "setup_rw_ns", "hold_rw_ns", "setup_din_ns", "hold_din_ns",
+         "setup_en_ns", "hold_en_ns", "setup_ns", "hold_ns", "ready_delay_ns",
+         "ready_fall_pd_ns", "dout_hold_ns", "cap_a_ff", "cap_rw_ff", "cap_din_ff", "cap_en_ff",
+         "cap_clk_ff", "cap_pd_ff"]
+
+
+def blocks(netlist):
+    """The block heads of signoff's netlist ('* NAME' or '* NAME, extracted by ...')."""
+    with open(netlist) as f:
+        heads = [ln[2:].strip() for ln in f if ln.startswith("* ") and not ln.startswith("* The")]
+    names = [h for h in heads if h and not h.startswith("sky130_fd_sc")]
+    if not names:
+        raise SystemExit(f"{netlist}: no block heads")
+    return names
+
+
+def stage_reads():
+    """The stages deck's reads: (edge, expected bit 0) of every read of its case."""
+    return [(k, e & 1) for k, _, e in gen_cases.expected(gen_cases.slice_read())]
+
+
+def main():
+    supply = float(deck.env("SIGNOFF_VDD"))
+    corner = deck.env("SIGNOFF_CORNER")
+    print(f"pin_timing at {corner}, {supply} V; blocks: "
+          + "; ".join(blocks(deck.env("SIGNOFF_NETLIST"))))
+    t_start = time.time()
+
+    # inputs and READY
+    fig = pin_timing.inputs(supply)
+    t_inputs = time.time()
+
+    # DOUT's hold on the model's stages deck, run again here
+    path = deck.assemble("bench/model/stages.sp", "pin_stages")
+    dat = deck.run_ngspice(path, "pin_stages", "model_stages.dat")
+    fig["dout_hold_ns"] = pin_timing.dout_hold(Wave(dat), supply, stage_reads())
+    t_stages = time.time()
+
+    print(f"run time: inputs and READY {t_inputs - t_start:.0f} s, "
+          f"stages {t_stages - t_inputs:.0f} s")
+    print(f"en_hold_margin_ns = {fig['ready_delay_ns'] - fig['hold_en_ns']:.4f}")
+    for name in ORDER:
+        print(f"{name} = {fig[name]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
