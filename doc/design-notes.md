@@ -1232,3 +1232,37 @@ pin prints the split (bench/post/sleep.py, gbwave.pd_current).
 - Failed: the reset test's ready_header check saw READY 1 with HDR_EN 0 at PD's rise (218
   failures), inside one time step of the zero-delay cells.
 - Fix: the check reads both once the time step has settled (#0).
+
+## The model's pin timing
+
+### The model made DOUT unknown at the edge
+
+A consumer flop clocked 50 ps after the macro took X from gb_model on every back-to-back
+read, while the transistors hold the last word until the SA resolves. The model now keeps
+the last word for T_DOUT_HOLD after a read's edge (the pin_timing bench's dout_hold_ns, taken
+in the model bench from its own stages deck), then makes DOUT unknown until the access. The
+fsm bench carries a consumer flop 50 ps after CLK and checks every word it takes. With
+T_DOUT_HOLD set to 0 in a copy it failed on every read after a read.
+
+### READY stayed unknown from time zero
+
+The first cut of READY's delay was an `always @(ready_ctrl)` block that scheduled the new
+value. gb_ctrl's READY settles at time zero before that block waits on it, so the event was
+missed and READY stayed X until the first wake. A continuous assignment with a rise delay
+(T_CLK_READY) and a fall delay (T_PD_READY) takes every change, the one at time zero too.
+
+### The header's delay did not restart at a second PD fall
+
+The model waited T_VDDP_ON inside an `always @(hdr_en)` block, so a PD pulse during the wait
+went unseen and VDDP counted as settled from the first fall. The model now keeps the time of
+the last header turn-on and compares against it at every access. A testbench of the model
+(tests/cases/model/gb_model_pins_tb.sv) releases PD, raises it and releases it again 6 ns
+later, and reads 43 ns after the first release and 37 ns after the second with a 40 ns
+header delay: the read is unknown, as it must be.
+
+### The fsm bench's READY checks assumed a zero-delay READY
+
+With READY's delays in the model, the fsm bench's checks 1 ps after each edge and after PD's
+rise failed (1,907 failures, 219 unknown outputs at tt on the interim parameter set). The
+fsm bench now checks READY its delay after the edge and after PD's rise, and the reset test
+reads gb_ctrl's own outputs, which are what it tests.
