@@ -1242,7 +1242,7 @@ read, while the transistors hold the last word until the SA resolves. The model 
 the last word for T_DOUT_HOLD after a read's edge (the pin_timing bench's dout_hold_ns, taken
 in the model bench from its own stages deck), then makes DOUT unknown until the access. The
 fsm bench carries a consumer flop 50 ps after CLK and checks every word it takes. With
-T_DOUT_HOLD set to 0 in a copy it failed on every read after a read.
+T_DOUT_HOLD set to 0 in a copy, the consumer check failed from the first read that followed a read.
 
 ### READY stayed unknown from time zero
 
