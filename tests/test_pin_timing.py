@@ -8,38 +8,11 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "bench", "post"))
 import pin_timing as pt  # noqa: E402
 from gbwave import Wave, ns  # noqa: E402
+from test_post import near, fails, pwl  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 NS = 1e-9
 V = 1.8
-
-
-def near(a, b, tol, what):
-    if abs(a - b) > tol:
-        raise AssertionError(f"{what}: got {a!r}, expected {b!r} within {tol!r}")
-
-
-def fails(f, *args, **kw):
-    try:
-        f(*args, **kw)
-    except SystemExit:
-        return
-    raise AssertionError(f"{f.__name__} did not fail")
-
-
-def pwl(points, ts):
-    out = []
-    for t in ts:
-        if t <= points[0][0]:
-            out.append(points[0][1])
-        elif t >= points[-1][0]:
-            out.append(points[-1][1])
-        else:
-            for (t0, v0), (t1, v1) in zip(points, points[1:]):
-                if t0 <= t <= t1:
-                    out.append(v0 + (v1 - v0) * (t - t0) / (t1 - t0) if t1 > t0 else v1)
-                    break
-    return out
 
 
 def wave(span_ns, step_ns, **vectors):

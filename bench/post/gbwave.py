@@ -11,7 +11,7 @@ class Wave:
     """A table of vectors against time. Every row must hold a number for every column: a short
     row, a word that is not a number, a missing or an empty file each stop the script."""
 
-    def __init__(self, path):
+    def __init__(self, path, t_from=None):
         try:
             f = open(path)
         except OSError as e:
@@ -26,11 +26,13 @@ class Wave:
                 if len(p) != len(head):
                     raise SystemExit(f"{path} line {n}: {len(p)} fields, the header names {len(head)}")
                 try:
-                    rows.append([float(x) for x in p])
+                    row = [float(x) for x in p]
                 except ValueError:
                     raise SystemExit(f"{path} line {n}: not a number in {ln.strip()[:60]!r}")
+                if t_from is None or row[0] >= t_from:
+                    rows.append(row)
         if not head or not rows:
-            raise SystemExit(f"{path}: no data")
+            raise SystemExit(f"{path}: no data" + ("" if t_from is None else f" from {t_from:.4g} s"))
         self._set([h.lower() for h in head], rows)
 
     @classmethod

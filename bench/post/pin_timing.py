@@ -439,25 +439,7 @@ SAVED = ["v(clk)"] + [f"v({p})" for pins, _ in CLASSES.values() for p in pins] +
 
 def read_from(path, t_from):
     """The rows of a wrdata table from t_from (s) on, as a Wave; every row must be whole."""
-    try:
-        f = open(path)
-    except OSError as e:
-        raise SystemExit(f"{path}: {e.strerror}")
-    with f:
-        head = f.readline().split()
-        rows = []
-        for n, ln in enumerate(f, start=2):
-            p = ln.split()
-            if len(p) != len(head):
-                raise SystemExit(f"{path} line {n}: {len(p)} fields, the header names {len(head)}")
-            try:
-                if float(p[0]) >= t_from:
-                    rows.append([float(x) for x in p])
-            except ValueError:
-                raise SystemExit(f"{path} line {n}: not a number in {ln.strip()[:60]!r}")
-    if not head or not rows:
-        raise SystemExit(f"{path}: no data from {t_from / NS:.3f} ns")
-    return Wave.from_columns(head, list(zip(*rows)))
+    return Wave(path, t_from)
 
 
 class InputRun:
