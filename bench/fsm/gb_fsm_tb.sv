@@ -223,10 +223,15 @@ module gb_fsm_tb;
     // READY moves only after a CLK rise or at PD's rise. Its power-up settling from unknown to
     // a level is no move (unknown samples count in unknown_outputs).
     logic ready_prev = 1'bx;
+
+    // The simulator rounds READY's delays to its 1 ps precision.
+    function automatic bit near_after(input realtime t);
+        return $realtime >= t - 0.001 && $realtime <= t + T_Q + 0.001;
+    endfunction
+
     always @(READY) begin
         if ($realtime > 0.0 && !$isunknown(ready_prev)
-            && !($realtime >= t_pd_rise + T_PDR && $realtime <= t_pd_rise + T_PDR + T_Q + 1.0e-6)
-            && !($realtime >= t_edge + T_RDY && $realtime <= t_edge + T_RDY + T_Q + 1.0e-6))
+            && !near_after(t_pd_rise + T_PDR) && !near_after(t_edge + T_RDY))
             fail(C_RCHG, $sformatf("READY moved from %b to %b between edges", ready_prev, READY));
         ready_prev = READY;
     end
