@@ -123,6 +123,16 @@ def test_pin_time_refuses_a_wrong_edge_or_none():
     fails(pt.pin_time, w, ["a0"], 5.0 * NS, 2.0 * NS, True, V, "setup")
 
 
+def test_edge_resolved_wants_points_on_both_corners():
+    ts = [i * 0.01 * NS for i in range(1000)] + [4.95 * NS + 1e-15, 5.05 * NS]
+    ts = sorted(set(ts))
+    w = Wave.from_columns(["time", "v(a0)"], [ts, [0.0] * len(ts)])
+    pt.edge_resolved(w, 5.0 * NS)
+    fails(pt.edge_resolved, w, 5.003 * NS)
+    coarse = Wave.from_columns(["time", "v(a0)"], [[i * 0.3 * NS for i in range(40)], [0.0] * 40])
+    fails(pt.edge_resolved, coarse, 5.0 * NS)
+
+
 # the bisection ------------------------------------------------------------------------------
 
 def _bisect(threshold, lo=-1.0, hi=1.5, res=0.005):
@@ -147,8 +157,33 @@ def test_bisection_bracket_ends_must_differ():
     fails(_bisect, -2.0)     # passes at the low end
     fails(_bisect, 2.0)      # fails at the high end
     fails(pt.Bisection, "t", 1.0, 1.0, 0.005)
+    fails(pt.Bisection, "t", -1.0, 1.0, 0.0)
     b = pt.Bisection("t", -1.0, 1.5, 0.005)
     fails(b.result)
+
+
+def test_bisection_started_on_another_result_and_its_fallback():
+    first = pt.Bisection("a", -1.0, 1.5, 0.005)
+    while not first.done:
+        first.record(first.point >= 0.1234)
+    for threshold, verdicts in ((0.1100, 6), (0.1500, 6), (0.3000, 2 + 11)):
+        b = pt.Bisection("rw", -1.0, 1.5, 0.005, after=pt.Bisection("x", -1.0, 1.5, 0.005),
+                         seed_ns=0.04)
+        assert b.waiting
+        fails(b.record, True)
+        b.after = first
+        b.release()
+        assert not b.waiting and b.point == first.result()[0] - 0.04
+        n = 0
+        while not b.done:
+            b.record(b.point >= threshold)
+            n += 1
+        assert threshold <= b.result()[0] <= threshold + 0.005, (threshold, b.result())
+        assert n == verdicts, (threshold, n)
+    # the fallback's own ends must differ too
+    b = pt.Bisection("rw", -1.0, 1.5, 0.005, after=first, seed_ns=0.04)
+    b.release()
+    fails(lambda: [b.record(True) for _ in range(2)])
 
 
 def _tests(**done):
@@ -161,26 +196,31 @@ def _tests(**done):
     return out
 
 
-def test_schedule_runs_one_test_for_all_classes_or_sets_q():
+def test_schedule_tests_one_class_near_the_edge_and_keeps_the_others_still():
     bs = {"a": _tests(), "en": _tests()}
-    # every Q at 0: the same test that raises Q for both, the least advanced first
-    assert pt.schedule({"a": 0, "en": 0}, bs) == {"a": ("test", "setup_rise"),
-                                                   "en": ("test", "setup_rise")}
+    # the bracket's ends move the data 1 ns or more from the edge: both classes test
+    act = pt.schedule({"a": 0, "en": 0}, bs)
+    assert act == {"a": ("test", "setup_rise"), "en": ("test", "setup_rise")}, act
+    # only setup_rise left to run from Q = 0, now at 0.25 ns, near the edge: one class tests,
+    # the one with more verdicts to come, and the other idles
+    bs = {"a": _tests(hold_fall=True), "en": _tests(hold_fall=True)}
     for c in bs:
         bs[c]["setup_rise"].record(False)
-    assert pt.schedule({"a": 0, "en": 0}, bs)["en"] == ("test", "hold_fall")
-    assert pt.schedule({"a": 1, "en": 1}, bs)["a"] == ("test", "setup_fall")
-    # classes that disagree, or flops between the bands: every Q set from settled data
-    assert pt.schedule({"a": 1, "en": 0}, bs) == {"a": ("init", 0), "en": ("init", 0)}
-    assert pt.schedule({"a": None, "en": None}, bs)["a"] == ("init", 0)
+        bs[c]["setup_rise"].record(True)
+    act = pt.schedule({"a": 0, "en": 0}, bs)
+    assert act == {"a": ("test", "setup_rise"), "en": ("idle", None)}, act
+    bs["a"]["setup_rise"].record(True)
+    act = pt.schedule({"a": 0, "en": 0}, bs)
+    assert act == {"a": ("idle", None), "en": ("test", "setup_rise")}, act
+    # a class whose flops disagree samples settled data while another tests
+    act = pt.schedule({"a": None, "en": 1}, {"a": _tests(), "en": _tests()})
+    assert act == {"a": ("init", 0), "en": ("test", "setup_fall")}, act
     # nothing left that starts from Q = 1: Q is set to 0
-    bs = {"a": _tests(setup_fall=True, hold_rise=True)}
-    assert pt.schedule({"a": 1}, bs) == {"a": ("init", 0)}
-    assert pt.schedule({"a": 0}, bs)["a"][0] == "test"
-    assert pt.schedule({"a": 0}, {"a": _tests(**{t: True for t in pt.TESTS})}) == \
-        {"a": ("idle", None)}
-    # a test finished in one class but not in another is a broken lockstep
-    fails(pt.schedule, {"a": 0, "en": 0}, {"a": _tests(setup_rise=True), "en": _tests()})
+    one = {"a": _tests(setup_fall=True, hold_rise=True)}
+    assert pt.schedule({"a": 1}, one) == {"a": ("init", 0)}
+    assert pt.schedule({"a": 0}, one)["a"][0] == "test"
+    done = {"a": _tests(**{t: True for t in pt.TESTS})}
+    assert pt.schedule({"a": 0}, done) == {"a": ("idle", None)}
 
 
 def test_action_events_place_the_data_around_the_edge():
@@ -240,11 +280,26 @@ def test_characterise_finds_every_threshold_and_bounds_its_edges():
                 hi, measured = bis[c][t].result()
                 assert x <= hi <= x + pt.RESOLUTION_NS, (c, t, x, hi)
                 near(measured["pin"], hi + 0.01, 1e-12, "the passing end's measurement")
-        # 44 test edges, and the edges that set Q where the classes disagreed
-        assert 44 <= n <= 80, n
+        # one test near an edge: 88 less the far ones that ran beside another class
+        assert 60 <= n <= 90, n
     bis = {c: _tests() for c in th}
     fails(pt.characterise, FlopModel(th, bis), bis, {c: 0 for c in th}, say=lambda s: None,
-          limit=20)
+          limit=60)
+
+
+def test_characterise_starts_a_class_on_another_class_result():
+    th = {"a": {"setup_rise": -0.04, "setup_fall": -0.16, "hold_fall": 0.19, "hold_rise": 0.09},
+          "rw": {"setup_rise": -0.05, "setup_fall": -0.15, "hold_fall": 0.20, "hold_rise": 0.30}}
+    bis = {"a": _tests()}
+    bis["rw"] = {t: pt.Bisection(t, b.full[0], b.full[1], pt.RESOLUTION_NS, bis["a"][t], 0.04)
+                 for t, b in _tests().items()}
+    n = pt.characterise(FlopModel(th, bis), bis, {c: 0 for c in th}, say=lambda s: None)
+    for c in th:
+        for t, x in th[c].items():
+            assert x <= bis[c][t].result()[0] <= x + pt.RESOLUTION_NS, (c, t, bis[c][t].result())
+    # rw: 6 verdicts for each test near a's result, 2 + 11 for hold_rise, 0.21 ns away: fewer
+    # edges than the 88 of two classes started on their whole brackets
+    assert 60 <= n < 88, n
 
 
 def test_characterise_stops_on_a_missing_verdict():
@@ -273,6 +328,30 @@ def test_rise_cap_known_charge_and_largest_edge():
     near(pt.rise_cap(w, "a0", V, 0, 10 * NS), 4e-15 / V, 0.05e-15, "one rise")
     near(pt.rise_cap(w, "a0", V, 0, 20 * NS), 8e-15 / V, 0.05e-15, "the larger rise")
     fails(pt.rise_cap, w, "a0", V, 14 * NS, 20 * NS)
+
+
+def test_edge_charge_cancels_the_simulators_ringing():
+    # +-20 uA alternating from sample to sample all along, as the trapezoidal rule rings on
+    # a gate load where the steps are long (100 and 170 ps in turn, 10 ps around the edge),
+    # and 20 uA more on the samples from 2.96 to 3.15 ns: the samples' trapezoids cancel the
+    # ringing and leave the pulse's charge to a hundredth of a fF, where a window end
+    # between samples reads up to a tenth of a fF off
+    ts, t = [], 0.0
+    while t < 10 * NS:
+        ts.append(t)
+        step = 0.010 if 2.8 * NS <= t <= 3.3 * NS else 0.100 if len(ts) % 2 else 0.170
+        t += step * NS
+    on = [k for k, x in enumerate(ts) if 2.96 * NS <= x <= 3.15 * NS]
+    k1, k2 = on[0], on[-1]
+    q = 20e-6 * ((ts[k1] - ts[k1 - 1]) / 2 + (ts[k2] - ts[k1]) + (ts[k2 + 1] - ts[k2]) / 2)
+    assert abs(q - 4e-15) < 0.5e-15, q
+    i = [(20e-6 if k % 2 else -20e-6) + (20e-6 if k1 <= k <= k2 else 0.0)
+         for k in range(len(ts))]
+    w = Wave.from_columns(["time", "i(vi_a0)"], [ts, i])
+    for t in (3.0, 3.003, 3.007):
+        near(pt.edge_charge(w, "i(vi_a0)", t * NS) / V, q / V, 0.01e-15, "ringing cancelled")
+    fails(pt.edge_charge, w, "i(vi_a0)", 0.2 * NS)
+    fails(pt.edge_charge, w, "i(vi_a0)", 9.0 * NS)
 
 
 # READY ---------------------------------------------------------------------------------------

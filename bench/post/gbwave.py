@@ -1,4 +1,9 @@
-"""Waveform reading and measurement for the whole-macro decks."""
+"""Reading and measuring the waveforms that gurnard-bank's whole-macro decks write.
+
+A deck writes its saved vectors with wrdata (wr_singlescale, wr_vecnames) into the run
+folder; these helpers read that table and take levels, crossings and averages from it.
+Every figure a post script prints is measured here from the simulated waveform.
+"""
 import os
 import sys
 
@@ -11,7 +16,7 @@ class Wave:
     """A table of vectors against time. Every row must hold a number for every column: a short
     row, a word that is not a number, a missing or an empty file each stop the script."""
 
-    def __init__(self, path, t_from=None):
+    def __init__(self, path):
         try:
             f = open(path)
         except OSError as e:
@@ -26,13 +31,11 @@ class Wave:
                 if len(p) != len(head):
                     raise SystemExit(f"{path} line {n}: {len(p)} fields, the header names {len(head)}")
                 try:
-                    row = [float(x) for x in p]
+                    rows.append([float(x) for x in p])
                 except ValueError:
                     raise SystemExit(f"{path} line {n}: not a number in {ln.strip()[:60]!r}")
-                if t_from is None or row[0] >= t_from:
-                    rows.append(row)
         if not head or not rows:
-            raise SystemExit(f"{path}: no data" + ("" if t_from is None else f" from {t_from:.4g} s"))
+            raise SystemExit(f"{path}: no data")
         self._set([h.lower() for h in head], rows)
 
     @classmethod
@@ -161,7 +164,7 @@ def bits_correct(w, reads, supply):
     return good, misses
 
 
-# The CLK fall (5 ns after the rise) draws about 220 uA at tt for its first half
+# R-9: the CLK fall (5 ns after the rise) draws about 220 uA at tt for its first half
 # nanosecond; its tail lasts to about 7 ns at tt and about 8 ns at ss_cold (44 uA from 7.0
 # to 7.5 ns, 4 uA from 8.0 to 8.5 ns: march part 0, the cycle before the first access, CI
 # run, extracted slice). The static window runs from 8.5 ns to 0.2 ns before the next rise.
@@ -170,7 +173,7 @@ STATIC_TO_NS = 9.8
 
 
 def idle_current(w, first_access_edge):
-    """The VDD current (A) of the idle cycle before the first access, with every cell
+    """DR-3: the VDD current (A) of the idle cycle before the first access, with every cell
     set by .ic: (static, in CLK's low phase from STATIC_FROM_NS after the rise, once the CLK
     fall at 5 ns has settled at every corner, to STATIC_TO_NS; the cycle's average, with its
     clock edges and the chain, which runs on every edge, EN or not)."""
@@ -245,7 +248,7 @@ def dv_at_sae(w, t_clk, t1, vddp, pairs, sae="v(xcore.sae)"):
 
 
 def worst_droop(w, t_a, t_b, high="v(vdd)", low="v(xcore.vddp)", span=100e-12, step=20e-12):
-    """The largest average of high - low over any span-long window in [t_a, t_b],
+    """DR-11: the largest average of high - low over any span-long window in [t_a, t_b],
     windows stepped by step."""
     droop, t = None, t_a
     while t + span <= t_b + 1e-18:

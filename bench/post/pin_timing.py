@@ -16,14 +16,16 @@ PUSHOUT = 1.10          # CLK-to-Q at most 10 % above its settled value
 RESOLUTION_NS = 0.005
 SETUP_BRACKET_NS = (-1.0, 1.5)
 HOLD_BRACKET_NS = (-1.5, 1.0)
+SEED_NS = 0.04          # a bracket started on another class's result: this either side
 WINDOW_NS = 5.5         # an edge is judged to this long after it (CLK falls at 5 ns)
 PAUSE_NS = 5.8          # the transient pauses this long after each edge
 SENTINEL_NS = 0.6       # a PWL corner this long after each pause (InputRun)
 PREP_NS = 7.0           # the next edge's data is set this long after an edge
 EDGE_NS = gen_cases.EDGE_NS
 CHARGE_WINDOW_NS = (0.5, 1.5)
+FAR_NS = 1.0            # a data edge this far from the clock edge leaves other classes alone
 FIRST_TEST_EDGE = 3     # edge 0 sets every Q to 0, edges 1 and 2 are the reference
-MAX_EDGES = 90
+MAX_EDGES = 240
 
 # pins and flops of each class; the class's PWL source in bench/pin_timing/inputs.sp
 CLASSES = {
@@ -32,7 +34,10 @@ CLASSES = {
     "din": ([f"din{i}" for i in range(8)], [f"qd{i}" for i in range(8)]),
     "en": (["ready"], ["en"]),
 }
-# test: (kind, Q's value after the edge), named by the data pin's edge around it
+# test: (kind, Q's value after the edge), named by the data pin's edge around it. One class
+# is tested near an edge, the others' pins still: 14 data pins switching at the edge moved
+# EN's setup by 5 to 10 ps and the data classes' hold by 10 to 15 ps (ss_cold) through
+# gb_inreg's shared clock phases. A data edge FAR_NS or more from the clock edge is clear.
 TESTS = {
     "setup_rise": ("setup", 1),
     "setup_fall": ("setup", 0),
@@ -117,31 +122,55 @@ class Bisection:
     """The least passing offset in [lo, hi]: lo must fail and hi pass (tried first), then the
     bracket is halved to at most `resolution`, a bounded number of steps. `point` is the next
     offset to try; record() takes its verdict and what was measured there; result() gives hi
-    and its measurement."""
+    and its measurement. With `after`, another bisection, this one waits for it and starts
+    on its result +-seed_ns; if those ends do not differ it starts again on [lo, hi]."""
 
-    def __init__(self, name, lo, hi, resolution):
-        if not hi > lo or not resolution > 0:
-            raise SystemExit(f"{name}: bracket {lo}..{hi} or resolution {resolution} unusable")
-        self.name, self.lo, self.hi, self.resolution = name, lo, hi, resolution
-        self.steps = math.ceil(math.log2((hi - lo) / resolution))
+    def __init__(self, name, lo, hi, resolution, after=None, seed_ns=0.0):
+        if not resolution > 0:
+            raise SystemExit(f"{name}: resolution {resolution} unusable")
+        self.name, self.resolution, self.after, self.seed_ns = name, resolution, after, seed_ns
+        self.full = (lo, hi)
+        self.fallback = None
+        self._start(lo, hi)
+
+    def _start(self, lo, hi):
+        if not hi > lo:
+            raise SystemExit(f"{self.name}: bracket {lo}..{hi} unusable")
+        self.lo, self.hi = lo, hi
+        self.steps = math.ceil(math.log2((hi - lo) / self.resolution))
         self.phase, self.tried, self.count, self.at_hi, self.point = "lo", 0, 0, None, lo
 
     @property
     def done(self):
         return self.phase == "done"
 
+    @property
+    def waiting(self):
+        return self.after is not None and not self.after.done
+
+    def release(self):
+        """Start on the other bisection's result once it is done (and before any verdict)."""
+        if self.after is not None and self.after.done:
+            x = self.after.result()[0]
+            self.after, self.fallback = None, self.full
+            self._start(x - self.seed_ns, x + self.seed_ns)
+
     def record(self, passed, measured=None):
-        if self.done:
-            raise SystemExit(f"{self.name}: a verdict after the bisection ended")
+        if self.done or self.waiting:
+            raise SystemExit(f"{self.name}: a verdict while it is not running")
         self.count += 1
-        if self.phase == "lo":
-            if passed:
-                raise SystemExit(f"{self.name}: passes at the bracket's low end {self.lo:+.4f} ns")
-            self.phase, self.point = "hi", self.hi
-            return
-        if self.phase == "hi":
-            if not passed:
-                raise SystemExit(f"{self.name}: fails at the bracket's high end {self.hi:+.4f} ns")
+        if self.phase == "lo" or self.phase == "hi":
+            if passed == (self.phase == "lo"):
+                if self.fallback:
+                    self._start(*self.fallback)
+                    self.fallback = None
+                    return
+                end = self.lo if self.phase == "lo" else self.hi
+                raise SystemExit(f"{self.name}: {'passes' if passed else 'fails'} at the "
+                                 f"bracket's {self.phase} end {end:+.4f} ns")
+            if self.phase == "lo":
+                self.phase, self.point = "hi", self.hi
+                return
             self.phase, self.at_hi = "halve", measured
         elif passed:
             self.hi, self.at_hi = self.point, measured
@@ -168,29 +197,43 @@ def edge_ns(k):
     return gen_cases.edge(k)
 
 
+def remaining(b):
+    """Verdicts a bisection still needs at most (its two ends and its halvings)."""
+    return 0 if b.done or b.waiting else b.steps + 2 - b.count
+
+
 def schedule(q_states, bisections):
     """One action for every class at the next edge, from each class's Q after the last one
-    (0, 1, or None where its flops disagree or sit between the bands). Where every class holds
-    the same value, all run the same test, the least advanced that starts from it, each at
-    its own offset: ('test', name). Otherwise, or when no test starts from that value, every
-    class samples settled data ('init', level); ('idle', None) once all tests are done."""
-    pending = [t for t in TESTS if any(not b[t].done for b in bisections.values())]
-    if not pending:
-        return {c: ("idle", None) for c in bisections}
-    for t in pending:
-        if not all(not b[t].done for b in bisections.values()):
-            raise SystemExit(f"{t}: the classes' bisections are out of step")
-    states = set(q_states.values())
-    if len(states) == 1 and None not in states:
-        q = states.pop()
-        ready = [t for t in pending if TESTS[t][1] == 1 - q]
+    (0, 1, or None where its flops disagree or sit between the bands). A class may run the
+    least advanced of its tests that start from its Q: ('test', name). Only one class an edge
+    runs a test whose data moves within FAR_NS of the edge, the one with the most verdicts
+    still to come; tests whose data moves further away run beside it. Every other class
+    keeps its pins still near the edge: ('init', level) where no test of its own starts from
+    its Q, so that it samples settled data set well before the edge, else ('idle', None)."""
+    fits, need = {}, {}
+    for c, tests in bisections.items():
+        pending = [t for t, b in tests.items() if not b.done and not b.waiting]
+        if not pending:
+            continue
+        q = q_states[c]
+        ready = [t for t in pending if q is not None and TESTS[t][1] == 1 - q]
         if ready:
-            t = min(ready, key=lambda t: max(b[t].count for b in bisections.values()))
-            return {c: ("test", t) for c in bisections}
-        level = 1 - q
-    else:
-        level = 0 if any(TESTS[t][1] == 1 for t in pending) else 1
-    return {c: ("init", level) for c in bisections}
+            fits[c] = min(ready, key=lambda t: tests[t].count)
+        elif q is None:
+            need[c] = 0 if any(TESTS[t][1] == 1 for t in pending) else 1
+        else:
+            need[c] = 1 - q
+    actions = {c: ("idle", None) for c in bisections}
+    for c, level in need.items():
+        actions[c] = ("init", level)
+    near = [c for c, t in fits.items() if abs(bisections[c][t].point) < FAR_NS]
+    if near:
+        c = max(near, key=lambda c: sum(remaining(b) for b in bisections[c].values()))
+        actions[c] = ("test", fits[c])
+    for c, t in fits.items():
+        if c not in near:
+            actions[c] = ("test", t)
+    return actions
 
 
 def action_events(action, k, offset, level):
@@ -233,9 +276,12 @@ def characterise(run_edge, bisections, q_after, say=print, first=FIRST_TEST_EDGE
     edge k with {class: action} and returns {class: (passed, measured, Q state after)}
     (passed and measured None where the class did no test). Returns the edges used."""
     q, k = dict(q_after), first
-    while not all(b.done for tests in bisections.values() for b in tests.values()):
+    every = [b for tests in bisections.values() for b in tests.values()]
+    while not all(b.done for b in every):
         if k >= limit:
             raise SystemExit(f"the bisections took more than {limit - first} edges")
+        for b in every:
+            b.release()
         actions = schedule(q, bisections)
         out = run_edge(k, actions)
         for c, (kind, what) in actions.items():
@@ -281,6 +327,15 @@ def q_state(w, flops, vddp):
     return None
 
 
+def edge_resolved(w, t_source, tol=0.2e-12):
+    """The run stepped on both corners of a source's 100 ps edge centred on t_source (s):
+    a source edge stepped over arrives at the pin at the wrong time."""
+    for t in (t_source - EDGE_NS / 2 * NS, t_source + EDGE_NS / 2 * NS):
+        if not any(abs(x - t) <= tol for x in w.t):
+            raise SystemExit(f"the data edge at {t_source / NS:.4f} ns was stepped over: no "
+                             f"time point within {tol * 1e12:.1f} ps of {t / NS:.4f} ns")
+
+
 def judge_edge(w, k, c, action, offset, refs, supply):
     """One class at edge k: (passed, measured, Q state after) for a test, (None, None, Q state)
     otherwise; measured holds the pin-to-pin time (ns), the worst CLK-to-Q (ns) and why."""
@@ -290,6 +345,7 @@ def judge_edge(w, k, c, action, offset, refs, supply):
         test_kind, one = TESTS[what]
         t_clk = clk_at(w, k, supply)
         t_src = (edge_ns(k) - offset if test_kind == "setup" else edge_ns(k) + offset) * NS
+        edge_resolved(w, t_src)
         ok, tcq, why = class_test(w, flops, t_clk, t_clk + WINDOW_NS * NS, one, refs[one], supply)
         rising = (one == 1) == (test_kind == "setup")
         pin = pin_time(w, pins, t_clk, t_src, rising, supply, test_kind)
@@ -298,9 +354,18 @@ def judge_edge(w, k, c, action, offset, refs, supply):
 
 
 def edge_charge(w, sense, t, before=CHARGE_WINDOW_NS[0], after=CHARGE_WINDOW_NS[1]):
-    """The charge (C) through a 0 V sense from `before` ns ahead of t to `after` ns past it."""
-    a, b = t - before * NS, t + after * NS
-    return w.average(sense, a, b) * (b - a)
+    """The charge (C) through a 0 V sense around an edge at t: trapezoids over the samples
+    from the last at or before t - before ns to the first at or after t + after ns. These
+    are the trapezoids the simulator integrates a gate's charge by, so its step-to-step
+    ringing on a pin's gate load (+-20 uA at ss_cold) cancels; a window end between samples
+    would not."""
+    ts, i = w.t, w.sig(sense)
+    a = max((n for n, x in enumerate(ts) if x <= t - before * NS), default=None)
+    b = min((n for n, x in enumerate(ts) if x >= t + after * NS), default=None)
+    if a is None or b is None:
+        raise SystemExit(f"{sense}: the run does not span {before} ns before and {after} ns "
+                         f"after {t / NS:.3f} ns")
+    return sum(0.5 * (i[n] + i[n - 1]) * (ts[n] - ts[n - 1]) for n in range(a + 1, b + 1))
 
 
 def rise_cap(w, pin, supply, t0, t1):
@@ -437,15 +502,10 @@ SAVED = ["v(clk)"] + [f"v({p})" for pins, _ in CLASSES.values() for p in pins] +
     ["i(vi_ready)"]
 
 
-def read_from(path, t_from):
-    """The rows of a wrdata table from t_from (s) on, as a Wave; every row must be whole."""
-    return Wave(path, t_from)
-
-
 class InputRun:
     """The input deck's one transient, paused after every edge: add() appends a class's data
-    edges, run_to() rewrites the class sources' PWL and runs on to a pause, wave() reads the
-    saved vectors from a time on.
+    edges, run_to() rewrites the class sources' PWL, runs on to a pause and writes the rows
+    since the last pause, which wave() reads.
 
     A PWL source altered during a run keeps the breakpoint it had set, and ngspice then steps
     over the new edges (a 100 ps edge was taken in one 290 ps step). Each PWL therefore holds
@@ -459,6 +519,7 @@ class InputRun:
         self.supply, self.started, self.t_now = supply, False, 0.0
         self.events = {c: [] for c in CLASSES}
         self.dat = os.path.join(self.session.folder, "pin_inputs.dat")
+        self.plot = "tran1"         # the session's only analysis
 
     def add(self, c, events):
         self.events[c] += events
@@ -471,21 +532,26 @@ class InputRun:
         cmds = ["delete all"] if self.started else []
         for c in CLASSES:
             self.add(c, [(t_pause_ns + SENTINEL_NS, self.level(c))])
-            pts = " ".join(f"{v:.6g}" for v in pwl_points(self.events[c], self.supply))
+            pts = " ".join(f"{v:.12e}" for v in pwl_points(self.events[c], self.supply))
             cmds.append(f"alter @vs_{c}[pwl] = [ {pts} ]")
         cmds.append(f"stop when time > {t_pause_ns:.3f}n")
         if self.started:
             cmds.append("resume")
         else:
-            cmds.append(f"tran 10p {edge_ns(MAX_EDGES):.1f}n 0 0.5n")
+            cmds += [f"tran 10p {edge_ns(MAX_EDGES):.1f}n 0 0.5n", "let pt_n0 = 0"]
             self.started = True
         if os.path.exists(self.dat):
             os.remove(self.dat)
-        cmds.append("wrdata pin_inputs.dat " + " ".join(SAVED))
+        # the rows since the last pause, copied into a plot of their own and written out
+        cmds += ["let pt_n1 = length(time) - 1", "let pt_t = time[pt_n0,pt_n1]"]
+        cmds += [f"let pt_{i} = {v}[pt_n0,pt_n1]" for i, v in enumerate(SAVED)]
+        cmds += ["setplot new", f"let time = {self.plot}.pt_t", "setscale time"]
+        cmds += [f"let {v} = {self.plot}.pt_{i}" for i, v in enumerate(SAVED)]
+        cmds += ["wrdata pin_inputs.dat " + " ".join(SAVED), "destroy", "let pt_n0 = pt_n1"]
         self.session.do(cmds)
 
-    def wave(self, t_from):
-        w = read_from(self.dat, t_from)
+    def wave(self):
+        w = Wave(self.dat)
         self.t_now = w.t[-1]
         return w
 
@@ -501,7 +567,7 @@ def inputs(supply, say=print):
         for c in CLASSES:
             run.add(c, [(edge_ns(0) + PREP_NS, 1), (edge_ns(1) + PREP_NS, 0)])
         run.run_to(edge_ns(2) + PAUSE_NS)
-        w = run.wave(0.0)
+        w = run.wave()
         refs = reference(w, supply)
         for c, (pins, flops) in CLASSES.items():
             say(f"reference {c}: CLK-to-Q rising {max(refs[1][q] for q in flops) / NS:.4f} ns, "
@@ -509,12 +575,15 @@ def inputs(supply, say=print):
         caps = {c: worst({p: rise_cap(w, p, supply, 0.0, edge_ns(1) * NS) for p in pins})[1]
                 * 1e15 for c, (pins, _) in CLASSES.items()}
 
+        # RW and DIN are A's flop: each of their tests starts around A's result
         bisections = {}
         for c in CLASSES:
             bisections[c] = {}
             for test, (kind, _) in TESTS.items():
                 lo, hi = SETUP_BRACKET_NS if kind == "setup" else HOLD_BRACKET_NS
-                bisections[c][test] = Bisection(f"{c} {test}", lo, hi, RESOLUTION_NS)
+                after = bisections["a"][test] if c in ("rw", "din") else None
+                bisections[c][test] = Bisection(f"{c} {test}", lo, hi, RESOLUTION_NS, after,
+                                                SEED_NS)
 
         def run_edge(k, actions):
             offsets = {}
@@ -524,13 +593,14 @@ def inputs(supply, say=print):
             if run.t_now / NS > edge_ns(k - 1) + PREP_NS - 0.5:
                 raise SystemExit(f"paused at {run.t_now / NS:.3f} ns, past edge {k}'s data")
             run.run_to(edge_ns(k) + PAUSE_NS)
-            wk = run.wave((edge_ns(k) - 2.0) * NS)
+            wk = run.wave()
             out = {c: judge_edge(wk, k, c, actions[c], offsets[c], refs, supply) for c in CLASSES}
             say(f"edge {k}: " + "; ".join(
                 f"{c} {actions[c][1]} {offsets[c]:+.4f} "
                 f"{'pass' if out[c][0] else 'fail'}"
                 + (f" ({out[c][1]['why']})" if out[c][1]["why"] else "")
-                if actions[c][0] == "test" else f"{c} {actions[c][0]}" for c in CLASSES))
+                if actions[c][0] == "test" else f"{c} {actions[c][0]}"
+                for c in CLASSES if actions[c][0] != "idle"))
             return out
 
         characterise(run_edge, bisections,
