@@ -1266,3 +1266,15 @@ With READY's delays in the model, the fsm bench's checks 1 ps after each edge an
 rise failed (1,907 failures, 219 unknown outputs at tt on the interim parameter set). The
 fsm bench now checks READY its delay after the edge and after PD's rise, and the reset test
 reads gb_ctrl's own outputs, which are what it tests.
+
+## Pin timing
+
+### The other classes' switching moved the measured setup and hold
+
+The first cut of the pin_timing bench ran every class's trial at the same edges, so the 14
+data pins switched near the edge together with the class under test. Through gb_inreg's
+shared clock phases that moved EN's setup by 5 to 10 ps and the data classes' hold by 10 to
+15 ps at ss_cold. The bench now tests one class near an edge at a time, with every pin of
+that class moving together, while the other classes' pins are still within 1 ns of the edge.
+The hold at ss_cold went from 0.298 ns (A, RW and DIN alike, all classes moving) to 0.310 ns
+(A), 0.308 ns (RW) and 0.303 ns (DIN), `signoff sim` of the pin_timing bench at ss_cold.
