@@ -1276,5 +1276,6 @@ data pins switched near the edge together with the class under test. Through gb_
 shared clock phases that moved EN's setup by 5 to 10 ps and the data classes' hold by 10 to
 15 ps at ss_cold. The bench now tests one class near an edge at a time, with every pin of
 that class moving together, while the other classes' pins are still within 1 ns of the edge.
-The hold at ss_cold went from 0.298 ns (A, RW and DIN alike, all classes moving) to 0.310 ns
-(A), 0.308 ns (RW) and 0.303 ns (DIN), `signoff sim` of the pin_timing bench at ss_cold.
+At ss_cold the hold read 0.298 ns for A, RW and DIN alike with every class moving (the
+model bench's pin measurement, `signoff sim`), and 0.310 ns (A), 0.308 ns (RW) and 0.303 ns
+(DIN) with one class at a time (`signoff sim` of the pin_timing bench).
