@@ -114,7 +114,7 @@ model: build
 # the input pins' setup and hold, READY's delays, DOUT's hold and the pins' capacitance at one
 # corner (CORNER=tt): gb_inreg's bisections, gb_ctrl's routed netlist and the model's stages deck
 pin_timing: build
-	$(call SIM,pin_timing)
+	signoff sim signoff/extra/pin_timing.toml pin_timing --corner $(CORNER) -j $(JOBS)
 
 # the drawn slice alone, extracted (signoff/slice.toml)
 slice_read: build

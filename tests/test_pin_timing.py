@@ -460,3 +460,13 @@ def test_dout_hold_on_a_file_without_dout_fails():
 def test_figures_are_finite():
     f = pt.ready_figures(_ready_deck_wave(), V, say=lambda s: None)
     assert all(math.isfinite(v) for v in f.values()), f
+
+
+def test_report_lines_and_a_missing_figure():
+    fig = {n: 0.1 * (i + 1) for i, n in enumerate(pt.FIGURES)}
+    fig["ready_delay_ns"], fig["hold_en_ns"] = 1.25, -0.05
+    lines = pt.report(fig)
+    assert lines[0] == "en_hold_margin_ns = 1.3000", lines[0]
+    assert lines[1:] == [f"{n} = {fig[n]:.4f}" for n in pt.FIGURES]
+    del fig["dout_hold_ns"]
+    fails(pt.report, fig)

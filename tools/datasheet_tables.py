@@ -26,8 +26,13 @@ NETLIST = {
     "fsm_flow": "routed gb_ctrl (OpenROAD, sky130_fd_sc_hd)",
     "slice_read": "extracted gb_slice, its fixtures schematic",
     "sa_offset_drawn": "extracted gb_sa, the drawn slice's loads",
-    "pin_timing": "schematic (gb_inreg, gb_timing), DOUT hold on the stages deck (extracted gb_slice)",
     "fsm_netlist": "routed gb_ctrl (kit cell models, Icarus)",
+}
+# the model bench's pin rows: its pin timing deck and stages deck, not the model
+ROW_NETLIST = {
+    "model.setup_ns": "schematic (gb_inreg, gb_timing), model bench's pin timing deck",
+    "model.hold_ns": "schematic (gb_inreg, gb_timing), model bench's pin timing deck",
+    "model.dout_hold_ns": "extracted gb_slice, other blocks schematic (model bench's stages deck)",
 }
 PIN_INPUTS = "schematic (gb_inreg, gb_timing)"
 PIN_READY = "gb_ctrl routed on extracted kit cells"
@@ -35,13 +40,13 @@ PIN_DOUT = "extracted gb_slice, other blocks schematic (the model's stages deck)
 
 # pin, direction, domain, levels, capacitance figure, function
 PINS = [
-    ("A[4:0]", "input", "VDDP, gates only", "0 / VDD", "pin_timing.cap_a_ff",
+    ("A[4:0]", "input", "VDDP, gates only", "0 / VDD", "model.cap_a_ff",
      "word address: A[4:1] the row, A[0] the column half"),
-    ("RW", "input", "VDDP, gates only", "0 / VDD", "pin_timing.cap_rw_ff", "1 read, 0 write"),
-    ("DIN[7:0]", "input", "VDDP, gates only", "0 / VDD", "pin_timing.cap_din_ff", "write data"),
-    ("CLK", "input", "VDDP and VDD, gates only", "0 / VDD", "pin_timing.cap_clk_ff",
+    ("RW", "input", "VDDP, gates only", "0 / VDD", "model.cap_rw_ff", "1 read, 0 write"),
+    ("DIN[7:0]", "input", "VDDP, gates only", "0 / VDD", "model.cap_din_ff", "write data"),
+    ("CLK", "input", "VDDP and VDD, gates only", "0 / VDD", "model.cap_clk_ff",
      "clock, each rise with READY high is one access"),
-    ("PD", "input", "VDD, gates only", "0 / VDD", "pin_timing.cap_pd_ff",
+    ("PD", "input", "VDD, gates only", "0 / VDD", "model.cap_pd_ff",
      "1 = power-down, and 1 through power-up"),
     ("DOUT[7:0]", "output", "VDD", "valid at >= 90 % or <= 10 % of VDD", None,
      "the last word read, held through writes and power-down"),
@@ -52,19 +57,19 @@ PINS = [
 # parameter, figure (None: not characterised), netlist
 TIMING = [
     ("Read access, CLK to valid DOUT", "access.access_ns", WHOLE),
-    ("Setup, worst input to CLK", "pin_timing.setup_ns", PIN_INPUTS),
-    ("Hold, worst input after CLK", "pin_timing.hold_ns", PIN_INPUTS),
-    ("Setup, A", "pin_timing.setup_a_ns", PIN_INPUTS),
-    ("Hold, A", "pin_timing.hold_a_ns", PIN_INPUTS),
-    ("Setup, RW", "pin_timing.setup_rw_ns", PIN_INPUTS),
-    ("Hold, RW", "pin_timing.hold_rw_ns", PIN_INPUTS),
-    ("Setup, DIN", "pin_timing.setup_din_ns", PIN_INPUTS),
-    ("Hold, DIN", "pin_timing.hold_din_ns", PIN_INPUTS),
-    ("Setup, READY into gb_inreg (internal)", "pin_timing.setup_en_ns", PIN_INPUTS),
-    ("Hold, READY into gb_inreg (internal)", "pin_timing.hold_en_ns", PIN_INPUTS),
-    ("DOUT hold after CLK", "pin_timing.dout_hold_ns", PIN_DOUT),
-    ("READY rise after the CLK edge that wakes", "pin_timing.ready_delay_ns", PIN_READY),
-    ("READY fall after PD rise", "pin_timing.ready_fall_pd_ns", PIN_READY),
+    ("Setup, worst input to CLK", "model.setup_ns", PIN_INPUTS),
+    ("Hold, worst input after CLK", "model.hold_ns", PIN_INPUTS),
+    ("Setup, A", "model.setup_a_ns", PIN_INPUTS),
+    ("Hold, A", "model.hold_a_ns", PIN_INPUTS),
+    ("Setup, RW", "model.setup_rw_ns", PIN_INPUTS),
+    ("Hold, RW", "model.hold_rw_ns", PIN_INPUTS),
+    ("Setup, DIN", "model.setup_din_ns", PIN_INPUTS),
+    ("Hold, DIN", "model.hold_din_ns", PIN_INPUTS),
+    ("Setup, READY into gb_inreg (internal)", "model.setup_en_ns", PIN_INPUTS),
+    ("Hold, READY into gb_inreg (internal)", "model.hold_en_ns", PIN_INPUTS),
+    ("DOUT hold after CLK", "model.dout_hold_ns", PIN_DOUT),
+    ("READY rise after the CLK edge that wakes", "model.ready_delay_ns", PIN_READY),
+    ("READY fall after PD rise", "model.ready_fall_pd_ns", PIN_READY),
     ("PD rise to SLEEP's outputs (PD setup 1.5 ns)", "sleep_phase.pd_to_sleep_ns", WHOLE),
     ("Wake, PD fall to first valid DOUT", "sleep.wake_ns", WHOLE_CTRL),
     ("CLK high, CLK low", None, "every bench runs 5 ns high and 5 ns low"),
@@ -260,7 +265,8 @@ def rows_table(configs, spec_only=False):
             worst_margin = fmt(min(margins)) if margins else NOT_MEASURED
             about = s.get("about", name).split(";")[0]
             lines.append(f"| {name}: {about} | {bench} | {limit} | " + " | ".join(cells)
-                         + f" | {worst_margin} | {NETLIST.get(bench, 'unknown')} |")
+                         + f" | {worst_margin} | "
+                         + f"{ROW_NETLIST.get(s['figure'], NETLIST.get(bench, 'unknown'))} |")
     return lines
 
 
@@ -323,8 +329,8 @@ def model_table(spec_dir):
 HEADS = {
     "rows": "the worst figure at each corner (in brackets the number of parts or samples it is "
             "the worst of), and the worst margin to the limit over the corners.",
-    "pins": "each input's capacitance from the charge it takes on a rising edge, pin_timing "
-            "bench on the schematic gb_inreg and gb_timing.",
+    "pins": "each input's capacitance from the charge it takes on a rising edge, the model "
+            "bench's pin timing deck on the schematic gb_inreg and gb_timing.",
     "timing": "min and max over the five corners, each with its corner, and the typical corner.",
     "power": "min and max over the corners each bench runs at, and the typical corner.",
     "split": "the sleep bench's 0 V senses in each VDD branch and each pin (" + WHOLE_CTRL + ").",

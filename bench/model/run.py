@@ -70,7 +70,8 @@ def stage_params(supply):
 
 
 def pin_params(supply):
-    """The pin timing deck: setup and hold of A, RW and DIN, EN's hold, READY's delays."""
+    """The pin timing deck: setup and hold of A, RW and DIN, EN's hold, READY's delays; and
+    every figure of the deck, for the pin rows."""
     fig = pin_timing.inputs(supply, say=lambda s: print(f"pin_timing: {s}"))
     names = {"T_CLK_READY": "ready_delay_ns", "T_PD_READY": "ready_fall_pd_ns",
              "T_SETUP_A": "setup_a_ns", "T_HOLD_A": "hold_a_ns",
@@ -80,7 +81,7 @@ def pin_params(supply):
     missing = [f for f in names.values() if f not in fig]
     if missing:
         raise SystemExit(f"the pin timing measurement gave no {', '.join(missing)}")
-    return {p: fig[f] for p, f in names.items()}
+    return {p: fig[f] for p, f in names.items()}, fig
 
 
 def wake_params(supply):
@@ -200,7 +201,9 @@ def main():
 
     # measure the read stages, DOUT hold and pin timing
     params = stage_params(supply)
-    params.update(pin_params(supply))
+    pins, pin_figures = pin_params(supply)
+    params.update(pins)
+    pin_figures["dout_hold_ns"] = params["T_DOUT_HOLD"]
     t_stages = time.time()
 
     # measure the wake and the power-down current
@@ -228,6 +231,8 @@ def main():
     for n in model.STAGES + ["T_CLK_DEC", "T_ACT_WLEN", "T_VDDP_ON"] + model.PINS:
         print(f"{n.lower()}_ns = {params[n]:.4f}")
     print(f"stages_sum_ns = {sum(params[n] for n in model.STAGES):.4f}")
+    for line in pin_timing.report(pin_figures):
+        print(line)
     print(f"i_pd_ua = {params['I_PD_UA']:.4f}")
     print(f"i_pd_wake_deck_ua = {i_wake * 1e6:.4f}")
     print(f"dv_cut_mv = {params['DV_CUT_MV']:.2f}")

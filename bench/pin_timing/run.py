@@ -12,12 +12,6 @@ import deck  # noqa: E402
 import pin_timing  # noqa: E402
 from gbwave import Wave, gen_cases  # noqa: E402
 
-ORDER = ["setup_a_ns", "hold_a_ns", "setup_rw_ns", "hold_rw_ns", "setup_din_ns", "hold_din_ns",
-         "setup_en_ns", "hold_en_ns", "setup_ns", "hold_ns", "ready_delay_ns",
-         "ready_fall_pd_ns", "dout_hold_ns", "cap_a_ff", "cap_rw_ff", "cap_din_ff", "cap_en_ff",
-         "cap_clk_ff", "cap_pd_ff"]
-
-
 def blocks(netlist):
     """The block heads of signoff's netlist ('* NAME' or '* NAME, extracted by ...')."""
     with open(netlist) as f:
@@ -52,9 +46,8 @@ def main():
 
     print(f"run time: inputs and READY {t_inputs - t_start:.0f} s, "
           f"stages {t_stages - t_inputs:.0f} s")
-    print(f"en_hold_margin_ns = {fig['ready_delay_ns'] - fig['hold_en_ns']:.4f}")
-    for name in ORDER:
-        print(f"{name} = {fig[name]:.4f}")
+    for line in pin_timing.report(fig):
+        print(line)
     return 0
 
 

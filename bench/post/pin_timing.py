@@ -27,6 +27,22 @@ FAR_NS = 1.0            # a data edge this far from the clock edge leaves other 
 FIRST_TEST_EDGE = 3     # edge 0 sets every Q to 0, edges 1 and 2 are the reference
 MAX_EDGES = 240
 
+# the figures the bench prints, in order
+FIGURES = ["setup_a_ns", "hold_a_ns", "setup_rw_ns", "hold_rw_ns", "setup_din_ns", "hold_din_ns",
+           "setup_en_ns", "hold_en_ns", "setup_ns", "hold_ns", "ready_delay_ns",
+           "ready_fall_pd_ns", "dout_hold_ns", "cap_a_ff", "cap_rw_ff", "cap_din_ff", "cap_en_ff",
+           "cap_clk_ff", "cap_pd_ff"]
+
+
+def report(fig):
+    """The figures' `name = value` lines, EN's hold margin first."""
+    missing = [n for n in FIGURES if n not in fig]
+    if missing:
+        raise SystemExit(f"pin timing: no {', '.join(missing)}")
+    lines = [f"en_hold_margin_ns = {fig['ready_delay_ns'] - fig['hold_en_ns']:.4f}"]
+    return lines + [f"{n} = {fig[n]:.4f}" for n in FIGURES]
+
+
 # pins and flops of each class; the class's PWL source in bench/pin_timing/inputs.sp
 CLASSES = {
     "a": ([f"a{i}" for i in range(5)], [f"qa{i}" for i in range(5)]),
