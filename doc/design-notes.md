@@ -1279,3 +1279,27 @@ that class moving together, while the other classes' pins are still within 1 ns 
 At ss_cold the hold read 0.298 ns for A, RW and DIN alike with every class moving (the
 model bench's pin measurement, `signoff sim`), and 0.310 ns (A), 0.308 ns (RW) and 0.303 ns
 (DIN) with one class at a time (`signoff sim` of the pin_timing bench).
+
+### CI's time with the pin timing measured twice
+
+The CI run of d588f69 ran the pin timing twice at every corner, once in the pin_timing bench
+and once in the model bench, which needs the figures for gb_model and may share no results
+with another bench. The input deck's bisection takes about 140 CLK edges, each a full run of
+gb_timing's chain, so it took 7 to 10 minutes a run on the loaded machine, and the pin_timing
+bench another 4 to 5 minutes for the stages deck. The pin rows are now judged on the model
+bench's own run of the same measurement, and the pin_timing bench runs alone outside CI
+(`make pin_timing`, signoff/extra/pin_timing.toml), which takes about 75 CPU-minutes out of
+CI.
+
+### Open points of the pin timing
+
+- EN's hold at ss_cold is not monotonic over a 10 ps span: re-run in fresh transients around
+  the bench's result, EN passes 10 ps earlier and fails 5 ps earlier. The bench takes the
+  offset from which every later offset passes.
+- The routed gb_ctrl drives READY with a sky130_fd_sc_hd__buf_1, while the model's stages
+  deck and gb_ctrl_cosim stand in for it with a buf_2. READY's delay from the routed netlist
+  is 1.04 ns at tt, EN's hold margin about 1.1 ns.
+- gbwave's rise_charge_current integrates between interpolated window ends, which read a gate
+  load of 1.43 fF as 0.54 fF at ss_cold where the simulator rang. The pin timing bench takes
+  the charge over the simulator's own samples; the sleep bench's pin charge still uses the
+  older method.
