@@ -105,7 +105,9 @@ then `signoff run` on each configuration in signoff/ and the pending list:
     make test
 
 Each bench has a make target of its own (`make access CORNER=ss_cold`, `make rowdec`, `make
-sa_offset_drawn`, `make slice_read`, `make fsm`, `make fsm_flow`, `make model`). `make
+sa_offset_drawn`, `make slice_read`, `make fsm`, `make fsm_netlist`, `make fsm_flow`, `make
+model`). `make pin_timing` runs the pin timing alone, outside CI, whose pin rows take the same
+measurement from the model bench. `make
 layout` draws gb_sa and the slice into build/layout, and `make unit` runs the unit tests
 alone. After `make test`, `make plots` draws every PNG of the documents (after `make
 plot-deps`, which installs what the plotting scripts import into build/plotenv), and `make
