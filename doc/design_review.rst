@@ -254,21 +254,26 @@ open is not covered yet, and the test that will cover it is named.
      - high
      - A pin_timing bench. DOUT holds until its hold time, and the model checks setup and
        hold.
-     - pin_timing bench (rows pin_setup, pin_hold, dout_hold). CI run to come.
+     - Rows pin_setup (0.159 to 0.325 ns against 1.0), pin_hold (0.164 to 0.311 ns against
+       0.8) at every corner and dout_hold (1.623 ns at ff_hot against 0.1), pin_timing bench,
+       CI run of d588f69. The fsm bench's consumer flop 50 ps after CLK (4,937 words, row
+       logic_bench 0 failures, same run); tests/cases/model/gb_model_pins_tb.sv.
    * - R-20
      - The routed gb_ctrl has four flops and no state register, so the forced codes and the
        planted fault act only in RTL.
      - medium
      - The RTL written as built, the fsm bench run on the routed netlist too, and a logic
        fault that changes the built netlist.
-     - fsm and fsm_netlist benches on the RTL and the routed netlist; planted fault (name to
-       come). CI run to come.
+     - Rows logic_bench, logic_reset (fsm bench, RTL) and logic_bench_netlist,
+       logic_reset_netlist (fsm_netlist bench, routed netlist), 0 failures and 0 unknown
+       outputs; the planted ctrl_s2_no_reset (s2 out of PD's reset, which changes the built
+       netlist) caught through logic_reset. CI run of d588f69.
    * - R-21
      - The datasheet has no operating conditions, pin levels, min, typical and max timing,
        setup, hold or views, and prints slow and fast slacks in the tt column.
      - medium
      - A user guide addressed to the reader, every figure with its run.
-     - doc/datasheet.md. CI run to come.
+     - doc/datasheet.md, its tables generated from the CI run of d588f69.
    * - R-22
      - The clock gate's latch follows CLK whatever its enable, 1.66 uA asleep at ff_hot.
      - low
@@ -306,7 +311,8 @@ open is not covered yet, and the test that will cover it is named.
        ss_cold than at ff_hot, so a hold taken at ff_hot misses the cold window.
      - high
      - Setup and hold of each pin class at all five corners.
-     - pin_timing bench (rows pin_setup, pin_hold, dout_hold). CI run to come.
+     - Rows pin_setup and pin_hold at all five corners, hold worst at ss_cold (0.311 ns),
+       pin_timing bench, CI run of d588f69. Each corner's figures in gb_model's corner sets.
    * - R-28
      - A drawing with a -9.35 mV mean passed every row, because a 30-sample mean has its own
        error and no row reads the offset without mismatch.
